@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# build.py    Library build and the slice command
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from lekvane.cells import CellError, STYLES, FUNCTIONS, make_cell, library, Cell
+from lekvane.layout.slice import LayoutError, draw
+from lekvane.tech.frame import MET1_PITCH, MIN_TRACKS, DEFAULT_TRACKS
+
+KNOWN_STYLES = ("cmos", "pseudo")
+
+
+class ArgumentError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Argument checks
+# ----------------------------------------------------------------------------
+
+def tracks_for(pitch: float) -> int:
+    if not isinstance(pitch, (int, float)) or isinstance(pitch, bool) or not math.isfinite(pitch):
+        raise ArgumentError(f"--pitch must be a number of um, got {pitch!r}")
+    tracks = pitch / MET1_PITCH
+    whole = round(tracks)
+    if abs(tracks - whole) > 1e-6:
+        raise ArgumentError(
+            f"--pitch {pitch} is not a whole number of {MET1_PITCH} um met1 tracks; "
+            f"legal values are {MIN_TRACKS * MET1_PITCH:.2f} um and up in steps of {MET1_PITCH} um")
+    if whole < MIN_TRACKS:
+        raise ArgumentError(
+            f"--pitch {pitch} is {whole} tracks; legal values are {MIN_TRACKS} tracks "
+            f"({MIN_TRACKS * MET1_PITCH:.2f} um) or more")
+    return whole
+
+
+def check_slice(pitch: float, drive, style: str, function: str) -> Cell:
+    tracks = tracks_for(pitch)
+    if style not in KNOWN_STYLES:
+        raise ArgumentError(f"--style must be one of {', '.join(KNOWN_STYLES)}, got {style!r}")
+    if style not in STYLES:
+        raise ArgumentError(f"--style {style} has no generator yet; legal now: {', '.join(STYLES)}")
+    if function not in FUNCTIONS:
+        raise ArgumentError(f"--function must be one of {', '.join(FUNCTIONS)}, got {function!r}")
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise ArgumentError(f"--drive must be a whole number of 1 or more, got {drive!r}")
+    try:
+        cell = make_cell(function, drive, style, tracks)
+        draw(cell)
+    except (CellError, LayoutError) as error:
+        raise ArgumentError(str(error)) from error
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+def build_cell(cell: Cell, out: Path) -> dict[str, Path]:
+    from lekvane.layout import write_gds
+    from lekvane.views import cdl, lef
+
+    gds = write_gds(cell, out / "gds")
+    return {
+        "gds": gds,
+        "cdl": cdl.write(cell, out / "cells"),
+        "lef": lef.write(gds, cell.name, out / "lef", row=cell.tracks == DEFAULT_TRACKS),
+    }
+
+
+def build_library(out: Path) -> None:
+    cells = library()
+    for number, cell in enumerate(cells, start=1):
+        build_cell(cell, out)
+        print(f"[{number}/{len(cells)}] {cell.name}", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def parse_drive(text: str) -> int:
+    try:
+        return int(text)
+    except ValueError:
+        raise ArgumentError(f"--drive must be a whole number of 1 or more, got {text!r}")
+
+
+def parse_pitch(text: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise ArgumentError(f"--pitch must be a number of um, got {text!r}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="lekvane")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    one = commands.add_parser("slice", help="generate one slice")
+    one.add_argument("--pitch", default=f"{DEFAULT_TRACKS * MET1_PITCH:.2f}")
+    one.add_argument("--drive", default="1")
+    one.add_argument("--style", default="cmos")
+    one.add_argument("--function", default="inv")
+    one.add_argument("--out", default="build/slice")
+
+    whole = commands.add_parser("library", help="build every shipped cell")
+    whole.add_argument("--out", default="build")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "slice":
+            cell = check_slice(parse_pitch(args.pitch), parse_drive(args.drive),
+                               args.style, args.function)
+            paths = build_cell(cell, Path(args.out))
+            for kind, path in paths.items():
+                print(f"{kind:4} {path}")
+        else:
+            build_library(Path(args.out))
+    except ArgumentError as error:
+        print(f"lekvane: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

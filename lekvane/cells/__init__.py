@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# cells/__init__.py    Circuit descriptions of the slices
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from lekvane.tech import devices
+from lekvane.tech.frame import DEFAULT_TRACKS
+
+STYLES = ("cmos",)
+FUNCTIONS = ("inv", "buf")
+PORTS = ("A", "Y", "VDD", "VSS")
+
+
+class CellError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Devices and stages
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float
+    length: float
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One inverting stage: a pull-down and a pull-up sharing input and output."""
+
+    index: int
+    input: str
+    output: str
+    drive: int
+    style: str
+    pull_down: Transistor
+    pull_up: Transistor
+
+    @property
+    def transistors(self) -> tuple[Transistor, Transistor]:
+        return (self.pull_down, self.pull_up)
+
+
+def cmos_stage(index: int, input: str, output: str, drive: int) -> Stage:
+    unit = devices.UNIT
+    pull_down = Transistor(
+        name=f"MN{index}",
+        model=devices.NFET_LVT,
+        drain=output,
+        gate=input,
+        source="VSS",
+        body="VSS",
+        width=unit["n_width"],
+        length=unit["n_length"],
+        fingers=unit["n_fingers"] * drive,
+    )
+    pull_up = Transistor(
+        name=f"MP{index}",
+        model=devices.PFET,
+        drain=output,
+        gate=input,
+        source="VDD",
+        body="VDD",
+        width=unit["p_width"],
+        length=unit["p_length"],
+        fingers=unit["p_fingers"] * drive,
+    )
+    return Stage(index, input, output, drive, "cmos", pull_down, pull_up)
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    function: str
+    style: str
+    drive: int
+    stages: tuple[Stage, ...]
+    tracks: int = DEFAULT_TRACKS
+    ports: tuple[str, ...] = field(default=PORTS)
+
+    @property
+    def transistors(self) -> list[Transistor]:
+        return [device for stage in self.stages for device in stage.transistors]
+
+    @property
+    def logic(self) -> str:
+        return "!A" if self.function == "inv" else "A"
+
+
+def cell_name(function: str, drive: int, style: str = "cmos") -> str:
+    prefix = {"cmos": "", "pseudo": "pn"}[style]
+    return f"lekvane__{prefix}{function}_{drive}"
+
+
+def make_cell(function: str, drive: int, style: str = "cmos",
+              tracks: int = DEFAULT_TRACKS, name: str | None = None) -> Cell:
+    if style not in STYLES:
+        raise CellError(f"style must be one of {', '.join(STYLES)}, got {style!r}")
+    if function not in FUNCTIONS:
+        raise CellError(f"function must be one of {', '.join(FUNCTIONS)}, got {function!r}")
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise CellError(f"drive must be a whole number of 1 or more, got {drive!r}")
+
+    if function == "inv":
+        stages = (cmos_stage(0, "A", "Y", drive),)
+    else:
+        # A buffer needs a first stage of at least drive 1 and
+        # at most a quarter of the output drive.
+        first = max(1, drive // 4)
+        stages = (cmos_stage(0, "A", "mid", first), cmos_stage(1, "mid", "Y", drive))
+
+    return Cell(
+        name=name or cell_name(function, drive, style),
+        function=function,
+        style=style,
+        drive=drive,
+        stages=stages,
+        tracks=tracks,
+    )
+
+
+# ----------------------------------------------------------------------------
+# Shipped library
+# ----------------------------------------------------------------------------
+
+def library() -> list[Cell]:
+    return [
+        make_cell("inv", 1),
+        make_cell("inv", 4),
+    ]
