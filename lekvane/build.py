@@ -50,10 +50,27 @@ def check_slice(pitch: float, drive, style: str, function: str) -> Cell:
         raise ArgumentError(f"--drive must be a whole number of 1 or more, got {drive!r}")
     try:
         cell = make_cell(function, drive, style, tracks)
-        draw(cell)
-    except (CellError, LayoutError) as error:
+    except CellError as error:
         raise ArgumentError(str(error)) from error
+    try:
+        draw(cell)
+    except LayoutError as error:
+        largest = largest_drive(function, style, tracks)
+        raise ArgumentError(
+            f"--drive {drive} cannot be drawn ({error}); legal drives for "
+            f"{style} {function} at {tracks} tracks are 1 to {largest}") from error
     return cell
+
+
+def largest_drive(function: str, style: str, tracks: int, ceiling: int = 256) -> int:
+    largest = 0
+    for drive in range(1, ceiling + 1):
+        try:
+            draw(make_cell(function, drive, style, tracks))
+        except LayoutError:
+            break
+        largest = drive
+    return largest
 
 
 # ----------------------------------------------------------------------------
@@ -94,7 +111,9 @@ def parse_pitch(text: str) -> float:
     try:
         return float(text)
     except ValueError:
-        raise ArgumentError(f"--pitch must be a number of um, got {text!r}")
+        raise ArgumentError(
+            f"--pitch must be a number of um, got {text!r}; legal values are "
+            f"{MIN_TRACKS * MET1_PITCH:.2f} um and up in steps of {MET1_PITCH} um")
 
 
 def main(argv: list[str] | None = None) -> int:

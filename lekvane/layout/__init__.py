@@ -14,6 +14,13 @@ from lekvane.tech.layers import LAYERS
 
 def component(cell: Cell) -> gf.Component:
     shapes, _ = draw(cell)
+
+    # gdsfactory keeps one layout for the process, so a slice drawn again
+    # under the same name replaces the earlier one
+    stale = gf.kcl.layout.cell(cell.name)
+    if stale is not None:
+        gf.kcl.delete_cell(stale.cell_index())
+
     result = gf.Component(cell.name)
     for name, region in shapes.merged().items():
         result.shapes(result.kcl.layer(*LAYERS[name])).insert(region)

@@ -8,10 +8,10 @@ PFET     = "sky130_fd_pr__pfet_01v8"
 
 # CMOS unit (um), set by the unit sizing study
 UNIT = dict(
-    n_width   = 0.65,
+    n_width   = 0.515,
     n_fingers = 2,
     n_length  = 0.15,
     p_width   = 0.42,
     p_fingers = 1,
-    p_length  = 0.15,
+    p_length  = 0.155,
 )

@@ -1,8 +1,7 @@
-"""The "lekvane" gdsfactory PDK: kit layers and the li1/met1/met2 cross-sections.
+# ----------------------------------------------------------------------------
+# pdk.py    gdsfactory PDK with kit layers and wires
+# ----------------------------------------------------------------------------
 
-gdsfactory builds components only under an active PDK (else it tries to import the module
-named by $PDK, "sky130A", and fails), so layout code calls activate() first.
-"""
 from __future__ import annotations
 
 import functools
@@ -16,23 +15,28 @@ from lekvane.tech.layers import LAYERS
 
 
 def enum_name(name: str) -> str:
-    """LayerMap member name of a kit layer: "li1.drawing" -> "LI1_DRAWING"."""
+    """LayerMap member name of a kit layer ("li1.drawing" becomes "LI1_DRAWING")."""
     return name.upper().replace(".", "_")
 
 
 @functools.cache
 def build() -> gf.Pdk:
-    members = {enum_name(n): v for n, v in LAYERS.items()}
+    members = {enum_name(name): gds for name, gds in LAYERS.items()}
     if len(members) != len(LAYERS):
         raise ValueError("two kit layer names map to one LayerMap member name")
-    layer_map = types.new_class("LekvaneLayerMap", (LayerMap,),
-                                exec_body=lambda ns: [ns.__setitem__(k, v) for k, v in members.items()])
-    return gf.Pdk(name="lekvane", layers=layer_map, cells={},
-                  cross_sections={"li1": xsections.li1, "met1": xsections.met1, "met2": xsections.met2})
+
+    def fill_namespace(namespace):
+        for member, gds in members.items():
+            namespace[member] = gds
+
+    layer_map = types.new_class("LekvaneLayerMap", (LayerMap,), exec_body=fill_namespace)
+    cross_sections = {"li1": xsections.li1, "met1": xsections.met1, "met2": xsections.met2}
+    return gf.Pdk(name="lekvane", layers=layer_map, cells={}, cross_sections=cross_sections)
 
 
 def activate() -> gf.Pdk:
-    """Build (once) and activate the lekvane PDK; returns it."""
+    # Layout code must call this before building any component. With no active
+    # PDK, gdsfactory imports the module named by $PDK (sky130A), which does not exist.
     pdk = build()
     pdk.activate()
     return pdk

@@ -1,13 +1,7 @@
-"""SKY130 design rules the layout uses, in um (um^2 for areas), keyed by the kit's rule names.
+# ----------------------------------------------------------------------------
+# rules.py    Design rule values by kit rule name
+# ----------------------------------------------------------------------------
 
-Hand-kept.  SOURCE says where each value is checked (`compare_with_kit`, run by the tests):
-"klayout" = the text after the last colon of the output() message in
-$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc, used wherever that deck has the rule;
-"magic" = the first DRC statement of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech whose
-message ends in "(NAME)" (values there are in 1 nm: cifoutput scalefactor 10 nm / drc
-scalefactor 10).  Where Magic gives several values under one name, the first is the one for
-ordinary (non-SRAM, non-SONOS, non-MV) devices; the others are noted below.
-"""
 from __future__ import annotations
 
 import os
@@ -15,112 +9,136 @@ import re
 from pathlib import Path
 
 from lekvane.tech.gen_layers import KIT, MAGIC_TECH, KitError, kit_text
-from lekvane.tech.gen_layers import pdk_root as _kit_root
+from lekvane.tech.gen_layers import pdk_root as find_kit_root
 
 KLAYOUT_DRC = f"{KIT}/libs.tech/klayout/drc/{KIT}_mr.drc"
 
-_K, _M, _C = "klayout", "magic", "cif"
+KLAYOUT = "klayout"
+MAGIC   = "magic"
+CIF     = "cif"
 
-# Output layer whose first grow in the cifoutput section gives a "cif" rule
+# Output layer whose first grow gives each CIF rule
 CIF_LAYERS = {"lvtn.4b": "LVTN", "npc.poly_contact": "NPC"}
+
+
+# ----------------------------------------------------------------------------
+# Rule table
+# ----------------------------------------------------------------------------
+
+# Values are in um (um^2 for areas). A rule is checked against the KLayout
+# deck wherever the deck has it, and otherwise against the first Magic drc
+# statement whose message ends in its name.
 _TABLE: list[tuple[str, float, str]] = [
     # poly
-    ("poly.1a", 0.15, _K),        # min poly width
-    ("poly.2", 0.21, _K),         # min poly spacing
-    ("poly.4", 0.075, _M),        # poly (non-gate) spacing to diffusion
-    ("poly.5", 0.055, _M),        # poly (non-gate) spacing to tap
-    ("poly.7", 0.25, _M),         # diffusion extension beyond gate
-    ("poly.8", 0.13, _M),         # poly endcap beyond gate (0.11 for SRAM core FETs)
+    ("poly.1a",          0.15,   KLAYOUT),   # min poly width
+    ("poly.2",           0.21,   KLAYOUT),   # min poly spacing
+    ("poly.4",           0.075,  MAGIC),     # poly (non-gate) spacing to diffusion
+    ("poly.5",           0.055,  MAGIC),     # poly (non-gate) spacing to tap
+    ("poly.7",           0.25,   MAGIC),     # diffusion extension beyond gate
+    ("poly.8",           0.13,   MAGIC),     # poly endcap beyond gate (0.11 for SRAM core FETs)
     # diff / tap
-    ("difftap.1_a", 0.15, _K),    # min diff width (periphery)
-    ("difftap.3", 0.27, _K),      # min diff/tap spacing
-    ("diff/tap.2", 0.42, _M),     # min transistor width (0.36 in standard cells)
-    ("diff/tap.8", 0.18, _M),     # nwell enclosure of p-diffusion
-    ("diff/tap.9", 0.34, _M),     # n-diffusion spacing to nwell
-    ("diff/tap.10", 0.18, _M),    # nwell enclosure of n-tap
-    ("diff/tap.11", 0.13, _M),    # p-tap spacing to nwell
+    ("difftap.1_a",      0.15,   KLAYOUT),   # min diff width (periphery)
+    ("difftap.3",        0.27,   KLAYOUT),   # min diff/tap spacing
+    ("diff/tap.2",       0.42,   MAGIC),     # min transistor width (0.36 in standard cells)
+    ("diff/tap.8",       0.18,   MAGIC),     # nwell enclosure of p-diffusion
+    ("diff/tap.9",       0.34,   MAGIC),     # n-diffusion spacing to nwell
+    ("diff/tap.10",      0.18,   MAGIC),     # nwell enclosure of n-tap
+    ("diff/tap.11",      0.13,   MAGIC),     # p-tap spacing to nwell
     # licon
-    ("licon.2", 0.17, _K),        # min licon spacing
-    ("licon.3", 0.17, _K),        # min licon width
-    ("licon.4", 0.09, _K),        # licon on diff spacing to npc
-    ("licon.5a", 0.04, _M),       # diffusion enclosure of diff contact
-    ("licon.5c", 0.06, _M),       # diffusion enclosure of diff contact, in one direction
-    ("licon.7", 0.12, _M),        # tap enclosure of tap contact, in one direction
-    ("licon.8", 0.05, _M),        # poly enclosure of poly contact
-    ("licon.8a", 0.08, _M),       # poly enclosure of poly contact, in one direction
-    ("licon.11", 0.055, _M),      # diff contact spacing to gate (0.05 std-cell, 0.04 SRAM, 0.075 SONOS)
-    ("licon.14", 0.19, _M),       # poly contact spacing to diffusion
+    ("licon.2",          0.17,   KLAYOUT),   # min licon spacing
+    ("licon.3",          0.17,   KLAYOUT),   # min licon width
+    ("licon.4",          0.09,   KLAYOUT),   # licon on diff spacing to npc
+    ("licon.5a",         0.04,   MAGIC),     # diffusion enclosure of diff contact
+    ("licon.5c",         0.06,   MAGIC),     # diffusion enclosure of diff contact, in one direction
+    ("licon.7",          0.12,   MAGIC),     # tap enclosure of tap contact, in one direction
+    ("licon.8",          0.05,   MAGIC),     # poly enclosure of poly contact
+    ("licon.8a",         0.08,   MAGIC),     # poly enclosure of poly contact, in one direction
+    ("licon.11",         0.055,  MAGIC),     # diff contact spacing to gate (0.05 std-cell, 0.04 SRAM, 0.075 SONOS)
+    ("licon.14",         0.19,   MAGIC),     # poly contact spacing to diffusion
     # li1
-    ("li.1", 0.17, _K),           # min li width
-    ("li.3", 0.17, _K),           # min li spacing
-    ("li.5", 0.08, _K),           # li enclosure of licon on 2 adjacent edges
-    ("li.6", 0.0561, _K),         # min li area (um^2)
+    ("li.1",             0.17,   KLAYOUT),   # min li width
+    ("li.3",             0.17,   KLAYOUT),   # min li spacing
+    ("li.5",             0.08,   KLAYOUT),   # li enclosure of licon on 2 adjacent edges
+    ("li.6",             0.0561, KLAYOUT),   # min li area (um^2)
     # mcon
-    ("ct.1_a", 0.17, _K),         # mcon width
-    ("ct.2", 0.19, _K),           # min mcon spacing
+    ("ct.1_a",           0.17,   KLAYOUT),   # mcon width
+    ("ct.2",             0.19,   KLAYOUT),   # min mcon spacing
     # met1
-    ("m1.1", 0.14, _K),           # min met1 width
-    ("m1.2", 0.14, _K),           # min met1 spacing
-    ("791_m1.4", 0.03, _K),       # met1 enclosure of mcon
-    ("m1.5", 0.06, _K),           # met1 enclosure of mcon on 2 adjacent edges
-    ("m1.6", 0.083, _K),          # min met1 area (um^2)
+    ("m1.1",             0.14,   KLAYOUT),   # min met1 width
+    ("m1.2",             0.14,   KLAYOUT),   # min met1 spacing
+    ("791_m1.4",         0.03,   KLAYOUT),   # met1 enclosure of mcon
+    ("m1.5",             0.06,   KLAYOUT),   # met1 enclosure of mcon on 2 adjacent edges
+    ("m1.6",             0.083,  KLAYOUT),   # min met1 area (um^2)
     # via
-    ("via.1a_a", 0.15, _K),       # via width
-    ("via.2", 0.17, _K),          # min via spacing
-    ("via.4a", 0.055, _K),        # met1 enclosure of 0.15 via
-    ("via.5a", 0.085, _K),        # met1 enclosure of 0.15 via on 2 adjacent edges
+    ("via.1a_a",         0.15,   KLAYOUT),   # via width
+    ("via.2",            0.17,   KLAYOUT),   # min via spacing
+    ("via.4a",           0.055,  KLAYOUT),   # met1 enclosure of 0.15 via
+    ("via.5a",           0.085,  KLAYOUT),   # met1 enclosure of 0.15 via on 2 adjacent edges
     # met2
-    ("m2.1", 0.14, _K),           # min met2 width
-    ("m2.2", 0.14, _K),           # min met2 spacing
-    ("m2.4", 0.055, _K),          # met2 enclosure of via
-    ("m2.5", 0.085, _K),          # met2 enclosure of via on 2 adjacent edges
-    ("m2.6", 0.0676, _K),         # min met2 area (um^2)
+    ("m2.1",             0.14,   KLAYOUT),   # min met2 width
+    ("m2.2",             0.14,   KLAYOUT),   # min met2 spacing
+    ("m2.4",             0.055,  KLAYOUT),   # met2 enclosure of via
+    ("m2.5",             0.085,  KLAYOUT),   # met2 enclosure of via on 2 adjacent edges
+    ("m2.6",             0.0676, KLAYOUT),   # min met2 area (um^2)
     # implants, npc
-    ("nsdm.1", 0.38, _K),         # min nsdm spacing
-    ("nsdm.2", 0.38, _K),         # min nsdm width
-    ("psdm.1", 0.38, _K),         # min psdm spacing
-    ("psdm.2", 0.38, _K),         # min psdm width
-    ("nsd.5a", 0.125, _M),        # n+ implant at a butted p-diff/n-tap junction (Magic: spacing across it)
-    ("nsd.5b", 0.125, _M),
-    ("psd.5a", 0.125, _M),        # p+ implant at a butted n-diff/p-tap junction (Magic: spacing across it)
-    ("psd.5b", 0.125, _M),
-    ("npc.1", 0.27, _K),          # min npc width
-    ("npc.2", 0.27, _K),          # min npc spacing
+    ("nsdm.1",           0.38,   KLAYOUT),   # min nsdm spacing
+    ("nsdm.2",           0.38,   KLAYOUT),   # min nsdm width
+    ("psdm.1",           0.38,   KLAYOUT),   # min psdm spacing
+    ("psdm.2",           0.38,   KLAYOUT),   # min psdm width
+    ("nsd.5a",           0.125,  MAGIC),     # n+ implant at a butted p-diff/n-tap junction (Magic: spacing across it)
+    ("nsd.5b",           0.125,  MAGIC),
+    ("psd.5a",           0.125,  MAGIC),     # p+ implant at a butted n-diff/p-tap junction (Magic: spacing across it)
+    ("psd.5b",           0.125,  MAGIC),
+    ("npc.1",            0.27,   KLAYOUT),   # min npc width
+    ("npc.2",            0.27,   KLAYOUT),   # min npc spacing
     # threshold implants
-    ("lvtn.1a", 0.38, _K),        # min lvtn width
-    ("lvtn.2", 0.38, _K),         # min lvtn spacing
-    ("lvtn.3a", 0.36, _M),        # lvtn spacing to non-LVT FET
-    ("lvtn.9", 0.74, _M),         # lvtn spacing to hvtp
-    ("hvtp.1", 0.38, _K),         # min hvtp width
-    ("hvtp.2", 0.38, _K),         # min hvtp spacing
-    ("hvtp.4", 0.36, _M),         # hvtp spacing to non-HVT pFET
+    ("lvtn.1a",          0.38,   KLAYOUT),   # min lvtn width
+    ("lvtn.2",           0.38,   KLAYOUT),   # min lvtn spacing
+    ("lvtn.3a",          0.36,   MAGIC),     # lvtn spacing to non-LVT FET
+    ("lvtn.9",           0.74,   MAGIC),     # lvtn spacing to hvtp
+    ("hvtp.1",           0.38,   KLAYOUT),   # min hvtp width
+    ("hvtp.2",           0.38,   KLAYOUT),   # min hvtp spacing
+    ("hvtp.4",           0.36,   MAGIC),     # hvtp spacing to non-HVT pFET
     # nwell
-    ("nwell.1", 0.84, _K),        # min nwell width
-    ("nwell.2a", 1.27, _K),       # min nwell spacing
+    ("nwell.1",          0.84,   KLAYOUT),   # min nwell width
+    ("nwell.2a",         1.27,   KLAYOUT),   # min nwell spacing
     # grown by Magic's GDS output, checked there
-    ("lvtn.4b", 0.18, _C),        # lvtn enclosure of an LVT gate
-    ("npc.poly_contact", 0.10, _C),  # npc enclosure of a poly contact
+    ("lvtn.4b",          0.18,   CIF),       # lvtn enclosure of an LVT gate
+    ("npc.poly_contact", 0.10,   CIF),       # npc enclosure of a poly contact
 ]
-RULES: dict[str, float] = {n: v for n, v, _ in _TABLE}
-SOURCE: dict[str, str] = {n: s for n, _, s in _TABLE}
+
+RULES: dict[str, float] = {name: value for name, value, _ in _TABLE}
+SOURCE: dict[str, str] = {name: source for name, _, source in _TABLE}
+
+
+# ----------------------------------------------------------------------------
+# Kit readers
+# ----------------------------------------------------------------------------
+
+DECK_OUTPUT   = re.compile(r"""\.output\(\s*(["'])(.+?)\1\s*,\s*(["'])(.*?)\3\s*\)""")
+DECK_VALUE    = re.compile(r"\s*(\d+(?:\.\d+)?)\s*um(?:²|\^2)?\s*")
+DRC_STATEMENT = re.compile(r'\s*(width|spacing|surround|overhang|extend|edge4way|area)\s([^"]*)"([^"]*)"?\s*$')
+MESSAGE_NAME  = re.compile(r"\(([^()]+)\)\s*$")
 
 
 def klayout_rules(path: str | os.PathLike) -> dict[str, list[float | None]]:
-    """Rule name -> value(s) from the deck's output("NAME", "... : VALUEum") lines (None: no value)."""
+    """Map each output() rule name to the values after the last colon of its messages."""
     rules: dict[str, list[float | None]] = {}
     for line in kit_text(Path(path)).splitlines():
-        m = re.search(r"""\.output\(\s*(["'])(.+?)\1\s*,\s*(["'])(.*?)\3\s*\)""", line)
-        if m and not line.lstrip().startswith("#"):
-            v = re.fullmatch(r"\s*(\d+(?:\.\d+)?)\s*um(?:²|\^2)?\s*", m[4].rsplit(":", 1)[-1])
-            rules.setdefault(m[2], []).append(float(v[1]) if v else None)
+        if line.lstrip().startswith("#"):
+            continue
+        match = DECK_OUTPUT.search(line)
+        if not match:
+            continue
+        value = DECK_VALUE.fullmatch(match[4].rsplit(":", 1)[-1])
+        rules.setdefault(match[2], []).append(float(value[1]) if value else None)
     if not rules:
         raise KitError(f"{path}: no .output(\"rule\", \"...\") lines: not a KLayout DRC deck")
     return rules
 
 
 def magic_rules(path: str | os.PathLike) -> dict[str, list[float]]:
-    """Rule name -> values, in file order, from the drc section's width/spacing/surround/
-    overhang/extend/edge4way/area statements whose message ends in "(NAME)"."""
+    """Map each name ending a drc statement message to its values in um, in file order."""
     text = kit_text(Path(path))
     cif = re.search(r"^cifoutput\s*$.*?^\s*scalefactor\s+(\d+)\s+nanometers", text, re.M | re.S)
     drc = re.search(r"^drc\s*$(.*?)^end\s*$", text, re.M | re.S)
@@ -128,24 +146,29 @@ def magic_rules(path: str | os.PathLike) -> dict[str, list[float]]:
     if not (cif and drc and scale):
         raise KitError(f"{path}: no cifoutput scalefactor or drc section with a scalefactor: "
                        "not a Magic tech file")
-    unit = int(cif[1]) / int(scale[1]) / 1000  # um per drc unit
+
+    # A drc unit is the cifoutput scalefactor (nm) divided by the drc
+    # scalefactor, which comes to 1 nm for sky130A.
+    unit = int(cif[1]) / int(scale[1]) / 1000
+
     rules: dict[str, list[float]] = {}
-    for st in re.sub(r"\\\n", " ", drc[1]).splitlines():
-        m = re.match(r'\s*(width|spacing|surround|overhang|extend|edge4way|area)\s([^"]*)"([^"]*)"?\s*$', st)
-        name = m and re.search(r"\(([^()]+)\)\s*$", m[3])
-        num = m and next((int(t) for t in m[2].split() if t.isdigit()), None)
-        if name and num is not None:
-            rules.setdefault(name[1].strip(), []).append(round(num * unit ** (2 if m[1] == "area" else 1), 9))
+    for statement in re.sub(r"\\\n", " ", drc[1]).splitlines():
+        match = DRC_STATEMENT.match(statement)
+        if not match:
+            continue
+        keyword, operands, message = match.groups()
+        name = MESSAGE_NAME.search(message)
+        number = next((int(word) for word in operands.split() if word.isdigit()), None)
+        if name and number is not None:
+            power = 2 if keyword == "area" else 1
+            rules.setdefault(name[1].strip(), []).append(round(number * unit**power, 9))
     if not rules:
         raise KitError(f"{path}: drc section has no rule statements")
     return rules
 
 
 def cif_grows(path: str | os.PathLike) -> dict[str, float]:
-    """First grow (um) after each `layer NAME` of the first cifoutput style.
-
-    The style's distances are in nanometers when its scalefactor line says so.
-    """
+    """First grow (um) after each layer line of the first cifoutput style."""
     text = kit_text(Path(path))
     body = re.search(r"^cifoutput\s*$.*?^\s*style\s[^\n]*\n(.*?)(?=^\s*style\s|^end\s*$)",
                      text, re.M | re.S)
@@ -168,42 +191,54 @@ def cif_grows(path: str | os.PathLike) -> dict[str, float]:
     return grows
 
 
-def compare_with_kit(pdk_root: str | os.PathLike | None = None) -> list[str]:
-    """Mismatches between RULES/SOURCE and the kit under pdk_root ($PDK_ROOT by default).
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
 
-    Raises KitError if a kit file is missing, empty or garbled."""
-    root = _kit_root(pdk_root)
-    kdeck, mtech = root / KLAYOUT_DRC, root / MAGIC_TECH
-    kl, mg = klayout_rules(kdeck), magic_rules(mtech)
-    out = [f"{n}: in SOURCE but not in RULES" for n in SOURCE if n not in RULES]
-    for name, want in RULES.items():
-        src = SOURCE.get(name)
-        kvals = {v for v in kl.get(name, []) if v is not None}
-        if src == "klayout":
-            if name not in kl:
-                out.append(f"{name}: not in {kdeck}")
+def compare_with_kit(pdk_root: str | os.PathLike | None = None) -> list[str]:
+    """List the mismatches with the kit, raising KitError for a bad kit file."""
+    root = find_kit_root(pdk_root)
+    deck = root / KLAYOUT_DRC
+    tech = root / MAGIC_TECH
+    deck_rules = klayout_rules(deck)
+    tech_rules = magic_rules(tech)
+    problems = [f"{name}: in SOURCE but not in RULES" for name in SOURCE if name not in RULES]
+
+    for name, expected in RULES.items():
+        source = SOURCE.get(name)
+        deck_values = {value for value in deck_rules.get(name, []) if value is not None}
+
+        if source == KLAYOUT:
+            if name not in deck_rules:
+                problems.append(f"{name}: not in {deck}")
                 continue
-            if len(kvals) != 1:
-                out.append(f"{name}: {kdeck} gives {sorted(kvals) or 'no value'}, not one value")
+            if len(deck_values) != 1:
+                problems.append(f"{name}: {deck} gives {sorted(deck_values) or 'no value'}, not one value")
                 continue
-            got, where = kvals.pop(), kdeck
-        elif src == "magic":
-            if kvals:
-                out.append(f"{name}: marked magic but {kdeck} has it ({sorted(kvals)})")
-            if name not in mg:
-                out.append(f"{name}: not in the drc section of {mtech}")
+            found, where = deck_values.pop(), deck
+
+        elif source == MAGIC:
+            if deck_values:
+                problems.append(f"{name}: marked magic but {deck} has it ({sorted(deck_values)})")
+            if name not in tech_rules:
+                problems.append(f"{name}: not in the drc section of {tech}")
                 continue
-            got, where = mg[name][0], mtech
-        elif src == "cif":
-            grows = cif_grows(mtech)
+            # Magic lists the value for ordinary devices first, ahead of the
+            # SRAM, SONOS and MV variants.
+            found, where = tech_rules[name][0], tech
+
+        elif source == CIF:
+            grows = cif_grows(tech)
             layer = CIF_LAYERS.get(name)
             if layer not in grows:
-                out.append(f"{name}: no first grow of {layer} in the cifoutput section of {mtech}")
+                problems.append(f"{name}: no first grow of {layer} in the cifoutput section of {tech}")
                 continue
-            got, where = grows[layer], mtech
+            found, where = grows[layer], tech
+
         else:
-            out.append(f"{name}: SOURCE is {src!r}, not 'klayout', 'magic' or 'cif'")
+            problems.append(f"{name}: SOURCE is {source!r}, not 'klayout', 'magic' or 'cif'")
             continue
-        if abs(got - want) > 1e-9:
-            out.append(f"{name}: RULES has {want} but {where} says {got}")
-    return out
+
+        if abs(found - expected) > 1e-9:
+            problems.append(f"{name}: RULES has {expected} but {where} says {found}")
+    return problems

@@ -1,4 +1,7 @@
-"""gdsfactory cross-sections for li1, met1 and met2 wires: kit minimum width by default."""
+# ----------------------------------------------------------------------------
+# xsections.py    Wire cross-sections for li1, met1 and met2
+# ----------------------------------------------------------------------------
+
 from __future__ import annotations
 
 from gdsfactory.cross_section import CrossSection, cross_section
@@ -6,24 +9,26 @@ from gdsfactory.cross_section import CrossSection, cross_section
 from lekvane.tech.layers import LAYERS
 from lekvane.tech.rules import RULES
 
-_SPEC = {"li1": "li.1", "met1": "m1.1", "met2": "m2.1"}  # metal -> its min-width rule
+# Minimum width rule of each metal
+WIDTH_RULE = {"li1": "li.1", "met1": "m1.1", "met2": "m2.1"}
 
 
-def _xs(metal: str, width: float | None) -> CrossSection:
-    minimum = RULES[_SPEC[metal]]
+def _wire(metal: str, width: float | None) -> CrossSection:
+    rule = WIDTH_RULE[metal]
+    minimum = RULES[rule]
     width = minimum if width is None else width
     if width < minimum - 1e-9:
-        raise ValueError(f"{metal} width {width} um is below {_SPEC[metal]} minimum {minimum} um")
+        raise ValueError(f"{metal} width {width} um is below {rule} minimum {minimum} um")
     return cross_section(width=width, layer=LAYERS[f"{metal}.drawing"])
 
 
 def li1(width: float | None = None) -> CrossSection:
-    return _xs("li1", width)
+    return _wire("li1", width)
 
 
 def met1(width: float | None = None) -> CrossSection:
-    return _xs("met1", width)
+    return _wire("met1", width)
 
 
 def met2(width: float | None = None) -> CrossSection:
-    return _xs("met2", width)
+    return _wire("met2", width)

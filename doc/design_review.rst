@@ -1,0 +1,232 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Design review findings and their cover
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings of the first review
+===============================
+
+The design review raised ten findings against the architecture before any
+layout was drawn. Each is restated below with the case that fails, its
+severity, the fix now in the design and the test or sign-off run that covers
+it. Where the covering test or run is not built yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - blocker
+     - Every kit cell paints nsdm 0.19 um across its VSS edge and psdm 0.19 um
+       across its VDD edge. A tap under a rail then lies in the opposite
+       implant next to a kit cell (an n-tap under VDD sits in psdm and is read
+       as a p-tap in the n-well). Moving the taps clear of the bands inside
+       the device rows, as the kit's tap cell does, leaves 0.69 um for
+       W_n + W_p, less than two minimum devices.
+     - The frame takes the unithd edge lines and every slice carries one tap
+       column at its left edge, clear of the edge bands (doc/slice_frame.rst).
+     - tests/test_frame.py (frame against the kit's edge lines). ``signoff
+       run`` drc and abutment with kit cells on lekvane__inv_1 and
+       lekvane__inv_4, which pass.
+   * - 2
+     - blocker
+     - Timing-driven global placement in the flow runs remove_buffers, which
+       deletes every Y = A slice between a decoder net and a port, so the
+       routed check finds no lekvane__buf_2. Footprint matching on sky130hd
+       also lets repair swap one slice for another.
+     - dont_touch on every slice instance before global placement, and a
+       cell_footprint of its own for every slice.
+     - Not built yet. The ``signoff`` routed check, which needs every row cell
+       in the routed block, will cover it.
+   * - 3
+     - blocker
+     - A Monte Carlo study of 200 samples is 200 ngspice starts of about 8 s
+       each, repeated by the study, plus about 1,000 transient bisection steps
+       at supplies where a stage takes microseconds. A CI run would take about
+       three hours.
+     - Full swing is read from two DC operating points, with ten chain copies
+       in each of 30 samples. Studies read the results of ``signoff``, and the
+       budget is counted in ngspice starts and printed for every stage.
+     - Not built yet. The stage times that .ci/run prints on every run will
+       cover it.
+   * - 4
+     - blocker
+     - The pseudo-NMOS load was to be sized at the sf corner, but the installed
+       sf section lowers the nfet_01v8_lvt threshold by 27 mV and raises the
+       pfet_01v8 threshold magnitude by 37 mV. It is n-fast, the easiest case
+       for the low level, and a load that meets 10% there leaves the output
+       near the top rail at the other skewed corner.
+     - Both levels are bounded, the low level at the p-fast corner and the
+       high level at the n-fast corner. Corners are named by their measured
+       direction, and the supply floor is stated for each corner.
+     - Not built yet. The corner direction test of the device study and the
+       pseudo-NMOS level rows at both skewed corners will cover it.
+   * - 5
+     - major
+     - Equations 12 to 14 of "Computing With Subthreshold Leakage:
+       Device/Circuit/Architecture Co-Design for Ultralow-Power Subthreshold
+       Operation" (Section III-B) hold the pfet fully on. Applied to the
+       balanced CMOS lekvane__inv_1 they leave about 2% net discharge current
+       at 0.30 V and no crossing of Vdd/2 at 0.15 to 0.25 V, so the 25% bar
+       fails although the inverter switches. The extracted capacitors alone do
+       not give C_L.
+     - The equations are used as printed for lekvane__pninv_1. For
+       lekvane__inv_1 the pull-up gate follows the input. C_L is taken from
+       the devices' operating-point capacitances plus the wiring.
+     - Not built yet. A delay-integral test against each cell's extracted FO1
+       pair will cover it.
+   * - 6
+     - major
+     - The default gmin of ngspice (1e-12 S) adds 0.3 pA to a drain current at
+       0.3 V. That is 9 times the off current of a minimum nfet_01v8 and more
+       than a long pseudo-NMOS load supplies.
+     - gmin at most 1e-15 and abstol at most 1e-16 in every deck and in the
+       ``[spice]`` options of the sign-off. I_off is read in the source lead.
+     - Every deck the project writes sets gmin 1e-15 and abstol 1e-16
+       (lekvane/spice.py, tests/test_spice.py). The I_off rerun at gmin ten
+       times lower does not exist yet.
+   * - 7
+     - major
+     - The generator accepted any supply from 0.10 V, but no CMOS chain holds
+       full swing at 0.10 V and pseudo-NMOS chains fail below 0.17 V. The
+       characteriser would crash or write a meaningless table.
+     - A DC floor check at tt and the skewed corners runs before
+       characterisation. A supply below the floor is refused with nothing
+       written, and a slice with no crossing fails.
+     - Not built yet. Generator tests just below and just above the floor will
+       cover it.
+   * - 8
+     - major
+     - A yield bar of 99% over 200 samples passes a cell whose true yield is
+       98% with probability 0.24. At 0.30 V the CMOS chains never fail, so
+       every sample prints the same flag and ``signoff`` refuses the row.
+     - 300 chain draws per cell. CMOS passes with no failing draw at 0.25 V
+       and pseudo-NMOS with at most 8 at 0.40 V. Each draw also prints its
+       worst output level.
+     - Not built yet. The Monte Carlo ``[[spec]]`` rows will cover it.
+   * - 9
+     - major
+     - The tiled column had only GDS and CDL, so the logic and lef checks of
+       ``signoff`` cannot run on it, and a check that cannot run fails.
+     - The column also gets a structural Verilog model and a CLASS BLOCK LEF,
+       both committed and held equal to the rebuilt ones by ``[[rebuilt]]``.
+     - Not built yet. ``signoff`` on lekvane__column_mixed will cover it.
+   * - 10
+     - major
+     - A drive-1 unit balanced with a minimum pfet needs a 1.02 um lvt
+       pull-down, taller than one finger of the n-row.
+     - The finger limits are stated in doc/slice_frame.rst (0.515 um n,
+       0.675 um p). The unit folds the pull-down into two 0.515 um fingers and
+       lengthens the pfet to 0.155 um, as the unit sizing study
+       (doc/reports/unit_sizing.rst) chose.
+     - tests/test_layout.py (the unit fits the finger limits). ``signoff run``
+       lvs on lekvane__inv_1 and lekvane__inv_4, which passes.
+
+2. Cases from the second review
+===============================
+
+A second review raised the four cases below. None of them is covered yet, and
+each is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 40 24
+
+   * - No.
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - The supply floor ignores device mismatch.
+     - The floor will be the lowest supply at which seeded mismatch draws,
+       centred on the worst skewed corner, meet the yield bar of the spread
+       study.
+     - Not built yet, listed in signoff/pending.
+   * - 2
+     - Slices at other pitches or drives were never checked.
+     - The generator scales the rows at other pitches, and the 9-track frame
+       keeps every edge on the 5 nm grid. Generated slices of both styles at 9
+       tracks and larger pitches with drives not in the library, and a column
+       at one of those pitches, are to be added as row = false cells.
+     - Not built yet, listed. No slice other than lekvane__inv_1 and
+       lekvane__inv_4 is signed off.
+   * - 3
+     - One tap column cannot serve high drives. Latch-up rules need every
+       diffusion within 15 um of a tap (tap_distance_um of 15 in the limits
+       of ``signoff``), and a drive-64 slice spans about 28 um of fingers.
+     - The generator inserts a tap column wherever diffusion would otherwise
+       lie more than 15 um from a tap. Until it does, it refuses such a slice
+       (an inverter above drive 16), with nothing written.
+     - Refusal in place (tests/test_build.py). Inserted tap columns are not
+       built yet, listed. lekvane__clkbuf_16 needs them.
+   * - 4
+     - A chain can pass the yield bar while slices inside it miss their
+       levels.
+     - A draw fails if any of the 31 slice outputs is outside 10% of its rail
+       at either operating point, and the printed worst level is taken over
+       all of them.
+     - Not built yet, listed.
+
+3. Findings of the project
+==========================
+
+Layout work raised the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 18 20 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Found by
+     - Fix
+     - Covered by
+   * - 1
+     - major (blocker for abutment)
+     - The first frame drew the n-row from 0.235 to 0.965 um, the unithd
+       row's own lines. An lvtn enclosing the gates by 0.18 um then comes
+       within 0.19 um of the VSS edge and meets a flipped neighbour's lvtn
+       across the shared rail, which fails lvtn.1a or lvtn.2 wherever a kit
+       cell sits beside it. The nsdm over the top of the row comes closer than
+       0.38 um (nsdm.1) to the n-tap implant of sky130_fd_sc_hd__tapvpwrvgnd_1
+       at 1.395 um. The n-row is now 0.37 to 0.885 um, for the reasons given
+       in doc/slice_frame.rst.
+     - Abutment and drc faults of ``signoff run`` on the first layout
+       (lvtn.1a and lvtn.2 across the VSS edge, difftap and nsdm spacing).
+     - lekvane/tech/frame.py
+     - ``signoff`` abutment, which passes, and tests/test_frame.py.
+   * - 2
+     - major (blocker for abutment)
+     - The kit's cells paint hvtp from 1.25 um up to the VDD edge across their
+       width, and the slices' pfet_01v8 pull-ups can carry none. With a kit
+       cell beside a slice in one row and another beyond the same side edge
+       in the flipped row, the two kit cells' hvtp touch at a single corner
+       across the shared VDD rail, which fails hvtp.1 and hvtp.2.
+     - An abutment run of ``signoff`` on generated lekvane__buf_4 and
+       lekvane__inv_16 slices beside sky130_fd_sc_hd__dfxtp_1.
+     - A 0.38 um hvtp strip along the top edge of every slice and hvtp over
+       its tap column. The pull-up row now ends 0.18 um below the strip
+       (2.16 um), both rows draw their fingers at the bottom, and the signal
+       track moves to track 3 (1.19 um), in the gap between the rows.
+     - ``signoff`` abutment on lekvane__inv_1 and lekvane__inv_4, which
+       passes. The generated slices of that run are not in the sign-off
+       configuration yet (second review, case 2).
+   * - 3
+     - major
+     - The unit of two 0.65 um lvt fingers against one minimum pfet no longer
+       fits the 0.515 um n-row of finding 1. Two 0.515 um fingers leave the
+       pull-up 1.30 times stronger at 0.30 V.
+     - The frame's new n-row limit.
+     - The pfet is lengthened by 5 nm to 0.155 um, which brings the ratio to
+       about 1.04 at tt and 27 C.
+     - The unit sizing study and its tests (tests/test_study_unit.py), and
+       ``signoff`` lvs.

@@ -1,0 +1,253 @@
+.. ----------------------------------------------------------------------------
+.. slice_frame.rst    Slice frame edge lines, rows and tracks
+.. ----------------------------------------------------------------------------
+
+===========
+Slice frame
+===========
+
+1. Frame
+========
+
+Every slice is drawn in one frame, which fixes everything a slice shares with a
+neighbour at a junction. At the default pitch of 8 met1 tracks (2.72 um on the
+0.34 um met1 pitch) the frame follows the kit's unithd row, so a slice is a
+legal row cell that abuts sky130_fd_sc_hd cells and flipped copies of itself.
+The width is a whole number of 0.46 um unithd sites.
+
+All values below are in um at the default pitch, with x measured from the left
+edge and y from the VSS edge. W is the slice width. The values are kept in
+lekvane/tech/frame.py, and the generator in lekvane/layout/slice.py reads them
+from there.
+
+2. Rails and well
+=================
+
+The rails, their straps and the n-well run the full width of the slice, as
+listed below.
+
+=============  =====  =================  ================  ==========================
+Shape          Layer  x                  y                 Note
+=============  =====  =================  ================  ==========================
+VSS rail       met1   0 to W             -0.24 to 0.24     0.48 wide, centred on 0
+VDD rail       met1   0 to W             2.48 to 2.96      0.48 wide, centred on 2.72
+VSS strap      li1    0 to W             -0.085 to 0.085   0.17 wide
+VDD strap      li1    0 to W             2.635 to 2.805    0.17 wide
+Rail contacts  mcon   0.23 + 0.46 k      0 and 2.72        one in every site
+N-well         nwell  -0.19 to W + 0.19  1.305 to 2.91     0.19 beyond three edges
+=============  =====  =================  ================  ==========================
+
+Each rail is centred on its edge, so a neighbour flipped about that edge shares
+it. The well overhangs the top and both side edges by the same 0.19 um as the
+kit's cells and merges with theirs.
+
+3. Implants
+===========
+
+The implant shapes are listed below. Device implants run flush to the right
+edge, as the kit's cells paint theirs, so they merge with any neighbour's.
+
+==================  =====  ============  ===============  =========================
+Shape               Layer  x             y                Rule
+==================  =====  ============  ===============  =========================
+VSS edge band       nsdm   0 to W        -0.19 to 0.19    as the kit's cells
+VDD edge band       psdm   0 to W        2.53 to 2.91     as the kit's cells
+Pull-down implant   nsdm   0.45 to W     up to 1.01       nsd.5a, nsdm.1
+Pull-up implant     psdm   0.45 to W     1.36 and up      psd.5a, psdm.1
+p-tap implant       psdm   0 to 0.45     0.19 to 0.97     psd.5a
+n-tap implant       nsdm   0 to 0.45     1.395 to 2.53    nsd.5a
+Low-Vt implant      lvtn   gates ± 0.18  0.19 to 1.065    lvtn.4b, lvtn.1a, lvtn.2
+Top hvtp strip      hvtp   0 to W        2.34 to 2.72     hvtp.1, hvtp.4
+Tap column hvtp     hvtp   0 to 0.46     1.25 to 2.72     as the kit's tap cell
+==================  =====  ============  ===============  =========================
+
+The pull-downs are nfet_01v8_lvt devices. A single lvtn rectangle covers all of
+them with 0.18 um enclosure of the gates and stays at least 0.19 um (half of
+lvtn.2) inside every edge. An lvtn drawn flush with the VSS edge would meet a
+flipped neighbour's lvtn across the shared rail. Wherever a kit cell, which has
+no lvtn, then sits beside one of the two, the merged shape has a width neck or
+a corner-to-corner touch that fails lvtn.1a and lvtn.2.
+
+The pull-ups are plain pfet_01v8 devices, so the slice cannot carry the kit's
+full-width hvtp band over them. Every kit cell paints hvtp from y = 1.25 up to
+the VDD edge across its width, and without hvtp at its own top edge a slice
+would leave two kit cells' hvtp touching at a single corner across the shared
+VDD rail (a kit cell beside the slice in one row, and one in the flipped row
+beyond the same side edge). The slice therefore draws a 0.38 um hvtp strip
+(hvtp.1) along its whole top edge, which merges with any neighbour's hvtp in
+both rows, and it covers its tap column with hvtp as the kit's tap cell does.
+The strip keeps 0.18 um from the highest pull-up gate, which is the hvtp
+enclosure of a gate that the 0.36 um FET spacing of hvtp.4 counts on.
+
+4. Device rows
+==============
+
+The diffusion of every device lies inside one of the two rows below.
+
+=====  ================  ==============  ============
+Row    Devices           y               Finger width
+=====  ================  ==============  ============
+n-row  pull-down (nfet)  0.37 to 0.885   up to 0.515
+p-row  pull-up (pfet)    1.485 to 2.16   up to 0.675
+=====  ================  ==============  ============
+
+The top of the n-row is held at 0.885 because nsdm must enclose n-diffusion by
+0.125 um (nsd.5a), which puts the nsdm top at 1.01. That nsdm must keep 0.38 um
+(nsdm.1) from the n-tap implant of the kit's tap cell
+sky130_fd_sc_hd__tapvpwrvgnd_1, which starts at y = 1.395. The bottom of the
+n-row is held at 0.37 so that the lvtn, enclosing the gates by 0.18 um, ends
+0.19 um inside the VSS edge. The unithd row's own n-row starts at 0.235, and
+the slice gives up that strip to keep the lvtn clear of the edge.
+
+The bottom of the p-row is the well edge plus the 0.18 um n-well enclosure of
+p-diffusion (diff/tap.8). The pull-up psdm starts at 1.36, which keeps 0.38 um
+(psdm.1) from the tap cell's p-tap implant ending at 0.975 and still encloses
+the row by 0.125 um. The top of the p-row is 0.18 um below the hvtp strip.
+Both kinds of finger are drawn at the bottom of their row, so the gap between
+the rows, which holds the input contact and the output bar, is the same for
+every drive.
+
+A slice holds one tap column, so every diffusion must lie within 15 um of it
+(the latch-up reach). The generator refuses a slice that would need more,
+which is an inverter above drive 16 with the current unit.
+
+5. Tap column
+=============
+
+Every slice carries one tap column, one site (0.46 um) wide, at its left edge.
+Its shapes are given below, with the psdm around the p-tap and the nsdm around
+the n-tap.
+
+=====  =====  ==============  ==============  ===========  ==============
+Tap    Layer  x               y               Implant x    Implant y
+=====  =====  ==============  ==============  ===========  ==============
+p-tap  tap    0.135 to 0.305  0.315 to 0.845  0 to 0.45    0.19 to 0.97
+n-tap  tap    0.135 to 0.305  1.52 to 2.405   0 to 0.45    1.395 to 2.53
+=====  =====  ==============  ==============  ===========  ==============
+
+The p-tap sits in the n-row and the n-tap in the p-row, each joined to its rail
+strap in li1. The left tap edge at 0.135 um is half of difftap.3, so the taps
+of two slices mirrored about a side edge keep 0.27 um. The implant boundary at
+x = 0.45 encloses both the tap and the first device diffusion by 0.125 um, and
+that diffusion starts at x = 0.575, difftap.3 from the tap.
+
+The taps are kept clear of the edge bands. A tap under a rail would lie in the
+kit's opposite implant band wherever a kit cell abuts the slice (an n-tap under
+VDD would sit in psdm and be read as a p-tap in the n-well).
+
+6. Side edges
+=============
+
+Every shape other than the rails, li1 straps, wells and implants keeps at least
+half its spacing rule from the left and right edges, so any slice can abut any
+other slice or a kit cell. The clearances are given below.
+
+=========  =========  =========
+Layer      Clearance  Rule
+=========  =========  =========
+diff, tap  0.135      difftap.3
+poly       0.105      poly.2
+li1        0.085      li.3
+met1       0.07       m1.2
+=========  =========  =========
+
+7. Device columns and stages
+============================
+
+Source and drain contacts are placed in columns at the contacted pitch, which is
+the licon width (0.17) plus twice the contact-to-gate spacing of licon.11
+(0.055) plus the longer gate length of the stage. The current unit gives 0.435
+um. Gates are placed by their left edge, so both edges of a 0.155 um gate fall
+on the 5 nm grid.
+
+A stage draws two pull-down fingers for every pull-up finger. The pull-up
+fingers sit on gates 2 and 3 of every four, so each pair shares a VDD source
+and every p-diffusion island ends on drains. The gates of a stage are joined by
+a poly bar between the rows, and the input poly contact is placed in the first
+column with 0.10 um of npc around it. The drains are joined by an li1 bar on
+the signal track.
+
+8. Pins and signal track
+========================
+
+The signal track is the met1 track nearest the middle of the gap between the
+rows. At 8 tracks it is track 3 counted from zero, at y = 0.17 + 3 × 0.34 =
+1.19, the row the kit's cells use for their pins. The input poly contact and
+the output bar are centred on it, 0.19 um (licon.14) or more from both rows.
+The pins are listed below.
+
+====  =========  ===================================  ========================================
+Pin   Direction  Shapes                               Place
+====  =========  ===================================  ========================================
+A     input      li1 pin, mcon, 0.29 square met1 pad  first li1 column right of the tap column
+Y     output     li1 pin, mcon, 0.29 square met1 pad  rightmost li1 column
+VDD   power      met1 rail                            top edge
+VSS   ground     met1 rail                            bottom edge
+====  =========  ===================================  ========================================
+
+The pads of A and Y are centred on the signal track.
+
+9. Rules
+========
+
+The rules behind the frame are summarised below, with the names and values of
+lekvane/tech/rules.py.
+
+================  =====  ==================================================
+Rule              Value  Use in the frame
+================  =====  ==================================================
+difftap.3         0.27   tap to device diffusion, half at each side edge
+diff/tap.8        0.18   n-well over the p-row
+diff/tap.10       0.18   n-well over the n-tap
+nsd.5a            0.125  nsdm around the n-row and the n-tap
+psd.5a            0.125  psdm around the p-row and the p-tap
+nsdm.1            0.38   n-row implant to the kit tap cell's n-tap implant
+psdm.1            0.38   p-row implant to the kit tap cell's p-tap implant
+hvtp.1            0.38   height of the top hvtp strip
+hvtp.4            0.36   pull-up gates 0.18 below the top hvtp strip
+licon.14          0.19   input contact to both rows
+lvtn.4b           0.18   lvtn around the pull-down gates
+lvtn.1a           0.38   lvtn width across a junction
+lvtn.2            0.38   lvtn inset of 0.19 from every edge
+licon.3           0.17   contact width in the contacted pitch
+licon.11          0.055  contact to gate in the contacted pitch
+npc.poly_contact  0.10   npc around the input poly contact
+poly.2            0.21   poly clearance at the side edges
+li.3              0.17   li1 clearance at the side edges
+m1.2              0.14   met1 clearance at the side edges
+m1.5              0.06   met1 pad around the pin mcon
+================  =====  ==================================================
+
+10. Other pitches
+=================
+
+A slice can be drawn at any whole number T of met1 tracks from 8 upwards. The
+extra height of (T − 8) × 0.34 um is split between the two rows. The well edge
+and every line tied to it move up by half of the extra (L below, snapped to the
+5 nm grid), lines tied to the VDD edge follow the pitch, and lines near the VSS
+edge stay. The lines that move are listed below.
+
+=================  ===========================  ==============
+Line               At T tracks                  At 9 tracks
+=================  ===========================  ==============
+Pitch              0.34 T                       3.06
+Well edge          1.305 + L                    1.475
+n-row              0.37 to 0.885 + L            0.37 to 1.055
+p-row              1.485 + L to pitch − 0.56    1.655 to 2.5  
+Pull-down nsdm     up to 1.01 + L               up to 1.18
+Pull-up psdm       from 1.36 + L                from 1.53
+p-tap              0.315 to 0.845 + L           0.315 to 1.015
+n-tap implant      from 1.395 + L               from 1.565
+n-tap              1.52 + L to pitch − 0.315    1.69 to 2.745
+VDD edge band      from pitch − 0.19            from 2.87
+Signal track       nearest the gap's middle     3 (y = 1.19)
+=================  ===========================  ==============
+
+Slices at more than 8 tracks are not row cells. Their LEF is CLASS BLOCK, and
+such a slice is listed in the sign-off configuration with row = false.
+
+11. Verification
+================
+
+The test tests/test_frame.py compares the frame's edge lines at the default
+pitch with the kit's row conventions read from the kit's GDS.

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# test_build.py    Slice command and library build
+# ----------------------------------------------------------------------------
+
+import gdsfactory as gf
+import pytest
+
+from lekvane.build import build_library, main
+from lekvane.cells import library
+
+KINDS = {"gds": "gds", "cdl": "cells", "lef": "lef"}
+
+
+@pytest.fixture(autouse=True)
+def fresh_layout():
+    # gdsfactory keeps one layout for the process and refuses a second cell
+    # of the same name, so it is emptied before every test.
+    gf.clear_cache()
+
+
+def views(out, name: str) -> dict[str, bool]:
+    return {kind: (out / folder / f"{name}.{kind}").is_file() for kind, folder in KINDS.items()}
+
+
+def slice_command(out, **options) -> list[str]:
+    args = {"pitch": "2.72", "drive": "1", **options}
+    return ["slice", *(w for key, value in args.items() for w in (f"--{key}", value)),
+            "--out", str(out)]
+
+
+# ----------------------------------------------------------------------------
+# Accepted commands
+# ----------------------------------------------------------------------------
+
+def test_slice_writes_views(tmp_path):
+    assert main(slice_command(tmp_path)) == 0
+    assert views(tmp_path, "lekvane__inv_1") == dict.fromkeys(KINDS, True)
+    lef = (tmp_path / "lef" / "lekvane__inv_1.lef").read_text()
+    assert "CLASS CORE ;" in lef and "SITE unithd ;" in lef
+
+
+def test_nine_tracks_is_a_block(tmp_path):
+    assert main(slice_command(tmp_path, pitch="3.06")) == 0
+    assert views(tmp_path, "lekvane__inv_1") == dict.fromkeys(KINDS, True)
+    lef = (tmp_path / "lef" / "lekvane__inv_1.lef").read_text()
+    assert "CLASS BLOCK ;" in lef and "SITE" not in lef
+    assert "SIZE" in lef and "BY 3.060 ;" in lef
+
+
+def test_same_slice_twice_in_one_process(tmp_path):
+    assert main(slice_command(tmp_path / "first")) == 0
+    assert main(slice_command(tmp_path / "second")) == 0
+    assert all(views(tmp_path / "second", "lekvane__inv_1").values())
+
+
+def test_library_build(tmp_path):
+    build_library(tmp_path)
+    for cell in library():
+        assert views(tmp_path, cell.name) == dict.fromkeys(KINDS, True)
+
+
+# ----------------------------------------------------------------------------
+# Refused commands
+# ----------------------------------------------------------------------------
+
+REFUSED = [
+    pytest.param({"pitch": "2.70"},      "--pitch",    "2.72",      id="pitch_off_track"),
+    pytest.param({"pitch": "2.38"},      "--pitch",    "2.72",      id="pitch_7_tracks"),
+    pytest.param({"pitch": "abc"},       "--pitch",    "2.72",      id="pitch_garbled"),
+    pytest.param({"drive": "0"},         "--drive",    "1 or more", id="drive_0"),
+    pytest.param({"drive": "1.5"},       "--drive",    "1 or more", id="drive_fraction"),
+    pytest.param({"drive": "x"},         "--drive",    "1 or more", id="drive_garbled"),
+    pytest.param({"drive": "17"},        "--drive",    "16",        id="drive_past_tap_reach"),
+    pytest.param({"style": "nmos"},      "--style",    "cmos",      id="style_unknown"),
+    pytest.param({"style": "pseudo"},    "--style",    "cmos",      id="style_no_generator"),
+    pytest.param({"function": "nand"},   "--function", "inv",       id="function_unknown"),
+]
+
+
+@pytest.mark.parametrize("options, argument, legal", REFUSED)
+def test_refused(tmp_path, capsys, options, argument, legal):
+    out = tmp_path / "out"
+    assert main(slice_command(out, **options)) == 2
+    message = capsys.readouterr().err
+    assert argument in message and legal in message
+    assert not out.exists() or not any(out.iterdir())

@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------------
+# test_layout.py    Drawn slices against frame, rules and description
+# ----------------------------------------------------------------------------
+
+from dataclasses import replace
+
+import klayout.db as kdb
+import pytest
+
+from lekvane.cells import Cell, library, make_cell
+from lekvane.layout.slice import LayoutError, draw
+from lekvane.tech.frame import SITE_WIDTH, frame
+from lekvane.tech.rules import RULES
+
+NM = 1000
+CELLS = library()
+IDS = [cell.name for cell in CELLS]
+
+# Half the spacing rule each layer keeps from the side edges
+EDGE_RULE = {
+    "diff.drawing":   "difftap.3",
+    "tap.drawing":    "difftap.3",
+    "poly.drawing":   "poly.2",
+    "li1.drawing":    "li.3",
+    "licon1.drawing": "licon.2",
+    "mcon.drawing":   "ct.2",
+    "met1.drawing":   "m1.2",
+}
+BANDS = ("nwell.drawing", "nsdm.drawing", "psdm.drawing", "hvtp.drawing")
+
+
+def nm(value: float) -> int:
+    return int(round(value * NM))
+
+
+def drawn(cell: Cell):
+    shapes, width = draw(cell)
+    return shapes.merged(), shapes.texts, width, frame(cell.tracks)
+
+
+def rails(layer: str, width: int, pitch: int, f) -> kdb.Region:
+    half = nm(f.rail_width if layer == "met1.drawing" else f.rail_strap_width) // 2
+    return kdb.Region([kdb.Box(0, y - half, width, y + half) for y in (0, pitch)])
+
+
+def gates(regions, f, row: str) -> list[kdb.Box]:
+    well = nm(f.well_bottom)
+    bottom, top = (-NM, well) if row == "n" else (well, 10 * NM)
+    channel = regions["poly.drawing"] & regions["diff.drawing"]
+    channel &= kdb.Region(kdb.Box(-NM, bottom, 100 * NM, top))
+    return sorted((polygon.bbox() for polygon in channel.each()), key=lambda box: box.left)
+
+
+def with_stage(cell: Cell, **changes) -> Cell:
+    stage = cell.stages[0]
+    pull_down = replace(stage.pull_down, **changes.get("pull_down", {}))
+    pull_up = replace(stage.pull_up, **changes.get("pull_up", {}))
+    return replace(cell, stages=(replace(stage, pull_down=pull_down, pull_up=pull_up),))
+
+
+# ----------------------------------------------------------------------------
+# Unit against the frame
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+def test_unit_fits_finger_limits(cell):
+    f = frame(cell.tracks)
+    for stage in cell.stages:
+        assert stage.pull_down.width <= f.n_finger_max + 1e-9
+        assert stage.pull_up.width <= f.p_finger_max + 1e-9
+        for device in stage.transistors:
+            assert device.width >= RULES["diff/tap.2"] - 1e-9
+            assert device.length >= RULES["poly.1a"] - 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Drawn slices
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, sites", list(zip(CELLS, [4, 10])), ids=IDS)
+def test_width_in_sites(cell, sites):
+    regions, _, width, f = drawn(cell)
+    assert width == sites * nm(SITE_WIDTH)
+    assert regions["prBoundary.boundary"].bbox() == kdb.Box(0, 0, width, nm(f.pitch))
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+def test_gates_match_description(cell):
+    regions, _, _, f = drawn(cell)
+    stage = cell.stages[0]
+    for row, device in (("n", stage.pull_down), ("p", stage.pull_up)):
+        found = gates(regions, f, row)
+        assert len(found) == device.fingers
+        assert {box.height() for box in found} == {nm(device.width)}
+        assert {box.width() for box in found} == {nm(device.length)}
+
+
+@pytest.mark.parametrize("cell", [*CELLS, make_cell("inv", 3, tracks=9)],
+                         ids=[*IDS, "inv_3_9_tracks"])
+def test_on_grid(cell):
+    regions, texts, _, _ = drawn(cell)
+    step = nm(0.005)
+    for layer, region in regions.items():
+        for polygon in region.each():
+            assert all(p.x % step == 0 and p.y % step == 0 for p in polygon.each_point_hull()), layer
+    assert all(x % step == 0 and y % step == 0 for _, _, x, y in texts)
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+def test_clear_of_side_edges(cell):
+    regions, _, width, f = drawn(cell)
+    pitch = nm(f.pitch)
+    for layer, rule in EDGE_RULE.items():
+        region = regions[layer]
+        if layer in ("li1.drawing", "met1.drawing"):
+            region = region - rails(layer, width, pitch, f)
+        box = region.bbox()
+        half = nm(RULES[rule]) // 2
+        assert box.left >= half and box.right <= width - half, layer
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+def test_lvtn(cell):
+    regions, _, width, f = drawn(cell)
+    lvtn = regions["lvtn.drawing"]
+    inset = nm(0.19)
+    assert lvtn.bbox().enlarged(inset, inset).inside(kdb.Box(0, 0, width, nm(f.pitch)))
+    enclose = nm(0.18)
+    for gate in gates(regions, f, "n"):
+        assert (kdb.Region(gate.enlarged(enclose, enclose)) - lvtn).is_empty()
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+def test_within_rails(cell):
+    regions, _, width, f = drawn(cell)
+    top = nm(f.pitch) + nm(0.24)
+    for layer, region in regions.items():
+        if layer not in BANDS:
+            box = region.bbox()
+            assert box.bottom >= -nm(0.24) and box.top <= top, layer
+            assert box.left >= 0 and box.right <= width, layer
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+def test_pins(cell):
+    regions, texts, _, f = drawn(cell)
+    assert {"A", "Y", "VDD", "VSS"} <= {label for _, label, _, _ in texts}
+
+    n_row = kdb.Region(kdb.Box(0, 0, 100 * NM, nm(f.well_bottom)))
+    contacts = regions["licon1.drawing"] & regions["diff.drawing"] & n_row
+    columns = sorted({polygon.bbox().center().x for polygon in contacts.each()})
+    signal_y = nm(f.signal_y)
+    mcons = {polygon.bbox().center().x for polygon in regions["mcon.drawing"].each()
+             if polygon.bbox().center().y == signal_y}
+    assert mcons == {columns[0], columns[-1]}
+
+    labels = {label: (x, y) for layer, label, x, y in texts if layer == "met1.label"}
+    assert labels["A"] == (columns[0], signal_y)
+    assert labels["Y"] == (columns[-1], signal_y)
+
+
+# ----------------------------------------------------------------------------
+# Gate pitch with unequal lengths
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n_length, p_length", [(0.15, 0.18), (0.18, 0.15)])
+def test_contacts_clear_longer_gate(n_length, p_length):
+    cell = with_stage(make_cell("inv", 2),
+                      pull_down={"length": n_length, "width": frame(8).n_finger_max},
+                      pull_up={"length": p_length})
+    regions, _, _, f = drawn(cell)
+    contacts = regions["licon1.drawing"] & regions["diff.drawing"]
+    for row in ("n", "p"):
+        for gate in gates(regions, f, row):
+            space = nm(RULES["licon.11"])
+            assert (kdb.Region(gate.enlarged(space, 0)) & contacts).is_empty()
+
+
+# ----------------------------------------------------------------------------
+# Descriptions the layout refuses
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n_fingers", [1, 3])
+def test_finger_ratio_refused(n_fingers):
+    cell = with_stage(make_cell("inv", 1), pull_down={"fingers": n_fingers})
+    with pytest.raises(LayoutError):
+        draw(cell)
+
+
+@pytest.mark.parametrize("device, extra, fails", [
+    ("pull_down", 0.0, False), ("pull_down", 0.005, True),
+    ("pull_up", 0.0, False), ("pull_up", 0.005, True),
+])
+def test_finger_width_limit(device, extra, fails):
+    f = frame(8)
+    limit = {"pull_down": f.n_finger_max, "pull_up": f.p_finger_max}
+    widths = {"pull_down": {"width": f.n_finger_max}, "pull_up": {}}
+    widths[device] = {"width": round(limit[device] + extra, 4)}
+    cell = with_stage(make_cell("inv", 1), **widths)
+    if fails:
+        with pytest.raises(LayoutError):
+            draw(cell)
+    else:
+        draw(cell)
+
+
+def test_tap_reach():
+    draw(make_cell("inv", 16))
+    with pytest.raises(LayoutError, match="tap column"):
+        draw(make_cell("inv", 17))

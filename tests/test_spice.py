@@ -1,0 +1,280 @@
+# ----------------------------------------------------------------------------
+# test_spice.py    ngspice runner and figure parser
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+from lekvane import spice
+from lekvane.spice import SpiceError
+
+REPORT = Path(__file__).resolve().parents[1] / "doc" / "reports" / "unit_sizing.rst"
+
+PRINTED = """\
+Circuit: * probe
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+ Reference value :  0.00000e+00
+No. of Data Rows : 1
+i(vsn) = 8.540627e-10
+i(vsp) = 1.093084e-09
+tdelay              =  1.230000e-09 targ=  2.010000e-09 trig=  7.800000e-10
+Note: Simulation executed from .control section
+"""
+
+FAKE_NGSPICE = f"""#!{sys.executable}
+import os, pathlib, sys, time
+pathlib.Path("called").write_text(" ".join(sys.argv[1:]) + "\\n" + os.environ["OMP_NUM_THREADS"])
+time.sleep(float(os.environ.get("FAKE_SLEEP", "0")))
+sys.stdout.write(pathlib.Path(os.environ["FAKE_OUTPUT"]).read_text())
+sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
+"""
+
+
+@pytest.fixture
+def kit(tmp_path):
+    models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text("* models\n")
+    return tmp_path / "pdk"
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+
+    def answer(text, code=0, sleep=0.0):
+        output = tmp_path / "answer.txt"
+        output.write_text(text)
+        monkeypatch.setenv("FAKE_OUTPUT", str(output))
+        monkeypatch.setenv("FAKE_EXIT", str(code))
+        monkeypatch.setenv("FAKE_SLEEP", str(sleep))
+
+    return answer
+
+
+def deck(kit, control="set num_threads=1"):
+    return ("* test deck\n" + spice.header("tt", 27, kit)
+            + "v1 a 0 0.3\n.control\n" + control + "\nop\nprint i(vsn)\n.endc\n.end\n")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_figures_present():
+    figures = spice.read_figures(PRINTED, ["i(vsn)", "I(VSP)", "tdelay"])
+    assert figures == {"i(vsn)": 8.540627e-10, "I(VSP)": 1.093084e-09, "tdelay": 1.23e-09}
+
+
+def test_figure_missing():
+    with pytest.raises(SpiceError, match="missing"):
+        spice.read_figures(PRINTED, ["i(vsn)", "i(vsq)"])
+
+
+def test_figure_prefix_is_not_a_match():
+    with pytest.raises(SpiceError, match="missing"):
+        spice.read_figures("lowgmin_vsn = 1e-9\n", ["vsn"])
+
+
+@pytest.mark.parametrize("value", ["8.54x-10", "failed", "nan", "inf", ""])
+def test_figure_garbled(value):
+    with pytest.raises(SpiceError, match="no number"):
+        spice.read_figures(f"i(vsn) = {value}\n", ["i(vsn)"])
+
+
+def test_figure_value_never_taken_from_next_line():
+    with pytest.raises(SpiceError, match="no number"):
+        spice.read_figures("i(vsn) =\ni(vsp) = 1.0e-09\n", ["i(vsn)"])
+
+
+def test_figure_twice_with_different_values():
+    text = PRINTED + "i(vsn) = 8.540628e-10\n"
+    with pytest.raises(SpiceError, match="different values"):
+        spice.read_figures(text, ["i(vsn)"])
+
+
+def test_figure_twice_with_one_value():
+    text = PRINTED + "i(vsn) =  8.540627e-10\n"
+    assert spice.read_figures(text, ["i(vsn)"]) == {"i(vsn)": 8.540627e-10}
+
+
+def test_figures_from_empty_output():
+    with pytest.raises(SpiceError, match="missing"):
+        spice.read_figures("", ["i(vsn)"])
+
+
+# ----------------------------------------------------------------------------
+# Header and kit
+# ----------------------------------------------------------------------------
+
+def test_header_lines(kit):
+    text = spice.header("sf", -40, kit)
+    models = kit / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert text.splitlines() == [f".lib {models} sf", ".temp -40",
+                                 ".option gmin=1e-15 abstol=1e-16"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs", "tt_mm"])
+def test_header_corners(kit, corner):
+    assert re.match(rf"\.lib \S+ {corner}\n", spice.header(corner, 27, kit))
+
+
+@pytest.mark.parametrize("corner", ["TT", "typical", "ll", "ss_mm", ""])
+def test_header_refuses_unknown_corner(kit, corner):
+    with pytest.raises(ValueError, match="corner"):
+        spice.header(corner, 27, kit)
+
+
+def test_header_refuses_high_gmin(kit):
+    assert "gmin=1e-16 " in spice.header("tt", 27, kit, gmin=1e-16)
+    with pytest.raises(ValueError, match="gmin"):
+        spice.header("tt", 27, kit, gmin=1.1e-15)
+
+
+def test_header_refuses_bad_temperature(kit):
+    with pytest.raises(ValueError, match="temperature"):
+        spice.header("tt", float("nan"), kit)
+
+
+def test_nokit_root_fails(tmp_path):
+    with pytest.raises(SpiceError, match="model library"):
+        spice.models_lib(tmp_path / "nokit")
+
+
+def test_nokit_from_environment_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceError, match="model library"):
+        spice.header("tt", 27)
+
+
+def test_unset_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        spice.models_lib()
+
+
+# ----------------------------------------------------------------------------
+# Runs with a fake ngspice
+# ----------------------------------------------------------------------------
+
+def test_run_reads_figures(kit, fake, tmp_path):
+    fake(PRINTED)
+    folder = tmp_path / "run"
+    figures = spice.run(deck(kit), folder, ["i(vsn)"])
+    assert figures == {"i(vsn)": 8.540627e-10}
+    assert (folder / "deck.sp").read_text() == deck(kit)
+    assert (folder / "ngspice.out").read_text() == PRINTED
+    assert (folder / "called").read_text() == "-b deck.sp\n1"
+
+
+def test_run_writes_extra_circuits(kit, fake, tmp_path):
+    fake(PRINTED)
+    circuit = "* ff\n" + spice.header("ff", 27, kit) + ".end\n"
+    spice.run(deck(kit), tmp_path / "run", files={"ff.cir": circuit})
+    assert (tmp_path / "run" / "ff.cir").read_text() == circuit
+
+
+def test_run_nonzero_exit(kit, fake, tmp_path):
+    fake(PRINTED, code=1)
+    with pytest.raises(SpiceError, match="exited with 1"):
+        spice.run(deck(kit), tmp_path / "run", ["i(vsn)"])
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: xp dp gp sp vp sky130_fd_pr__pfet_01v9",
+    "    Simulation interrupted due to Error!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node",
+    "stderr error: no such vector i(vsn)",
+])
+def test_run_error_line(kit, fake, tmp_path, line):
+    fake(PRINTED + line + "\n")
+    with pytest.raises(SpiceError):
+        spice.run(deck(kit), tmp_path / "run", ["i(vsn)"])
+
+
+def test_run_missing_figure(kit, fake, tmp_path):
+    fake("Warning from checkvalid: vector i(vsn) is not available or has zero length.\n")
+    with pytest.raises(SpiceError, match="missing"):
+        spice.run(deck(kit), tmp_path / "run", ["i(vsn)"])
+
+
+def test_run_timeout(kit, fake, tmp_path):
+    fake(PRINTED, sleep=5)
+    with pytest.raises(SpiceError, match="ran past"):
+        spice.run(deck(kit), tmp_path / "run", ["i(vsn)"], timeout=0.5)
+
+
+def test_run_without_ngspice(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SpiceError, match="not on PATH"):
+        spice.run(deck(kit), tmp_path / "run")
+
+
+@pytest.mark.parametrize("change", [
+    (".option gmin=1e-15 abstol=1e-16", ".option abstol=1e-16"),
+    (".option gmin=1e-15 abstol=1e-16", ".option gmin=1e-12 abstol=1e-16"),
+    (".option gmin=1e-15 abstol=1e-16", ".option gmin=1e-15 abstol=1e-12"),
+    ("set num_threads=1", "set num_threads=4"),
+])
+def test_run_refuses_deck_without_settings(kit, fake, tmp_path, change):
+    fake(PRINTED)
+    with pytest.raises(ValueError):
+        spice.run(deck(kit).replace(*change), tmp_path / "run")
+    assert not (tmp_path / "run" / "called").exists()
+
+
+# ----------------------------------------------------------------------------
+# One real run
+# ----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_unit_currents_against_lower_gmin(tmp_path):
+    text = "\n".join([
+        "* nfet_01v8_lvt and pfet_01v8 at 0.3 V",
+        spice.header("tt", 27).rstrip(),
+        "vdd hi 0 0.3",
+        "vgn gn 0 0.3",
+        "vgp gp 0 0",
+        "vsn sn 0 0",
+        "vsp hi sp 0",
+        "xn hi gn sn 0 sky130_fd_pr__nfet_01v8_lvt w=0.515 l=0.15",
+        "xp 0 gp sp hi sky130_fd_pr__pfet_01v8 w=0.42 l=0.155",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print i(vsn) i(vsp)",
+        "option gmin=1e-16",
+        "op",
+        "let lown = i(vsn)",
+        "let lowp = i(vsp)",
+        "print lown lowp",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    figures = spice.run(text, tmp_path / "run", ["i(vsn)", "i(vsp)", "lown", "lowp"])
+    pull_down, pull_up = figures["i(vsn)"], figures["i(vsp)"]
+
+    assert 0.1e-9 < pull_down < 5e-9 and 0.1e-9 < pull_up < 5e-9
+    assert abs(pull_down / figures["lown"] - 1) < 0.01
+    assert abs(pull_up / figures["lowp"] - 1) < 0.01
+
+    # Same devices in the unit study, one finger of each
+    text = REPORT.read_text()
+    pull_down_row = re.search(r"^one finger of 0\.515 um\s+(\S+)", text, re.M)
+    lengths = text[text.index("4. Pull-up length"):text.index("5. Minimum-length pull-up")]
+    pull_up_row = re.search(r"^0\.155\s+(\S+)", lengths, re.M)
+    assert pull_down_row and pull_up_row
+    assert abs(pull_down / (float(pull_down_row.group(1)) * 1e-9) - 1) < 0.02
+    assert abs(pull_up / (float(pull_up_row.group(1)) * 1e-9) - 1) < 0.02
