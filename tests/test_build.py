@@ -2,20 +2,12 @@
 # test_build.py    Slice command and library build
 # ----------------------------------------------------------------------------
 
-import gdsfactory as gf
 import pytest
 
 from lekvane.build import build_library, main
 from lekvane.cells import library
 
 KINDS = {"gds": "gds", "cdl": "cells", "lef": "lef"}
-
-
-@pytest.fixture(autouse=True)
-def fresh_layout():
-    # gdsfactory keeps one layout for the process and refuses a second cell
-    # of the same name, so it is emptied before every test.
-    gf.clear_cache()
 
 
 def views(out, name: str) -> dict[str, bool]:

@@ -5,7 +5,6 @@
 import re
 from dataclasses import replace
 
-import gdsfactory as gf
 import klayout.db as kdb
 import pytest
 
@@ -21,13 +20,6 @@ CELLS = library()
 IDS = [cell.name for cell in CELLS]
 PORTS = {"A": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL"),
          "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
-
-
-@pytest.fixture(autouse=True)
-def fresh_layout():
-    # gdsfactory keeps one layout for the process and refuses a second cell
-    # of the same name, so it is emptied before every test.
-    gf.clear_cache()
 
 
 @pytest.fixture(params=CELLS, ids=IDS)

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
-import math
 
 import klayout.db as kdb
 
@@ -19,10 +18,9 @@ def nm(value: float) -> int:
     return int(round(value * NM))
 
 
-def snap_nm(value: float, up: bool = False) -> int:
+def snap_down(value: int) -> int:
     step = nm(GRID)
-    raw = value * NM / step
-    return int((math.ceil(raw - 1e-6) if up else math.floor(raw + 1e-6)) * step)
+    return value // step * step
 
 
 # ----------------------------------------------------------------------------
@@ -47,7 +45,6 @@ GATE_EXTENSION = nm(RULES["poly.8"])
 IMPLANT_ENCLOSE = nm(RULES["nsd.5a"])
 LVTN_ENCLOSE = nm(RULES["lvtn.4b"])
 DIFF_SPACE = nm(RULES["difftap.3"])
-POLY_SPACE = nm(RULES["poly.2"])
 
 EDGE_CLEARANCE = nm(RULES["difftap.3"]) // 2
 STAGE_GAP = DIFF_SPACE + 2 * (CONTACT // 2 + DIFF_ENCLOSE_SIDE)
@@ -88,7 +85,6 @@ class Shapes:
 @dataclass
 class StagePlan:
     stage: Stage
-    first_column: int
     columns: list[int]
     gates: list[int]        # left edges
     p_gates: list[int]
@@ -127,7 +123,7 @@ def plan_stage(stage: Stage, first_x: int) -> StagePlan:
     columns = [first_x + k * pitch for k in range(n_gates + 1)]
     gates = [columns[k] + CONTACT // 2 + CONTACT_TO_GATE for k in range(n_gates)]
     p_gates = p_finger_gates(n_gates, stage.pull_up.fingers)
-    return StagePlan(stage, first_x, columns, gates, p_gates)
+    return StagePlan(stage, columns, gates, p_gates)
 
 
 def contact_rows(bottom: int, top: int, enclose: int) -> list[int]:
@@ -137,7 +133,7 @@ def contact_rows(bottom: int, top: int, enclose: int) -> list[int]:
     if count < 1:
         raise LayoutError(f"no room for a contact in {top - bottom} nm")
     span = count * CONTACT + (count - 1) * CONTACT_SPACE
-    first = bottom + enclose + snap_nm((room - span) / 2 / NM)
+    first = bottom + enclose + snap_down((room - span) // 2)
     return [first + i * (CONTACT + CONTACT_SPACE) for i in range(count)]
 
 

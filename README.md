@@ -48,7 +48,7 @@ One slice is generated into a folder by the slice command, for example:
 
     lekvane slice --pitch 2.72 --drive 4 --style cmos --function inv --out DIR
 
-The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. The pseudo style is known but has no generator yet.
+The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice has one tap column, so a drive that would put diffusion more than 15 um from it is refused in the same way (an inverter above drive 16). The pseudo style is known but has no generator yet.
 
 `make views` copies the rebuilt CDL and LEF into cells/ and lef/. `signoff` holds the committed files equal to the rebuilt ones, so they must be copied after every change to the generator.
 
@@ -73,7 +73,9 @@ The repository is laid out as follows.
 
 The cells shipped now are listed below. The rest of the library is listed in signoff/pending.
 
-| Cell | Function | Size (um) |
-|---|---|---|
-| lekvane__inv_1 | Y = !A | 1.84 x 2.72 |
-| lekvane__inv_4 | Y = !A | 4.60 x 2.72 |
+| Cell | Function | Size (um) | Area (um2) | Kit cell of the same drive | Kit area (um2) |
+|---|---|---|---|---|---|
+| lekvane__inv_1 | Y = !A | 1.84 x 2.72 | 5.00 | sky130_fd_sc_hd__inv_1, 1.38 x 2.72 | 3.75 |
+| lekvane__inv_4 | Y = !A | 4.60 x 2.72 | 12.51 | sky130_fd_sc_hd__inv_4, 2.30 x 2.72 | 6.26 |
+
+The areas of the slices are the lvs figures of `signoff run signoff/lekvane.toml`, and those of the kit cells come from the SIZE lines of the kit's LEF. A slice carries its own tap column, which takes 1.25 um2 of each area, while kit cells need a separate sky130_fd_sc_hd__tapvpwrvgnd_1 (0.46 x 2.72 um) within every 15 um of a row. The slices also pay for the two 0.515 um low-Vt pull-down fingers of each unit, which balance a 0.42 um pull-up in subthreshold (doc/reports/unit_sizing.rst).
