@@ -24,6 +24,8 @@ MET1  = (68, 20)
 NWELL = (64, 20)
 NSDM  = (93, 44)
 PSDM  = (94, 20)
+HVTP  = (78, 44)
+LI1_LABEL = (67, 5)
 
 
 # ----------------------------------------------------------------------------
@@ -107,6 +109,24 @@ def test_device_implants_clear_kit_taps(kit):
     assert f.n_implant_top + RULES["nsdm.1"] <= n_tap_bottom + 1e-9
     assert f.p_implant_bottom - RULES["psdm.1"] >= p_tap_top - 1e-9
     assert f.n_tap_implant_bottom == pytest.approx(n_tap_bottom)
+
+
+def test_hvtp_strip_meets_kit_band(kit):
+    f = frame(8)
+    for cell in (INV, TAP):
+        (band,) = boxes(kit, cell, HVTP)
+        assert band[3] == pytest.approx(f.pitch)
+        assert band[1] == pytest.approx(f.tap_hvtp_bottom)
+    assert f.pitch - f.hvtp_bottom >= RULES["hvtp.1"] - 1e-9
+    assert f.hvtp_bottom - f.p_row[1] == pytest.approx(RULES["hvtp.4"] / 2)
+
+
+def test_signal_track_is_kit_pin_row(kit):
+    index = kit.find_layer(*LI1_LABEL)
+    rows = {round(shape.text_trans.disp.y * kit.dbu, 3)
+            for shape in kit.cell(INV).each_shape(index) if shape.is_text()
+            and shape.text_string == "A"}
+    assert rows == {frame(8).signal_y}
 
 
 def test_site_width():
