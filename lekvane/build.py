@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-from lekvane.cells import CellError, STYLES, FUNCTIONS, make_cell, library, Cell
+from lekvane.cells import CellError, STYLES, FUNCTIONS, make_cell, library, pitch_checks, Cell
 from lekvane.layout.slice import LayoutError, draw
 from lekvane.tech.frame import MET1_PITCH, MIN_TRACKS, DEFAULT_TRACKS
 
@@ -90,7 +90,7 @@ def build_cell(cell: Cell, out: Path) -> dict[str, Path]:
 
 
 def build_library(out: Path) -> None:
-    cells = library()
+    cells = library() + pitch_checks()
     for number, cell in enumerate(cells, start=1):
         build_cell(cell, out)
         print(f"[{number}/{len(cells)}] {cell.name}", flush=True)

@@ -5,7 +5,7 @@
 import pytest
 
 from lekvane.build import build_library, main
-from lekvane.cells import library
+from lekvane.cells import library, pitch_checks
 
 KINDS = {"gds": "gds", "cdl": "cells", "lef": "lef"}
 
@@ -33,8 +33,8 @@ def test_slice_writes_views(tmp_path):
 
 def test_nine_tracks_is_a_block(tmp_path):
     assert main(slice_command(tmp_path, pitch="3.06")) == 0
-    assert views(tmp_path, "lekvane__inv_1") == dict.fromkeys(KINDS, True)
-    lef = (tmp_path / "lef" / "lekvane__inv_1.lef").read_text()
+    assert views(tmp_path, "lekvane__inv_1_t9") == dict.fromkeys(KINDS, True)
+    lef = (tmp_path / "lef" / "lekvane__inv_1_t9.lef").read_text()
     assert "CLASS BLOCK ;" in lef and "SITE" not in lef
     assert "SIZE" in lef and "BY 3.060 ;" in lef
 
@@ -47,7 +47,7 @@ def test_same_slice_twice_in_one_process(tmp_path):
 
 def test_library_build(tmp_path):
     build_library(tmp_path)
-    for cell in library():
+    for cell in library() + pitch_checks():
         assert views(tmp_path, cell.name) == dict.fromkeys(KINDS, True)
 
 

@@ -100,9 +100,11 @@ class Cell:
         return "!A" if self.function == "inv" else "A"
 
 
-def cell_name(function: str, drive: int, style: str = "cmos") -> str:
+def cell_name(function: str, drive: int, style: str = "cmos",
+              tracks: int = DEFAULT_TRACKS) -> str:
     prefix = {"cmos": "", "pseudo": "pn"}[style]
-    return f"lekvane__{prefix}{function}_{drive}"
+    pitch = "" if tracks == DEFAULT_TRACKS else f"_t{tracks}"
+    return f"lekvane__{prefix}{function}_{drive}{pitch}"
 
 
 def make_cell(function: str, drive: int, style: str = "cmos",
@@ -123,7 +125,7 @@ def make_cell(function: str, drive: int, style: str = "cmos",
         stages = (cmos_stage(0, "A", "mid", first), cmos_stage(1, "mid", "Y", drive))
 
     return Cell(
-        name=name or cell_name(function, drive, style),
+        name=name or cell_name(function, drive, style, tracks),
         function=function,
         style=style,
         drive=drive,
@@ -140,4 +142,13 @@ def library() -> list[Cell]:
     return [
         make_cell("inv", 1),
         make_cell("inv", 4),
+    ]
+
+
+# Slices at other pitches and drives that the library does not ship, drawn
+# and signed off so that the generator's scaling is checked on every build
+def pitch_checks() -> list[Cell]:
+    return [
+        make_cell("inv", 3, tracks=9),
+        make_cell("inv", 6, tracks=16),
     ]
