@@ -133,8 +133,8 @@ it. Where the covering test or run is not built yet, the row says so.
 2. Cases from the second review
 ===============================
 
-A second review raised the four cases below. None of them is covered yet, and
-each is listed in signoff/pending.
+A second review raised the four cases below. Each open part is listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -156,17 +156,21 @@ each is listed in signoff/pending.
        keeps every edge on the 5 nm grid. Generated slices of both styles at 9
        tracks and larger pitches with drives not in the library, and a column
        at one of those pitches, are to be added as row = false cells.
-     - Not built yet, listed. No slice other than lekvane__inv_1 and
-       lekvane__inv_4 is signed off.
+     - Partly built. CMOS inverters at 9 and 16 tracks with unlisted drives
+       (lekvane__inv_3_t9, lekvane__inv_20_t16) are listed as row = false
+       cells and pass drc, lvs, pex and lef. The pseudo-NMOS style and a
+       column at such a pitch are not built yet, listed.
    * - 3
      - One tap column cannot serve high drives. Latch-up rules need every
        diffusion within 15 um of a tap (tap_distance_um of 15 in the limits
        of ``signoff``), and a drive-64 slice spans about 28 um of fingers.
      - The generator inserts a tap column wherever diffusion would otherwise
-       lie more than 15 um from a tap. Until it does, it refuses such a slice
-       (an inverter above drive 16), with nothing written.
-     - Refusal in place (tests/test_build.py). Inserted tap columns are not
-       built yet, listed. lekvane__clkbuf_16 needs them.
+       lie more than 15 um from a tap, and joins the stage's gates and
+       outputs across it.
+     - Fixed. tests/test_layout.py (drives 16, 17 and 40 and a drive-20
+       buffer keep every diffusion within 15 um of a tap).
+       lekvane__inv_20_t16, which needs two inner tap columns, passes drc,
+       lvs, pex and lef in ``signoff run``.
    * - 4
      - A chain can pass the yield bar while slices inside it miss their
        levels.

@@ -61,9 +61,9 @@ Top hvtp strip      hvtp   0 to W        2.34 to 2.72     hvtp.1, hvtp.4
 Tap column hvtp     hvtp   0 to 0.46     1.25 to 2.72     as the kit's tap cell
 ==================  =====  ============  ===============  =========================
 
-The pull-downs are nfet_01v8_lvt devices. A single lvtn rectangle covers all of
-them with 0.18 um enclosure of the gates and stays at least 0.19 um (half of
-lvtn.2) inside every edge. An lvtn drawn flush with the VSS edge would meet a
+The pull-downs are nfet_01v8_lvt devices. One lvtn rectangle covers each run
+of pull-down fingers with 0.18 um enclosure of the gates and stays at least
+0.19 um (half of lvtn.2) inside every edge. An lvtn drawn flush with the VSS edge would meet a
 flipped neighbour's lvtn across the shared rail. Wherever a kit cell, which has
 no lvtn, then sits beside one of the two, the merged shape has a width neck or
 a corner-to-corner touch that fails lvtn.1a and lvtn.2.
@@ -107,9 +107,11 @@ Both kinds of finger are drawn at the bottom of their row, so the gap between
 the rows, which holds the input contact and the output bar, is the same for
 every drive.
 
-A slice holds one tap column, so every diffusion must lie within 15 um of it
-(the latch-up reach). The generator refuses a slice that would need more,
-which is an inverter above drive 16 with the current unit.
+Every diffusion must lie within 15 um of a tap (the latch-up reach). Where
+the next fingers would lie farther from the last tap column, the generator
+ends the diffusion and inserts another tap column before going on, so an
+inverter above drive 16 with the current unit carries two or more. Section 5
+gives the inner column.
 
 5. Tap column
 =============
@@ -130,6 +132,13 @@ strap in li1. The left tap edge at 0.135 um is half of difftap.3, so the taps
 of two slices mirrored about a side edge keep 0.27 um. The implant boundary at
 x = 0.45 encloses both the tap and the first device diffusion by 0.125 um, and
 that diffusion starts at x = 0.575, difftap.3 from the tap.
+
+An inner tap column has the same taps and rail straps, 0.27 um (difftap.3)
+from the diffusion on either side. Its psdm and nsdm are 0.125 um wider than
+the tap on each side (0.42 um, above psdm.2 and nsdm.2), and the device
+implants are opened over it. It carries hvtp 0.46 um wide from y = 1.25, as
+the left column does. The poly bar and the output bar of the stage cross it
+between the two taps, so its fingers need no second input contact.
 
 The taps are kept clear of the edge bands. A tap under a rail would lie in the
 kit's opposite implant band wherever a kit cell abuts the slice (an n-tap under

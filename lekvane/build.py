@@ -55,22 +55,9 @@ def check_slice(pitch: float, drive, style: str, function: str) -> Cell:
     try:
         draw(cell)
     except LayoutError as error:
-        largest = largest_drive(function, style, tracks)
         raise ArgumentError(
-            f"--drive {drive} cannot be drawn ({error}); legal drives for "
-            f"{style} {function} at {tracks} tracks are 1 to {largest}") from error
+            f"--drive {drive} at --pitch {pitch} cannot be drawn: {error}") from error
     return cell
-
-
-def largest_drive(function: str, style: str, tracks: int, ceiling: int = 256) -> int:
-    largest = 0
-    for drive in range(1, ceiling + 1):
-        try:
-            draw(make_cell(function, drive, style, tracks))
-        except LayoutError:
-            break
-        largest = drive
-    return largest
 
 
 # ----------------------------------------------------------------------------

@@ -62,7 +62,6 @@ REFUSED = [
     pytest.param({"drive": "0"},         "--drive",    "1 or more", id="drive_0"),
     pytest.param({"drive": "1.5"},       "--drive",    "1 or more", id="drive_fraction"),
     pytest.param({"drive": "x"},         "--drive",    "1 or more", id="drive_garbled"),
-    pytest.param({"drive": "17"},        "--drive",    "16",        id="drive_past_tap_reach"),
     pytest.param({"style": "nmos"},      "--style",    "cmos",      id="style_unknown"),
     pytest.param({"style": "pseudo"},    "--style",    "cmos",      id="style_no_generator"),
     pytest.param({"function": "nand"},   "--function", "inv",       id="function_unknown"),

@@ -9,7 +9,7 @@ import pytest
 
 from lekvane.cells import Cell, library, make_cell
 from lekvane.layout.slice import LayoutError, draw
-from lekvane.tech.frame import SITE_WIDTH, frame
+from lekvane.tech.frame import SITE_WIDTH, TAP_REACH, frame
 from lekvane.tech.rules import RULES
 
 NM = 1000
@@ -204,7 +204,28 @@ def test_finger_width_limit(device, extra, fails):
         draw(cell)
 
 
-def test_tap_reach():
-    draw(make_cell("inv", 16))
-    with pytest.raises(LayoutError, match="tap column"):
-        draw(make_cell("inv", 17))
+def tap_distances(cell) -> tuple[int, float]:
+    """Tap columns of a slice and the farthest any diffusion lies from one (um)."""
+    shapes, _ = draw(cell)
+    regions = shapes.merged()
+    taps = sorted((tap.bbox().left, tap.bbox().right) for tap in regions["tap.drawing"].each())
+    columns = sorted(set(taps))
+    farthest = 0
+    for island in regions["diff.drawing"].each():
+        box = island.bbox()
+        for x in range(box.left, box.right + 1, 50):
+            nearest = min(max(left - x, x - right, 0) for left, right in columns)
+            farthest = max(farthest, nearest)
+    return len(columns), farthest / 1000
+
+
+@pytest.mark.parametrize("drive, columns", [(16, 1), (17, 2), (40, 3)])
+def test_tap_reach(drive, columns):
+    count, farthest = tap_distances(make_cell("inv", drive))
+    assert count == columns
+    assert farthest <= TAP_REACH
+
+
+def test_tap_column_between_stages():
+    count, farthest = tap_distances(make_cell("buf", 20))
+    assert count >= 2 and farthest <= TAP_REACH

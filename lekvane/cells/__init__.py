@@ -146,9 +146,10 @@ def library() -> list[Cell]:
 
 
 # Slices at other pitches and drives that the library does not ship, drawn
-# and signed off so that the generator's scaling is checked on every build
+# and signed off so that the generator's scaling and its inner tap columns
+# are checked on every build
 def pitch_checks() -> list[Cell]:
     return [
         make_cell("inv", 3, tracks=9),
-        make_cell("inv", 6, tracks=16),
+        make_cell("inv", 20, tracks=16),
     ]

@@ -68,6 +68,9 @@ class Shapes:
             raise LayoutError(f"empty box on {layer}: {x0} {y0} {x1} {y1}")
         self.regions.setdefault(layer, kdb.Region()).insert(kdb.Box(x0, y0, x1, y1))
 
+    def region(self, layer: str, region: kdb.Region) -> None:
+        self.regions.setdefault(layer, kdb.Region()).insert(region)
+
     def square(self, layer: str, xc: int, yc: int, size: int) -> None:
         self.box(layer, xc - size // 2, yc - size // 2, xc + size // 2, yc + size // 2)
 
@@ -84,10 +87,13 @@ class Shapes:
 
 @dataclass
 class StagePlan:
+    """One run of a stage's fingers on a single diffusion, between taps."""
+
     stage: Stage
     columns: list[int]
     gates: list[int]        # left edges
     p_gates: list[int]
+    has_input: bool
 
     @property
     def input_x(self) -> int:
@@ -111,19 +117,24 @@ def p_finger_gates(n_gates: int, p_fingers: int) -> list[int]:
     return picked
 
 
-def plan_stage(stage: Stage, first_x: int) -> StagePlan:
-    n_gates = stage.pull_down.fingers
-    if n_gates != 2 * stage.pull_up.fingers:
+def column_pitch(stage: Stage) -> int:
+    """Contact, the longer gate and two contact-to-gate gaps."""
+    if stage.pull_down.fingers != 2 * stage.pull_up.fingers:
         raise LayoutError(
             f"stage {stage.index}: the slice draws two pull-down fingers a pull-up finger")
-
-    # Contacted pitch: contact, the longer gate and two contact-to-gate gaps
     gate = max(nm(stage.pull_down.length), nm(stage.pull_up.length))
-    pitch = CONTACT + 2 * CONTACT_TO_GATE + gate
+    return CONTACT + 2 * CONTACT_TO_GATE + gate
+
+
+def plan_stage(stage: Stage, first_x: int, units: int | None = None,
+               has_input: bool = True) -> StagePlan:
+    pitch = column_pitch(stage)
+    units = stage.pull_up.fingers if units is None else units
+    n_gates = 2 * units
     columns = [first_x + k * pitch for k in range(n_gates + 1)]
     gates = [columns[k] + CONTACT // 2 + CONTACT_TO_GATE for k in range(n_gates)]
-    p_gates = p_finger_gates(n_gates, stage.pull_up.fingers)
-    return StagePlan(stage, columns, gates, p_gates)
+    p_gates = p_finger_gates(n_gates, units)
+    return StagePlan(stage, columns, gates, p_gates, has_input)
 
 
 def contact_rows(bottom: int, top: int, enclose: int) -> list[int]:
@@ -152,23 +163,34 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
     half_contact = CONTACT // 2
     signal_y = nm(frame.signal_y)
 
-    # Stage placement
-    first_x = nm(frame.tap_x[1]) + DIFF_SPACE + DIFF_ENCLOSE_SIDE + half_contact
-    plans = []
+    # Stage placement, with a tap column inserted wherever the next
+    # diffusion would lie beyond the latch-up reach of the last one
+    diff_margin = half_contact + DIFF_ENCLOSE_SIDE
+    tap_lefts = [nm(frame.tap_x[0])]
+    reach_end = nm(frame.tap_x[1]) + nm(TAP_REACH)
+    first_x = nm(frame.tap_x[1]) + DIFF_SPACE + diff_margin
+    plans: list[StagePlan] = []
     for stage in cell.stages:
-        plan = plan_stage(stage, first_x)
-        plans.append(plan)
-        first_x = plan.last_x + STAGE_GAP
+        pitch_x = column_pitch(stage)
+        remaining = stage.pull_up.fingers
+        has_input = True
+        while remaining:
+            units = min(remaining, (reach_end - first_x - diff_margin) // (2 * pitch_x))
+            if units < 1:
+                if not plans or plans[-1].last_x < tap_lefts[-1]:
+                    raise LayoutError(f"{cell.name}: one unit does not fit within tap reach")
+                tap_left = plans[-1].last_x + diff_margin + DIFF_SPACE
+                tap_lefts.append(tap_left)
+                reach_end = tap_left + CONTACT + nm(TAP_REACH)
+                first_x = tap_left + CONTACT + DIFF_SPACE + diff_margin
+                continue
+            plan = plan_stage(stage, first_x, units, has_input)
+            plans.append(plan)
+            remaining -= units
+            has_input = False
+            first_x = plan.last_x + STAGE_GAP
 
-    # One tap column serves the slice, so its reach bounds the drive
-    far_diffusion = plans[-1].last_x + half_contact + DIFF_ENCLOSE_SIDE
-    reach = far_diffusion - nm(frame.tap_x[1])
-    if reach > nm(TAP_REACH):
-        raise LayoutError(
-            f"{cell.name}: diffusion lies {reach / NM:.2f} um from the tap column, "
-            f"more than the {TAP_REACH:g} um latch-up reach of a single tap column")
-
-    extent = far_diffusion + EDGE_CLEARANCE
+    extent = plans[-1].last_x + diff_margin + EDGE_CLEARANCE
     site = nm(SITE_WIDTH)
     width = -(-extent // site) * site
 
@@ -182,21 +204,31 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
             raise LayoutError(f"pull-up finger {p_width} nm exceeds the p-row")
         draw_stage(shapes, frame, plan, n_bottom, n_bottom + n_width, p_bottom, p_bottom + p_width)
 
+    # Gates of one stage joined across tap columns
+    for left, right in zip(plans, plans[1:]):
+        if right.stage is left.stage:
+            bar_bottom = signal_y - half_contact - POLY_ENCLOSE
+            shapes.box("poly.drawing", left.gates[-1], bar_bottom,
+                       right.gates[0] + nm(right.stage.pull_down.length),
+                       bar_bottom + CONTACT + 2 * POLY_ENCLOSE)
+
     # Inner nodes and output
-    for index, plan in enumerate(plans):
-        output_left = plan.columns[1] - half_contact
-        if index + 1 < len(plans):
-            output_right = plans[index + 1].input_x + half_contact
+    for index, stage in enumerate(cell.stages):
+        runs = [plan for plan in plans if plan.stage is stage]
+        output_left = runs[0].columns[1] - half_contact
+        if index + 1 < len(cell.stages):
+            following = next(plan for plan in plans if plan.stage is cell.stages[index + 1])
+            output_right = following.input_x + half_contact
+            shapes.text("li1.label", stage.output, runs[0].columns[1], signal_y)
         else:
-            output_right = plan.last_x + half_contact
+            output_right = runs[-1].last_x + half_contact
         shapes.box("li1.drawing", output_left, signal_y - half_contact,
                    output_right, signal_y + half_contact)
-        if index + 1 < len(plans):
-            shapes.text("li1.label", plan.stage.output, plan.columns[1], signal_y)
 
-    draw_taps(shapes, frame)
+    for tap_left in tap_lefts:
+        draw_tap_column(shapes, frame, tap_left)
     draw_rails(shapes, frame, width)
-    draw_wells_and_implants(shapes, frame, width, plans)
+    draw_wells_and_implants(shapes, frame, width, tap_lefts[1:])
     draw_pins(shapes, frame, plans)
 
     shapes.box("prBoundary.boundary", 0, 0, width, pitch)
@@ -275,9 +307,13 @@ def draw_stage(shapes: Shapes, frame: Frame, plan: StagePlan,
         shapes.box("poly.drawing", x, n_bottom - GATE_EXTENSION, x + gate_length, bar_top)
         if k in plan.p_gates:
             shapes.box("poly.drawing", x, bar_bottom, x + p_gate_length, p_top + GATE_EXTENSION)
+    shapes.box("poly.drawing", plan.gates[0], bar_bottom, plan.gates[-1] + gate_length, bar_top)
+    if not plan.has_input:
+        draw_lvtn(shapes, plan, n_bottom, n_top)
+        return
     input_x = plan.input_x
     pad_left = input_x - half_contact - POLY_ENCLOSE_END
-    shapes.box("poly.drawing", pad_left, bar_bottom, plan.gates[-1] + gate_length, bar_top)
+    shapes.box("poly.drawing", pad_left, bar_bottom, plan.gates[0], bar_top)
     shapes.box("licon1.drawing", input_x - half_contact, contact_bottom,
                input_x + half_contact, contact_top)
     shapes.box("npc.drawing", input_x - half_contact - NPC_ENCLOSE, contact_bottom - NPC_ENCLOSE,
@@ -285,17 +321,18 @@ def draw_stage(shapes: Shapes, frame: Frame, plan: StagePlan,
     shapes.box("li1.drawing", input_x - half_contact, contact_bottom - LI_ENCLOSE_END,
                input_x + half_contact, contact_top + LI_ENCLOSE_END)
 
-    # lvtn over the pull-down gates
-    lvtn_left = plan.gates[0] - LVTN_ENCLOSE
-    lvtn_right = plan.gates[-1] + gate_length + LVTN_ENCLOSE
-    shapes.box("lvtn.drawing", lvtn_left, n_bottom - LVTN_ENCLOSE,
-               lvtn_right, n_top + LVTN_ENCLOSE)
+    draw_lvtn(shapes, plan, n_bottom, n_top)
 
 
-def draw_taps(shapes: Shapes, frame: Frame) -> None:
+def draw_lvtn(shapes: Shapes, plan: StagePlan, n_bottom: int, n_top: int) -> None:
+    gate_length = nm(plan.stage.pull_down.length)
+    shapes.box("lvtn.drawing", plan.gates[0] - LVTN_ENCLOSE, n_bottom - LVTN_ENCLOSE,
+               plan.gates[-1] + gate_length + LVTN_ENCLOSE, n_top + LVTN_ENCLOSE)
+
+
+def draw_tap_column(shapes: Shapes, frame: Frame, left: int) -> None:
     half_contact = CONTACT // 2
-    left, right = (nm(v) for v in frame.tap_x)
-    x = (left + right) // 2
+    x = left + half_contact
     rail_strap = nm(frame.rail_strap_width) // 2
     pitch = nm(frame.pitch)
 
@@ -333,36 +370,44 @@ def draw_rails(shapes: Shapes, frame: Frame, width: int) -> None:
 
 
 def draw_wells_and_implants(shapes: Shapes, frame: Frame, width: int,
-                            plans: list[StagePlan]) -> None:
+                            inner_taps: list[int]) -> None:
     pitch = nm(frame.pitch)
     overhang = nm(frame.well_overhang)
     tap_edge = nm(frame.tap_implant_edge)
+    band_top = nm(frame.nsdm_band_top)
+    band_bottom = nm(frame.psdm_band_bottom)
+    p_tap_implant_top = nm(frame.p_tap[1]) + IMPLANT_ENCLOSE
+    n_tap_implant_bottom = nm(frame.n_tap_implant_bottom)
 
     shapes.box("nwell.drawing", -overhang, nm(frame.well_bottom), width + overhang, pitch + overhang)
 
     # Edge bands, as painted by the kit's cells
-    shapes.box("nsdm.drawing", 0, -overhang, width, nm(frame.nsdm_band_top))
-    shapes.box("psdm.drawing", 0, nm(frame.psdm_band_bottom), width, pitch + overhang)
+    shapes.box("nsdm.drawing", 0, -overhang, width, band_top)
+    shapes.box("psdm.drawing", 0, band_bottom, width, pitch + overhang)
 
-    # Tap column implants
-    shapes.box("psdm.drawing", 0, nm(frame.nsdm_band_top), tap_edge, nm(frame.p_tap[1]) + IMPLANT_ENCLOSE)
-    shapes.box("nsdm.drawing", 0, nm(frame.n_tap_implant_bottom), tap_edge, nm(frame.psdm_band_bottom))
+    # Tap columns: implants, and hvtp as the kit's tap cell paints it
+    columns = [(0, tap_edge, 0, nm(frame.tap_width))]
+    for left in inner_taps:
+        hvtp_margin = (nm(frame.tap_width) - CONTACT) // 2
+        columns.append((left - IMPLANT_ENCLOSE, left + CONTACT + IMPLANT_ENCLOSE,
+                        left - hvtp_margin, left + CONTACT + hvtp_margin))
+    n_cuts = kdb.Region()
+    p_cuts = kdb.Region()
+    for implant_left, implant_right, hvtp_left, hvtp_right in columns:
+        shapes.box("psdm.drawing", implant_left, band_top, implant_right, p_tap_implant_top)
+        shapes.box("nsdm.drawing", implant_left, n_tap_implant_bottom, implant_right, band_bottom)
+        shapes.box("hvtp.drawing", hvtp_left, nm(frame.tap_hvtp_bottom), hvtp_right, pitch)
+        n_cuts.insert(kdb.Box(implant_left, band_top, implant_right, nm(frame.n_implant_top)))
+        p_cuts.insert(kdb.Box(implant_left, nm(frame.p_implant_bottom), implant_right, band_bottom))
 
-    # hvtp along the top edge and over the tap column, as the kit paints it
+    # hvtp strip along the top edge
     shapes.box("hvtp.drawing", 0, nm(frame.hvtp_bottom), width, pitch)
-    shapes.box("hvtp.drawing", 0, nm(frame.tap_hvtp_bottom), nm(frame.tap_width), pitch)
 
-    # Device implants
-    shapes.box("nsdm.drawing", tap_edge, -overhang, width, nm(frame.n_implant_top))
-    shapes.box("psdm.drawing", tap_edge, nm(frame.p_implant_bottom), width, pitch + overhang)
-
-    # One lvtn region across all stages, held clear of the side edges
-    lvtn = shapes.regions.pop("lvtn.drawing", kdb.Region()).merged()
-    if not lvtn.is_empty():
-        box = lvtn.bbox()
-        inset = nm(frame.lvtn_inset)
-        shapes.box("lvtn.drawing", max(box.left, inset), box.bottom,
-                   min(box.right, width - inset), box.top)
+    # Device implants, open over the tap columns
+    n_device = kdb.Region(kdb.Box(tap_edge, -overhang, width, nm(frame.n_implant_top)))
+    p_device = kdb.Region(kdb.Box(tap_edge, nm(frame.p_implant_bottom), width, pitch + overhang))
+    shapes.region("nsdm.drawing", n_device - n_cuts)
+    shapes.region("psdm.drawing", p_device - p_cuts)
 
 
 def draw_pins(shapes: Shapes, frame: Frame, plans: list[StagePlan]) -> None:

@@ -48,7 +48,7 @@ One slice is generated into a folder by the slice command, for example:
 
     lekvane slice --pitch 2.72 --drive 4 --style cmos --function inv --out DIR
 
-The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice has one tap column, so a drive that would put diffusion more than 15 um from it is refused in the same way (an inverter above drive 16). The pseudo style is known but has no generator yet.
+The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. The pseudo style is known but has no generator yet.
 
 `make views` copies the rebuilt CDL and LEF into cells/ and lef/. `signoff` holds the committed files equal to the rebuilt ones, so they must be copied after every change to the generator.
 
