@@ -169,7 +169,7 @@ signoff/pending.
        outputs across it.
      - Fixed. tests/test_layout.py (drives 16, 17 and 40 and a drive-20
        buffer keep every diffusion within 15 um of a tap).
-       lekvane__inv_20_t16, which needs two inner tap columns, passes drc,
+       lekvane__inv_20_t16, which needs an inner tap column, passes drc,
        lvs, pex and lef in ``signoff run``.
    * - 4
      - A chain can pass the yield bar while slices inside it miss their
