@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-from lekvane.cells import CellError, STYLES, FUNCTIONS, make_cell, library, pitch_checks, Cell
+from lekvane.cells import CellError, STYLES, make_cell, library, pitch_checks, Cell
 from lekvane.layout.slice import LayoutError, draw
 from lekvane.tech.frame import MET1_PITCH, MIN_TRACKS, DEFAULT_TRACKS
 
@@ -40,18 +40,12 @@ def tracks_for(pitch: float) -> int:
 
 def check_slice(pitch: float, drive, style: str, function: str) -> Cell:
     tracks = tracks_for(pitch)
-    if style not in KNOWN_STYLES:
-        raise ArgumentError(f"--style must be one of {', '.join(KNOWN_STYLES)}, got {style!r}")
-    if style not in STYLES:
+    if style in KNOWN_STYLES and style not in STYLES:
         raise ArgumentError(f"--style {style} has no generator yet; legal now: {', '.join(STYLES)}")
-    if function not in FUNCTIONS:
-        raise ArgumentError(f"--function must be one of {', '.join(FUNCTIONS)}, got {function!r}")
-    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
-        raise ArgumentError(f"--drive must be a whole number of 1 or more, got {drive!r}")
     try:
         cell = make_cell(function, drive, style, tracks)
     except CellError as error:
-        raise ArgumentError(str(error)) from error
+        raise ArgumentError(f"--{error}") from error
     try:
         draw(cell)
     except LayoutError as error:

@@ -4,12 +4,12 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from kit_copy import kit_root
 
 from lekvane.tech import gen_layers
 from lekvane.tech.layers import LAYERS, layer
@@ -17,7 +17,6 @@ from lekvane.tech.layers import LAYERS, layer
 REPO     = Path(__file__).resolve().parents[1]
 KIT_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
 LYP      = KIT_ROOT / gen_layers.LYP
-TECH     = KIT_ROOT / gen_layers.MAGIC_TECH
 
 LYP_ENTRY = r"<name>(\S+) - (\d+)/(\d+)</name>\s*<source>(\d+)/(\d+)@\d+</source>"
 
@@ -42,16 +41,7 @@ def run_gen(output: Path, root: Path) -> subprocess.CompletedProcess:
 
 
 def fake_root(tmp_path: Path, lyp: str | None, tech: str | None = None) -> Path:
-    """Kit root with the given lyp text (None leaves it out) and the real or given Magic tech."""
-    root = tmp_path / "pdk"
-    for relative, text, real in ((gen_layers.LYP, lyp, None), (gen_layers.MAGIC_TECH, tech, TECH)):
-        path = root / relative
-        path.parent.mkdir(parents=True, exist_ok=True)
-        if text is not None:
-            path.write_text(text, encoding="utf-8")
-        elif real is not None:
-            shutil.copy(real, path)
-    return root
+    return kit_root(tmp_path, gen_layers.LYP, lyp, tech)
 
 
 def garble(text: str) -> str:

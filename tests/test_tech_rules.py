@@ -4,10 +4,10 @@
 
 import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
+from kit_copy import kit_root
 
 from lekvane.tech import rules
 from lekvane.tech.gen_layers import MAGIC_TECH, KitError
@@ -60,15 +60,7 @@ def magic_first_value(name: str) -> float:
 
 
 def fake_root(tmp_path: Path, deck: str | None, tech: str | None = None) -> Path:
-    root = tmp_path / "pdk"
-    for relative, text, real in ((rules.KLAYOUT_DRC, deck, None), (MAGIC_TECH, tech, TECH)):
-        path = root / relative
-        path.parent.mkdir(parents=True, exist_ok=True)
-        if text is not None:
-            path.write_text(text, encoding="utf-8")
-        elif real is not None:
-            shutil.copy(real, path)
-    return root
+    return kit_root(tmp_path, rules.KLAYOUT_DRC, deck, tech)
 
 
 # ----------------------------------------------------------------------------

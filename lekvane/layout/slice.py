@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from lekvane.cells import Cell, Stage
-from lekvane.tech.frame import Frame, frame as make_frame, SITE_WIDTH, GRID, TAP_REACH
+from lekvane.tech.frame import Frame, frame as make_frame, width_for, SITE_WIDTH, GRID, TAP_REACH
 from lekvane.tech.layers import LAYERS
 from lekvane.tech.rules import RULES
 
@@ -126,10 +126,8 @@ def column_pitch(stage: Stage) -> int:
     return CONTACT + 2 * CONTACT_TO_GATE + gate
 
 
-def plan_stage(stage: Stage, first_x: int, units: int | None = None,
-               has_input: bool = True) -> StagePlan:
+def plan_stage(stage: Stage, first_x: int, units: int, has_input: bool) -> StagePlan:
     pitch = column_pitch(stage)
-    units = stage.pull_up.fingers if units is None else units
     n_gates = 2 * units
     columns = [first_x + k * pitch for k in range(n_gates + 1)]
     gates = [columns[k] + CONTACT // 2 + CONTACT_TO_GATE for k in range(n_gates)]
@@ -191,8 +189,7 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
             first_x = plan.last_x + STAGE_GAP
 
     extent = plans[-1].last_x + diff_margin + EDGE_CLEARANCE
-    site = nm(SITE_WIDTH)
-    width = -(-extent // site) * site
+    width = nm(width_for(extent / NM))
 
     # Device rows
     for plan in plans:

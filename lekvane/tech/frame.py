@@ -19,10 +19,6 @@ def snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 4)
 
 
-def snap_up(value: float) -> float:
-    return round(math.ceil(value / GRID - 1e-9) * GRID, 4)
-
-
 # ----------------------------------------------------------------------------
 # Frame
 # ----------------------------------------------------------------------------
@@ -62,9 +58,6 @@ class Frame:
     @property
     def p_finger_max(self) -> float:
         return round(self.p_row[1] - self.p_row[0], 4)
-
-    def track_y(self, index: int) -> float:
-        return round(MET1_PITCH / 2 + index * MET1_PITCH, 4)
 
 
 class FrameError(ValueError):
