@@ -86,13 +86,18 @@ it. Where the covering test or run is not built yet, the row says so.
    * - 6
      - major
      - The default gmin of ngspice (1e-12 S) adds 0.3 pA to a drain current at
-       0.3 V. That is 9 times the off current of a minimum nfet_01v8 and more
-       than a long pseudo-NMOS load supplies.
+       0.3 V. That is 60.8 times the off current of a minimum nfet_01v8
+       (4.938 fA at tt and 27 C, from ``python -m lekvane.study.unit`` in
+       doc/reports/unit_sizing.rst section 2) and more than a long
+       pseudo-NMOS load supplies.
      - gmin at most 1e-15 and abstol at most 1e-16 in every deck and in the
        ``[spice]`` options of the sign-off. I_off is read in the source lead.
      - Every deck the project writes sets gmin 1e-15 and abstol 1e-16
-       (lekvane/spice.py, tests/test_spice.py). The I_off rerun at gmin ten
-       times lower does not exist yet.
+       (lekvane/spice.py, tests/test_spice.py). The unit study reruns its 117
+       tt currents, I_off among them, at gmin 1e-16 S and stops with no
+       report at a relative change of 1% or more. The largest change is
+       5.7e-07 (``python -m lekvane.study.unit``, doc/reports/unit_sizing.rst
+       section 2). tests/test_study_unit.py tests the limit.
    * - 7
      - major
      - The generator accepted any supply from 0.10 V, but no CMOS chain holds
@@ -121,8 +126,10 @@ it. Where the covering test or run is not built yet, the row says so.
      - Not built yet. ``signoff`` on lekvane__column_mixed will cover it.
    * - 10
      - major
-     - A drive-1 unit balanced with a minimum pfet needs a 1.02 um lvt
-       pull-down, taller than one finger of the n-row.
+     - A drive-1 unit balanced with a minimum pfet needs 1.338 um of lvt
+       pull-down, taller than one finger of the n-row. The width is from
+       ``python -m lekvane.study.unit`` (doc/reports/unit_sizing.rst
+       section 5).
      - The finger limits are stated in doc/slice_frame.rst (0.515 um n,
        0.675 um p). The unit folds the pull-down into two 0.515 um fingers and
        lengthens the pfet to 0.155 um, as the unit sizing study
@@ -182,7 +189,8 @@ signoff/pending.
 3. Findings of the project
 ==========================
 
-Layout work raised the findings below.
+Layout work and the review of the slice frame landing raised the findings
+below.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +214,10 @@ Layout work raised the findings below.
        in doc/slice_frame.rst.
      - Abutment and drc faults of ``signoff run`` on the first layout
        (lvtn.1a and lvtn.2 across the VSS edge, difftap and nsdm spacing).
+       That run was made on an earlier frame and was not kept.
      - lekvane/tech/frame.py
-     - ``signoff`` abutment, which passes, and tests/test_frame.py.
+     - ``signoff`` abutment on the listed cells (lekvane__inv_1 and
+       lekvane__inv_4), which passes, and tests/test_frame.py.
    * - 2
      - major (blocker for abutment)
      - The kit's cells paint hvtp from 1.25 um up to the VDD edge across their
@@ -216,21 +226,60 @@ Layout work raised the findings below.
        in the flipped row, the two kit cells' hvtp touch at a single corner
        across the shared VDD rail, which fails hvtp.1 and hvtp.2.
      - An abutment run of ``signoff`` on generated lekvane__buf_4 and
-       lekvane__inv_16 slices beside sky130_fd_sc_hd__dfxtp_1.
+       lekvane__inv_16 slices beside sky130_fd_sc_hd__dfxtp_1. That run used
+       a scratch configuration that is not in the repository, and it was not
+       kept.
      - A 0.38 um hvtp strip along the top edge of every slice and hvtp over
        its tap column. The pull-up row now ends 0.18 um below the strip
        (2.16 um), both rows draw their fingers at the bottom, and the signal
        track moves to track 3 (1.19 um), in the gap between the rows.
-     - ``signoff`` abutment on lekvane__inv_1 and lekvane__inv_4, which
-       passes. The generated slices of that run are not in the sign-off
-       configuration yet (second review, case 2).
+     - ``signoff`` abutment on the listed cells (lekvane__inv_1 and
+       lekvane__inv_4), which passes, and tests/test_frame.py (the hvtp strip
+       against the kit's band). The generated slices of that run are not in
+       the sign-off configuration yet (second review, case 2).
    * - 3
      - major
-     - The unit of two 0.65 um lvt fingers against one minimum pfet no longer
-       fits the 0.515 um n-row of finding 1. Two 0.515 um fingers leave the
-       pull-up 1.30 times stronger at 0.30 V.
+     - The unit of two 0.669 um lvt fingers against one minimum pfet no
+       longer fits the 0.515 um n-row of finding 1. Two 0.515 um fingers
+       leave the pull-up 1.30 times stronger at 0.30 V. Both figures are from
+       ``python -m lekvane.study.unit`` (doc/reports/unit_sizing.rst
+       section 5).
      - The frame's new n-row limit.
      - The pfet is lengthened by 5 nm to 0.155 um, which brings the ratio to
-       about 1.04 at tt and 27 C.
+       about 1.04 at tt and 27 C (doc/reports/unit_sizing.rst section 1).
      - The unit sizing study and its tests (tests/test_study_unit.py), and
        ``signoff`` lvs.
+   * - 4
+     - minor
+     - The design review carried figures that no run repeated. These were 9
+       times the off current of a minimum nfet_01v8 (first review, finding
+       6), a 1.02 um lvt pull-down (first review, finding 10) and two 0.65 um
+       lvt fingers (finding 3 above).
+     - The review of the slice frame landing.
+     - The unit study prints I_off of a minimum nfet_01v8 and the default
+       gmin current over I_off in section 2 of doc/reports/unit_sizing.rst,
+       and the balancing lvt width in section 5. The three figures are now
+       taken from it.
+     - tests/test_study_unit.py. A hand-written ngspice deck repeats I_off
+       within 5% (test_report_off_current_against_own_deck), the ratio is
+       recomputed by hand (test_report_gmin_ratio_by_hand) and the width
+       from the report's own tables
+       (test_report_balance_width_recomputed_from_its_tables).
+   * - 5
+     - major
+     - The deck guard of lekvane/spice.py read only the first ``.option`` or
+       ``.options`` line that named gmin or abstol. A later ``.option``,
+       ``.opt`` or continuation line, or an ``option`` or ``set`` command in
+       the ``.control`` block, was accepted, and ngspice then ran the deck
+       at the later value (1e-9 S instead of 1e-15 S in a probe deck).
+     - The review of the slice frame landing.
+     - The guard takes every form that ngspice applies. That is any dot line
+       that starts with ``.opt`` and its continuations, ``.include`` and the
+       chosen ``.lib`` section, ``option`` and ``set`` in ``.control``, and
+       circuits read with ``source``. The last deck line wins, every
+       ``.control`` setting must keep the limit, the title line is skipped
+       and ``unset`` is refused.
+     - tests/test_spice.py. test_run_refuses_later_settings fails on the old
+       guard for each bypass. test_guard_against_ngspice runs ngspice on a
+       reverse diode, whose current is gmin times 1 V, and compares the
+       value ngspice used with the guard's verdict for each form.

@@ -100,9 +100,9 @@ n-row is held at 0.37 so that the lvtn, enclosing the gates by 0.18 um, ends
 the slice gives up that strip to keep the lvtn clear of the edge.
 
 The bottom of the p-row is the well edge plus the 0.18 um n-well enclosure of
-p-diffusion (diff/tap.8). The pull-up psdm starts at 1.36, which keeps 0.38 um
-(psdm.1) from the tap cell's p-tap implant ending at 0.975 and still encloses
-the row by 0.125 um. The top of the p-row is 0.18 um below the hvtp strip.
+p-diffusion (diff/tap.8). The pull-up psdm starts at 1.36, which keeps 0.385 um
+from the tap cell's p-tap implant ending at 0.975 (psdm.1 asks 0.38) and still
+encloses the row by 0.125 um. The top of the p-row is 0.18 um below the hvtp strip.
 Both kinds of finger are drawn at the bottom of their row, so the gap between
 the rows, which holds the input contact and the output bar, is the same for
 every drive.
@@ -130,13 +130,15 @@ n-tap  tap    0.135 to 0.305  1.52 to 2.405   0 to 0.45    1.395 to 2.53
 The p-tap sits in the n-row and the n-tap in the p-row, each joined to its rail
 strap in li1. The left tap edge at 0.135 um is half of difftap.3, so the taps
 of two slices mirrored about a side edge keep 0.27 um. The implant boundary at
-x = 0.45 encloses both the tap and the first device diffusion by 0.125 um, and
-that diffusion starts at x = 0.575, difftap.3 from the tap.
+x = 0.45 encloses the tap, which ends at 0.305, by 0.145 um, and the first
+device diffusion, which starts at x = 0.575 (difftap.3 from the tap), by
+0.125 um.
 
 An inner tap column has the same taps and rail straps, 0.27 um (difftap.3)
 from the diffusion on either side. Its psdm and nsdm are 0.125 um wider than
 the tap on each side (0.42 um, above psdm.2 and nsdm.2), and the device
-implants are opened over it. It carries hvtp 0.46 um wide from y = 1.25, as
+implants are opened over it, so they enclose the device diffusion on either
+side by 0.145 um. It carries hvtp 0.46 um wide from y = 1.25, as
 the left column does. The poly bar and the output bar of the stage cross it
 between the two taps, so its fingers need no second input contact.
 

@@ -62,20 +62,161 @@ def header(corner: str, temp: float, pdk_root=None, gmin: float = GMIN) -> str:
     )
 
 
-def _option(text: str, key: str):
-    match = re.search(rf"^[ \t]*\.options?\b.*\b{key}[ \t]*=[ \t]*(\S+)", text, re.I | re.M)
-    return _number(match.group(1)) if match else None
+# ----------------------------------------------------------------------------
+# Deck guard
+# ----------------------------------------------------------------------------
+
+LIMITS = {"gmin": GMIN, "abstol": ABSTOL}
+
+# ngspice takes every dot line that starts with .opt as options, and in a
+# .control block both the option and the set commands change them.
+DOT_OPTION  = re.compile(r"\.opt\w*$")
+CONTROL_SET = re.compile(r"(?:opt\w*|set\w*)$")
+ASSIGNMENT  = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
+COMMENT     = re.compile(r";|\s\$|^\$|\s//")
+SPICE_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*")
+SCALE       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+               "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18, None: 1.0}
 
 
-def _check_deck(name: str, text: str, control: bool):
-    for key, limit in (("gmin", GMIN), ("abstol", ABSTOL)):
-        value = _option(text, key)
-        if value is None or value > limit:
+def spice_number(token: str):
+    match = SPICE_VALUE.fullmatch(token.lower())
+    if not match:
+        return None
+    value = float(match.group(1)) * SCALE[match.group(2)]
+    return value if math.isfinite(value) else None
+
+
+def _logical_lines(text: str, title: bool) -> list[tuple[int, str]]:
+    """Lines as ngspice reads them, with comments cut and continuations joined."""
+    lines: list[tuple[int, str]] = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        if title and number == 1:
+            continue
+        line = COMMENT.split(raw, maxsplit=1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line and not line.startswith("*"):
+            lines.append((number, line))
+    return lines
+
+
+def _lib_section(lines: list[tuple[int, str]], section: str, where: str):
+    inside = None
+    for number, line in lines:
+        words = line.lower().split()
+        if words[0] == ".lib" and words[1:] == [section]:
+            inside = []
+        elif words[0] == ".endl" and inside is not None:
+            return inside
+        elif inside is not None:
+            inside.append((number, line))
+    raise ValueError(f"{where} has no .lib section {section}")
+
+
+class DeckSettings:
+    """Option settings of a deck and of all it includes, in ngspice's order."""
+
+    def __init__(self, read):
+        self.read = read
+        self.deck: list[tuple[str, str, float | None]] = []
+        self.control: list[tuple[str, str, float | None]] = []
+        self.unset: list[tuple[str, str]] = []
+        self.sourced: list[tuple[str, str]] = []
+        self.included: set[tuple[Path, str | None]] = set()
+
+    def walk(self, text: str, where: str, origin: Path, title: bool,
+             section: str | None = None) -> None:
+        lines = _logical_lines(text, title)
+        if section is not None:
+            lines = _lib_section(lines, section, where)
+
+        control = False
+        for number, line in lines:
+            words = line.split()
+            keyword = words[0].lower()
+            place = f"{where} line {number}"
+            if keyword == ".control":
+                control = True
+            elif keyword == ".endc":
+                control = False
+            elif control:
+                self.control_line(keyword, words, line, place)
+            elif DOT_OPTION.match(keyword):
+                self.deck += _assignments(line, place)
+            elif keyword in (".include", ".inc") and len(words) >= 2:
+                self.follow(words[1], origin, place)
+            elif keyword == ".lib" and len(words) >= 3:
+                self.follow(words[1], origin, place, words[2].lower())
+
+    def control_line(self, keyword: str, words: list[str], line: str, place: str) -> None:
+        if CONTROL_SET.match(keyword):
+            self.control += _assignments(line, place)
+        elif keyword == "unset":
+            self.unset += [(word.lower(), place) for word in words[1:]]
+        elif keyword == "source" and len(words) >= 2:
+            self.sourced.append((words[1].strip("\"'"), place))
+
+    def follow(self, name: str, origin: Path, place: str, section: str | None = None) -> None:
+        path = (origin / name.strip("\"'")).resolve()
+        if (path, section) in self.included:
+            return
+        self.included.add((path, section))
+        try:
+            text = self.read(path)
+        except OSError as error:
+            raise ValueError(f"{place} includes {path}, which cannot be read ({error})") from None
+        self.walk(text, str(path), path.parent, title=False, section=section)
+
+
+def _assignments(line: str, place: str) -> list[tuple[str, str, float | None]]:
+    return [(key.lower(), place, spice_number(value)) for key, value in ASSIGNMENT.findall(line)]
+
+
+def check_deck(name: str, text: str, folder: Path, files=None, control: bool = True,
+               sourced_by: frozenset = frozenset()) -> None:
+    """Refuse a deck unless ngspice will run it at the project's gmin and abstol."""
+    folder = Path(folder).resolve()
+    written = {(folder / file).resolve(): content for file, content in (files or {}).items()}
+
+    def read(path: Path) -> str:
+        return written[path] if path in written else path.read_text(errors="replace")
+
+    settings = DeckSettings(read)
+    settings.walk(text, name, folder, title=True)
+
+    for key, limit in LIMITS.items():
+        values = [(place, value) for item, place, value in settings.deck if item == key]
+        if not values:
             raise ValueError(f"{name} must set .option {key}={limit:g} or lower")
 
-    threads = re.search(r"^[ \t]*set[ \t]+num_threads[ \t]*=[ \t]*1[ \t]*$", text, re.I | re.M)
-    if control and not threads:
-        raise ValueError(f"{name} must set num_threads=1 in its .control block")
+        # The last deck line that names the key wins (ngspice keeps the first
+        # of two on one line), and any .control setting may be in force for
+        # some analysis, so each of those must keep the limit.
+        last = values[-1][0]
+        checked = [(place, value) for place, value in values if place == last]
+        checked += [(place, value) for item, place, value in settings.control if item == key]
+        for place, value in checked:
+            if value is None or not 0 < value <= limit * (1 + 1e-9):
+                raise ValueError(f"{name}: {key} set at {place} is not above 0 and at most {limit:g}")
+        for item, place in settings.unset:
+            if item == key:
+                raise ValueError(f"{name}: unset {key} at {place} restores the ngspice default")
+
+    threads = [value for item, _, value in settings.control if item == "num_threads"]
+    if control and (not threads or any(value != 1 for value in threads)):
+        raise ValueError(f"{name} must set num_threads=1 in its .control block and no other value")
+
+    for circuit, place in settings.sourced:
+        path = (folder / circuit).resolve()
+        if path in sourced_by:
+            raise ValueError(f"{name}: {place} sources {circuit} again")
+        try:
+            circuit_text = read(path)
+        except OSError as error:
+            raise ValueError(f"{place} sources {path}, which cannot be read ({error})") from None
+        check_deck(circuit, circuit_text, folder, files, control=False,
+                   sourced_by=sourced_by | {path})
 
 
 # ----------------------------------------------------------------------------
@@ -85,13 +226,12 @@ def _check_deck(name: str, text: str, control: bool):
 def run(deck_text: str, folder: Path, figures=(), timeout: float = TIMEOUT,
         files=None) -> dict[str, float]:
     files = dict(files or {})
-    _check_deck(DECK, deck_text, control=True)
-    for name, text in files.items():
+    for name in files:
         if Path(name).name != name or name in (DECK, OUTPUT):
             raise ValueError(f"extra file name {name!r} is not a plain name of its own")
-        _check_deck(name, text, control=False)
-
     folder = Path(folder)
+    check_deck(DECK, deck_text, folder, files)
+
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(deck_text)
     (folder / ".spiceinit").write_text(SPICEINIT)

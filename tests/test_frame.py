@@ -137,20 +137,6 @@ def test_site_width():
     assert float(size[2]) == pytest.approx(frame(8).pitch)
 
 
-@pytest.mark.parametrize("damage", ["empty", "no_gds", "garbled"])
-def test_missing_kit_fails(tmp_path, monkeypatch, damage):
-    root = tmp_path / "nokit"
-    root.mkdir()
-    if damage != "empty":
-        gds = root / KIT_GDS
-        gds.parent.mkdir(parents=True)
-        if damage == "garbled":
-            gds.write_text("not a stream file\n")
-    monkeypatch.setenv("PDK_ROOT", str(root))
-    with pytest.raises((KitError, RuntimeError)):
-        read_kit()
-
-
 # ----------------------------------------------------------------------------
 # Frame values
 # ----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 import os
 import re
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
@@ -40,7 +41,8 @@ sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 def kit(tmp_path):
     models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     models.parent.mkdir(parents=True)
-    models.write_text("* models\n")
+    models.write_text("* models\n" + "".join(f".lib {corner}\n.endl {corner}\n"
+                                             for corner in spice.CORNERS))
     return tmp_path / "pdk"
 
 
@@ -233,6 +235,171 @@ def test_run_refuses_deck_without_settings(kit, fake, tmp_path, change):
     with pytest.raises(ValueError):
         spice.run(deck(kit).replace(*change), tmp_path / "run")
     assert not (tmp_path / "run" / "called").exists()
+
+
+# ----------------------------------------------------------------------------
+# Deck guard
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change", [
+    ("set num_threads=1", "set num_threads=1\noption gmin=1e-12"),
+    ("set num_threads=1", "set num_threads=1\nset abstol=1e-12"),
+    ("v1 a 0 0.3", ".option gmin=1e-9\nv1 a 0 0.3"),
+    ("v1 a 0 0.3", ".opt gmin=1e-9\nv1 a 0 0.3"),
+    ("v1 a 0 0.3", ".options abstol=1e-12\nv1 a 0 0.3"),
+])
+def test_run_refuses_later_settings(kit, fake, tmp_path, change):
+    fake(PRINTED)
+    with pytest.raises(ValueError):
+        spice.run(deck(kit).replace(*change), tmp_path / "run")
+    assert not (tmp_path / "run" / "called").exists()
+
+
+GOOD = ".option gmin=1e-15 abstol=1e-16"
+
+
+def guarded(kit, options=GOOD, control="set num_threads=1", title="* test deck"):
+    return (f"{title}\n.lib {spice.models_lib(kit)} tt\n{options}\nv1 a 0 0.3\n"
+            f".control\n{control}\nop\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("options", [
+    GOOD,
+    ".options gmin=1e-15 abstol=1e-16",
+    ".opt gmin=1e-15 abstol=1e-16",
+    ".OPTION GMIN = 1E-15 ABSTOL = 1E-16",
+    ".option gmin=1f abstol=0.1f",
+    ".option abstol=1e-16\n+ gmin=1e-16",
+    ".options gmin=1e-9 abstol=1e-16\n.option gmin=1e-15",
+    GOOD + "\n* .option gmin=1e-9",
+    GOOD + "\n.option reltol=1e-4 $ gmin=1e-9",
+])
+def test_guard_accepts(kit, tmp_path, options):
+    spice.check_deck("deck.sp", guarded(kit, options), tmp_path)
+
+
+@pytest.mark.parametrize("options", [
+    GOOD + "\n.option gmin=1e-9",
+    GOOD + "\n.options gmin=1e-9",
+    GOOD + "\n.opt gmin=1e-9",
+    GOOD + "\n.OPT ABSTOL=1e-12",
+    GOOD + "\n+ gmin=1e-10",
+    ".option abstol=1e-16\n+ gmin=1e-10",
+    ".option gmin=1e-10 abstol=1e-16 gmin=1e-15",
+    ".option gmin=2f abstol=1e-16",
+    ".option gmin=1.1e-15 abstol=1e-16",
+    ".option gmin=1e-15 abstol=1.1e-16",
+    ".option gmin=abc abstol=1e-16",
+    ".option gmin=0 abstol=1e-16",
+    ".option gmin=1e-9 abstol=1e-16 $ gmin=1e-16",
+    ".option gmin 1e-15 abstol=1e-16",
+])
+def test_guard_refuses_deck_options(kit, tmp_path, options):
+    with pytest.raises(ValueError):
+        spice.check_deck("deck.sp", guarded(kit, options), tmp_path)
+
+
+@pytest.mark.parametrize("control", [
+    "set num_threads=1\noption gmin=1e-12",
+    "set num_threads=1\noptions abstol=1e-12",
+    "set num_threads=1\nset gmin=1e-12",
+    "set num_threads=1\nSET GMIN = 1e-12",
+    "set num_threads=1\noption abstol=1e-16 gmin=1e-10",
+    "set num_threads=1\nunset gmin",
+    "set num_threads=1\nset num_threads=4",
+    "option gmin=1e-16",
+])
+def test_guard_refuses_control_settings(kit, tmp_path, control):
+    with pytest.raises(ValueError):
+        spice.check_deck("deck.sp", guarded(kit, control=control), tmp_path)
+
+
+def test_guard_accepts_lower_gmin_in_control(kit, tmp_path):
+    deck = guarded(kit, control="set num_threads=1\nop\noption gmin=1e-16")
+    spice.check_deck("deck.sp", deck, tmp_path)
+
+
+def test_guard_skips_title_line(kit, tmp_path):
+    deck = guarded(kit, options=".option abstol=1e-16", title=".option gmin=1e-15")
+    with pytest.raises(ValueError, match="gmin"):
+        spice.check_deck("deck.sp", deck, tmp_path)
+
+
+def test_guard_follows_includes(kit, tmp_path):
+    deck = guarded(kit, GOOD + "\n.include extra.inc")
+    spice.check_deck("deck.sp", deck, tmp_path, {"extra.inc": "r1 a 0 1k\n"})
+    with pytest.raises(ValueError, match="extra.inc"):
+        spice.check_deck("deck.sp", deck, tmp_path, {"extra.inc": ".option gmin=1e-9\n"})
+    with pytest.raises(ValueError, match="cannot be read"):
+        spice.check_deck("deck.sp", deck, tmp_path)
+
+
+def test_guard_reads_only_the_chosen_lib_section(kit, tmp_path):
+    library = (".lib fast\n.option gmin=1e-16\n.endl fast\n"
+               ".lib slow\n.option gmin=1e-9\n.endl slow\n")
+    (tmp_path / "own.lib").write_text(library)
+    spice.check_deck("deck.sp", guarded(kit, GOOD + "\n.lib own.lib fast"), tmp_path)
+    with pytest.raises(ValueError, match="gmin"):
+        spice.check_deck("deck.sp", guarded(kit, GOOD + "\n.lib own.lib slow"), tmp_path)
+    with pytest.raises(ValueError, match="no .lib section"):
+        spice.check_deck("deck.sp", guarded(kit, GOOD + "\n.lib own.lib typical"), tmp_path)
+
+
+def test_guard_checks_sourced_circuits(kit, tmp_path):
+    deck = guarded(kit, control="set num_threads=1\nop\nremcirc\nsource ff.cir")
+    circuit = "* ff\n" + spice.header("ff", 27, kit) + ".end\n"
+    spice.check_deck("deck.sp", deck, tmp_path, {"ff.cir": circuit})
+    with pytest.raises(ValueError, match="ff.cir"):
+        spice.check_deck("deck.sp", deck, tmp_path,
+                         {"ff.cir": circuit + ".option gmin=1e-12\n"})
+    with pytest.raises(ValueError, match="cannot be read"):
+        spice.check_deck("deck.sp", deck, tmp_path)
+
+
+@pytest.mark.parametrize("token, value", [
+    ("1e-15", 1e-15), ("1f", 1e-15), ("0.1F", 1e-16), ("100a", 1e-16), ("1meg", 1e6),
+    ("2.5p", 2.5e-12), ("1e-15s", 1e-15), ("abc", None), ("1e-15x2", None), ("", None),
+])
+def test_spice_number(token, value):
+    result = spice.spice_number(token)
+    assert result == pytest.approx(value) if value is not None else result is None
+
+
+# ngspice itself on a reverse diode, whose current is gmin times the 1 V across it
+GMIN_PROBE = "* gmin probe\nv1 a 0 -1\nd1 a 0 dm\n.model dm d is=1e-20\n{options}\n" \
+             ".control\n{control}\nop\nprint i(v1)\n.endc\n.end\n"
+
+
+# Each case is "runs" (accepted, and ngspice keeps the limit), "refused"
+# (ngspice goes above it) or "strict" (refused although ngspice keeps it,
+# because ngspice keeps the first of two values on one line)
+@pytest.mark.ngspice
+@pytest.mark.parametrize("options, control, outcome", [
+    (GOOD, "set num_threads=1", "runs"),
+    (GOOD + "\n.option gmin=1e-9", "set num_threads=1", "refused"),
+    (".options gmin=1e-9 abstol=1e-16\n.option gmin=1e-15", "set num_threads=1", "runs"),
+    (GOOD + "\n.opt gmin=1e-10", "set num_threads=1", "refused"),
+    (".option abstol=1e-16\n+ gmin=1e-11", "set num_threads=1", "refused"),
+    (".option gmin=1e-11 abstol=1e-16 gmin=1e-15", "set num_threads=1", "refused"),
+    (GOOD + "\n+ gmin=1e-11", "set num_threads=1", "strict"),
+    (GOOD + "\n.option gmin=1e-15 gmin=1e-11", "set num_threads=1", "strict"),
+    (GOOD, "set num_threads=1\noption gmin=1e-12", "refused"),
+    (GOOD, "set num_threads=1\nset gmin=1e-13", "refused"),
+    (GOOD + "\n* .option gmin=1e-9", "set num_threads=1", "runs"),
+])
+def test_guard_against_ngspice(tmp_path, options, control, outcome):
+    deck = GMIN_PROBE.format(options=options, control=control)
+    (tmp_path / "probe.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    used = spice.read_figures(result.stdout, ["i(v1)"])["i(v1)"]
+    try:
+        spice.check_deck("probe.sp", deck, tmp_path)
+        accepted = True
+    except ValueError:
+        accepted = False
+    assert accepted == (outcome == "runs")
+    assert (used > spice.GMIN * 1.01) == (outcome == "refused"), used
 
 
 # ----------------------------------------------------------------------------

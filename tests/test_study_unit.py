@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from lekvane import spice
 from lekvane.study import unit
-from lekvane.tech.devices import NFET_LVT, PFET, UNIT
+from lekvane.tech.devices import NFET, NFET_LVT, PFET, UNIT
 from lekvane.tech.frame import frame
 
 REPORT = Path(__file__).resolve().parents[1] / "doc" / "reports" / "unit_sizing.rst"
@@ -289,10 +290,85 @@ def test_largest_change_refuses_mismatch():
         unit.largest_change({}, {})
 
 
+@pytest.mark.parametrize("change", [0.0, 5.7e-7, 0.0099])
+def test_gmin_change_inside_limit(change):
+    unit.check_gmin(change)
+
+
+@pytest.mark.parametrize("change", [0.01, 0.0101, float("nan")])
+def test_gmin_change_at_or_past_limit(change):
+    with pytest.raises(ValueError, match="gmin"):
+        unit.check_gmin(change)
+
+
+def test_gmin_ratio_by_hand():
+    # 1e-12 S x 0.30 V = 300 fA, against 5 fA
+    assert unit.gmin_ratio(5e-15) == pytest.approx(60.0, rel=1e-12)
+    assert unit.gmin_ratio(4.94e-15) == pytest.approx(60.73, abs=0.01)
+
+
+@pytest.mark.parametrize("off_current", [0.0, -5e-15, float("nan"), "5fA", None])
+def test_gmin_ratio_refuses_garbled(off_current):
+    with pytest.raises(ValueError):
+        unit.gmin_ratio(off_current)
+
+
+def test_balance_width_by_hand():
+    # Two 0.515 um fingers carry 1 nA, the pull-up 1.3 nA: 1.03 um x 1.3
+    assert unit.balance_width(1.3e-9, 1.0e-9, 0.515) == pytest.approx(1.339, rel=1e-12)
+    assert unit.balance_width(1.3e-9, 1.0e-9, 0.515, fingers=1) == pytest.approx(0.6695)
+
+
+@pytest.mark.parametrize("pull_up, pull_down, width, fingers", [
+    (1.3e-9, 0.0, 0.515, 2),
+    (float("nan"), 1e-9, 0.515, 2),
+    (1.3e-9, 1e-9, "0.515x", 2),
+    (1.3e-9, 1e-9, 0.0, 2),
+    (1.3e-9, 1e-9, 0.515, 0),
+])
+def test_balance_width_refuses_garbled(pull_up, pull_down, width, fingers):
+    with pytest.raises(ValueError):
+        unit.balance_width(pull_up, pull_down, width, fingers)
+
+
 def test_direction_both_orders():
     assert unit.direction(0.5, 1.0) == "n-fast"
     assert unit.direction(2.0, 1.0) == "p-fast"
     assert unit.direction(1.0, 1.0) == "none"
+
+
+# ----------------------------------------------------------------------------
+# Probes and decks
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def kit(tmp_path):
+    models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text("* models\n")
+    return tmp_path / "pdk"
+
+
+def test_off_probe_only_at_typical_corner():
+    assert unit.OFF in unit.probes(typical=True)
+    assert unit.OFF not in unit.probes(typical=False)
+    assert (unit.OFF.model, unit.OFF.width, unit.OFF.length) == (NFET, 0.42, 0.15)
+    assert (unit.OFF.fingers, unit.OFF.gate) == (1, 0.0)
+
+
+def test_off_probe_in_deck_and_rerun(kit):
+    deck, _, figures = unit.job_decks(("tt",), kit)
+    lines = deck.splitlines()
+    assert "vg_off g_off 0 0" in lines
+    assert "vtt_off s_off 0 0" in lines
+    assert "xoff_0 hi g_off s_off 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
+    assert {"i(vtt_off)", "lowgmin_vtt_off"} <= set(figures)
+
+    # First words only, because the kit path holds the test's own name
+    deck, files, figures = unit.job_decks(("ss", "ff"), kit)
+    words = [line.split()[0] for text in (deck, *files.values())
+             for line in text.splitlines() if line.strip()]
+    assert not [name for name in words + figures if "off" in name]
 
 
 # ----------------------------------------------------------------------------
@@ -317,7 +393,7 @@ def made_up(probe, corner, balance):
 def made_up_table(balance=0.165):
     table = {}
     for corner in SCALE:
-        sweep = unit.probes(gate_sweep=corner in ("tt", "lowgmin"))
+        sweep = unit.probes(typical=corner in ("tt", "lowgmin"))
         table[corner] = {probe.tag: made_up(probe, corner, balance) for probe in sweep}
     return table
 
@@ -330,6 +406,15 @@ def test_analysis_of_made_up_currents():
     assert result.slopes[NFET_LVT] == pytest.approx(90.0)
     assert result.slopes[PFET] == pytest.approx(110.0)
     assert result.gmin_change == 0.0
+    assert result.gmin_count == len(unit.probes(typical=True))
+
+    # Off probe: 0.834 nA/um x 0.42 um, 0.3 V below the on level at 90 mV/decade
+    off = FINGER * 0.42 * 10 ** (-0.3 / 0.090)
+    assert result.off_current == pytest.approx(off)
+    assert result.gmin_ratio == pytest.approx(0.3e-12 / off)
+
+    # The pull-up at 0.150 um is exp(DECAY x 0.015) stronger than two 0.515 um fingers
+    assert result.balance_width == pytest.approx(2 * 0.515 * math.exp(DECAY * 0.015))
 
     # One finger needs half the pull-up current, so ln 2 / DECAY more length
     assert result.single_length == pytest.approx(0.165 + math.log(2) / DECAY, abs=1e-6)
@@ -362,6 +447,40 @@ def test_analysis_refuses_garbled_sweep():
         unit.analyse(table)
 
 
+@pytest.mark.parametrize("factor, passes", [
+    (1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+def test_analysis_gmin_limit(factor, passes):
+    table = made_up_table()
+    table["lowgmin"][unit.OFF.tag] *= factor
+    if passes:
+        assert unit.analyse(table).gmin_change == pytest.approx(abs(factor - 1))
+    else:
+        with pytest.raises(ValueError, match="gmin"):
+            unit.analyse(table)
+
+
+@pytest.mark.parametrize("factor, code", [(1.0099, 0), (1.0101, 1)])
+def test_command_writes_no_report_past_gmin_limit(tmp_path, monkeypatch, factor, code):
+    table = made_up_table()
+    table["lowgmin"][unit.pull_up_tag(0.155)] *= factor
+    monkeypatch.setattr(unit, "simulate", lambda work, pdk_root=None: table)
+    out = tmp_path / "unit_sizing.rst"
+    assert unit.main(["--out", str(out), "--work", str(tmp_path / "work")]) == code
+    assert out.exists() is (code == 0)
+
+
+@pytest.mark.parametrize("value", [None, 0.0, float("nan")])
+def test_analysis_refuses_missing_or_garbled_off_current(value):
+    table = made_up_table()
+    if value is None:
+        del table["tt"][unit.OFF.tag]
+    else:
+        table["tt"][unit.OFF.tag] = value
+        table["lowgmin"][unit.OFF.tag] = value
+    with pytest.raises(ValueError):
+        unit.analyse(table)
+
+
 def test_analysis_refuses_missing_sweep():
     table = made_up_table()
     del table["tt"][unit.pull_up_tag(0.155)]
@@ -376,8 +495,9 @@ def test_analysis_refuses_missing_sweep():
 # ----------------------------------------------------------------------------
 
 def test_report_names_its_generator():
-    first = REPORT.read_text().splitlines()[0]
-    assert first == ".. generated by lekvane.study.unit (python -m lekvane.study.unit)"
+    head = REPORT.read_text().splitlines()[:4]
+    assert head == [".. " + "-" * 76, ".. unit_sizing.rst    CMOS unit sizing study", ".. " + "-" * 76,
+                    ".. Generated by lekvane.study.unit (python -m lekvane.study.unit); do not edit"]
 
 
 def test_unit_matches_report(report):
@@ -505,3 +625,61 @@ def test_report_skew_directions(report):
             assert row["Direction"] == expected
     assert corners["sf"]["Direction"] == "n-fast"
     assert corners["fs"]["Direction"] == "p-fast"
+
+
+def conditions(report) -> dict[str, str]:
+    return {row["Figure"]: row["Value"] for row in tables(section(report, 2))[0]}
+
+
+def off_current(report) -> float:
+    (key,) = [key for key in conditions(report) if key.startswith("I_off of nfet_01v8")]
+    assert key == "I_off of nfet_01v8, W = 0.420 um, L = 0.150 um (fA)"
+    return float(conditions(report)[key]) * 1e-15
+
+
+def test_report_gmin_rerun(report):
+    rows = conditions(report)
+    assert rows["largest relative change"] == f"{float(rows['largest relative change']):.1e}"
+    assert float(rows["largest relative change"]) < 0.01
+    assert "printed seven digits" not in " ".join(section(report, 2))
+
+    # 20 pull-down widths, one single finger, 11 pull-up lengths, a gate sweep of
+    # 7 points on one nfet and 11 pfets, and the off probe
+    assert int(rows["tt currents compared at gmin = 1e-16 S"]) == 20 + 1 + 11 + 7 * 12 + 1
+
+
+def test_report_gmin_ratio_by_hand(report):
+    ratio = float(conditions(report)["1e-12 S x 0.30 V / I_off"])
+    assert ratio == pytest.approx(0.3e-12 / off_current(report), rel=1e-3)
+
+
+def test_report_balance_width_recomputed_from_its_tables(report):
+    pull_down = pull_down_rows(report)[UNIT["n_width"]]
+    pull_up = number(pull_up_rows(report)[LENGTH_MIN]["I_pu (nA)"])
+    (row,) = tables(section(report, 5))[1]
+    assert float(row["Pull-up L (um)"]) == LENGTH_MIN
+    assert row["I_pu / I_pd"] == pull_up_rows(report)[LENGTH_MIN]["I_pu / I_pd"]
+
+    total = UNIT["n_fingers"] * UNIT["n_width"] * pull_up / pull_down
+    assert float(row["Total W (um)"]) == pytest.approx(total, abs=2e-3)
+    assert float(row["W per finger, two fingers (um)"]) == pytest.approx(total / 2, abs=1e-3)
+
+
+@pytest.mark.ngspice
+def test_report_off_current_against_own_deck(report, tmp_path):
+    text = "\n".join([
+        "* minimum nfet_01v8 held off at 0.3 V",
+        spice.header("tt", 27).rstrip(),
+        "vd d 0 0.3",
+        "vg g 0 0",
+        "vs s 0 0",
+        "xoff d g s 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print i(vs)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    current = spice.run(text, tmp_path / "run", ["i(vs)"])["i(vs)"]
+    assert current == pytest.approx(off_current(report), rel=0.05)

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 from kit_copy import kit_root
 
-from lekvane.tech import rules
+from lekvane.tech import rules, xsections
 from lekvane.tech.gen_layers import MAGIC_TECH, KitError
 from lekvane.tech.rules import RULES, SOURCE, compare_with_kit
 
@@ -17,12 +17,17 @@ KIT_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
 DECK     = KIT_ROOT / rules.KLAYOUT_DRC
 TECH     = KIT_ROOT / MAGIC_TECH
 
-# Rules the layout code uses
-NEEDED = """poly.1a poly.2 poly.4 poly.7 poly.8 difftap.1_a difftap.3 licon.2 licon.3 licon.4 licon.11
-licon.14 li.1 li.3 li.5 li.6 ct.1_a ct.2 791_m1.4 m1.5 m1.1 m1.2 m1.6 nsdm.1 nsdm.2 psdm.1 psdm.2
-npc.1 npc.2 lvtn.1a lvtn.2 lvtn.3a lvtn.9 hvtp.1 hvtp.2 hvtp.4 nwell.1 nwell.2a diff/tap.8 diff/tap.9
-diff/tap.10 diff/tap.11 via.1a_a via.2 via.4a via.5a m2.1 m2.2 m2.4 m2.5 m2.6
-licon.5a licon.5c licon.8 licon.8a nsd.5a psd.5a""".split()
+REPO    = Path(__file__).resolve().parents[1]
+RULE_IN = re.compile(r'RULES\["([^"]+)"\]')
+
+
+def rules_named(paths) -> set[str]:
+    return {name for path in paths for name in RULE_IN.findall(path.read_text(encoding="utf-8"))}
+
+
+# Rules the product reads, from its source
+READ = (rules_named(path for path in (REPO / "lekvane").rglob("*.py") if path.name != "rules.py")
+        | set(xsections.WIDTH_RULE.values()))
 
 
 # ----------------------------------------------------------------------------
@@ -70,8 +75,20 @@ def fake_root(tmp_path: Path, deck: str | None, tech: str | None = None) -> Path
 def test_table_is_complete():
     assert set(SOURCE) == set(RULES)
     assert set(SOURCE.values()) <= {"klayout", "magic", "cif"}
-    assert not [name for name in NEEDED if name not in RULES]
+    assert READ and not [name for name in READ if name not in RULES]
     assert all(isinstance(value, float) and value > 0 for value in RULES.values())
+
+
+def test_table_holds_only_rules_in_use():
+    # Frame tests check values the frame derives from rules, and the frame
+    # document cites rules by name
+    tests = " ".join(path.read_text(encoding="utf-8") for path in (REPO / "tests").glob("test_*.py")
+                     if path.name != Path(__file__).name)
+    tested = {name for name in RULES if f'"{name}"' in tests}
+    documents = " ".join(path.read_text(encoding="utf-8") for path in (REPO / "doc").rglob("*.rst"))
+    cited = {name for name in RULES
+             if re.search(r"(?<![\w.])%s(?!\w)" % re.escape(name), documents)}
+    assert sorted(set(RULES) - READ - tested - cited) == []
 
 
 @pytest.mark.parametrize("name", [name for name in RULES if SOURCE[name] == "klayout"])
@@ -103,6 +120,15 @@ def test_cif_grows_without_cifoutput_raises(tmp_path):
         rules.cif_grows(path)
 
 
+@pytest.mark.parametrize("tech", [None, "", "not a tech file\n"])
+def test_cif_grows_of_missing_or_garbled_tech_raises(tmp_path, tech):
+    path = tmp_path / "sky130A.tech"
+    if tech is not None:
+        path.write_text(tech, encoding="utf-8")
+    with pytest.raises(KitError, match="sky130A.tech"):
+        rules.cif_grows(path)
+
+
 # ----------------------------------------------------------------------------
 # Kit comparison
 # ----------------------------------------------------------------------------
@@ -118,7 +144,7 @@ def test_copied_kit_is_clean(tmp_path):
 @pytest.mark.parametrize("name, old, new", [
     ("poly.2", "min. poly spacing : 0.21um",  "min. poly spacing : 0.215um"),
     ("m1.1",   "min. m1 width : 0.14um",      "min. m1 width : 0.135um"),
-    ("li.6",   "min. li area : 0.0561um",     "min. li area : 0.0611um"),
+    ("ct.2",   "min. mcon spacing : 0.19um",  "min. mcon spacing : 0.195um"),
 ])
 def test_changed_deck_value_is_reported(tmp_path, name, old, new):
     deck = DECK.read_text(encoding="utf-8")

@@ -9,10 +9,12 @@ import klayout.db as kdb
 
 from lekvane.cells import Cell
 from lekvane.layout.slice import draw
+from lekvane.tech import pdk
 from lekvane.tech.layers import LAYERS
 
 
 def component(cell: Cell) -> gf.Component:
+    pdk.activate()
     shapes, _ = draw(cell)
 
     # gdsfactory keeps one layout for the process, so a slice drawn again

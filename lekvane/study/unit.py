@@ -13,8 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from lekvane import spice
-from lekvane.tech.devices import NFET_LVT, PFET
+from lekvane.tech.devices import NFET, NFET_LVT, PFET
 from lekvane.tech.frame import GRID, frame
+from lekvane.views import banner
 
 # ----------------------------------------------------------------------------
 # Conditions and limits
@@ -26,6 +27,10 @@ CORNER       = "tt"
 SKEW_CORNERS = ("ss", "ff", "sf", "fs")
 LOW_GMIN     = 1e-16
 LOW          = "lowgmin"
+GMIN_LIMIT   = 0.01
+
+# ngspice's own gmin, set against the off current (S)
+DEFAULT_GMIN = 1e-12
 
 # Finger limits (um)
 LIMITS      = frame()
@@ -100,7 +105,11 @@ def slope_tag(model: str, width: float, length: float, gate: float) -> str:
     return f"s{kind}w{_milli(width)}l{_milli(length)}g{_milli(gate)}"
 
 
-def probes(gate_sweep: bool) -> list[Probe]:
+# Minimum nfet_01v8 held off, read at the typical corner only
+OFF = Probe("off", NFET, WIDTH_MIN, LENGTH_MIN, 1, 0.0)
+
+
+def probes(typical: bool) -> list[Probe]:
     width = pick_width(N_WIDTHS)
     found = [Probe(pull_down_tag(w), NFET_LVT, w, N_LENGTH, N_FINGERS) for w in N_WIDTHS]
     found.append(Probe(pull_down_tag(width, 1), NFET_LVT, width, N_LENGTH, 1))
@@ -109,12 +118,13 @@ def probes(gate_sweep: bool) -> list[Probe]:
 
     # The pull-up gate sweep covers every candidate length because the length
     # is picked from the currents afterwards.
-    if gate_sweep:
+    if typical:
         for gate in SLOPE_GATES:
             found.append(Probe(slope_tag(NFET_LVT, width, N_LENGTH, gate),
                                NFET_LVT, width, N_LENGTH, 1, gate))
             found += [Probe(slope_tag(PFET, P_WIDTH, length, gate), PFET, P_WIDTH, length, 1, gate)
                       for length in P_LENGTHS]
+        found.append(OFF)
     return found
 
 
@@ -156,7 +166,7 @@ def job_decks(corners: tuple[str, ...], pdk_root=None):
     control = [".control", "set num_threads=1"]
 
     for index, corner in enumerate(corners):
-        items = probes(gate_sweep=corner == CORNER)
+        items = probes(typical=corner == CORNER)
         names = [figure(corner, probe) for probe in items]
         figures += names
         if index:
@@ -180,7 +190,7 @@ def job_decks(corners: tuple[str, ...], pdk_root=None):
     control += [".endc", ".end"]
     first = corners[0]
     deck = (f"* unit sizing probes, {first}\n"
-            + netlist(first, probes(gate_sweep=first == CORNER), pdk_root)
+            + netlist(first, probes(typical=first == CORNER), pdk_root)
             + "\n".join(control) + "\n")
     return deck, files, figures
 
@@ -207,10 +217,10 @@ def simulate(work: Path, pdk_root=None) -> dict[str, dict[str, float]]:
 def currents(figures: dict[str, float]) -> dict[str, dict[str, float]]:
     table = {}
     for corner in (CORNER,) + SKEW_CORNERS:
-        items = probes(gate_sweep=corner == CORNER)
+        items = probes(typical=corner == CORNER)
         table[corner] = {probe.tag: figures[figure(corner, probe)] for probe in items}
     table[LOW] = {probe.tag: figures[f"{LOW}_{lead(CORNER, probe)}"]
-                  for probe in probes(gate_sweep=True)}
+                  for probe in probes(typical=True)}
     return table
 
 
@@ -333,6 +343,24 @@ def largest_change(reference: dict[str, float], rerun: dict[str, float]) -> floa
     return max(abs(_current(rerun[key]) / _current(reference[key]) - 1.0) for key in reference)
 
 
+def check_gmin(change: float):
+    if not change < GMIN_LIMIT:
+        raise ValueError(f"the rerun at gmin = {LOW_GMIN:g} S changes a {CORNER} current by "
+                         f"{change:.3g}, not below the limit of {GMIN_LIMIT:g}")
+
+
+def gmin_ratio(off_current: float) -> float:
+    return DEFAULT_GMIN * VDD / _current(off_current)
+
+
+def balance_width(pull_up: float, pull_down: float, width: float,
+                  fingers: int = N_FINGERS) -> float:
+    width = _dimension(width)
+    if width <= 0 or fingers < 1:
+        raise ValueError(f"{fingers} fingers of {width} um is not a pull-down")
+    return fingers * width * ratio(pull_up, pull_down)
+
+
 def direction(corner_ratio: float, typical_ratio: float) -> str:
     if corner_ratio == typical_ratio:
         return "none"
@@ -359,13 +387,17 @@ class Result:
     local_slopes: dict[str, tuple[float, float]]
     corners: dict[str, tuple[float, float]]
     gmin_change: float
+    gmin_count: int
+    off_current: float
+    gmin_ratio: float
+    balance_width: float
     starts: int = len(JOBS)
     loads: int = sum(len(job) for job in JOBS)
 
 
 def check_table(table: dict[str, dict[str, float]]):
     for corner in (CORNER, LOW) + SKEW_CORNERS:
-        tags = [probe.tag for probe in probes(gate_sweep=corner in (CORNER, LOW))]
+        tags = [probe.tag for probe in probes(typical=corner in (CORNER, LOW))]
         missing = [tag for tag in tags if tag not in table.get(corner, {})]
         if missing:
             raise ValueError(f"{len(missing)} {corner} currents are missing, first {missing[0]}")
@@ -402,11 +434,16 @@ def analyse(table: dict[str, dict[str, float]]) -> Result:
         corners[corner] = (_current(currents_at[pull_down_tag(width)]),
                            _current(currents_at[pull_up_tag(length)]))
 
+    # Low gmin rerun and off current
     gmin_change = largest_change(typical, table[LOW])
+    check_gmin(gmin_change)
+    off_current = _current(typical[OFF.tag])
 
     return Result(width, length, chosen, pull_down, pull_up, step_change(pull_up, length),
                   single, single_length, step_change(pull_up, single_length),
-                  slope_points, slopes, local, corners, gmin_change)
+                  slope_points, slopes, local, corners, gmin_change, len(typical),
+                  off_current, gmin_ratio(off_current),
+                  balance_width(pull_up[LENGTH_MIN], pull_down[width], width))
 
 
 # ----------------------------------------------------------------------------
@@ -442,6 +479,10 @@ def _pa(value: float) -> str:
     return _digits(value * 1e12, 4)
 
 
+def _fa(value: float) -> str:
+    return _digits(value * 1e15, 4)
+
+
 def _ratio(value: float) -> str:
     return _digits(value, 5)
 
@@ -454,7 +495,8 @@ def report(result: Result) -> str:
     width, length = result.width, result.length
     pull_down = result.pull_down[width]
     title = "CMOS unit sizing"
-    out = [f".. generated by lekvane.study.unit ({COMMAND})", ""]
+    out = [banner("unit_sizing.rst", "CMOS unit sizing study", f"lekvane.study.unit ({COMMAND})",
+                  "..").rstrip("\n"), ""]
     out += ["=" * len(title), title, "=" * len(title), ""]
     out += [
         "The CMOS unit balances the subthreshold pull-down and pull-up currents at "
@@ -485,19 +527,30 @@ def report(result: Result) -> str:
     ]
 
     # Conditions
-    if result.gmin_change < 1e-6:
-        gmin_text = f"leaves every {CORNER} current unchanged to the printed seven digits"
-    else:
-        gmin_text = (f"changes no {CORNER} current by more than "
-                     f"{_digits(result.gmin_change * 100, 2)} %")
+    default_current = DEFAULT_GMIN * VDD
     out += _heading("2. Conditions")
     out += [
         "Each device has its gate at the on level and its drain at the other rail, so "
         f"\\|Vgs\\| = \\|Vds\\| = {VDD:.2f} V, with the body on its own rail. Currents are read "
         "in a 0 V source in series with the source terminal. Decks use the kit's combined "
-        f"model library and set gmin = {spice.GMIN:g} S and abstol = {spice.ABSTOL:g} A. "
-        f"A rerun at gmin = {LOW_GMIN:g} S {gmin_text}.",
+        f"model library and set gmin = {spice.GMIN:g} S and abstol = {spice.ABSTOL:g} A.",
         "",
+        f"Every {CORNER} point is run again at gmin = {LOW_GMIN:g} S, and the study stops "
+        "with no report written if the relative change of any current is "
+        f"{GMIN_LIMIT * 100:g} % or more. The {CORNER} points include "
+        f"one {_short(NFET)} of minimum size held off (Vgs = 0), whose current is set "
+        f"against the {_fa(default_current)} fA that the ngspice default gmin of "
+        f"{DEFAULT_GMIN:g} S passes at {VDD:.2f} V. The results are given below.",
+        "",
+    ]
+    out += _table(["Figure", "Value"], [
+        [f"{CORNER} currents compared at gmin = {LOW_GMIN:g} S", str(result.gmin_count)],
+        ["largest relative change", f"{result.gmin_change:.1e}"],
+        [f"I_off of {_short(NFET)}, W = {OFF.width:.3f} um, L = {OFF.length:.3f} um (fA)",
+         _fa(result.off_current)],
+        [f"{DEFAULT_GMIN:g} S x {VDD:.2f} V / I_off", _digits(result.gmin_ratio, 3)],
+    ])
+    out += [
         f"The study ran {result.starts} ngspice processes with {result.loads} model loads, "
         "one thread each, in separate run folders.",
         "",
@@ -554,6 +607,16 @@ def report(result: Result) -> str:
         ]
     else:
         out += ["The pick is the minimum length.", ""]
+    out += [
+        f"The {_short(NFET_LVT)} width that would balance the minimum-length pull-up is given "
+        f"below. It is the total width of the pair of {width:.3f} um fingers times the ratio "
+        "above, which takes their current per um to hold at the larger width.",
+        "",
+    ]
+    out += _table(["Pull-up L (um)", "I_pu / I_pd", "Total W (um)",
+                   f"W per finger, {WORDS[N_FINGERS]} fingers (um)"],
+                  [[f"{LENGTH_MIN:.3f}", _ratio(minimum), f"{result.balance_width:.3f}",
+                    f"{result.balance_width / N_FINGERS:.3f}"]])
 
     # Fold against a longer pull-up
     out += _heading("6. Fold against a longer pull-up")
@@ -646,7 +709,11 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
 
     start = time.monotonic()
-    result = analyse(simulate(arguments.work, arguments.pdk_root))
+    try:
+        result = analyse(simulate(arguments.work, arguments.pdk_root))
+    except (ValueError, spice.SpiceError) as error:
+        print(f"unit: {error}, no report written", file=sys.stderr)
+        return 1
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(report(result))
     elapsed = time.monotonic() - start
@@ -659,6 +726,12 @@ def main(argv=None) -> int:
         print(f"  S {model}: {value:.1f} mV/dec")
     print(f"  pull-up L for the same ratio against one {result.width:.3f} um finger: "
           f"{result.single_length:.4f} um")
+    print(f"  {_short(NFET_LVT)} width balancing a {LENGTH_MIN:.3f} um pull-up: "
+          f"{result.balance_width:.3f} um")
+    print(f"  I_off {_short(NFET)}: {_fa(result.off_current)} fA, default gmin current "
+          f"/ I_off {_digits(result.gmin_ratio, 3)}")
+    print(f"  gmin {LOW_GMIN:g} S rerun: largest relative change {result.gmin_change:.1e} "
+          f"over {result.gmin_count} currents")
     print(f"{result.starts} ngspice starts, {result.loads} model loads, {elapsed:.1f} s")
     print(f"wrote {arguments.out}")
     return 0

@@ -49,7 +49,6 @@ class Frame:
     tap_hvtp_bottom: float
     signal_track: int
     signal_y: float
-    lvtn_inset: float
 
     @property
     def n_finger_max(self) -> float:
@@ -113,7 +112,6 @@ def frame(tracks: int = DEFAULT_TRACKS) -> Frame:
         tap_hvtp_bottom=snap(1.25 + lift),
         signal_track=signal_track,
         signal_y=round(MET1_PITCH / 2 + signal_track * MET1_PITCH, 4),
-        lvtn_inset=0.19,
     )
 
 

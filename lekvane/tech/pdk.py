@@ -35,8 +35,8 @@ def build() -> gf.Pdk:
 
 
 def activate() -> gf.Pdk:
-    # Layout code must call this before building any component. With no active
-    # PDK, gdsfactory imports the module named by $PDK (sky130A), which does not exist.
+    # With no active PDK, gdsfactory imports the module named by $PDK
+    # (sky130A on the kit's images), which is no Python module.
     pdk = build()
     pdk.activate()
     return pdk

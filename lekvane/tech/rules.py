@@ -32,22 +32,16 @@ _TABLE: list[tuple[str, float, str]] = [
     # poly
     ("poly.1a",          0.15,   KLAYOUT),   # min poly width
     ("poly.2",           0.21,   KLAYOUT),   # min poly spacing
-    ("poly.4",           0.075,  MAGIC),     # poly (non-gate) spacing to diffusion
-    ("poly.5",           0.055,  MAGIC),     # poly (non-gate) spacing to tap
-    ("poly.7",           0.25,   MAGIC),     # diffusion extension beyond gate
     ("poly.8",           0.13,   MAGIC),     # poly endcap beyond gate (0.11 for SRAM core FETs)
     # diff / tap
-    ("difftap.1_a",      0.15,   KLAYOUT),   # min diff width (periphery)
     ("difftap.3",        0.27,   KLAYOUT),   # min diff/tap spacing
     ("diff/tap.2",       0.42,   MAGIC),     # min transistor width (0.36 in standard cells)
     ("diff/tap.8",       0.18,   MAGIC),     # nwell enclosure of p-diffusion
     ("diff/tap.9",       0.34,   MAGIC),     # n-diffusion spacing to nwell
     ("diff/tap.10",      0.18,   MAGIC),     # nwell enclosure of n-tap
-    ("diff/tap.11",      0.13,   MAGIC),     # p-tap spacing to nwell
     # licon
     ("licon.2",          0.17,   KLAYOUT),   # min licon spacing
     ("licon.3",          0.17,   KLAYOUT),   # min licon width
-    ("licon.4",          0.09,   KLAYOUT),   # licon on diff spacing to npc
     ("licon.5a",         0.04,   MAGIC),     # diffusion enclosure of diff contact
     ("licon.5c",         0.06,   MAGIC),     # diffusion enclosure of diff contact, in one direction
     ("licon.7",          0.12,   MAGIC),     # tap enclosure of tap contact, in one direction
@@ -59,49 +53,28 @@ _TABLE: list[tuple[str, float, str]] = [
     ("li.1",             0.17,   KLAYOUT),   # min li width
     ("li.3",             0.17,   KLAYOUT),   # min li spacing
     ("li.5",             0.08,   KLAYOUT),   # li enclosure of licon on 2 adjacent edges
-    ("li.6",             0.0561, KLAYOUT),   # min li area (um^2)
     # mcon
     ("ct.1_a",           0.17,   KLAYOUT),   # mcon width
     ("ct.2",             0.19,   KLAYOUT),   # min mcon spacing
     # met1
     ("m1.1",             0.14,   KLAYOUT),   # min met1 width
     ("m1.2",             0.14,   KLAYOUT),   # min met1 spacing
-    ("791_m1.4",         0.03,   KLAYOUT),   # met1 enclosure of mcon
     ("m1.5",             0.06,   KLAYOUT),   # met1 enclosure of mcon on 2 adjacent edges
-    ("m1.6",             0.083,  KLAYOUT),   # min met1 area (um^2)
-    # via
-    ("via.1a_a",         0.15,   KLAYOUT),   # via width
-    ("via.2",            0.17,   KLAYOUT),   # min via spacing
-    ("via.4a",           0.055,  KLAYOUT),   # met1 enclosure of 0.15 via
-    ("via.5a",           0.085,  KLAYOUT),   # met1 enclosure of 0.15 via on 2 adjacent edges
     # met2
     ("m2.1",             0.14,   KLAYOUT),   # min met2 width
-    ("m2.2",             0.14,   KLAYOUT),   # min met2 spacing
-    ("m2.4",             0.055,  KLAYOUT),   # met2 enclosure of via
-    ("m2.5",             0.085,  KLAYOUT),   # met2 enclosure of via on 2 adjacent edges
-    ("m2.6",             0.0676, KLAYOUT),   # min met2 area (um^2)
-    # implants, npc
+    # implants
     ("nsdm.1",           0.38,   KLAYOUT),   # min nsdm spacing
     ("nsdm.2",           0.38,   KLAYOUT),   # min nsdm width
     ("psdm.1",           0.38,   KLAYOUT),   # min psdm spacing
     ("psdm.2",           0.38,   KLAYOUT),   # min psdm width
     ("nsd.5a",           0.125,  MAGIC),     # n+ implant at a butted p-diff/n-tap junction (Magic: spacing across it)
-    ("nsd.5b",           0.125,  MAGIC),
     ("psd.5a",           0.125,  MAGIC),     # p+ implant at a butted n-diff/p-tap junction (Magic: spacing across it)
-    ("psd.5b",           0.125,  MAGIC),
-    ("npc.1",            0.27,   KLAYOUT),   # min npc width
-    ("npc.2",            0.27,   KLAYOUT),   # min npc spacing
     # threshold implants
     ("lvtn.1a",          0.38,   KLAYOUT),   # min lvtn width
     ("lvtn.2",           0.38,   KLAYOUT),   # min lvtn spacing
-    ("lvtn.3a",          0.36,   MAGIC),     # lvtn spacing to non-LVT FET
-    ("lvtn.9",           0.74,   MAGIC),     # lvtn spacing to hvtp
     ("hvtp.1",           0.38,   KLAYOUT),   # min hvtp width
     ("hvtp.2",           0.38,   KLAYOUT),   # min hvtp spacing
     ("hvtp.4",           0.36,   MAGIC),     # hvtp spacing to non-HVT pFET
-    # nwell
-    ("nwell.1",          0.84,   KLAYOUT),   # min nwell width
-    ("nwell.2a",         1.27,   KLAYOUT),   # min nwell spacing
     # grown by Magic's GDS output, checked there
     ("lvtn.4b",          0.18,   CIF),       # lvtn enclosure of an LVT gate
     ("npc.poly_contact", 0.10,   CIF),       # npc enclosure of a poly contact
