@@ -28,13 +28,18 @@ $(VENV)/ready: pyproject.toml
 # Library
 # ----------------------------------------------------------------------------
 
+# Layout, CDL and LEF, then extraction and characterisation
 library: $(VENV)/ready
-	$(call timed,$(PY) -m lekvane.build library --out build,library)
+	$(call timed,$(PY) -m lekvane.build library,library)
 
-# Committed schematics and abstracts, held equal to the rebuilt ones
+# Committed views, held equal to the rebuilt ones
 views: library
+	mkdir -p lib verilog doc/datasheets
 	cp build/cells/*.cdl cells/
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/*.rst doc/datasheets/
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -46,7 +51,8 @@ test: $(VENV)/ready
 signoff: library
 	$(call timed,signoff run $(CONFIG),signoff)
 
-check: test signoff
+# The tests read the extracted netlists and the built views
+check: library test signoff
 
 clean:
 	rm -rf build

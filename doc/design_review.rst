@@ -106,8 +106,15 @@ it. Where the covering test or run is not built yet, the row says so.
      - A DC floor check at tt and the skewed corners runs before
        characterisation. A supply below the floor is refused with nothing
        written, and a slice with no crossing fails.
-     - Not built yet. Generator tests just below and just above the floor will
-       cover it.
+     - Built for the library build. The floors of lekvane__inv_1 and
+       lekvane__inv_4 at 25 C are 0.110 V (tt), 0.240 V (sf) and 0.330 V
+       (fs), from ``make library`` (doc/datasheets). tests/test_floor.py
+       takes a sweep just inside and just outside the 10% band and checks
+       one floor with a hand-written chain deck at the floor plus and minus
+       10 mV. tests/test_characterise.py refuses a supply 1 mV below a floor
+       and checks that a refused build writes nothing, and a waveform just
+       short of a threshold fails its measurement. The slice command takes no
+       supply yet (signoff/pending, slice:supply).
    * - 8
      - major
      - A yield bar of 99% over 200 samples passes a cell whose true yield is
@@ -262,7 +269,7 @@ below.
        taken from it.
      - tests/test_study_unit.py. A hand-written ngspice deck repeats I_off
        within 5% (test_report_off_current_against_own_deck), the ratio is
-       recomputed by hand (test_report_gmin_ratio_by_hand) and the width
+       recomputed from its formula (test_report_gmin_ratio_by_hand) and the width
        from the report's own tables
        (test_report_balance_width_recomputed_from_its_tables).
    * - 5

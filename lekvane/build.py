@@ -4,10 +4,16 @@
 
 import argparse
 import math
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 from lekvane.cells import CellError, STYLES, make_cell, library, pitch_checks, Cell
+from lekvane.characterise.floor import FloorError
+from lekvane.characterise.measure import MeasureError
+from lekvane.characterise.run import CharacteriseError, workers
+from lekvane.spice import SpiceError
 from lekvane.layout.slice import LayoutError, draw
 from lekvane.tech.frame import MET1_PITCH, MIN_TRACKS, DEFAULT_TRACKS
 
@@ -15,6 +21,10 @@ KNOWN_STYLES = ("cmos", "pseudo")
 
 
 class ArgumentError(ValueError):
+    pass
+
+
+class ModelsError(RuntimeError):
     pass
 
 
@@ -78,6 +88,71 @@ def build_library(out: Path) -> None:
 
 
 # ----------------------------------------------------------------------------
+# Models
+# ----------------------------------------------------------------------------
+
+ROOT      = Path(__file__).resolve().parents[1]
+CONFIG    = "signoff/lekvane.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+MODELS    = ROOT / "build"
+
+
+def extract(cells: list[Cell]) -> dict[str, Path]:
+    """The netlists that signoff simulates, one for each cell."""
+    command = ["signoff", "extract", CONFIG, *(cell.name for cell in cells)]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    except FileNotFoundError:
+        raise ModelsError("signoff is not on PATH, so no netlist can be extracted") from None
+    if result.returncode != 0:
+        raise ModelsError(f"signoff extract exited with {result.returncode}:\n"
+                          f"{result.stdout}{result.stderr}")
+    netlists = {cell.name: EXTRACTED / f"{cell.name}.spice" for cell in cells}
+    missing = [str(path) for path in netlists.values() if not path.is_file()]
+    if missing:
+        raise ModelsError(f"signoff extract wrote no {', '.join(missing)}")
+    return netlists
+
+
+def build_models(out: Path = MODELS, pdk_root=None) -> None:
+    from lekvane.characterise.model import corners
+    from lekvane.characterise.run import characterise
+    from lekvane.views import datasheet, liberty, verilog
+
+    shipped, checks = library(), pitch_checks()
+    cells = shipped + checks
+    netlists = extract(cells)
+
+    start = time.monotonic()
+    schematics = {cell.name: out / "cells" / f"{cell.name}.cdl" for cell in cells}
+    results, progress = characterise(cells, netlists, schematics, corners(),
+                                     out / "characterise", pdk_root)
+    print(f"characterised {len(cells)} cells at {len(results)} corners: "
+          f"{progress.starts} ngspice starts on {workers()} cores, "
+          f"{time.monotonic() - start:.0f} s", flush=True)
+
+    # Nothing is written until every cell has passed its floor check and
+    # every measurement
+    names = {cell.name for cell in shipped}
+    for corner in corners():
+        own = [result for result in results[corner.name] if result.cell in names]
+        other = [result for result in results[corner.name] if result.cell not in names]
+        liberty.write(out / "lib" / f"lekvane__{corner.name}.lib", f"lekvane__{corner.name}",
+                      corner, own)
+        liberty.write(out / "lib" / f"lekvane_checks__{corner.name}.lib",
+                      f"lekvane_checks__{corner.name}", corner, other)
+
+    for result in results[verilog.TYPICAL]:
+        verilog.write(result, out / "verilog")
+    for cell in shipped:
+        cell_results = [result for corner_results in results.values()
+                        for result in corner_results if result.cell == cell.name]
+        run = (f"make library (lekvane.characterise on "
+               f"{netlists[cell.name].relative_to(ROOT)})")
+        datasheet.write(cell_results, run, out / "datasheets")
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -108,8 +183,9 @@ def main(argv: list[str] | None = None) -> int:
     one.add_argument("--function", default="inv")
     one.add_argument("--out", default="build/slice")
 
-    whole = commands.add_parser("library", help="build every shipped cell")
-    whole.add_argument("--out", default="build")
+    whole = commands.add_parser("library", help="build and characterise every shipped cell")
+    whole.add_argument("--views-only", action="store_true",
+                       help="draw layout, CDL and LEF only, with no extraction or Liberty")
 
     args = parser.parse_args(argv)
     try:
@@ -120,10 +196,15 @@ def main(argv: list[str] | None = None) -> int:
             for kind, path in paths.items():
                 print(f"{kind:4} {path}")
         else:
-            build_library(Path(args.out))
+            build_library(MODELS)
+            if not args.views_only:
+                build_models()
     except ArgumentError as error:
         print(f"lekvane: {error}", file=sys.stderr)
         return 2
+    except (ModelsError, CharacteriseError, FloorError, MeasureError, SpiceError) as error:
+        print(f"lekvane: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -4,7 +4,6 @@
 
 import os
 import re
-import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -38,22 +37,8 @@ sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 
 
 @pytest.fixture
-def kit(tmp_path):
-    models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    models.parent.mkdir(parents=True)
-    models.write_text("* models\n" + "".join(f".lib {corner}\n.endl {corner}\n"
-                                             for corner in spice.CORNERS))
-    return tmp_path / "pdk"
-
-
-@pytest.fixture
-def fake(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+def fake(tmp_path, monkeypatch, tool):
+    tool("ngspice", FAKE_NGSPICE)
     monkeypatch.setenv("OMP_NUM_THREADS", "8")
 
     def answer(text, code=0, sleep=0.0):

@@ -15,7 +15,7 @@ import numpy as np
 from lekvane import spice
 from lekvane.tech.devices import NFET, NFET_LVT, PFET
 from lekvane.tech.frame import GRID, frame
-from lekvane.views import banner
+from lekvane.views import banner, digits, rst_heading, rst_table
 
 # ----------------------------------------------------------------------------
 # Conditions and limits
@@ -453,38 +453,20 @@ def analyse(table: dict[str, dict[str, float]]) -> Result:
 WORDS = {1: "one", 2: "two", 3: "three", 4: "four"}
 
 
-def _table(head: list[str], rows: list[list[str]]) -> list[str]:
-    widths = [max(len(cell) for cell in column) for column in zip(head, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(head), rule] + [line(row) for row in rows] + [rule, ""]
-
-
-def _heading(text: str) -> list[str]:
-    return [text, "-" * len(text), ""]
-
-
-def _digits(value: float, count: int) -> str:
-    return f"{value:#.{count}g}".rstrip(".")
-
-
 def _na(value: float) -> str:
-    return _digits(value * 1e9, 4)
+    return digits(value * 1e9, 4)
 
 
 def _pa(value: float) -> str:
-    return _digits(value * 1e12, 4)
+    return digits(value * 1e12, 4)
 
 
 def _fa(value: float) -> str:
-    return _digits(value * 1e15, 4)
+    return digits(value * 1e15, 4)
 
 
 def _ratio(value: float) -> str:
-    return _digits(value, 5)
+    return digits(value, 5)
 
 
 def _short(model: str) -> str:
@@ -509,9 +491,9 @@ def report(result: Result) -> str:
     ]
 
     # Unit devices
-    out += _heading("1. Unit devices")
+    out += rst_heading("1. Unit devices")
     out += ["The unit devices chosen by the study are listed below.", ""]
-    out += _table(
+    out += rst_table(
         ["Part", "Device", "Fingers", "W (um)", "L (um)"],
         [["pull-down", NFET_LVT, str(N_FINGERS), f"{width:.3f}", f"{N_LENGTH:.3f}"],
          ["pull-up", PFET, str(P_FINGERS), f"{P_WIDTH:.3f}", f"{length:.3f}"]])
@@ -528,7 +510,7 @@ def report(result: Result) -> str:
 
     # Conditions
     default_current = DEFAULT_GMIN * VDD
-    out += _heading("2. Conditions")
+    out += rst_heading("2. Conditions")
     out += [
         "Each device has its gate at the on level and its drain at the other rail, so "
         f"\\|Vgs\\| = \\|Vds\\| = {VDD:.2f} V, with the body on its own rail. Currents are read "
@@ -543,12 +525,12 @@ def report(result: Result) -> str:
         f"{DEFAULT_GMIN:g} S passes at {VDD:.2f} V. The results are given below.",
         "",
     ]
-    out += _table(["Figure", "Value"], [
+    out += rst_table(["Figure", "Value"], [
         [f"{CORNER} currents compared at gmin = {LOW_GMIN:g} S", str(result.gmin_count)],
         ["largest relative change", f"{result.gmin_change:.1e}"],
         [f"I_off of {_short(NFET)}, W = {OFF.width:.3f} um, L = {OFF.length:.3f} um (fA)",
          _fa(result.off_current)],
-        [f"{DEFAULT_GMIN:g} S x {VDD:.2f} V / I_off", _digits(result.gmin_ratio, 3)],
+        [f"{DEFAULT_GMIN:g} S x {VDD:.2f} V / I_off", digits(result.gmin_ratio, 3)],
     ])
     out += [
         f"The study ran {result.starts} ngspice processes with {result.loads} model loads, "
@@ -559,32 +541,32 @@ def report(result: Result) -> str:
     # Pull-down width
     shown = sorted({w for w in N_WIDTHS if round(w * 1000) % 50 == 0}
                    | {N_WIDTHS[0], N_WIDTHS[-1], width})
-    out += _heading("3. Pull-down width")
+    out += rst_heading("3. Pull-down width")
     out += [
         f"The current of {WORDS[N_FINGERS]} parallel fingers is given below for the round "
         "widths and the ends of the sweep. It is close to proportional to width, so the "
         "widest finger gives the most drive for the area of the slice.",
         "",
     ]
-    out += _table(["W (um)", "I_pd (nA)", "I_pd / W (nA/um)"],
+    out += rst_table(["W (um)", "I_pd (nA)", "I_pd / W (nA/um)"],
                   [[f"{w:.3f}", _na(result.pull_down[w]), _na(result.pull_down[w] / w)]
                    for w in shown])
 
     # Pull-up length
-    out += _heading("4. Pull-up length")
+    out += rst_heading("4. Pull-up length")
     out += [
         f"The {_short(PFET)} current at W = {P_WIDTH:.2f} um and its ratio to the pull-down "
         f"current of {_na(pull_down)} nA are given below for every length of the sweep.",
         "",
     ]
-    out += _table(["L (um)", "I_pu (nA)", "I_pu / I_pd"],
+    out += rst_table(["L (um)", "I_pu (nA)", "I_pu / I_pd"],
                   [[f"{gate_length:.3f}", _na(current), _ratio(ratio(current, pull_down))]
                    for gate_length, current in result.pull_up.items()])
 
     # Minimum-length pull-up
     minimum = ratio(result.pull_up[LENGTH_MIN], pull_down)
     longer = (length - LENGTH_MIN) * 1000
-    out += _heading("5. Minimum-length pull-up")
+    out += rst_heading("5. Minimum-length pull-up")
     out += [
         f"Keeping the pull-up at the minimum length of {LENGTH_MIN:.3f} um is compared below "
         "with the pick, against the same pull-down.",
@@ -596,11 +578,11 @@ def report(result: Result) -> str:
         value = ratio(current, pull_down)
         rows.append([name, f"{gate_length:.3f}", _na(current), _ratio(value),
                      f"{abs(math.log(value)):.4f}"])
-    out += _table(["Pull-up", "L (um)", "I_pu (nA)", "I_pu / I_pd", "\\|ln(I_pu / I_pd)\\|"],
+    out += rst_table(["Pull-up", "L (um)", "I_pu (nA)", "I_pu / I_pd", "\\|ln(I_pu / I_pd)\\|"],
                   rows if longer > 0.5 else rows[1:])
     if longer > 0.5:
         out += [
-            f"Balance at the minimum length would need a pull-down {_digits(minimum, 3)} times "
+            f"Balance at the minimum length would need a pull-down {digits(minimum, 3)} times "
             "as strong as the widest pair of fingers the n-row holds, so the pull-up is made "
             f"{longer:.0f} nm longer instead.",
             "",
@@ -613,13 +595,13 @@ def report(result: Result) -> str:
         "above, which takes their current per um to hold at the larger width.",
         "",
     ]
-    out += _table(["Pull-up L (um)", "I_pu / I_pd", "Total W (um)",
+    out += rst_table(["Pull-up L (um)", "I_pu / I_pd", "Total W (um)",
                    f"W per finger, {WORDS[N_FINGERS]} fingers (um)"],
                   [[f"{LENGTH_MIN:.3f}", _ratio(minimum), f"{result.balance_width:.3f}",
                     f"{result.balance_width / N_FINGERS:.3f}"]])
 
     # Fold against a longer pull-up
-    out += _heading("6. Fold against a longer pull-up")
+    out += rst_heading("6. Fold against a longer pull-up")
     out += [
         "The fold is compared below with the other lever, a longer pull-up set against one "
         f"unfolded finger of {width:.3f} um for the same ratio of {_ratio(result.ratio)}. The "
@@ -636,7 +618,7 @@ def report(result: Result) -> str:
         above = (gate_length - LENGTH_MIN) * 1000
         rows.append([name, _na(current), f"{gate_length:.4f}", f"{above:+.1f}",
                      f"{change * 100:.1f}"])
-    out += _table(["Pull-down", "I_pd (nA)", "Pull-up L (um)", "Above minimum (nm)",
+    out += rst_table(["Pull-down", "I_pd (nA)", "Pull-up L (um)", "Above minimum (nm)",
                    f"I_pu drop per {GRID * 1000:g} nm (%)"], rows)
     grid_text = ("" if on_grid(round(result.single_length, 4)) else
                  f"The length for one finger lies off the {GRID:g} um grid. ")
@@ -652,13 +634,13 @@ def report(result: Result) -> str:
 
     # Subthreshold slope
     devices = ((NFET_LVT, width, N_LENGTH), (PFET, P_WIDTH, length))
-    out += _heading("7. Subthreshold slope")
+    out += rst_heading("7. Subthreshold slope")
     out += [
         f"The gate sweep of one finger of each unit device at \\|Vds\\| = {VDD:.2f} V, "
         f"{CORNER}, {TEMP:g} C is given below.",
         "",
     ]
-    out += _table(["\\|Vgs\\| (V)"] + [f"{_short(model)} (pA)" for model, _, _ in devices],
+    out += rst_table(["\\|Vgs\\| (V)"] + [f"{_short(model)} (pA)" for model, _, _ in devices],
                   [[f"{gate:.2f}"] + [_pa(result.slope_points[model][gate])
                                       for model, _, _ in devices]
                    for gate in SLOPE_GATES])
@@ -673,11 +655,11 @@ def report(result: Result) -> str:
         low, high = result.local_slopes[model]
         rows.append([_short(model), f"{w:.3f}", f"{gate_length:.3f}",
                      f"{result.slopes[model]:.1f}", f"{low:.1f}", f"{high:.1f}"])
-    out += _table(["Device", "W (um)", "L (um)", "S (mV/dec)", "Local low", "Local high"], rows)
+    out += rst_table(["Device", "W (um)", "L (um)", "S (mV/dec)", "Local low", "Local high"], rows)
 
     # Corners
     typical_ratio = ratio(result.corners[CORNER][1], result.corners[CORNER][0])
-    out += _heading("8. Corners")
+    out += rst_heading("8. Corners")
     out += [
         "The table below gives the unit's currents and ratio in each model section at "
         f"{TEMP:g} C. The direction is taken against {CORNER}, n-fast where the ratio falls "
@@ -689,7 +671,7 @@ def report(result: Result) -> str:
         corner_ratio = ratio(up, down)
         skew = "reference" if corner == CORNER else direction(corner_ratio, typical_ratio)
         rows.append([corner, _na(down), _na(up), _ratio(corner_ratio), skew])
-    out += _table(["Section", "I_pd (nA)", "I_pu (nA)", "I_pu / I_pd", "Direction"], rows)
+    out += rst_table(["Section", "I_pd (nA)", "I_pu (nA)", "I_pu / I_pd", "Direction"], rows)
 
     while out and out[-1] == "":
         out.pop()
@@ -729,7 +711,7 @@ def main(argv=None) -> int:
     print(f"  {_short(NFET_LVT)} width balancing a {LENGTH_MIN:.3f} um pull-up: "
           f"{result.balance_width:.3f} um")
     print(f"  I_off {_short(NFET)}: {_fa(result.off_current)} fA, default gmin current "
-          f"/ I_off {_digits(result.gmin_ratio, 3)}")
+          f"/ I_off {digits(result.gmin_ratio, 3)}")
     print(f"  gmin {LOW_GMIN:g} S rerun: largest relative change {result.gmin_change:.1e} "
           f"over {result.gmin_count} currents")
     print(f"{result.starts} ngspice starts, {result.loads} model loads, {elapsed:.1f} s")

@@ -1,0 +1,220 @@
+# ----------------------------------------------------------------------------
+# run.py    Characterisation jobs on a process pool
+# ----------------------------------------------------------------------------
+
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from lekvane import spice
+from lekvane.cells import Cell
+from lekvane.characterise import deck, floor, measure
+from lekvane.characterise.model import Arc, Corner, Pin, Result, Table
+from lekvane.layout.slice import NM, draw
+from lekvane.tech.frame import frame
+
+FLOOR_SECTIONS = ("tt", "sf", "fs")
+MIDDLE         = 2
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def workers() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def area(cell: Cell) -> float:
+    _, width = draw(cell)
+    return round(width / NM * frame(cell.tracks).pitch, 6)
+
+
+def function(cell: Cell) -> str:
+    return {"inv": "(!A)", "buf": "(A)"}[cell.function]
+
+
+# ----------------------------------------------------------------------------
+# Jobs, each one ngspice start in its own folder
+# ----------------------------------------------------------------------------
+
+def probe_job(corner: Corner, folder: Path, pdk_root=None) -> tuple[float, float]:
+    figures = spice.run(deck.probe_deck(corner, pdk_root), folder, deck.PROBE_FIGURES)
+    current = min(figures["pull_down"], figures["pull_up"])
+    return deck.time_scale(figures["pull_down"], figures["pull_up"], corner.vdd), current
+
+
+def floor_job(cell: Cell, schematic: Path, section: str, temps: list[float], folder: Path,
+              pdk_root=None) -> dict[float, float]:
+    return floor.job(cell.name, schematic, cell.function, section, temps, folder, pdk_root)
+
+
+def grid_job(cell: Cell, corner: Corner, netlist: Path, scale: float, unit_current: float,
+             floors: dict, folder: Path, pdk_root=None) -> Result:
+    grid = deck.points(cell, corner, scale, unit_current)
+    text = deck.grid_deck(cell, corner, netlist, grid, pdk_root)
+    figures = spice.run(text, folder, deck.LEAKAGE_FIGURES)
+    leakage_low, leakage_high = figures["leakage_low"], figures["leakage_high"]
+    if leakage_low <= 0 or leakage_high <= 0:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: leakage {leakage_low:g} A, "
+                                f"{leakage_high:g} A is not drawn from the supply")
+
+    inverting = cell.function == "inv"
+    edges = {}
+    for point in grid:
+        wave = measure.read(folder / point.name)
+        try:
+            edges[point.slew_index, point.load_index] = measure.point_edges(
+                wave, corner.vdd, inverting, point.rise_at, point.fall_at,
+                leakage_low, leakage_high)
+        except measure.MeasureError as error:
+            raise CharacteriseError(f"{cell.name} at {corner.name}, slew {point.slew:.4g} s, "
+                                    f"load {point.load:.4g} F: {error}") from None
+    return assemble(cell, corner, netlist, grid, edges, leakage_low, leakage_high, floors)
+
+
+def assemble(cell: Cell, corner: Corner, netlist: Path, grid: list, edges: dict,
+             leakage_low: float, leakage_high: float, floors: dict) -> Result:
+    slews = tuple(sorted({point.slew for point in grid}))
+    loads = tuple(sorted({point.load for point in grid}))
+    vdd = corner.vdd
+
+    def table(pick) -> Table:
+        return Table(slews, loads, tuple(
+            tuple(pick(edges[i, j], loads[j]) for j in range(len(loads)))
+            for i in range(len(slews))))
+
+    # The input's rise comes first at every point
+    inverting = cell.function == "inv"
+    rise, fall = (1, 0) if inverting else (0, 1)
+    arc = Arc(
+        related="A",
+        output="Y",
+        sense="negative_unate" if inverting else "positive_unate",
+        cell_rise=table(lambda pair, load: pair[rise].delay),
+        cell_fall=table(lambda pair, load: pair[fall].delay),
+        rise_transition=table(lambda pair, load: pair[rise].transition),
+        fall_transition=table(lambda pair, load: pair[fall].transition),
+        rise_energy=table(lambda pair, load: measure.internal_energy(pair[rise], load, vdd)),
+        fall_energy=table(lambda pair, load: measure.internal_energy(pair[fall], load, vdd)),
+    )
+
+    # Pin capacitance as charge over swing at the middle of the grid
+    middle = edges[MIDDLE, MIDDLE]
+    pin = Pin("A", middle[0].input_charge / vdd, middle[1].input_charge / vdd)
+    if pin.rise_capacitance <= 0 or pin.fall_capacitance <= 0:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: input charge gives "
+                                f"{pin.rise_capacitance:g} F, {pin.fall_capacitance:g} F")
+
+    return Result(
+        cell=cell.name,
+        corner=corner,
+        area=area(cell),
+        function=function(cell),
+        inputs=(pin,),
+        leakage={"!A": vdd * leakage_low, "A": vdd * leakage_high},
+        arcs=(arc,),
+        floor={section: floors[section, corner.temp] for section in FLOOR_SECTIONS},
+        netlist=str(netlist),
+    )
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+def refuse_below_floor(cells: list[Cell], corners: tuple[Corner, ...], floors: dict) -> None:
+    """No cell is characterised at a supply below its chain floor."""
+    for cell in cells:
+        for corner in corners:
+            try:
+                floor.check_supply(floors[cell.name], corner.vdd, corner.temp)
+            except floor.FloorError as error:
+                raise CharacteriseError(f"{cell.name} refused at {corner.name}: {error}") \
+                    from None
+
+
+@dataclass
+class Progress:
+    total: int
+    done: int = 0
+    starts: int = 0
+
+    def report(self, what: str, seconds: float) -> None:
+        self.done += 1
+        self.starts += 1
+        print(f"[{self.done}/{self.total}] {what} ({seconds:.0f} s)", flush=True)
+
+
+def _timed(function_, *args):
+    start = time.monotonic()
+    return function_(*args), time.monotonic() - start
+
+
+def characterise(cells: list[Cell], netlists: dict[str, Path], schematics: dict[str, Path],
+                 corners: tuple[Corner, ...], work: Path, pdk_root=None,
+                 jobs: int | None = None) -> tuple[dict, Progress]:
+    """Every cell at every corner; raises before anything is written if a supply is below a floor.
+
+    The floor chains are built from the schematic, which holds each run of
+    fingers as one device with a multiplier. A DC run sees no wiring
+    capacitance, and the chain of a drive-20 slice runs about ten times
+    faster than from the extracted netlist.
+    """
+    temps = sorted({corner.temp for corner in corners})
+    grid_count = len(cells) * len(corners)
+    progress = Progress(len(cells) * len(FLOOR_SECTIONS) + len(corners) + grid_count)
+
+    with ProcessPoolExecutor(jobs or workers()) as pool:
+
+        # Floors and corner time scales
+        pending = {}
+        for cell in cells:
+            for section in FLOOR_SECTIONS:
+                folder = work / "floor" / f"{cell.name}_{section}"
+                future = pool.submit(_timed, floor_job, cell, schematics[cell.name], section,
+                                     temps, folder, pdk_root)
+                pending[future] = ("floor", cell.name, section)
+        for corner in corners:
+            future = pool.submit(_timed, probe_job, corner, work / "probe" / corner.name,
+                                 pdk_root)
+            pending[future] = ("probe", corner.name, None)
+
+        floors: dict[str, dict] = {cell.name: {} for cell in cells}
+        scales = {}
+        for future in as_completed(pending):
+            kind, name, section = pending[future]
+            value, seconds = future.result()
+            if kind == "floor":
+                for temp, supply in value.items():
+                    floors[name][section, temp] = supply
+                progress.report(f"floor {name} {section}", seconds)
+            else:
+                scales[name] = value
+                progress.report(f"time scale {name}", seconds)
+
+        refuse_below_floor(cells, corners, floors)
+
+        pending = {}
+        for cell in cells:
+            for corner in corners:
+                scale, current = scales[corner.name]
+                folder = work / "grid" / f"{cell.name}_{corner.name}"
+                future = pool.submit(_timed, grid_job, cell, corner, netlists[cell.name],
+                                     scale, current, floors[cell.name], folder, pdk_root)
+                pending[future] = (cell.name, corner.name)
+
+        results: dict[str, list[Result]] = {corner.name: [] for corner in corners}
+        for future in as_completed(pending):
+            cell_name, corner_name = pending[future]
+            result, seconds = future.result()
+            results[corner_name].append(result)
+            progress.report(f"{cell_name} {corner_name}", seconds)
+
+    order = [cell.name for cell in cells]
+    for corner_results in results.values():
+        corner_results.sort(key=lambda result: order.index(result.cell))
+    return results, progress
+

@@ -1,0 +1,277 @@
+# ----------------------------------------------------------------------------
+# datasheet.py    Datasheet page of one cell, with FO4 delay
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+from lekvane.characterise.floor import SECTIONS, SHARE, STAGES
+from lekvane.characterise.model import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, Arc, Result, Table
+from lekvane.views import banner, digits, rst_heading, rst_table
+
+FANOUT     = 4
+STEPS      = 20       # most fixed-point steps
+CONVERGED  = 1e-3     # relative slew change that ends the iteration
+ROUNDING   = 1e-9     # share of an axis a point may lie beyond either end
+SLEW_INDEX = 2
+LOAD_INDEX = 2
+
+# Scale from SI to page units
+PS = 1e12
+NS = 1e9
+FF = 1e15
+FJ = 1e15
+PW = 1e12
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+class OutsideError(DatasheetError):
+    """A point off the table's axes, which is never extrapolated."""
+
+
+# ----------------------------------------------------------------------------
+# Interpolation and FO4
+# ----------------------------------------------------------------------------
+
+def _bracket(axis: tuple[float, ...], value: float, what: str) -> int:
+    """Index i of the axis interval [axis[i], axis[i + 1]] that holds value."""
+    if len(axis) < 2:
+        raise DatasheetError(f"a {what} axis of {len(axis)} points cannot be interpolated")
+    slack = ROUNDING * (axis[-1] - axis[0])
+    if not axis[0] - slack <= value <= axis[-1] + slack:
+        raise OutsideError(f"{what} {value:.4g} lies outside the table's axis "
+                           f"{axis[0]:.4g} to {axis[-1]:.4g}")
+    for index in range(len(axis) - 1):
+        if value <= axis[index + 1]:
+            return index
+    return len(axis) - 2
+
+
+def interpolate(table: Table, slew: float, load: float) -> float:
+    """Bilinear interpolation in slew and load, refusing any point off the axes."""
+    i = _bracket(table.slews, slew, "slew")
+    j = _bracket(table.loads, load, "load")
+    s0, s1 = table.slews[i], table.slews[i + 1]
+    l0, l1 = table.loads[j], table.loads[j + 1]
+    u = min(max((slew - s0) / (s1 - s0), 0.0), 1.0)
+    v = min(max((load - l0) / (l1 - l0), 0.0), 1.0)
+    return ((1 - u) * (1 - v) * table.at(i, j) + (1 - u) * v * table.at(i, j + 1)
+            + u * (1 - v) * table.at(i + 1, j) + u * v * table.at(i + 1, j + 1))
+
+
+def _fo4_load(result: Result, arc: Arc) -> float:
+    pins = [pin for pin in result.inputs if pin.name == arc.related]
+    if not pins:
+        raise DatasheetError(f"{result.cell}: arc from {arc.related}, which is no input")
+    return FANOUT * pins[0].capacitance
+
+
+def fo4(result: Result) -> tuple[float, float]:
+    """FO4 rise and fall delay (s) of the first arc, driven by a copy of the cell."""
+    arc = result.arcs[0]
+    where = f"{result.cell} at {result.corner.name}"
+    load = _fo4_load(result, arc)
+    if arc.sense not in ("negative_unate", "positive_unate"):
+        raise DatasheetError(f"{where}: FO4 needs a unate arc, not {arc.sense}")
+    inverting = arc.sense == "negative_unate"
+
+    # rise_input and fall_input are the slews of the input edges that make the
+    # output rise and fall. The driver is a copy of the cell under the same
+    # load, so both are output transitions of the cell and are solved as a
+    # fixed point.
+    start = arc.rise_transition.slews[0]
+    rise_input, fall_input = start, start
+    try:
+        for _ in range(STEPS):
+            # An inverting driver falls while the output rises, and the other way round
+            if inverting:
+                new_rise_input = interpolate(arc.fall_transition, fall_input, load)
+                new_fall_input = interpolate(arc.rise_transition, rise_input, load)
+            else:
+                new_rise_input = interpolate(arc.rise_transition, rise_input, load)
+                new_fall_input = interpolate(arc.fall_transition, fall_input, load)
+            if not (new_rise_input > 0 and new_fall_input > 0):
+                raise DatasheetError(f"{where}: an FO4 transition is not positive")
+
+            change = max(abs(new_rise_input - rise_input) / new_rise_input,
+                         abs(new_fall_input - fall_input) / new_fall_input)
+            rise_input, fall_input = new_rise_input, new_fall_input
+            if change < CONVERGED:
+                break
+        else:
+            raise DatasheetError(f"{where}: the FO4 input slew did not settle to "
+                                 f"{CONVERGED:.1%} in {STEPS} steps")
+
+        return (interpolate(arc.cell_rise, rise_input, load),
+                interpolate(arc.cell_fall, fall_input, load))
+    except OutsideError as error:
+        raise OutsideError(f"{where}: the FO4 point (load {load * FF:.4g} fF) lies outside "
+                           f"the tables: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
+
+def _time(seconds: float) -> str:
+    return f"{digits(seconds * PS)} ps" if seconds < 1e-9 else f"{digits(seconds * NS)} ns"
+
+
+def _percent(share: float) -> str:
+    return f"{share * 100:g} %"
+
+
+def _listed(items: list[str]) -> str:
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def _describe(function: str) -> str:
+    plain = "".join(function.split())
+    if plain == "(!A)":
+        return "an inverter (Y = !A)"
+    if plain == "(A)":
+        return "a buffer (Y = A)"
+    return f"a cell with Y = {plain}"
+
+
+def _check(results: list[Result], run: str) -> Result:
+    if not results:
+        raise DatasheetError("a datasheet needs at least one result")
+    first = results[0]
+    if len({result.cell for result in results}) != 1:
+        raise DatasheetError(f"results of cells {sorted({r.cell for r in results})} on one page")
+    names = [result.corner.name for result in results]
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"{first.cell}: a corner is listed twice in {names}")
+    if not run.strip() or "``" in run or "\n" in run:
+        raise DatasheetError(f"run {run!r} is not one line of plain text")
+
+    for result in results:
+        where = f"{first.cell} at {result.corner.name}"
+        if len(result.arcs) != 1:
+            raise DatasheetError(f"{where}: the page shows one arc, and the cell has "
+                                 f"{len(result.arcs)}")
+        if result.function != first.function or abs(result.area - first.area) > 1e-9:
+            raise DatasheetError(f"{where}: function or area differs between corners")
+        if [pin.name for pin in result.inputs] != [pin.name for pin in first.inputs]:
+            raise DatasheetError(f"{where}: inputs differ between corners")
+        if list(result.leakage) != list(first.leakage) or not result.leakage:
+            raise DatasheetError(f"{where}: leakage states {list(result.leakage)} differ "
+                                 f"from {list(first.leakage)} or are none")
+        if missing := [section for section in SECTIONS if section not in result.floor]:
+            raise DatasheetError(f"{where}: no supply floor for {', '.join(missing)}")
+        arc = result.arcs[0]
+        for table in (arc.cell_rise, arc.cell_fall, arc.rise_transition, arc.fall_transition,
+                      arc.rise_energy, arc.fall_energy):
+            if not (SLEW_INDEX < len(table.slews) and LOAD_INDEX < len(table.loads)):
+                raise DatasheetError(f"{where}: grid point ({SLEW_INDEX}, {LOAD_INDEX}) lies "
+                                     "outside its tables")
+    return first
+
+
+def _point(result: Result) -> tuple[float, float]:
+    table = result.arcs[0].cell_rise
+    return table.slews[SLEW_INDEX], table.loads[LOAD_INDEX]
+
+
+def sheet(cell_results: list[Result], run: str) -> str:
+    """Datasheet page of one cell in reStructuredText, one result per corner."""
+    first = _check(cell_results, run)
+    cell = first.cell
+    states = list(first.leakage)
+
+    # Grid point
+    points = {result.corner.name: _point(result) for result in cell_results}
+    if len(set(points.values())) == 1:
+        slew, load = next(iter(points.values()))
+        point = f"input slew {_time(slew)} and load {digits(load * FF)} fF at every corner"
+    else:
+        point = _listed([f"input slew {_time(slew)} and load {digits(load * FF)} fF at {name}"
+                         for name, (slew, load) in points.items()])
+
+    # Title and introduction
+    out = [banner(f"{cell}.rst", f"Datasheet of {cell}",
+                  "lekvane.views.datasheet from characterisation results", "..").rstrip("\n"), ""]
+    out += ["=" * len(cell), cell, "=" * len(cell), ""]
+    out += [
+        f"{cell} is {_describe(first.function)} from the Lekvane library. It is placed as one "
+        "pitch-matched row of a driver column beside a custom array, and it works from 1.8 V "
+        "down into subthreshold supplies.",
+        "",
+        f"The figures on this page were produced by ``{run}``. Delay, output transition and "
+        f"internal energy are read from the tables of each corner at grid point ({SLEW_INDEX}, "
+        f"{LOAD_INDEX}), counted from 0 along the slew and load axes. This point is "
+        f"{point}. Delays are measured at {_percent(DELAY_THRESHOLD)} of the supply, and "
+        f"transitions between {_percent(SLEW_LOW)} and {_percent(SLEW_HIGH)}.",
+        "",
+    ]
+
+    # Pins and area
+    out += rst_heading("1. Pins and area")
+    out += [f"The pins of {cell} are listed below. The capacitance of an input is the mean of "
+            "its rise and fall capacitance.", ""]
+    head = ["Pin", "Direction"] + [f"C at {result.corner.name} (fF)" for result in cell_results]
+    rows = [[pin.name, "input"] + [digits(result.inputs[index].capacitance * FF)
+                                   for result in cell_results]
+            for index, pin in enumerate(first.inputs)]
+    rows.append([first.arcs[0].output, "output"] + ["n/a"] * len(cell_results))
+    out += rst_table(head, rows)
+    out += [f"The area of {cell} is {first.area:.2f} um2.", ""]
+
+    # Timing, energy and leakage
+    out += rst_heading("2. Timing, energy and leakage")
+    out += [
+        f"The timing, energy and leakage of {cell} at each corner are listed below. Times are "
+        "given in the unit named in the Time unit column, which is ps when every time at that "
+        "corner is under 1 ns and ns otherwise. The energy is the internal energy of an output "
+        "rise plus that of an output fall. Leakage is given for each input state, named by its "
+        "Liberty when condition. The FO4 delays are interpolated from the tables for a load of "
+        f"{FANOUT} times the input capacitance of the cell, driven by an input edge as slow as "
+        "the cell's own output transition into that load.",
+        "",
+    ]
+    head = (["Corner", "Supply (V)", "Temperature (C)", "Time unit", "Delay rise", "Delay fall",
+             "Transition rise", "Transition fall", "Energy rise + fall (fJ)"]
+            + [f"Leakage {state} (pW)" for state in states] + ["FO4 rise", "FO4 fall"])
+    rows = []
+    for result in cell_results:
+        arc = result.arcs[0]
+        times = [table.at(SLEW_INDEX, LOAD_INDEX) for table in
+                 (arc.cell_rise, arc.cell_fall, arc.rise_transition, arc.fall_transition)]
+        times += list(fo4(result))
+        unit, scale = ("ps", PS) if max(times) < 1e-9 else ("ns", NS)
+        energy = (arc.rise_energy.at(SLEW_INDEX, LOAD_INDEX)
+                  + arc.fall_energy.at(SLEW_INDEX, LOAD_INDEX))
+        rows.append([result.corner.name, f"{result.corner.vdd:.2f}", f"{result.corner.temp:g}",
+                     unit, *(digits(value * scale) for value in times[:4]),
+                     digits(energy * FJ),
+                     *(digits(result.leakage[state] * PW) for state in states),
+                     *(digits(value * scale) for value in times[4:])])
+    out += rst_table(head, rows)
+
+    # Supply floor
+    out += rst_heading("3. Supply floor")
+    out += [
+        f"The supply floor is the lowest supply at which every output of a {STAGES}-stage "
+        f"chain of {cell} lies within {_percent(SHARE)} of its rail at both input states, at "
+        "the model sections named, with no device mismatch. The floor at the temperature of "
+        f"each corner is listed below for the {_listed(list(SECTIONS))} sections.",
+        "",
+    ]
+    head = ["Corner", "Temperature (C)"] + [f"Floor {section} (V)" for section in SECTIONS]
+    rows = [[result.corner.name, f"{result.corner.temp:g}"]
+            + [f"{result.floor[section]:.3f}" for section in SECTIONS]
+            for result in cell_results]
+    out += rst_table(head, rows)
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+def write(results: list[Result], run: str, folder: Path) -> Path:
+    folder = Path(folder)
+    text = sheet(results, run)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{results[0].cell}.rst"
+    path.write_text(text)
+    return path

@@ -14,10 +14,10 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 
 | Command | Effect |
 |---|---|
-| `make library` | creates the Python environment in .venv, then builds the library's views into build/ |
-| `make check` | runs the tests, the library build and `signoff run signoff/lekvane.toml` |
+| `make library` | creates the Python environment in .venv, draws every cell into build/, extracts it with `signoff extract` and characterises it at every corner |
+| `make check` | runs the library build, the tests and `signoff run signoff/lekvane.toml` |
 
-The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image).
+The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` copies the rebuilt views over the committed ones (section 4).
 
 ## 2. Tools and packages
 
@@ -25,9 +25,11 @@ The tools below are installed on the image.
 
 | Tool | Use |
 |---|---|
-| ngspice | simulation |
+| ngspice | simulation and characterisation |
 | Magic, Netgen | extraction, DRC and LVS |
 | KLayout | layout database and DRC |
+| OpenSTA, Yosys | reading the Liberty files in the tests |
+| Icarus Verilog | compiling the Verilog models in the tests |
 | OpenROAD flow scripts | the routed block |
 | `signoff` | the project's sign-off |
 
@@ -50,9 +52,30 @@ One slice is generated into a folder by the slice command, for example:
 
 The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. The pseudo style is known but has no generator yet.
 
-`make views` copies the rebuilt CDL and LEF into cells/ and lef/. `signoff` holds the committed files equal to the rebuilt ones, so they must be copied after every change to the generator.
+The slice command writes layout, CDL and LEF only. Liberty, Verilog and datasheets are made by the library build for the shipped cells.
 
-## 4. Repository layout
+## 4. Characterisation
+
+The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets gmin to 1e-15 S and abstol to 1e-16 A.
+
+The corners are those of the specification, listed below. Each has one Liberty file for the shipped cells, lib/lekvane__CORNER.lib, and one for the generated blocks of section 6, lib/lekvane_checks__CORNER.lib.
+
+| Corner | Process | Supply (V) | Temperature (C) |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 | 25 |
+| ss_n40C_1v60 | ss | 1.60 | -40 |
+| tt_025C_0v40 | tt | 0.40 | 25 |
+| ss_025C_0v40 | ss | 0.40 | 25 |
+
+Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. Pin capacitance is the charge over the swing at the middle point, leakage is read in the supply lead at both input states, and internal energy is the supply energy of each output edge less leakage and, on a rise, the load's C V^2.
+
+Before any cell is characterised, a DC sweep of a 31-stage chain of its schematic at the tt, sf and fs sections finds its supply floor at each corner's temperature. A supply below the floor at any of the three is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
+
+The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1v80 tables at the middle grid point, and each datasheet (doc/datasheets/CELL.rst) gives the figures of every corner and the floors.
+
+`make views` copies the rebuilt CDL, LEF, Liberty, Verilog and datasheets into cells/, lef/, lib/, verilog/ and doc/datasheets/. `signoff` holds the committed files equal to the rebuilt ones, Liberty figures within 1%, so they must be copied after every change to the generator or the characteriser.
+
+## 5. Repository layout
 
 The repository is laid out as follows.
 
@@ -61,15 +84,18 @@ The repository is laid out as follows.
 | lekvane/tech | layer map, rule table, slice frame, devices |
 | lekvane/cells | circuit descriptions |
 | lekvane/layout | slice generator and GDS output |
-| lekvane/views | CDL and LEF writers |
+| lekvane/views | CDL, LEF, Liberty, Verilog and datasheet writers |
+| lekvane/characterise | decks, measurements, supply floor and job pool |
 | lekvane/study | unit sizing study |
 | cells | committed CDL views |
 | lef | committed LEF views |
+| lib | committed Liberty, one file a corner |
+| verilog | committed Verilog models |
 | signoff | sign-off configuration and the pending list |
 | tests | pytest |
-| doc | slice frame, design review and reports |
+| doc | slice frame, design review, datasheets and reports |
 
-## 5. Cells
+## 6. Cells
 
 The cells shipped now are listed below. The rest of the library is listed in signoff/pending.
 
@@ -79,5 +105,7 @@ The cells shipped now are listed below. The rest of the library is listed in sig
 | lekvane__inv_4 | Y = !A | 4.60 x 2.72 | 12.51 | sky130_fd_sc_hd__inv_4, 2.30 x 2.72 | 6.26 |
 
 The areas of the slices are the lvs figures of `signoff run signoff/lekvane.toml`, and those of the kit cells come from the SIZE lines of the kit's LEF. A slice carries its own tap column, which takes 1.25 um2 of each area, while kit cells need a separate sky130_fd_sc_hd__tapvpwrvgnd_1 (0.46 x 2.72 um) within every 15 um of a row. The slices also pay for the two 0.515 um low-Vt pull-down fingers of each unit, which balance a 0.42 um pull-up in subthreshold (doc/reports/unit_sizing.rst).
+
+Timing, energy, leakage and supply floors of each shipped cell are given in its datasheet. Both inverters have chain floors of 0.110 V at tt, 0.240 V at sf and 0.330 V at fs, at 25 C (`make library`), so the deep-subthreshold corner at 0.25 V is refused and stays on signoff/pending.
 
 Two generated slices that the library does not ship are signed off as blocks on every build, so that the generator is checked away from the default pitch and drive: lekvane__inv_3_t9 (9 tracks, drive 3) and lekvane__inv_20_t16 (16 tracks, drive 20, with an inner tap column).
