@@ -7,7 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIG  := signoff/lekvane.toml
 
-.PHONY: library views test signoff check clean
+.PHONY: library views test signoff devices check clean
 
 # Runs a recipe line and prints how long it took
 define timed
@@ -51,8 +51,13 @@ test: $(VENV)/ready
 signoff: library
 	$(call timed,signoff run $(CONFIG),signoff)
 
+# Device study, held equal to the committed report
+devices: $(VENV)/ready
+	$(call timed,$(PY) -m lekvane.study.devices --out build/study/devices.rst,devices)
+	diff -u doc/reports/devices.rst build/study/devices.rst
+
 # The tests read the extracted netlists and the built views
-check: library test signoff
+check: library test signoff devices
 
 clean:
 	rm -rf build

@@ -67,8 +67,12 @@ it. Where the covering test or run is not built yet, the row says so.
      - Both levels are bounded, the low level at the p-fast corner and the
        high level at the n-fast corner. Corners are named by their measured
        direction, and the supply floor is stated for each corner.
-     - Not built yet. The corner direction test of the device study and the
-       pseudo-NMOS level rows at both skewed corners will cover it.
+     - Partly built. The device study (``make devices``,
+       doc/reports/devices.rst section 6) measures sf as n-fast and fs as
+       p-fast at -40, 27 and 125 C, and
+       test_report_skew_directions_of_sf_and_fs in
+       tests/test_study_devices.py fails if either ever changes. The
+       pseudo-NMOS level rows at both skewed corners are not built yet.
    * - 5
      - major
      - Equations 12 to 14 of "Computing With Subthreshold Leakage:
@@ -97,7 +101,10 @@ it. Where the covering test or run is not built yet, the row says so.
        tt currents, I_off among them, at gmin 1e-16 S and stops with no
        report at a relative change of 1% or more. The largest change is
        5.7e-07 (``python -m lekvane.study.unit``, doc/reports/unit_sizing.rst
-       section 2). tests/test_study_unit.py tests the limit.
+       section 2). tests/test_study_unit.py tests the limit. The device study
+       reruns the off current of each device at tt, 27 C and 0.30 V at
+       gmin 1e-16 S, stops at a change of 1% or more, and finds none at ten
+       printed digits (``make devices``, doc/reports/devices.rst section 7).
    * - 7
      - major
      - The generator accepted any supply from 0.10 V, but no CMOS chain holds

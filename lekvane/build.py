@@ -94,7 +94,7 @@ def build_library(out: Path) -> None:
 ROOT      = Path(__file__).resolve().parents[1]
 CONFIG    = "signoff/lekvane.toml"
 EXTRACTED = ROOT / "build" / "extracted"
-MODELS    = ROOT / "build"
+BUILD     = ROOT / "build"
 
 
 def extract(cells: list[Cell]) -> dict[str, Path]:
@@ -114,7 +114,7 @@ def extract(cells: list[Cell]) -> dict[str, Path]:
     return netlists
 
 
-def build_models(out: Path = MODELS, pdk_root=None) -> None:
+def build_models(out: Path = BUILD, pdk_root=None) -> None:
     from lekvane.characterise.model import corners
     from lekvane.characterise.run import characterise
     from lekvane.views import datasheet, liberty, verilog
@@ -196,7 +196,7 @@ def main(argv: list[str] | None = None) -> int:
             for kind, path in paths.items():
                 print(f"{kind:4} {path}")
         else:
-            build_library(MODELS)
+            build_library(BUILD)
             if not args.views_only:
                 build_models()
     except ArgumentError as error:

@@ -813,7 +813,8 @@ def test_sheet_figures(page):
     assert units == {"tt_025C_1v80": "ps", "ss_n40C_1v60": "ps", "tt_025C_0v40": "ns",
                      "ss_025C_0v40": "ns"}
 
-    assert floor_head == ["Corner", "Temperature (C)", "Floor tt (V)", "Floor sf (V)", "Floor fs (V)"]
+    assert floor_head == ["Corner", "Temperature (C)", "Floor tt (V)", "Floor sf, n-fast (V)",
+                          "Floor fs, p-fast (V)"]
     for row, result in zip(floor_rows, results):
         assert row[2:] == [f"{result.floor[section]:.3f}" for section in ("tt", "sf", "fs")]
 

@@ -17,6 +17,10 @@ SLEW_HIGH       = 0.8
 
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 
+# Skewed sections by the device they speed up, as the device study measures
+# them at every temperature
+DIRECTIONS = {"sf": "n-fast", "fs": "p-fast"}
+
 
 class ModelError(ValueError):
     pass

@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from lekvane.characterise.floor import SECTIONS, SHARE, STAGES
-from lekvane.characterise.model import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, Arc, Result, Table
+from lekvane.characterise.model import DIRECTIONS, DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, Arc, Result, Table
 from lekvane.views import banner, digits, rst_heading, rst_table
 
 FANOUT     = 4
@@ -260,7 +260,9 @@ def sheet(cell_results: list[Result], run: str) -> str:
         f"each corner is listed below for the {_listed(list(SECTIONS))} sections.",
         "",
     ]
-    head = ["Corner", "Temperature (C)"] + [f"Floor {section} (V)" for section in SECTIONS]
+    head = ["Corner", "Temperature (C)"] + [
+        f"Floor {section}, {DIRECTIONS[section]} (V)" if section in DIRECTIONS
+        else f"Floor {section} (V)" for section in SECTIONS]
     rows = [[result.corner.name, f"{result.corner.temp:g}"]
             + [f"{result.floor[section]:.3f}" for section in SECTIONS]
             for result in cell_results]

@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 | Command | Effect |
 |---|---|
 | `make library` | creates the Python environment in .venv, draws every cell into build/, extracts it with `signoff extract` and characterises it at every corner |
-| `make check` | runs the library build, the tests and `signoff run signoff/lekvane.toml` |
+| `make check` | runs the library build, the tests, `signoff run signoff/lekvane.toml` and the device study |
 
 The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` copies the rebuilt views over the committed ones (section 4).
 
@@ -58,7 +58,7 @@ The slice command writes layout, CDL and LEF only. Liberty, Verilog and datashee
 
 The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets gmin to 1e-15 S and abstol to 1e-16 A.
 
-The corners are those of the specification, listed below. Each has one Liberty file for the shipped cells, lib/lekvane__CORNER.lib, and one for the generated blocks of section 6, lib/lekvane_checks__CORNER.lib.
+The corners are those of the specification, listed below. Each has one Liberty file for the shipped cells, lib/lekvane__CORNER.lib, and one for the generated blocks of section 7, lib/lekvane_checks__CORNER.lib.
 
 | Corner | Process | Supply (V) | Temperature (C) |
 |---|---|---|---|
@@ -75,7 +75,13 @@ The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1
 
 `make views` copies the rebuilt CDL, LEF, Liberty, Verilog and datasheets into cells/, lef/, lib/, verilog/ and doc/datasheets/. `signoff` holds the committed files equal to the rebuilt ones, Liberty figures within 1%, so they must be copied after every change to the generator or the characteriser.
 
-## 5. Repository layout
+## 5. Studies
+
+The unit sizing study (`python -m lekvane.study.unit`, doc/reports/unit_sizing.rst) sets the CMOS unit. The device study (`make devices`, doc/reports/devices.rst) gives the off current, subthreshold slope, DIBL and on current of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the tt, ss, ff, sf and fs sections and at -40, 27 and 125 C, the balance of the unit at each of those points, and the measured direction of each skewed section. It runs in `make check` after the sign-off, writes its figures to build/study/devices.csv for later studies, and fails when a sweep crashes, a figure cannot be read, the off current moves by 1% or more at ten times lower gmin, or its report differs from the committed one.
+
+The measured directions name the skewed sections everywhere in the project: sf is n-fast and fs is p-fast at all three temperatures. The unit as built is skewed most by sf at -40 and 27 C and by fs at 125 C (doc/reports/devices.rst, section 6).
+
+## 6. Repository layout
 
 The repository is laid out as follows.
 
@@ -86,7 +92,7 @@ The repository is laid out as follows.
 | lekvane/layout | slice generator and GDS output |
 | lekvane/views | CDL, LEF, Liberty, Verilog and datasheet writers |
 | lekvane/characterise | decks, measurements, supply floor and job pool |
-| lekvane/study | unit sizing study |
+| lekvane/study | unit sizing and device studies (doc/reports) |
 | cells | committed CDL views |
 | lef | committed LEF views |
 | lib | committed Liberty, one file a corner |
@@ -95,7 +101,7 @@ The repository is laid out as follows.
 | tests | pytest |
 | doc | slice frame, design review, datasheets and reports |
 
-## 6. Cells
+## 7. Cells
 
 The cells shipped now are listed below. The rest of the library is listed in signoff/pending.
 
