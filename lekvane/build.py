@@ -114,6 +114,14 @@ def extract(cells: list[Cell]) -> dict[str, Path]:
     return netlists
 
 
+def match_fanout(cell: Cell) -> float | None:
+    """Load, in multiples of a clock buffer's input, at which both stages see one fanout."""
+    if cell.function != "clkbuf":
+        return None
+    first, last = cell.stages[0].drive, cell.stages[-1].drive
+    return (last / first) ** 2
+
+
 def build_models(out: Path = BUILD, pdk_root=None) -> None:
     from lekvane.characterise.model import corners
     from lekvane.characterise.run import characterise
@@ -149,7 +157,7 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
                         for result in corner_results if result.cell == cell.name]
         run = (f"make library (lekvane.characterise on "
                f"{netlists[cell.name].relative_to(ROOT)})")
-        datasheet.write(cell_results, run, out / "datasheets")
+        datasheet.write(cell_results, run, out / "datasheets", match_fanout(cell))
 
 
 # ----------------------------------------------------------------------------
@@ -183,6 +191,10 @@ def main(argv: list[str] | None = None) -> int:
     one.add_argument("--function", default="inv")
     one.add_argument("--out", default="build/slice")
 
+    drawn = commands.add_parser("layout", help="draw the GDS of one library cell only")
+    drawn.add_argument("cell", help="cell name, such as lekvane__buf_2")
+    drawn.add_argument("--out", default=str(BUILD / "gds"), help="folder of the GDS")
+
     whole = commands.add_parser("library", help="build and characterise every shipped cell")
     whole.add_argument("--views-only", action="store_true",
                        help="draw layout, CDL and LEF only, with no extraction or Liberty")
@@ -195,6 +207,13 @@ def main(argv: list[str] | None = None) -> int:
             paths = build_cell(cell, Path(args.out))
             for kind, path in paths.items():
                 print(f"{kind:4} {path}")
+        elif args.command == "layout":
+            from lekvane.layout import write_gds
+            cells = {cell.name: cell for cell in library() + pitch_checks()}
+            if args.cell not in cells:
+                raise ArgumentError(f"no library cell {args.cell}; the library holds "
+                                    f"{', '.join(cells)}")
+            print(f"gds  {write_gds(cells[args.cell], Path(args.out))}")
         else:
             build_library(BUILD)
             if not args.views_only:

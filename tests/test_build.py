@@ -75,3 +75,31 @@ def test_refused(tmp_path, capsys, options, argument, legal):
     message = capsys.readouterr().err
     assert argument in message and legal in message
     assert not out.exists() or not any(out.iterdir())
+
+
+# ----------------------------------------------------------------------------
+# Clock buffer and single layouts
+# ----------------------------------------------------------------------------
+
+def test_clock_buffer_stages():
+    from lekvane.build import match_fanout
+    from lekvane.cells import make_cell
+
+    cell = make_cell("clkbuf", 8)
+    assert cell.name == "lekvane__clkbuf_8" and cell.logic == "A" and not cell.inverting
+    assert [stage.drive for stage in cell.stages] == [2, 8]
+    assert [stage.output for stage in cell.stages] == ["mid", "Y"]
+    assert match_fanout(cell) == 16
+    assert match_fanout(make_cell("buf", 8)) is None
+    assert match_fanout(make_cell("inv", 8)) is None
+
+
+def test_layout_writes_one_gds(tmp_path):
+    assert main(["layout", "lekvane__buf_2", "--out", str(tmp_path)]) == 0
+    assert [path.name for path in tmp_path.iterdir()] == ["lekvane__buf_2.gds"]
+
+
+def test_layout_refuses_unknown_cell(tmp_path, capsys):
+    assert main(["layout", "lekvane__nand_2", "--out", str(tmp_path)]) == 2
+    assert "no library cell lekvane__nand_2" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

@@ -325,3 +325,70 @@ def test_refused_library_writes_nothing(tmp_path, monkeypatch):
     with pytest.raises(run.CharacteriseError):
         build.build_models(tmp_path / "out")
     assert not (tmp_path / "out").exists()
+
+
+# ----------------------------------------------------------------------------
+# Clock buffer edge match against a chain of the extracted cell
+# ----------------------------------------------------------------------------
+
+CLOCK_NETLIST = REPO / "build" / "extracted" / "lekvane__clkbuf_8.spice"
+CLOCK_SHEET   = REPO / "doc" / "datasheets" / "lekvane__clkbuf_8.rst"
+
+
+def clock_sheet() -> tuple[dict, dict]:
+    """Input capacitance (fF) and the edge match rows of the datasheet, by corner."""
+    lines = CLOCK_SHEET.read_text().splitlines()
+    pins = next(line.split() for line in lines if line.startswith("A    input"))
+    heads = [line for line in lines if line.startswith("Pin  ")][0]
+    corners = [name.split()[2] for name in heads.split("  ") if name.startswith("C at ")]
+    capacitance = dict(zip(corners, (float(value) for value in pins[2:])))
+
+    start = lines.index("4. Clock edge match")
+    rows = {}
+    for line in lines[start:]:
+        cells = line.split()
+        if cells and cells[0] in capacitance:
+            rows[cells[0]] = {"unit": SCALE[cells[2]], "rise": float(cells[3]),
+                              "fall": float(cells[4]), "difference": float(cells[5]) / 100}
+    return capacitance, rows
+
+
+def clock_chain_deck(vdd: float, capacitance: float, period: float) -> str:
+    # Four buffers in a row, each loaded by the next and 15 more input
+    # capacitances, so the third sees the load and input edge of the datasheet
+    extra = 15 * capacitance
+    lines = ["* chain of lekvane__clkbuf_8", spice.header("tt", 25).rstrip(),
+             f".include {CLOCK_NETLIST}", f"vdd vdd 0 {vdd:g}", "vss vss 0 0",
+             f"vin in 0 pwl(0 0 {period / 200:.6g} 0 {period / 199:.6g} {vdd:g} "
+             f"{period / 2:.6g} {vdd:g} {period / 2 * 1.001:.6g} 0)"]
+    for stage, (node, out) in enumerate((("in", "n0"), ("n0", "n1"), ("n1", "n2"), ("n2", "n3"))):
+        lines.append(f"x{stage} {node} {out} vdd vss lekvane__clkbuf_8")
+        if stage < 3:
+            lines.append(f"c{stage} {out} 0 {extra:.6g}")
+    middle = vdd / 2
+    lines += [".control", "set num_threads=1", f"tran {period / 20000:.6g} {period:.6g}",
+              f"meas tran clock_rise trig v(n1) val={middle:g} rise=1 targ v(n2) val={middle:g} rise=1",
+              f"meas tran clock_fall trig v(n1) val={middle:g} fall=1 targ v(n2) val={middle:g} fall=1",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner, vdd, period", [("tt_025C_1v80", 1.8, 4e-9),
+                                                 ("tt_025C_0v40", 0.4, 40e-6)])
+def test_clock_edge_match_against_a_chain(tmp_path, corner, vdd, period):
+    from lekvane.views.datasheet import MATCH_TOLERANCE
+
+    assert CLOCK_NETLIST.is_file(), f"{CLOCK_NETLIST} is missing: run make library first"
+    capacitance, rows = clock_sheet()
+    row = rows[corner]
+    deck = clock_chain_deck(vdd, capacitance[corner] * 1e-15, period)
+    figures = spice.run(deck, tmp_path / corner, ["clock_rise", "clock_fall"])
+
+    # The datasheet reads the tables with a straight-ramp input edge, the
+    # chain drives its own edge; 25% still tells a factor of 2
+    for edge in ("rise", "fall"):
+        assert row[edge] * row["unit"] == pytest.approx(figures[f"clock_{edge}"], rel=0.25), edge
+    assert abs(row["difference"]) <= MATCH_TOLERANCE
+    rise, fall = figures["clock_rise"], figures["clock_fall"]
+    assert abs(rise - fall) / ((rise + fall) / 2) <= MATCH_TOLERANCE

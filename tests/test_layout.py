@@ -77,7 +77,7 @@ def test_unit_fits_finger_limits(cell):
 # Drawn slices
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell, sites", list(zip(CELLS, [4, 10])), ids=IDS)
+@pytest.mark.parametrize("cell, sites", list(zip(CELLS, [4, 10, 9, 23])), ids=IDS)
 def test_width_in_sites(cell, sites):
     regions, _, width, f = drawn(cell)
     assert width == sites * nm(SITE_WIDTH)
@@ -87,12 +87,12 @@ def test_width_in_sites(cell, sites):
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)
 def test_gates_match_description(cell):
     regions, _, _, f = drawn(cell)
-    stage = cell.stages[0]
-    for row, device in (("n", stage.pull_down), ("p", stage.pull_up)):
+    for row, devices in (("n", [stage.pull_down for stage in cell.stages]),
+                         ("p", [stage.pull_up for stage in cell.stages])):
         found = gates(regions, f, row)
-        assert len(found) == device.fingers
-        assert {box.height() for box in found} == {nm(device.width)}
-        assert {box.width() for box in found} == {nm(device.length)}
+        assert len(found) == sum(device.fingers for device in devices)
+        assert {box.height() for box in found} == {nm(device.width) for device in devices}
+        assert {box.width() for box in found} == {nm(device.length) for device in devices}
 
 
 @pytest.mark.parametrize("cell", [*CELLS, make_cell("inv", 3, tracks=9)],

@@ -768,8 +768,8 @@ def test_sheet_layout(page):
             "capacitance of the cell, driven by an input edge as slow as the cell's own output "
             "transition into that load.") in text
     assert text.count("31-stage chain") == 1
-    assert ("lowest supply at which every output of a 31-stage chain of lekvane__inv_1 lies "
-            "within 10 % of its rail at both input states, at the model sections named, with no "
+    assert ("lowest supply at which every output of a 31-stage chain of the schematic of "
+            "lekvane__inv_1 lies within 10 % of its rail at both input states, at the model sections named, with no "
             "device mismatch") in text
 
     tables = rst_tables(lines)
@@ -853,3 +853,38 @@ def test_sheet_write(tmp_path):
     path = datasheet.write(results, RUN, tmp_path / "doc" / "datasheets")
     assert path == tmp_path / "doc" / "datasheets" / "lekvane__inv_1.rst"
     assert path.read_text() == datasheet.sheet(results, RUN)
+
+
+# ----------------------------------------------------------------------------
+# Clock edge match
+# ----------------------------------------------------------------------------
+
+def matched(difference: float) -> list[Result]:
+    """A buffer whose delays at fanout 4 differ by `difference` of their mean,
+    at both corners where the match is stated."""
+    fall = 100.0
+    rise = fall * (2 + difference) / (2 - difference)
+    result = fo4_result("positive_unate", rise=(rise, 0), fall=(fall, 0),
+                        rise_slew=(30, 0), fall_slew=(30, 0))
+    subthreshold = next(corner for corner in CORNERS if corner.name == "tt_025C_0v40")
+    return [result, replace(result, corner=subthreshold)]
+
+
+def test_edge_match_by_hand():
+    rise, fall, difference = datasheet.edge_match(matched(0.10)[0], 4.0)
+    assert fall == pytest.approx(100 * PS, rel=1e-6)
+    assert rise == pytest.approx(100 * 2.1 / 1.9 * PS, rel=1e-6)
+    assert difference == pytest.approx(0.10, rel=1e-6)
+
+
+@pytest.mark.parametrize("difference", [0.149, -0.149])
+def test_match_just_inside_tolerance_is_stated(difference):
+    text = "\n".join(datasheet._match_section("lekvane__clkbuf_8", matched(difference), 4.0))
+    assert "match within 15 % of their mean" in text
+    assert f"{difference * 100:+.1f}" in text
+
+
+@pytest.mark.parametrize("difference", [0.151, -0.151])
+def test_match_just_past_tolerance_is_refused(difference):
+    with pytest.raises(DatasheetError, match="beyond the stated 15 %"):
+        datasheet._match_section("lekvane__clkbuf_8", matched(difference), 4.0)

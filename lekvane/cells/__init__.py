@@ -8,7 +8,7 @@ from lekvane.tech import devices
 from lekvane.tech.frame import DEFAULT_TRACKS
 
 STYLES = ("cmos",)
-FUNCTIONS = ("inv", "buf")
+FUNCTIONS = ("inv", "buf", "clkbuf")
 PORTS = ("A", "Y", "VDD", "VSS")
 
 
@@ -96,8 +96,12 @@ class Cell:
         return [device for stage in self.stages for device in stage.transistors]
 
     @property
+    def inverting(self) -> bool:
+        return self.function == "inv"
+
+    @property
     def logic(self) -> str:
-        return "!A" if self.function == "inv" else "A"
+        return "!A" if self.inverting else "A"
 
 
 def cell_name(function: str, drive: int, style: str = "cmos",
@@ -119,8 +123,10 @@ def make_cell(function: str, drive: int, style: str = "cmos",
     if function == "inv":
         stages = (cmos_stage(0, "A", "Y", drive),)
     else:
-        # A buffer needs a first stage of at least drive 1 and
-        # at most a quarter of the output drive.
+        # A buffer needs a first stage of at least drive 1 and at most a
+        # quarter of the output drive. A clock buffer has the same two stages:
+        # its rise and fall delays match where both stages see one fanout,
+        # whatever the supply, and its datasheet states that load.
         first = max(1, drive // 4)
         stages = (cmos_stage(0, "A", "mid", first), cmos_stage(1, "mid", "Y", drive))
 
@@ -142,6 +148,8 @@ def library() -> list[Cell]:
     return [
         make_cell("inv", 1),
         make_cell("inv", 4),
+        make_cell("buf", 2),
+        make_cell("clkbuf", 8),
     ]
 
 

@@ -33,7 +33,7 @@ def area(cell: Cell) -> float:
 
 
 def function(cell: Cell) -> str:
-    return {"inv": "(!A)", "buf": "(A)"}[cell.function]
+    return f"({cell.logic})"
 
 
 # ----------------------------------------------------------------------------
@@ -48,7 +48,8 @@ def probe_job(corner: Corner, folder: Path, pdk_root=None) -> tuple[float, float
 
 def floor_job(cell: Cell, schematic: Path, section: str, temps: list[float], folder: Path,
               pdk_root=None) -> dict[float, float]:
-    return floor.job(cell.name, schematic, cell.function, section, temps, folder, pdk_root)
+    logic = "inv" if cell.inverting else "buf"
+    return floor.job(cell.name, schematic, logic, section, temps, folder, pdk_root)
 
 
 def grid_job(cell: Cell, corner: Corner, netlist: Path, scale: float, unit_current: float,
@@ -61,7 +62,7 @@ def grid_job(cell: Cell, corner: Corner, netlist: Path, scale: float, unit_curre
         raise CharacteriseError(f"{cell.name} at {corner.name}: leakage {leakage_low:g} A, "
                                 f"{leakage_high:g} A is not drawn from the supply")
 
-    inverting = cell.function == "inv"
+    inverting = cell.inverting
     edges = {}
     for point in grid:
         wave = measure.read(folder / point.name)
@@ -87,7 +88,7 @@ def assemble(cell: Cell, corner: Corner, netlist: Path, grid: list, edges: dict,
             for i in range(len(slews))))
 
     # The input's rise comes first at every point
-    inverting = cell.function == "inv"
+    inverting = cell.inverting
     rise, fall = (1, 0) if inverting else (0, 1)
     arc = Arc(
         related="A",

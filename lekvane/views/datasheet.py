@@ -15,6 +15,10 @@ ROUNDING   = 1e-9     # share of an axis a point may lie beyond either end
 SLEW_INDEX = 2
 LOAD_INDEX = 2
 
+# Clock buffers state their edge match at these corners
+MATCH_TOLERANCE = 0.15
+MATCH_CORNERS   = ("tt_025C_1v80", "tt_025C_0v40")
+
 # Scale from SI to page units
 PS = 1e12
 NS = 1e9
@@ -61,18 +65,19 @@ def interpolate(table: Table, slew: float, load: float) -> float:
             + u * (1 - v) * table.at(i + 1, j) + u * v * table.at(i + 1, j + 1))
 
 
-def _fo4_load(result: Result, arc: Arc) -> float:
+def _fanout_load(result: Result, arc: Arc, fanout: float) -> float:
     pins = [pin for pin in result.inputs if pin.name == arc.related]
     if not pins:
         raise DatasheetError(f"{result.cell}: arc from {arc.related}, which is no input")
-    return FANOUT * pins[0].capacitance
+    return fanout * pins[0].capacitance
 
 
-def fo4(result: Result) -> tuple[float, float]:
-    """FO4 rise and fall delay (s) of the first arc, driven by a copy of the cell."""
+def fo4(result: Result, fanout: float = FANOUT) -> tuple[float, float]:
+    """Rise and fall delay (s) of the first arc into a load of `fanout` times its own
+    input, driven by a copy of the cell under the same load."""
     arc = result.arcs[0]
     where = f"{result.cell} at {result.corner.name}"
-    load = _fo4_load(result, arc)
+    load = _fanout_load(result, arc, fanout)
     if arc.sense not in ("negative_unate", "positive_unate"):
         raise DatasheetError(f"{where}: FO4 needs a unate arc, not {arc.sense}")
     inverting = arc.sense == "negative_unate"
@@ -176,7 +181,7 @@ def _point(result: Result) -> tuple[float, float]:
     return table.slews[SLEW_INDEX], table.loads[LOAD_INDEX]
 
 
-def sheet(cell_results: list[Result], run: str) -> str:
+def sheet(cell_results: list[Result], run: str, match_fanout: float | None = None) -> str:
     """Datasheet page of one cell in reStructuredText, one result per corner."""
     first = _check(cell_results, run)
     cell = first.cell
@@ -255,7 +260,7 @@ def sheet(cell_results: list[Result], run: str) -> str:
     out += rst_heading("3. Supply floor")
     out += [
         f"The supply floor is the lowest supply at which every output of a {STAGES}-stage "
-        f"chain of {cell} lies within {_percent(SHARE)} of its rail at both input states, at "
+        f"chain of the schematic of {cell} lies within {_percent(SHARE)} of its rail at both input states, at "
         "the model sections named, with no device mismatch. The floor at the temperature of "
         f"each corner is listed below for the {_listed(list(SECTIONS))} sections.",
         "",
@@ -267,12 +272,49 @@ def sheet(cell_results: list[Result], run: str) -> str:
             + [f"{result.floor[section]:.3f}" for section in SECTIONS]
             for result in cell_results]
     out += rst_table(head, rows)
+
+    if match_fanout is not None:
+        out += _match_section(cell, cell_results, match_fanout)
     return "\n".join(out).rstrip("\n") + "\n"
 
 
-def write(results: list[Result], run: str, folder: Path) -> Path:
+def edge_match(result: Result, fanout: float) -> tuple[float, float, float]:
+    """Rise and fall delay at the fanout, and their difference over their mean."""
+    rise, fall = fo4(result, fanout)
+    return rise, fall, (rise - fall) / ((rise + fall) / 2)
+
+
+def _match_section(cell: str, cell_results: list[Result], fanout: float) -> list[str]:
+    out = rst_heading("4. Clock edge match")
+    out += [
+        f"The rise and fall delays of {cell} match where both of its stages drive the same "
+        f"fanout, which is a load of {fanout:g} times its input capacitance. They are read from "
+        "the tables at that load, driven by an input edge as slow as the cell's own output "
+        f"transition into it, as a chain of {cell} would drive itself. At "
+        f"{_listed(list(MATCH_CORNERS))} they match within {_percent(MATCH_TOLERANCE)} of "
+        "their mean, and the figures of every corner are listed below.",
+        "",
+    ]
+    head = ["Corner", "Load (fF)", "Time unit", "Delay rise", "Delay fall", "Difference (%)"]
+    rows = []
+    for result in cell_results:
+        rise, fall, difference = edge_match(result, fanout)
+        if result.corner.name in MATCH_CORNERS and abs(difference) > MATCH_TOLERANCE:
+            raise DatasheetError(
+                f"{cell} at {result.corner.name}: rise and fall delays differ by "
+                f"{difference:+.1%} at fanout {fanout:g}, beyond the stated "
+                f"{_percent(MATCH_TOLERANCE)}")
+        unit, scale = ("ps", PS) if max(rise, fall) < 1e-9 else ("ns", NS)
+        load = _fanout_load(result, result.arcs[0], fanout)
+        rows.append([result.corner.name, digits(load * FF), unit, digits(rise * scale),
+                     digits(fall * scale), f"{difference * 100:+.1f}"])
+    out += rst_table(head, rows)
+    return out
+
+
+def write(results: list[Result], run: str, folder: Path, match_fanout: float | None = None) -> Path:
     folder = Path(folder)
-    text = sheet(results, run)
+    text = sheet(results, run, match_fanout)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{results[0].cell}.rst"
     path.write_text(text)

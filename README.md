@@ -50,7 +50,9 @@ One slice is generated into a folder by the slice command, for example:
 
     lekvane slice --pitch 2.72 --drive 4 --style cmos --function inv --out DIR
 
-The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. The pseudo style is known but has no generator yet.
+The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. The functions are inv (Y = !A), buf and clkbuf (Y = A). A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style is known but has no generator yet.
+
+`lekvane layout CELL` draws the GDS of one library cell only, as the planted fault of the sign-off needs.
 
 The slice command writes layout, CDL and LEF only. Liberty, Verilog and datasheets are made by the library build for the shipped cells.
 
@@ -109,9 +111,13 @@ The cells shipped now are listed below. The rest of the library is listed in sig
 |---|---|---|---|---|---|
 | lekvane__inv_1 | Y = !A | 1.84 x 2.72 | 5.00 | sky130_fd_sc_hd__inv_1, 1.38 x 2.72 | 3.75 |
 | lekvane__inv_4 | Y = !A | 4.60 x 2.72 | 12.51 | sky130_fd_sc_hd__inv_4, 2.30 x 2.72 | 6.26 |
+| lekvane__buf_2 | Y = A | 4.14 x 2.72 | 11.26 | sky130_fd_sc_hd__buf_2, 1.84 x 2.72 | 5.00 |
+| lekvane__clkbuf_8 | Y = A | 10.58 x 2.72 | 28.78 | sky130_fd_sc_hd__clkbuf_8, 5.06 x 2.72 | 13.76 |
 
 The areas of the slices are the lvs figures of `signoff run signoff/lekvane.toml`, and those of the kit cells come from the SIZE lines of the kit's LEF. A slice carries its own tap column, which takes 1.25 um2 of each area, while kit cells need a separate sky130_fd_sc_hd__tapvpwrvgnd_1 (0.46 x 2.72 um) within every 15 um of a row. The slices also pay for the two 0.515 um low-Vt pull-down fingers of each unit, which balance a 0.42 um pull-up in subthreshold (doc/reports/unit_sizing.rst).
 
-Timing, energy, leakage and supply floors of each shipped cell are given in its datasheet. Both inverters have chain floors of 0.110 V at tt, 0.240 V at sf and 0.330 V at fs, at 25 C (`make library`), so the deep-subthreshold corner at 0.25 V is refused and stays on signoff/pending.
+Timing, energy, leakage and supply floors of each shipped cell are given in its datasheet. All four cells have chain floors of 0.110 V at tt, 0.240 V at sf (n-fast) and 0.330 V at fs (p-fast), at 25 C (`make library`), so the deep-subthreshold corner at 0.25 V is refused and stays on signoff/pending. lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states.
+
+The sign-off plants one fault on every run: tests/faults/buf2_cut_mid.patch cuts the inner node mid of lekvane__buf_2 in the generator, and `signoff` must then fail lvs on that cell.
 
 Two generated slices that the library does not ship are signed off as blocks on every build, so that the generator is checked away from the default pitch and drive: lekvane__inv_3_t9 (9 tracks, drive 3) and lekvane__inv_20_t16 (16 tracks, drive 20, with an inner tap column).
