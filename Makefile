@@ -32,7 +32,7 @@ $(VENV)/ready: pyproject.toml
 library: $(VENV)/ready
 	$(call timed,$(PY) -m lekvane.build library,library)
 
-# Committed views, held equal to the rebuilt ones
+# Rebuilt views over the committed ones, which signoff holds equal
 views: library
 	mkdir -p lib verilog doc/datasheets
 	cp build/cells/*.cdl cells/
@@ -56,7 +56,7 @@ devices: $(VENV)/ready
 	$(call timed,$(PY) -m lekvane.study.devices --out build/study/devices.rst,devices)
 	diff -u doc/reports/devices.rst build/study/devices.rst
 
-# The tests read the extracted netlists and the built views
+# In this order, because the tests read the extracted netlists
 check: library test signoff devices
 
 clean:

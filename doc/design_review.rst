@@ -103,8 +103,8 @@ it. Where the covering test or run is not built yet, the row says so.
        5.7e-07 (``python -m lekvane.study.unit``, doc/reports/unit_sizing.rst
        section 2). tests/test_study_unit.py tests the limit. The device study
        reruns the off current of each device at tt, 27 C and 0.30 V at
-       gmin 1e-16 S, stops at a change of 1% or more, and finds none at ten
-       printed digits (``make devices``, doc/reports/devices.rst section 7).
+       gmin 1e-16 S, stops at a change of 1% or more, and finds no change in
+       the seven printed digits (``make devices``, doc/reports/devices.rst section 7).
    * - 7
      - major
      - The generator accepted any supply from 0.10 V, but no CMOS chain holds
@@ -113,15 +113,16 @@ it. Where the covering test or run is not built yet, the row says so.
      - A DC floor check at tt and the skewed corners runs before
        characterisation. A supply below the floor is refused with nothing
        written, and a slice with no crossing fails.
-     - Built for the library build. The floors of lekvane__inv_1 and
-       lekvane__inv_4 at 25 C are 0.110 V (tt), 0.240 V (sf) and 0.330 V
-       (fs), from ``make library`` (doc/datasheets). tests/test_floor.py
+     - Built for the library build. The floors of every shipped cell at
+       25 C are 0.110 V (tt), 0.240 V (sf, n-fast) and 0.330 V (fs,
+       p-fast), from ``make library`` (doc/datasheets). tests/test_floor.py
        takes a sweep just inside and just outside the 10% band and checks
        one floor with a hand-written chain deck at the floor plus and minus
-       10 mV. tests/test_characterise.py refuses a supply 1 mV below a floor
-       and checks that a refused build writes nothing, and a waveform just
-       short of a threshold fails its measurement. The slice command takes no
-       supply yet (signoff/pending, slice:supply).
+       10 mV. tests/test_characterise.py refuses a supply 1 mV below a floor,
+       checks that a refused build runs no grid job and writes no Liberty,
+       Verilog or datasheet, and fails a waveform just short of a
+       threshold. The slice command takes no supply yet (signoff/pending,
+       slice:supply).
    * - 8
      - major
      - A yield bar of 99% over 200 samples passes a cell whose true yield is
@@ -230,8 +231,8 @@ below.
        (lvtn.1a and lvtn.2 across the VSS edge, difftap and nsdm spacing).
        That run was made on an earlier frame and was not kept.
      - lekvane/tech/frame.py
-     - ``signoff`` abutment on the listed cells (lekvane__inv_1 and
-       lekvane__inv_4), which passes, and tests/test_frame.py.
+     - ``signoff`` abutment on the listed cells, which passes, and
+       tests/test_frame.py.
    * - 2
      - major (blocker for abutment)
      - The kit's cells paint hvtp from 1.25 um up to the VDD edge across their
@@ -247,9 +248,8 @@ below.
        its tap column. The pull-up row now ends 0.18 um below the strip
        (2.16 um), both rows draw their fingers at the bottom, and the signal
        track moves to track 3 (1.19 um), in the gap between the rows.
-     - ``signoff`` abutment on the listed cells (lekvane__inv_1 and
-       lekvane__inv_4), which passes, and tests/test_frame.py (the hvtp strip
-       against the kit's band). The generated slices of that run are not in
+     - ``signoff`` abutment on the listed cells, which passes, and
+       tests/test_frame.py (the hvtp strip against the kit's band). The generated slices of that run are not in
        the sign-off configuration yet (second review, case 2).
    * - 3
      - major

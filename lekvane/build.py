@@ -93,12 +93,16 @@ def build_library(out: Path) -> None:
 
 ROOT      = Path(__file__).resolve().parents[1]
 CONFIG    = "signoff/lekvane.toml"
-EXTRACTED = ROOT / "build" / "extracted"
 BUILD     = ROOT / "build"
+EXTRACTED = BUILD / "extracted"
 
 
 def extract(cells: list[Cell]) -> dict[str, Path]:
     """The netlists that signoff simulates, one for each cell."""
+    netlists = {cell.name: EXTRACTED / f"{cell.name}.spice" for cell in cells}
+    for path in netlists.values():
+        path.unlink(missing_ok=True)
+
     command = ["signoff", "extract", CONFIG, *(cell.name for cell in cells)]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
@@ -107,7 +111,6 @@ def extract(cells: list[Cell]) -> dict[str, Path]:
     if result.returncode != 0:
         raise ModelsError(f"signoff extract exited with {result.returncode}:\n"
                           f"{result.stdout}{result.stderr}")
-    netlists = {cell.name: EXTRACTED / f"{cell.name}.spice" for cell in cells}
     missing = [str(path) for path in netlists.values() if not path.is_file()]
     if missing:
         raise ModelsError(f"signoff extract wrote no {', '.join(missing)}")
@@ -136,7 +139,7 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
     results, progress = characterise(cells, netlists, schematics, corners(),
                                      out / "characterise", pdk_root)
     print(f"characterised {len(cells)} cells at {len(results)} corners: "
-          f"{progress.starts} ngspice starts on {workers()} cores, "
+          f"{progress.done} ngspice starts on {workers()} cores, "
           f"{time.monotonic() - start:.0f} s", flush=True)
 
     # Nothing is written until every cell has passed its floor check and

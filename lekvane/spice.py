@@ -117,13 +117,15 @@ def _lib_section(lines: list[tuple[int, str]], section: str, where: str):
 class DeckSettings:
     """Option settings of a deck and of all it includes, in ngspice's order."""
 
-    def __init__(self, read):
-        self.read = read
+    def __init__(self, read, folder: Path):
+        self.source = read
+        self.texts: dict[Path, str] = {}
+        self.folder = folder
         self.deck: list[tuple[str, str, float | None]] = []
         self.control: list[tuple[str, str, float | None]] = []
         self.unset: list[tuple[str, str]] = []
         self.sourced: list[tuple[str, str]] = []
-        self.included: set[tuple[Path, str | None]] = set()
+        self.open: list[tuple[Path, str | None]] = []
 
     def walk(self, text: str, where: str, origin: Path, title: bool,
              section: str | None = None) -> None:
@@ -140,17 +142,28 @@ class DeckSettings:
                 control = True
             elif keyword == ".endc":
                 control = False
+            elif self.include_line(keyword, words, origin, place):
+                pass
             elif control:
                 self.control_line(keyword, words, line, place)
             elif DOT_OPTION.match(keyword):
                 self.deck += _assignments(line, place)
-            elif keyword in (".include", ".inc") and len(words) >= 2:
-                self.follow(words[1], origin, place)
-            elif keyword == ".lib" and len(words) >= 3:
-                self.follow(words[1], origin, place, words[2].lower())
+
+    def include_line(self, keyword: str, words: list[str], origin: Path, place: str) -> bool:
+        # ngspice takes any dot word that starts with .inc or .lib, and reads
+        # it inside a .control block too
+        if keyword.startswith(".inc") and len(words) >= 2:
+            self.follow(words[1], origin, place)
+        elif keyword.startswith(".lib") and len(words) >= 3:
+            self.follow(words[1], origin, place, words[2].lower())
+        else:
+            return False
+        return True
 
     def control_line(self, keyword: str, words: list[str], line: str, place: str) -> None:
         if CONTROL_SET.match(keyword):
+            self.control += _assignments(line, place)
+        elif keyword == "circbyline" and len(words) >= 2 and DOT_OPTION.match(words[1].lower()):
             self.control += _assignments(line, place)
         elif keyword == "unset":
             self.unset += [(word.lower(), place) for word in words[1:]]
@@ -158,15 +171,35 @@ class DeckSettings:
             self.sourced.append((words[1].strip("\"'"), place))
 
     def follow(self, name: str, origin: Path, place: str, section: str | None = None) -> None:
-        path = (origin / name.strip("\"'")).resolve()
-        if (path, section) in self.included:
-            return
-        self.included.add((path, section))
+        # A relative name is looked for in the run folder first, as ngspice
+        # does, and then beside the including file
+        name = name.strip("\"'")
+        candidates = [(base / name).resolve() for base in (self.folder, origin)]
+        path = next((candidate for candidate in candidates if self.readable(candidate)),
+                    candidates[0])
+        if (path, section) in self.open:
+            raise ValueError(f"{place} includes {path} inside itself")
         try:
             text = self.read(path)
         except OSError as error:
             raise ValueError(f"{place} includes {path}, which cannot be read ({error})") from None
+
+        # Every include is read again, because ngspice applies it again
+        self.open.append((path, section))
         self.walk(text, str(path), path.parent, title=False, section=section)
+        self.open.pop()
+
+    def read(self, path: Path) -> str:
+        if path not in self.texts:
+            self.texts[path] = self.source(path)
+        return self.texts[path]
+
+    def readable(self, path: Path) -> bool:
+        try:
+            self.read(path)
+        except OSError:
+            return False
+        return True
 
 
 def _assignments(line: str, place: str) -> list[tuple[str, str, float | None]]:
@@ -182,7 +215,7 @@ def check_deck(name: str, text: str, folder: Path, files=None, control: bool = T
     def read(path: Path) -> str:
         return written[path] if path in written else path.read_text(errors="replace")
 
-    settings = DeckSettings(read)
+    settings = DeckSettings(read, folder)
     settings.walk(text, name, folder, title=True)
 
     for key, limit in LIMITS.items():

@@ -210,20 +210,37 @@ def test_rise_and_fall_land_in_their_tables(function):
     cell = make_cell(function, 2)
     grid = deck.points(cell, TT, 2.5e-11, 7e-5)
 
-    # The input's rise always comes first; its output edge has a delay of 1 ns
-    # and the other edge 3 ns
+    # Every figure names its grid point: i + 10 j, in ns, fJ or fC. The
+    # input's rise comes first, and its output edge has the smaller figures.
     inverting = function == "inv"
-    first = Edge(not inverting, 1e-9, 1e-10, 1e-15, 2e-15)
-    second = Edge(inverting, 3e-9, 3e-10, 5e-15, 2.2e-15)
-    edges = {(point.slew_index, point.load_index): (first, second) for point in grid}
+    edges = {}
+    for point in grid:
+        mark = point.slew_index + 10 * point.load_index
+        first = Edge(not inverting, (1 + mark) * 1e-9, (1 + mark) * 1e-10, (1 + mark) * 1e-15,
+                     2e-15)
+        second = Edge(inverting, (100 + mark) * 1e-9, (100 + mark) * 1e-10,
+                      (100 + mark) * 1e-15, 2.2e-15)
+        edges[point.slew_index, point.load_index] = (first, second)
     floors = {("tt", 25.0): 0.2, ("sf", 25.0): 0.25, ("fs", 25.0): 0.3}
     result = run.assemble(cell, TT, Path("x.spice"), grid, edges, 1e-12, 2e-12, floors)
 
     arc = result.arcs[0]
-    rise_delay = 3e-9 if inverting else 1e-9
-    assert arc.cell_rise.at(0, 0) == pytest.approx(rise_delay)
-    assert arc.cell_fall.at(4, 4) == pytest.approx(4e-9 - rise_delay)
-    assert arc.rise_transition.at(1, 2) == pytest.approx(rise_delay / 10)
+    rise_base, fall_base = (100, 1) if inverting else (1, 100)
+    loads = deck.loads(cell)
+    assert arc.cell_rise.slews == deck.slews(2.5e-11) and arc.cell_rise.loads == loads
+    for i in range(5):
+        for j in range(5):
+            mark = i + 10 * j
+            assert arc.cell_rise.at(i, j) == pytest.approx((rise_base + mark) * 1e-9)
+            assert arc.cell_fall.at(i, j) == pytest.approx((fall_base + mark) * 1e-9)
+            assert arc.rise_transition.at(i, j) == pytest.approx((rise_base + mark) * 1e-10)
+            assert arc.fall_transition.at(i, j) == pytest.approx((fall_base + mark) * 1e-10)
+
+            # The supply charges the load on a rise only
+            assert arc.rise_energy.at(i, j) == pytest.approx(
+                (rise_base + mark) * 1e-15 - loads[j] * 1.8 ** 2)
+            assert arc.fall_energy.at(i, j) == pytest.approx((fall_base + mark) * 1e-15)
+
     assert arc.sense == ("negative_unate" if inverting else "positive_unate")
     assert result.inputs[0].rise_capacitance == pytest.approx(2e-15 / 1.8)
     assert result.inputs[0].fall_capacitance == pytest.approx(2.2e-15 / 1.8)
@@ -280,8 +297,8 @@ def test_datasheet_fo4_against_a_chain(tmp_path):
     figures = spice.run(fo4_chain_deck(), tmp_path / "fo4", ["fo4_rise", "fo4_fall"])
 
     # The tables take a straight ramp for the driving edge, which the chain's
-    # own edge is not; 25% still tells a factor of 2 and, with rise about four
-    # times fall at this corner, a swap.
+    # own edge is not. 25% still tells a factor of 2, and a swap too, because
+    # rise is more than three times fall at this corner.
     assert figures["fo4_rise"] > 3 * figures["fo4_fall"]
     for edge in ("rise", "fall"):
         assert sheet[edge] == pytest.approx(figures[f"fo4_{edge}"], rel=0.25), edge
@@ -314,17 +331,31 @@ def test_missing_floor_is_refused():
         run.refuse_below_floor([make_cell("inv", 1)], (LOW,), floors)
 
 
-def test_refused_library_writes_nothing(tmp_path, monkeypatch):
+def fake_floor(cell, schematic, section, temps, folder, pdk_root=None):
+    return {temp: 0.401 if section == "fs" else 0.2 for temp in temps}
+
+
+def fake_probe(corner, folder, pdk_root=None):
+    return 1e-9, 1e-6
+
+
+def no_grid(*arguments):
+    raise AssertionError("a grid job ran at a supply below the floor")
+
+
+def test_refused_library_writes_no_views(tmp_path, monkeypatch):
     from lekvane import build
 
-    def refuse(*arguments, **options):
-        raise run.CharacteriseError("lekvane__inv_1 refused at tt_025C_0v40")
-
+    # The pool forks after these are set, so its jobs see them too
+    monkeypatch.setattr(run, "floor_job", fake_floor)
+    monkeypatch.setattr(run, "probe_job", fake_probe)
+    monkeypatch.setattr(run, "grid_job", no_grid)
     monkeypatch.setattr(build, "extract", lambda cells: {cell.name: tmp_path for cell in cells})
-    monkeypatch.setattr(run, "characterise", refuse)
-    with pytest.raises(run.CharacteriseError):
+
+    with pytest.raises(run.CharacteriseError, match="refused at tt_025C_0v40"):
         build.build_models(tmp_path / "out")
-    assert not (tmp_path / "out").exists()
+    for folder in ("lib", "verilog", "datasheets"):
+        assert not (tmp_path / "out" / folder).exists()
 
 
 # ----------------------------------------------------------------------------
@@ -385,8 +416,8 @@ def test_clock_edge_match_against_a_chain(tmp_path, corner, vdd, period):
     deck = clock_chain_deck(vdd, capacitance[corner] * 1e-15, period)
     figures = spice.run(deck, tmp_path / corner, ["clock_rise", "clock_fall"])
 
-    # The datasheet reads the tables with a straight-ramp input edge, the
-    # chain drives its own edge; 25% still tells a factor of 2
+    # The datasheet reads the tables with a straight-ramp input edge, and the
+    # chain drives its own edge. 25% still tells a factor of 2.
     for edge in ("rise", "fall"):
         assert row[edge] * row["unit"] == pytest.approx(figures[f"clock_{edge}"], rel=0.25), edge
     assert abs(row["difference"]) <= MATCH_TOLERANCE

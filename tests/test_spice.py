@@ -319,6 +319,12 @@ def test_guard_follows_includes(kit, tmp_path):
         spice.check_deck("deck.sp", deck, tmp_path)
 
 
+def test_guard_refuses_an_include_of_itself(kit, tmp_path):
+    deck = guarded(kit, GOOD + "\n.include loop.inc")
+    with pytest.raises(ValueError, match="inside itself"):
+        spice.check_deck("deck.sp", deck, tmp_path, {"loop.inc": ".include loop.inc\n"})
+
+
 def test_guard_reads_only_the_chosen_lib_section(kit, tmp_path):
     library = (".lib fast\n.option gmin=1e-16\n.endl fast\n"
                ".lib slow\n.option gmin=1e-9\n.endl slow\n")
@@ -355,6 +361,16 @@ GMIN_PROBE = "* gmin probe\nv1 a 0 -1\nd1 a 0 dm\n.model dm d is=1e-20\n{options
              ".control\n{control}\nop\nprint i(v1)\n.endc\n.end\n"
 
 
+# Included files, as each case of the guard against ngspice may use them
+INCLUDED = {
+    "bad.sp": ".option gmin=1e-12\n",
+    "b.sp": ".option gmin=1e-12\n",
+    "sub/b.sp": "* nothing\n",
+    "sub/a.sp": ".include b.sp\n",
+    "own.lib": ".lib fine\n.option gmin=1e-16\n.endl fine\n.lib bad\n.option gmin=1e-12\n.endl bad\n",
+}
+
+
 # Each case is "runs" (accepted, and ngspice keeps the limit), "refused"
 # (ngspice goes above it) or "strict" (refused although ngspice keeps it,
 # because ngspice keeps the first of two values on one line)
@@ -371,8 +387,18 @@ GMIN_PROBE = "* gmin probe\nv1 a 0 -1\nd1 a 0 dm\n.model dm d is=1e-20\n{options
     (GOOD, "set num_threads=1\noption gmin=1e-12", "refused"),
     (GOOD, "set num_threads=1\nset gmin=1e-13", "refused"),
     (GOOD + "\n* .option gmin=1e-9", "set num_threads=1", "runs"),
+    (GOOD + "\n.incl bad.sp", "set num_threads=1", "refused"),
+    (GOOD + "\n.includex bad.sp", "set num_threads=1", "refused"),
+    (".include bad.sp\n" + GOOD + "\n.include bad.sp", "set num_threads=1", "refused"),
+    (GOOD, "set num_threads=1\n.include bad.sp", "refused"),
+    (GOOD + "\n.include sub/a.sp", "set num_threads=1", "refused"),
+    (GOOD + "\n.libx own.lib bad", "set num_threads=1", "refused"),
+    (GOOD + "\n.lib own.lib fine", "set num_threads=1", "runs"),
 ])
 def test_guard_against_ngspice(tmp_path, options, control, outcome):
+    for name, text in INCLUDED.items():
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text(text)
     deck = GMIN_PROBE.format(options=options, control=control)
     (tmp_path / "probe.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True,

@@ -123,10 +123,10 @@ def make_cell(function: str, drive: int, style: str = "cmos",
     if function == "inv":
         stages = (cmos_stage(0, "A", "Y", drive),)
     else:
-        # A buffer needs a first stage of at least drive 1 and at most a
-        # quarter of the output drive. A clock buffer has the same two stages:
-        # its rise and fall delays match where both stages see one fanout,
-        # whatever the supply, and its datasheet states that load.
+        # A buffer's first stage is a quarter of the output drive, and at
+        # least drive 1. A clock buffer has the same two stages. Its rise and
+        # fall delays match where both stages see one fanout, at every corner
+        # of the library, and its datasheet states that load.
         first = max(1, drive // 4)
         stages = (cmos_stage(0, "A", "mid", first), cmos_stage(1, "mid", "Y", drive))
 

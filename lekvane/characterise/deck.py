@@ -26,7 +26,11 @@ SETTLE_FACTOR  = 12.0
 UNIT_PARASITIC = 4e-15
 POINTS         = 2000
 
-PROBE_FIGURES = ("pull_down", "pull_up")
+PROBE_FIGURES   = ("pull_down", "pull_up")
+
+# Vectors of every grid waveform, in the order measure.read takes them
+WAVEFORM = ("v(a)", "v(y)", "i(vdd)", "i(vin)")
+LEAKAGE_FIGURES = ("leakage_low", "leakage_high")
 
 
 # ----------------------------------------------------------------------------
@@ -161,11 +165,9 @@ def grid_deck(cell: Cell, corner: Corner, netlist: Path, grid: list[Point],
             f"alter @vin[pwl] = [ {_pwl(point, vdd)} ]",
             f"alter cload {point.load:.9g}",
             f"tran {step:.6g} {point.stop:.9g} 0 {step:.6g}",
-            f"wrdata {point.name} v(a) v(y) i(vdd) i(vin)",
+            f"wrdata {point.name} {' '.join(WAVEFORM)}",
             "destroy all",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
-
-LEAKAGE_FIGURES = ("leakage_low", "leakage_high")

@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from lekvane.characterise.deck import WAVEFORM
 from lekvane.characterise.model import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW
 
-COLUMNS = ("time", "v(a)", "v(y)", "i(vdd)", "i(vin)")
+COLUMNS = ("time", *WAVEFORM)
 
 # An edge counts as settled within this share of the supply
 SETTLED = 0.02

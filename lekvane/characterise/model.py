@@ -10,6 +10,10 @@ from pathlib import Path
 ROOT   = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "lekvane.limits.toml"
 
+# Grid point of the datasheets, the Verilog delays and the pin capacitance,
+# by slew and load index
+MIDDLE = (2, 2)
+
 # Thresholds of every table, as shares of the supply
 DELAY_THRESHOLD = 0.5
 SLEW_LOW        = 0.2

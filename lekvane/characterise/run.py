@@ -11,12 +11,10 @@ from pathlib import Path
 from lekvane import spice
 from lekvane.cells import Cell
 from lekvane.characterise import deck, floor, measure
-from lekvane.characterise.model import Arc, Corner, Pin, Result, Table
+from lekvane.characterise.model import MIDDLE, Arc, Corner, Pin, Result, Table
 from lekvane.layout.slice import NM, draw
 from lekvane.tech.frame import frame
 
-FLOOR_SECTIONS = ("tt", "sf", "fs")
-MIDDLE         = 2
 
 
 class CharacteriseError(RuntimeError):
@@ -56,6 +54,10 @@ def grid_job(cell: Cell, corner: Corner, netlist: Path, scale: float, unit_curre
              floors: dict, folder: Path, pdk_root=None) -> Result:
     grid = deck.points(cell, corner, scale, unit_current)
     text = deck.grid_deck(cell, corner, netlist, grid, pdk_root)
+
+    # A waveform left by an earlier run is never measured
+    for point in grid:
+        (folder / point.name).unlink(missing_ok=True)
     figures = spice.run(text, folder, deck.LEAKAGE_FIGURES)
     leakage_low, leakage_high = figures["leakage_low"], figures["leakage_high"]
     if leakage_low <= 0 or leakage_high <= 0:
@@ -78,8 +80,8 @@ def grid_job(cell: Cell, corner: Corner, netlist: Path, scale: float, unit_curre
 
 def assemble(cell: Cell, corner: Corner, netlist: Path, grid: list, edges: dict,
              leakage_low: float, leakage_high: float, floors: dict) -> Result:
-    slews = tuple(sorted({point.slew for point in grid}))
-    loads = tuple(sorted({point.load for point in grid}))
+    slews = tuple(point.slew for point in grid if point.load_index == 0)
+    loads = tuple(point.load for point in grid if point.slew_index == 0)
     vdd = corner.vdd
 
     def table(pick) -> Table:
@@ -103,7 +105,7 @@ def assemble(cell: Cell, corner: Corner, netlist: Path, grid: list, edges: dict,
     )
 
     # Pin capacitance as charge over swing at the middle of the grid
-    middle = edges[MIDDLE, MIDDLE]
+    middle = edges[MIDDLE]
     pin = Pin("A", middle[0].input_charge / vdd, middle[1].input_charge / vdd)
     if pin.rise_capacitance <= 0 or pin.fall_capacitance <= 0:
         raise CharacteriseError(f"{cell.name} at {corner.name}: input charge gives "
@@ -117,7 +119,7 @@ def assemble(cell: Cell, corner: Corner, netlist: Path, grid: list, edges: dict,
         inputs=(pin,),
         leakage={"!A": vdd * leakage_low, "A": vdd * leakage_high},
         arcs=(arc,),
-        floor={section: floors[section, corner.temp] for section in FLOOR_SECTIONS},
+        floor={section: floors[section, corner.temp] for section in floor.SECTIONS},
         netlist=str(netlist),
     )
 
@@ -139,13 +141,13 @@ def refuse_below_floor(cells: list[Cell], corners: tuple[Corner, ...], floors: d
 
 @dataclass
 class Progress:
+    """Jobs done of all, each job one ngspice start."""
+
     total: int
     done: int = 0
-    starts: int = 0
 
     def report(self, what: str, seconds: float) -> None:
         self.done += 1
-        self.starts += 1
         print(f"[{self.done}/{self.total}] {what} ({seconds:.0f} s)", flush=True)
 
 
@@ -157,23 +159,22 @@ def _timed(function_, *args):
 def characterise(cells: list[Cell], netlists: dict[str, Path], schematics: dict[str, Path],
                  corners: tuple[Corner, ...], work: Path, pdk_root=None,
                  jobs: int | None = None) -> tuple[dict, Progress]:
-    """Every cell at every corner; raises before anything is written if a supply is below a floor.
+    """Every cell at every corner, refused before any grid job if a supply lies below a floor.
 
     The floor chains are built from the schematic, which holds each run of
     fingers as one device with a multiplier. A DC run sees no wiring
-    capacitance, and the chain of a drive-20 slice runs about ten times
-    faster than from the extracted netlist.
+    capacitance, and a chain of a high-drive slice runs much faster so.
     """
     temps = sorted({corner.temp for corner in corners})
     grid_count = len(cells) * len(corners)
-    progress = Progress(len(cells) * len(FLOOR_SECTIONS) + len(corners) + grid_count)
+    progress = Progress(len(cells) * len(floor.SECTIONS) + len(corners) + grid_count)
 
     with ProcessPoolExecutor(jobs or workers()) as pool:
 
         # Floors and corner time scales
         pending = {}
         for cell in cells:
-            for section in FLOOR_SECTIONS:
+            for section in floor.SECTIONS:
                 folder = work / "floor" / f"{cell.name}_{section}"
                 future = pool.submit(_timed, floor_job, cell, schematics[cell.name], section,
                                      temps, folder, pdk_root)

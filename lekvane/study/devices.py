@@ -736,8 +736,10 @@ def report(result: Result) -> str:
     out += rst_table(["Section", "Unit as built", "nfet_01v8 pull-down"], rows)
     out += [expectation(result), ""]
 
-    out += ["A chain fails first at the section that skews its unit most, judged by "
-            "\\|ln(I_pu / I_pd)\\|, which is given below for each temperature.", ""]
+    out += ["The section that skews the unit most at 0.30 V, judged by \\|ln(I_pu / I_pd)\\|, "
+            "is given below for each temperature. It is a device figure only. The supply "
+            "floor of a chain, which the datasheets give, also depends on where each stage "
+            "switches, and need not be highest at this section.", ""]
     rows = []
     for temp in TEMPS:
         cells = [_temp(temp)]

@@ -5,15 +5,15 @@
 from pathlib import Path
 
 from lekvane.characterise.floor import SECTIONS, SHARE, STAGES
-from lekvane.characterise.model import DIRECTIONS, DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, Arc, Result, Table
+from lekvane.characterise.model import (DELAY_THRESHOLD, DIRECTIONS, MIDDLE, SLEW_HIGH, SLEW_LOW,
+                                        Arc, Result, Table)
 from lekvane.views import banner, digits, rst_heading, rst_table
 
 FANOUT     = 4
 STEPS      = 20       # most fixed-point steps
 CONVERGED  = 1e-3     # relative slew change that ends the iteration
 ROUNDING   = 1e-9     # share of an axis a point may lie beyond either end
-SLEW_INDEX = 2
-LOAD_INDEX = 2
+SLEW_INDEX, LOAD_INDEX = MIDDLE
 
 # Clock buffers state their edge match at these corners
 MATCH_TOLERANCE = 0.15

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from lekvane.characterise.model import Result
+from lekvane.characterise.model import MIDDLE, Result
 from lekvane.views import banner, digits
 
 TYPICAL = "tt_025C_1v80"
@@ -19,7 +19,7 @@ class VerilogError(ValueError):
     pass
 
 
-def model(result: Result, slew_index: int = 2, load_index: int = 2) -> str:
+def model(result: Result, slew_index: int = MIDDLE[0], load_index: int = MIDDLE[1]) -> str:
     """Verilog of the cell, with the (A => Y) delays of its typical tables at one grid point."""
     name = result.cell
 

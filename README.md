@@ -54,7 +54,7 @@ The command is installed in .venv/bin by `make library`. The arguments are check
 
 `lekvane layout CELL` draws the GDS of one library cell only, as the planted fault of the sign-off needs.
 
-The slice command writes layout, CDL and LEF only. Liberty, Verilog and datasheets are made by the library build for the shipped cells.
+The slice command writes layout, CDL and LEF only. Liberty and Verilog are made by the library build for the shipped cells and the generated blocks of section 7, and datasheets for the shipped cells.
 
 ## 4. Characterisation
 
@@ -69,7 +69,7 @@ The corners are those of the specification, listed below. Each has one Liberty f
 | tt_025C_0v40 | tt | 0.40 | 25 |
 | ss_025C_0v40 | ss | 0.40 | 25 |
 
-Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. Pin capacitance is the charge over the swing at the middle point, leakage is read in the supply lead at both input states, and internal energy is the supply energy of each output edge less leakage and, on a rise, the load's C V^2.
+Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. Pin capacitance is the charge over the swing at the middle point, leakage is read in the supply lead at both input states, and internal energy is the supply energy of each output edge less leakage and, on a rise, the load's C V^2. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
 
 Before any cell is characterised, a DC sweep of a 31-stage chain of its schematic at the tt, sf and fs sections finds its supply floor at each corner's temperature. A supply below the floor at any of the three is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
 
