@@ -75,7 +75,7 @@ Before any cell is characterised, a DC sweep of a 31-stage chain of its schemati
 
 The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1v80 tables at the middle grid point, and each datasheet (doc/datasheets/CELL.rst) gives the figures of every corner and the floors.
 
-`make views` copies the rebuilt CDL, LEF, Liberty, Verilog and datasheets into cells/, lef/, lib/, verilog/ and doc/datasheets/. `signoff` holds the committed files equal to the rebuilt ones, Liberty figures within 1%, so they must be copied after every change to the generator or the characteriser.
+`make views` copies the rebuilt CDL, LEF, Liberty, Verilog and datasheets into cells/, lef/, lib/, verilog/ and doc/datasheets/. `signoff extract` reads the committed schematic, so a cell new to the library needs its CDL in cells/ before its first extraction: run `.venv/bin/lekvane library --views-only` and copy the cell's file from build/cells/. `signoff` holds the committed files equal to the rebuilt ones, Liberty figures within 1%, so they must be copied after every change to the generator or the characteriser.
 
 ## 5. Studies
 
