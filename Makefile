@@ -7,7 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIG  := signoff/lekvane.toml
 
-.PHONY: library views test signoff devices check clean
+.PHONY: library views test signoff devices pseudo-load check clean
 
 # Runs a recipe line and prints how long it took
 define timed
@@ -55,6 +55,10 @@ signoff: library
 devices: $(VENV)/ready
 	$(call timed,$(PY) -m lekvane.study.devices --out build/study/devices.rst,devices)
 	diff -u doc/reports/devices.rst build/study/devices.rst
+
+# Load study of the pseudo-NMOS slices, doc/reports/pseudo_load.rst (outside CI)
+pseudo-load: $(VENV)/ready
+	$(call timed,$(PY) -m lekvane.study.pseudo,pseudo-load)
 
 # In this order, because the tests read the extracted netlists
 check: library test signoff devices

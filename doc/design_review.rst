@@ -71,8 +71,13 @@ it. Where the covering test or run is not built yet, the row says so.
        doc/reports/devices.rst section 6) measures sf as n-fast and fs as
        p-fast at -40, 27 and 125 C, and
        test_report_skew_directions_of_sf_and_fs in
-       tests/test_study_devices.py fails if either ever changes. The
-       pseudo-NMOS level rows at both skewed corners are not built yet.
+       tests/test_study_devices.py fails if either ever changes. The load
+       study (``make pseudo-load``, doc/reports/pseudo_load.rst) bounds the
+       low level at fs and the high level at sf at -40, 27 and 125 C, picks
+       L = 0.40 um and lists the 0.40 V corners as a miss (sf floor 0.430 V at
+       27 C). tests/test_study_pseudo.py checks the floors at sf and fs with a
+       hand-written 31-stage chain deck. The pseudo-NMOS cells and their
+       level rows in the sign-off are not built yet.
    * - 5
      - major
      - Equations 12 to 14 of "Computing With Subthreshold Leakage:

@@ -81,6 +81,8 @@ The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1
 
 The unit sizing study (`python -m lekvane.study.unit`, doc/reports/unit_sizing.rst) sets the CMOS unit. The device study (`make devices`, doc/reports/devices.rst) gives the off current, subthreshold slope, DIBL and on current of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the tt, ss, ff, sf and fs sections and at -40, 27 and 125 C, the balance of the unit at each of those points, and the measured direction of each skewed section. It runs in `make check` after the sign-off, writes its figures to build/study/devices.csv for later studies, and fails when a sweep crashes, a figure cannot be read, the off current moves by 1% or more at ten times lower gmin, or its report differs from the committed one.
 
+The pseudo-NMOS load study (`make pseudo-load`, doc/reports/pseudo_load.rst, outside CI) sizes the grounded-gate pfet_01v8 load of the pseudo-NMOS slices before their layout is drawn. It picks L = 0.40 um at W = 0.42 um, whose worst floor over sf and fs at -40, 27 and 125 C is 0.480 V (fs, 125 C), and it lists the 0.40 V corners as a miss, because the sf floor at 27 C is 0.430 V.
+
 The measured directions name the skewed sections everywhere in the project: sf is n-fast and fs is p-fast at all three temperatures. The unit as built is skewed most by sf at -40 and 27 C and by fs at 125 C (doc/reports/devices.rst, section 6).
 
 ## 6. Repository layout
