@@ -14,6 +14,7 @@ from lekvane import spice
 from lekvane.characterise.model import DIRECTIONS
 from lekvane.study import devices
 from lekvane.tech.devices import NFET, NFET_LVT, PFET, UNIT
+from report_tables import section, sections, tables
 
 REPORT = Path(__file__).resolve().parents[1] / "doc" / "reports" / "devices.rst"
 
@@ -512,58 +513,9 @@ def test_analysis_refuses_missing_or_garbled_figures(damage):
 # Committed report
 # ----------------------------------------------------------------------------
 
-RULE = re.compile(r"^=+( +=+)*$")
-
-
-def sections(text: str) -> dict[str, list[str]]:
-    lines = text.splitlines()
-    found = {}
-    title = None
-    for index, line in enumerate(lines):
-        following = lines[index + 1] if index + 1 < len(lines) else ""
-        if line and re.fullmatch(r"-+", following) and len(following) == len(line):
-            title = line
-            found[title] = []
-        elif title and not re.fullmatch(r"-+", line):
-            found[title].append(line)
-    return found
-
-
-def tables(lines: list[str]) -> list[list[dict[str, str]]]:
-    found = []
-    index = 0
-    while index < len(lines):
-        if not RULE.match(lines[index]):
-            index += 1
-            continue
-        starts = [match.start() for match in re.finditer(r"=+", lines[index])]
-
-        def cells(line):
-            bounds = starts[1:] + [None]
-            return [line[start:end].strip() for start, end in zip(starts, bounds)]
-
-        head = cells(lines[index + 1])
-        assert RULE.match(lines[index + 2])
-        rows = []
-        index += 3
-        while not RULE.match(lines[index]):
-            rows.append(dict(zip(head, cells(lines[index]))))
-            index += 1
-        found.append(rows)
-        index += 1
-    return found
-
-
 @pytest.fixture(scope="module")
 def report():
     return sections(REPORT.read_text())
-
-
-def section(report, number: int) -> list[str]:
-    for title, lines in report.items():
-        if title.startswith(f"{number}. "):
-            return lines
-    raise AssertionError(f"section {number} is missing")
 
 
 def widths(report) -> dict[str, float]:

@@ -450,7 +450,7 @@ def test_liberty_write_names_the_file(tmp_path):
 # ----------------------------------------------------------------------------
 
 def hand_result(function: str = "(!A)") -> Result:
-    """A typical result whose grid point (2, 2) holds delays picked by hand."""
+    """A typical result whose grid point (2, 2) holds chosen round delays."""
     base = made_up("lekvane__inv_1", TYPICAL, function=function)
     arc = base.arcs[0]
 
