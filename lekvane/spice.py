@@ -8,6 +8,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 KIT     = "sky130A"
 MODELS  = Path("libs.tech/combined/sky130.lib.spice")
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_mm")
@@ -24,6 +26,7 @@ OUTPUT = "ngspice.out"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 ERROR_LINE = re.compile(r"\bError\b|(?i:error:)")
+ANALYSIS   = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 TIMESTEP   = "Timestep too small"
 
 
@@ -337,3 +340,45 @@ def read_figures(text: str, names: list[str]) -> dict[str, float]:
             raise SpiceError(f"figure {name} is given with different values ({found})")
         figures[name] = values.pop()
     return figures
+
+
+# ----------------------------------------------------------------------------
+# wrdata files and analysis temperatures
+# ----------------------------------------------------------------------------
+
+def wrdata_lines(path: Path, what: str, error=SpiceError) -> list[list[str]]:
+    """Words of every line that is not blank, the header first."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as problem:
+        raise error(f"{what} {path} cannot be read ({problem})") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise error(f"{what} {path} is empty")
+    return lines
+
+
+def wrdata_rows(path: Path, lines: list[list[str]], what: str, error=SpiceError) -> np.ndarray:
+    """The rows below the header, each as wide as the header and every value finite."""
+    width = len(lines[0])
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != width:
+            raise error(f"{what} {path} row {number} holds {len(words)} values, not {width}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise error(f"{what} {path} row {number} holds a value that is not a number") \
+                from None
+        if not all(math.isfinite(value) for value in row):
+            raise error(f"{what} {path} row {number} holds a value that is not finite")
+        rows.append(row)
+    return np.array(rows) if rows else np.zeros((0, width))
+
+
+def analysis_temperatures(output: str, folder, error=SpiceError) -> list[float]:
+    """Temperatures of the analyses that ngspice reports having run."""
+    try:
+        return [float(value) for value in ANALYSIS.findall(output)]
+    except ValueError:
+        raise error(f"ngspice in {folder} printed a temperature that is not a number") from None

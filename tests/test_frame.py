@@ -12,7 +12,7 @@ import pytest
 
 from lekvane.tech.frame import (FrameError, GRID, MET1_PITCH, SITE_WIDTH, frame,
                                 width_for)
-from lekvane.tech.gen_layers import KitError, pdk_root
+from lekvane.tech.gen_layers import pdk_root
 from lekvane.tech.rules import RULES
 
 KIT_GDS  = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"

@@ -31,7 +31,6 @@ LOGIC = {"inv": True, "buf": False}
 
 PORTS      = ("a", "y", "vdd", "vss")
 PLAIN_NAME = re.compile(r"[A-Za-z_][\w]*")
-ANALYSIS   = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
 
 class FloorError(ValueError):
@@ -156,15 +155,7 @@ def chain_deck(cell: str, netlist: Path, logic: str, section: str, temps: list[f
 
 def read_sweep(path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise FloorError(f"sweep {path} cannot be read ({error})") from None
-
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise FloorError(f"sweep {path} is empty")
-
+    lines = spice.wrdata_lines(path, "sweep", FloorError)
     header = [name.lower() for name in lines[0]]
     if header[:1] != [SCALE] or header[1:] != VECTORS:
         missing = [name for name in VECTORS if name not in header]
@@ -174,21 +165,7 @@ def read_sweep(path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     if len(lines) < 2:
         raise FloorError(f"sweep {path} has a header and no data")
 
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise FloorError(f"sweep {path} row {number} holds {len(words)} values, "
-                             f"not {len(header)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise FloorError(f"sweep {path} row {number} holds a value that is not a number") \
-                from None
-        if not all(math.isfinite(value) for value in row):
-            raise FloorError(f"sweep {path} row {number} holds a value that is not finite")
-        rows.append(row)
-
-    table = np.array(rows)
+    table = spice.wrdata_rows(path, lines, "sweep", FloorError)
     columns = {name: table[:, index + 1] for index, name in enumerate(VECTORS)}
     return table[:, 0], columns
 
@@ -270,11 +247,7 @@ def floor_from_sweep(supplies, outputs_low, outputs_high, expected_low, expected
 # ----------------------------------------------------------------------------
 
 def _check_temperatures(output: str, temps: list[float], folder: Path) -> None:
-    try:
-        found = [float(value) for value in ANALYSIS.findall(output)]
-    except ValueError:
-        raise FloorError(f"ngspice in {folder} printed a temperature that is not a number") \
-            from None
+    found = spice.analysis_temperatures(output, folder, FloorError)
     if len(found) != len(temps) or any(abs(a - b) > 1e-3 for a, b in zip(found, temps)):
         raise FloorError(f"ngspice in {folder} ran its analyses at {found} C, not {temps} C")
 

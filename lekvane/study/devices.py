@@ -5,7 +5,6 @@
 import argparse
 import csv
 import math
-import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -54,7 +53,6 @@ COMMAND = "python -m lekvane.study.devices"
 SWEEP   = "sweep.txt"
 SCALE   = "v-sweep"
 
-ANALYSIS = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
 
 GATES   = steps(WINDOW[0], VDD, GATE_STEP)
@@ -206,48 +204,23 @@ class Raw:
 
 def read_sweep(path, names: list[str]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise ValueError(f"sweep {path} cannot be read ({error})") from None
-
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"sweep {path} is empty")
+    lines = spice.wrdata_lines(path, "sweep", ValueError)
     header = [name.lower() for name in lines[0]]
     if header != [SCALE] + names:
         raise ValueError(f"sweep {path} does not name {SCALE} and the {len(names)} currents "
                          f"in order (header {' '.join(lines[0][:3])} ...)")
 
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise ValueError(f"sweep {path} row {number} holds {len(words)} values, "
-                             f"not {len(header)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"sweep {path} row {number} holds a value that is not a number") \
-                from None
-        if not all(math.isfinite(value) for value in row):
-            raise ValueError(f"sweep {path} row {number} holds a value that is not finite")
-        rows.append(row)
-
-    gates = np.array([row[0] for row in rows])
+    table = spice.wrdata_rows(path, lines, "sweep", ValueError)
+    gates = table[:, 0]
     if gates.shape != (len(GATES),) or not np.allclose(gates, GATES, rtol=0, atol=1e-6):
         raise ValueError(f"sweep {path} does not run from {GATES[0]:g} to {GATES[-1]:g} V "
                          f"in {GATE_STEP * 1000:g} mV steps")
-    columns = {name: np.array([row[index + 1] for row in rows])
-               for index, name in enumerate(names)}
+    columns = {name: table[:, index + 1] for index, name in enumerate(names)}
     return np.array(GATES), columns
 
 
 def check_temperature(output: str, temp: float, folder) -> None:
-    try:
-        found = [float(value) for value in ANALYSIS.findall(output)]
-    except ValueError:
-        raise ValueError(f"ngspice in {folder} printed a temperature that is not a number") \
-            from None
+    found = spice.analysis_temperatures(output, folder, ValueError)
     if not found or any(abs(value - temp) > 1e-3 for value in found):
         raise ValueError(f"ngspice in {folder} ran its analyses at {found} C, not {temp:g} C")
 

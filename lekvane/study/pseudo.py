@@ -5,7 +5,6 @@
 import argparse
 import csv
 import math
-import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -66,7 +65,6 @@ WORK    = ROOT / "build" / "study" / "pseudo"
 COMMAND = "python -m lekvane.study.pseudo"
 SCALE   = "v-sweep"
 
-ANALYSIS = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
 
 def tag(length: float) -> str:
@@ -148,36 +146,15 @@ class Raw:
 
 def read_curve(path, supply: float) -> Curve:
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise ValueError(f"curve {path} cannot be read ({error})") from None
-
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"curve {path} is empty")
+    lines = spice.wrdata_lines(path, "curve", ValueError)
     names = columns()
     header = [name.lower() for name in lines[0]]
     if header != [SCALE] + names:
         raise ValueError(f"curve {path} does not name {SCALE} and the {len(names)} stage "
                          f"columns in order (header {' '.join(lines[0][:3])} ...)")
 
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise ValueError(f"curve {path} row {number} holds {len(words)} values, "
-                             f"not {len(header)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"curve {path} row {number} holds a value that is not a number") \
-                from None
-        if not all(math.isfinite(value) for value in row):
-            raise ValueError(f"curve {path} row {number} holds a value that is not finite")
-        rows.append(row)
-
     grid = input_grid(supply)
-    table = np.array(rows) if rows else np.zeros((0, len(header)))
+    table = spice.wrdata_rows(path, lines, "curve", ValueError)
     if table.shape[0] != len(grid) or not np.allclose(table[:, 0], grid, rtol=0, atol=1e-6):
         raise ValueError(f"curve {path} does not sweep the input from 0 to {supply:g} V "
                          f"in {INPUT_STEP * 1000:g} mV steps")
@@ -188,11 +165,7 @@ def read_curve(path, supply: float) -> Curve:
 
 
 def check_temperature(output_text: str, temp: float, folder) -> None:
-    try:
-        found = [float(value) for value in ANALYSIS.findall(output_text)]
-    except ValueError:
-        raise ValueError(f"ngspice in {folder} printed a temperature that is not a number") \
-            from None
+    found = spice.analysis_temperatures(output_text, folder, ValueError)
     if len(found) != len(SUPPLIES) or any(abs(value - temp) > 1e-3 for value in found):
         raise ValueError(f"ngspice in {folder} ran {len(found)} analyses at "
                          f"{sorted(set(found))} C, not {len(SUPPLIES)} at {temp:g} C")
