@@ -67,17 +67,30 @@ it. Where the covering test or run is not built yet, the row says so.
      - Both levels are bounded, the low level at the p-fast corner and the
        high level at the n-fast corner. Corners are named by their measured
        direction, and the supply floor is stated for each corner.
-     - Partly built. The device study (``make devices``,
-       doc/reports/devices.rst section 6) measures sf as n-fast and fs as
-       p-fast at -40, 27 and 125 C, and
-       test_report_skew_directions_of_sf_and_fs in
+     - Built. The device study (``make devices``, doc/reports/devices.rst
+       section 6) measures sf as n-fast and fs as p-fast at -40, 27 and
+       125 C, and test_report_skew_directions_of_sf_and_fs in
        tests/test_study_devices.py fails if either ever changes. The load
        study (``make pseudo-load``, doc/reports/pseudo_load.rst) bounds the
-       low level at fs and the high level at sf at -40, 27 and 125 C, picks
-       L = 0.40 um and lists the 0.40 V corners as a miss (sf floor 0.430 V at
-       27 C). tests/test_study_pseudo.py checks the floors at sf and fs with a
-       hand-written 31-stage chain deck. The pseudo-NMOS cells and their
-       level rows in the sign-off are not built yet.
+       low level at fs and the high level at sf at -40, 27 and 125 C and
+       picks L = 0.40 um, and tests/test_study_pseudo.py checks its sf and
+       fs floors with a hand-written 31-stage chain deck. lekvane__pninv_1
+       and lekvane__pninv_2 carry that load, their ``levels`` entry in
+       signoff/lekvane.toml states the 10% to 90% swing, and ``signoff run``
+       passes drc, abutment, lvs, lef, logic, liberty and arcs on both at
+       tt_025C_1v80 and ss_n40C_1v60. Their datasheets give the chain floors
+       at tt, sf and fs at -40, 27 and 125 C (``make library``). The 0.40 V
+       corners lie below the sf floor of 0.425 V at 25 C and stand in
+       signoff/pending with that figure. In tests/test_characterise.py,
+       test_levels_at_the_swing_line takes a level just inside and just
+       outside 10% of its rail, test_pseudo_cell_just_below_its_floor_is_left_out
+       and test_highest_floor_refuses_the_corner judge the left-out corners,
+       and test_pseudo_levels_and_static_current_against_a_hand_deck repeats
+       the levels and the static current with a hand-written op deck.
+       tests/test_layout.py checks the load's gate tie to VSS and its
+       clearance from the input, and the planted fault
+       tests/faults/pninv1_float_load.patch, which floats the load gates of
+       lekvane__pninv_1, is caught by lvs on every sign-off run.
    * - 5
      - major
      - Equations 12 to 14 of "Computing With Subthreshold Leakage:
@@ -110,6 +123,12 @@ it. Where the covering test or run is not built yet, the row says so.
        reruns the off current of each device at tt, 27 C and 0.30 V at
        gmin 1e-16 S, stops at a change of 1% or more, and finds no change in
        the seven printed digits (``make devices``, doc/reports/devices.rst section 7).
+       The leakage of lekvane__pninv_1 and lekvane__pninv_2 with the input
+       high is their static current, read in the supply lead of a deck with
+       gmin 1e-15 S, and
+       test_pseudo_levels_and_static_current_against_a_hand_deck in
+       tests/test_characterise.py holds it within 5% of a hand-written op
+       deck (28.27 uA for drive 1 at tt, 1.8 V and 25 C).
    * - 7
      - major
      - The generator accepted any supply from 0.10 V, but no CMOS chain holds
@@ -185,8 +204,10 @@ signoff/pending.
        at one of those pitches, are to be added as row = false cells.
      - Partly built. CMOS inverters at 9 and 16 tracks with unlisted drives
        (lekvane__inv_3_t9, lekvane__inv_20_t16) are listed as row = false
-       cells and pass drc, lvs, pex and lef. The pseudo-NMOS style and a
-       column at such a pitch are not built yet, listed.
+       cells and pass drc, lvs, pex and lef. The slice command draws the
+       pseudo-NMOS style at other pitches (tests/test_build.py draws
+       lekvane__pninv_5_t9), but no such slice is signed off yet, and no
+       column at such a pitch is built. Both are listed.
    * - 3
      - One tap column cannot serve high drives. Latch-up rules need every
        diffusion within 15 um of a tap (tap_distance_um of 15 in the limits

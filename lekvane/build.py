@@ -136,11 +136,17 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
 
     start = time.monotonic()
     schematics = {cell.name: out / "cells" / f"{cell.name}.cdl" for cell in cells}
-    results, progress = characterise(cells, netlists, schematics, corners(),
-                                     out / "characterise", pdk_root)
+    results, left_out, progress = characterise(cells, netlists, schematics, corners(),
+                                               out / "characterise", pdk_root)
     print(f"characterised {len(cells)} cells at {len(results)} corners: "
           f"{progress.done} ngspice starts on {workers()} cores, "
           f"{time.monotonic() - start:.0f} s", flush=True)
+
+    # Every shipped cell needs the typical corner for its Verilog model
+    typical = {result.cell for result in results[verilog.TYPICAL]}
+    if missing := [cell.name for cell in shipped if cell.name not in typical]:
+        raise ModelsError(f"{', '.join(missing)} not characterised at {verilog.TYPICAL}, "
+                          "so no Verilog model can be written")
 
     # Nothing is written until every cell has passed its floor check and
     # every measurement
@@ -160,7 +166,8 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
                         for result in corner_results if result.cell == cell.name]
         run = (f"make library (lekvane.characterise on "
                f"{netlists[cell.name].relative_to(ROOT)})")
-        datasheet.write(cell_results, run, out / "datasheets", match_fanout(cell))
+        datasheet.write(cell_results, run, out / "datasheets", match_fanout(cell),
+                        [item for item in left_out if item.cell == cell.name])
 
 
 # ----------------------------------------------------------------------------

@@ -39,6 +39,13 @@ def test_nine_tracks_is_a_block(tmp_path):
     assert "SIZE" in lef and "BY 3.060 ;" in lef
 
 
+def test_pseudo_slice_at_nine_tracks(tmp_path):
+    assert main(slice_command(tmp_path, pitch="3.06", drive="5", style="pseudo")) == 0
+    assert views(tmp_path, "lekvane__pninv_5_t9") == dict.fromkeys(KINDS, True)
+    cdl = (tmp_path / "cells" / "lekvane__pninv_5_t9.cdl").read_text()
+    assert " Y VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 m=5" in cdl
+
+
 def test_same_slice_twice_in_one_process(tmp_path):
     assert main(slice_command(tmp_path / "first")) == 0
     assert main(slice_command(tmp_path / "second")) == 0
@@ -63,7 +70,8 @@ REFUSED = [
     pytest.param({"drive": "1.5"},       "--drive",    "1 or more", id="drive_fraction"),
     pytest.param({"drive": "x"},         "--drive",    "1 or more", id="drive_garbled"),
     pytest.param({"style": "nmos"},      "--style",    "cmos",      id="style_unknown"),
-    pytest.param({"style": "pseudo"},    "--style",    "cmos",      id="style_no_generator"),
+    pytest.param({"style": "pseudo", "function": "buf"}, "--function", "inv",
+                 id="pseudo_buffer"),
     pytest.param({"function": "nand"},   "--function", "inv",       id="function_unknown"),
 ]
 

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -11,11 +13,13 @@ import pytest
 from lekvane import spice
 from lekvane.cells import make_cell
 from lekvane.characterise import deck, measure, run
+from lekvane.tech import devices
 from lekvane.characterise.measure import Edge, MeasureError, Waveform
-from lekvane.characterise.model import Corner, ModelError, Table, corners
+from lekvane.characterise.model import Corner, LeftOut, Levels, ModelError, Table, corners
 
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 HEADER = "time v(a) v(y) i(vdd) i(vin)\n"
+RAILS = Levels(0.0, 1.0)
 
 
 def write_wave(path: Path, rows) -> Path:
@@ -70,7 +74,7 @@ TIME = np.array([0.0, 1.0, 2.0, 3.0])
 def test_crossing_just_past_the_level():
     values = np.array([0.0, 0.0, 0.5001, 0.5001])
     found = measure.crossing(TIME, values, 0.5, rising=True)
-    assert found == pytest.approx(1.0 + 0.5 / 0.5001)
+    assert found == pytest.approx(1.0 + 0.5 / 0.5001, rel=1e-6, abs=0)
 
 
 def test_crossing_just_short_of_the_level():
@@ -81,9 +85,9 @@ def test_crossing_just_short_of_the_level():
 
 def test_crossing_takes_the_asked_direction():
     values = np.array([1.0, 0.0, 1.0, 0.0])
-    assert measure.crossing(TIME, values, 0.25, rising=False) == pytest.approx(0.75)
-    assert measure.crossing(TIME, values, 0.25, rising=True) == pytest.approx(1.25)
-    assert measure.crossing(TIME, values, 0.25, rising=False, after=1.0) == pytest.approx(2.75)
+    assert measure.crossing(TIME, values, 0.25, rising=False) == pytest.approx(0.75, rel=1e-6, abs=0)
+    assert measure.crossing(TIME, values, 0.25, rising=True) == pytest.approx(1.25, rel=1e-6, abs=0)
+    assert measure.crossing(TIME, values, 0.25, rising=False, after=1.0) == pytest.approx(2.75, rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -115,6 +119,7 @@ def test_bad_waveform_file(tmp_path, text):
 def falling_output(settled=True, start_high=True) -> Waveform:
     # Input ramps 0 to 1 V from 1 to 2 ns and the output falls from 2 to 4 ns.
     # The supply gives 1 uA from 1 to 3 ns and the input source 1 uA from 1 to 2 ns.
+    # Sampled every 1 ps, each pulse integrates to one step less than its width.
     time = np.linspace(0, 6e-9, 6001)
     vdd = 1.0
     low = 0.0 if settled else 0.05
@@ -126,43 +131,168 @@ def falling_output(settled=True, start_high=True) -> Waveform:
 
 
 def test_falling_edge_by_hand():
-    result = measure.edge(falling_output(), 1.0, True, False, 0.5e-9, 6e-9, 0.0, 0.0)
-    assert result.delay == pytest.approx(3e-9 - 1.5e-9, rel=1e-6)
-    assert result.transition == pytest.approx(0.6 * 2e-9, rel=1e-6)
-    assert result.supply_energy == pytest.approx(2e-15, rel=1e-3)
-    assert result.input_charge == pytest.approx(1e-15, rel=1e-3)
+    result = measure.edge(falling_output(), 1.0, True, False, 0.5e-9, 6e-9, 0.0, 0.0, RAILS)
+    assert result.delay == pytest.approx(3e-9 - 1.5e-9, rel=1e-6, abs=0)
+    assert result.transition == pytest.approx(0.6 * 2e-9, rel=1e-6, abs=0)
+    assert result.supply_energy == pytest.approx(1.999e-15, rel=1e-4, abs=0)
+    assert result.input_charge == pytest.approx(0.999e-15, rel=1e-4, abs=0)
     assert not result.output_rising
 
 
-def test_leakage_is_taken_out_by_state():
-    # 1 nA before the output's mid point at 3 ns and 2 nA after, from 0.5 to 6 ns
-    result = measure.edge(falling_output(), 1.0, True, False, 0.5e-9, 6e-9, 1e-9, 2e-9)
-    leakage = 1e-9 * 2.5e-9 + 2e-9 * 3e-9
-    assert result.supply_energy == pytest.approx(2e-15 - leakage, rel=1e-3)
-    swapped = measure.edge(falling_output(), 1.0, True, False, 0.5e-9, 6e-9, 2e-9, 1e-9)
-    assert swapped.supply_energy == pytest.approx(2e-15 - (2e-9 * 2.5e-9 + 1e-9 * 3e-9), rel=1e-3)
+def test_leakage_is_taken_out_by_input_state():
+    # 0.1 uA before the input's mid point at 1.5 ns and 0.2 uA after, from 0.5
+    # to 6 ns. A split at the output's mid point (3 ns) would take out 0.85 fJ.
+    result = measure.edge(falling_output(), 1.0, True, False, 0.5e-9, 6e-9, 1e-7, 2e-7, RAILS)
+    leakage = 1e-7 * 1e-9 + 2e-7 * 4.5e-9
+    assert result.supply_energy == pytest.approx(1.999e-15 - leakage, rel=1e-4, abs=0)
+    swapped = measure.edge(falling_output(), 1.0, True, False, 0.5e-9, 6e-9, 2e-7, 1e-7,
+                           RAILS)
+    assert swapped.supply_energy == pytest.approx(1.999e-15 - (2e-7 * 1e-9 + 1e-7 * 4.5e-9),
+                                                  rel=1e-4, abs=0)
 
 
 def test_unsettled_output_fails():
     with pytest.raises(MeasureError, match="not settled"):
-        measure.edge(falling_output(settled=False), 1.0, True, False, 0.5e-9, 6e-9, 0, 0)
+        measure.edge(falling_output(settled=False), 1.0, True, False, 0.5e-9, 6e-9, 0, 0,
+                     RAILS)
 
 
 def test_output_off_its_rail_at_the_start_fails():
     with pytest.raises(MeasureError, match="starts"):
-        measure.edge(falling_output(start_high=False), 1.0, True, False, 0.5e-9, 6e-9, 0, 0)
+        measure.edge(falling_output(start_high=False), 1.0, True, False, 0.5e-9, 6e-9, 0, 0,
+                     RAILS)
 
 
 def test_wrong_output_sense_fails():
     with pytest.raises(MeasureError):
-        measure.edge(falling_output(), 1.0, True, True, 0.5e-9, 6e-9, 0, 0)
+        measure.edge(falling_output(), 1.0, True, True, 0.5e-9, 6e-9, 0, 0, RAILS)
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_internal_energy_takes_the_load_only_on_a_rise(rising):
     edge = Edge(rising, 1e-9, 1e-9, 10e-15, 1e-15)
     expected = 10e-15 - 2e-15 * 1.8 ** 2 if rising else 10e-15
-    assert measure.internal_energy(edge, 2e-15, 1.8) == pytest.approx(expected)
+    assert measure.internal_energy(edge, 2e-15, 1.8) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Edges against output levels
+# ----------------------------------------------------------------------------
+
+PSEUDO_LEVELS = Levels(0.08, 0.95)
+
+
+def between(first: float, last: float, input_rising: bool = True) -> Waveform:
+    # Input edge from 1 to 2 ns, output edge from 2 to 4 ns, no currents
+    time = np.linspace(0, 6e-9, 6001)
+    zero = np.zeros_like(time)
+    source = (0.0, 1.0) if input_rising else (1.0, 0.0)
+    return Waveform(time, ramp(time, 1e-9, 2e-9, *source), ramp(time, 2e-9, 4e-9, first, last),
+                    zero, zero)
+
+
+def test_edge_between_its_own_levels_off_the_rails():
+    wave = between(0.95, 0.08)
+    result = measure.edge(wave, 1.0, True, False, 0.5e-9, 6e-9, 0, 0, PSEUDO_LEVELS)
+    assert result.delay == pytest.approx(2e-9 + 0.45 / 0.87 * 2e-9 - 1.5e-9, rel=1e-6, abs=0)
+    with pytest.raises(MeasureError, match="starts"):
+        measure.edge(wave, 1.0, True, False, 0.5e-9, 6e-9, 0, 0, RAILS)
+
+
+# Window ends 19.9 or 20.1 mV from the low level of 0.08 V on either side
+@pytest.mark.parametrize("offset, settled", [(0.0199, True), (0.0201, False),
+                                             (-0.0199, True), (-0.0201, False)])
+def test_window_end_against_the_low_level(offset, settled):
+    wave = between(0.95, 0.08 + offset)
+    if settled:
+        measure.edge(wave, 1.0, True, False, 0.5e-9, 6e-9, 0, 0, PSEUDO_LEVELS)
+    else:
+        with pytest.raises(MeasureError, match="not settled.*level 0.08 V"):
+            measure.edge(wave, 1.0, True, False, 0.5e-9, 6e-9, 0, 0, PSEUDO_LEVELS)
+
+
+@pytest.mark.parametrize("offset, settled", [(0.0199, True), (0.0201, False),
+                                             (-0.0199, True), (-0.0201, False)])
+def test_window_start_against_the_high_level(offset, settled):
+    wave = between(0.95 + offset, 0.08)
+    if settled:
+        measure.edge(wave, 1.0, True, False, 0.5e-9, 6e-9, 0, 0, PSEUDO_LEVELS)
+    else:
+        with pytest.raises(MeasureError, match="starts.*level 0.95 V"):
+            measure.edge(wave, 1.0, True, False, 0.5e-9, 6e-9, 0, 0, PSEUDO_LEVELS)
+
+
+@pytest.mark.parametrize("first, last, message", [
+    (0.08 + 0.0199, 0.95 - 0.0199, None),
+    (0.08 + 0.0201, 0.95, "starts.*level 0.08 V"),
+    (0.08, 0.95 - 0.0201, "not settled.*level 0.95 V"),
+])
+def test_rising_window_against_both_levels(first, last, message):
+    wave = between(first, last, input_rising=False)
+    if message is None:
+        measure.edge(wave, 1.0, False, True, 0.5e-9, 6e-9, 0, 0, PSEUDO_LEVELS)
+    else:
+        with pytest.raises(MeasureError, match=message):
+            measure.edge(wave, 1.0, False, True, 0.5e-9, 6e-9, 0, 0, PSEUDO_LEVELS)
+
+
+# ----------------------------------------------------------------------------
+# Output levels and the swing rule
+# ----------------------------------------------------------------------------
+
+PSEUDO = make_cell("inv", 1, "pseudo")
+
+
+def grid_figures(low_output: float, high_output: float, inverting: bool = True) -> dict:
+    """Grid deck figures of a cell whose output sits at the given levels."""
+    at_low, at_high = (high_output, low_output) if inverting else (low_output, high_output)
+    return {"leakage_low": 1e-12, "leakage_high": 2.8e-5, "level_low": at_low,
+            "level_high": at_high}
+
+
+# At 1.8 V the low level may reach 0.18 V and the high level may fall to 1.62 V
+@pytest.mark.parametrize("low, high, message", [
+    (0.1799, 1.6201, None),
+    (0.1801, 1.6201, "low level 0.1801 V at input high lies above 10%"),
+    (0.1799, 1.6199, "high level 1.62 V at input low lies below 90%"),
+])
+def test_levels_at_the_swing_line(low, high, message):
+    states = grid_figures(low, high)
+    if message is None:
+        found = run.input_states(PSEUDO, TT, states)
+        assert found == (1e-12, 2.8e-5, Levels(low, high))
+    else:
+        with pytest.raises(run.CharacteriseError, match=f"lekvane__pninv_1 at tt_025C_1v80: "
+                                                        f"{message}"):
+            run.input_states(PSEUDO, TT, states)
+
+
+def test_levels_of_a_buffer_follow_its_input():
+    cell = make_cell("buf", 2)
+    assert run.input_states(cell, TT, grid_figures(0.01, 1.79, inverting=False))[2] \
+        == Levels(0.01, 1.79)
+    with pytest.raises(run.CharacteriseError, match="low level 1.79 V at input low"):
+        run.input_states(cell, TT, grid_figures(0.01, 1.79, inverting=True))
+
+
+def test_swapped_levels_fail():
+    with pytest.raises(run.CharacteriseError, match="low level 1.79 V at input high"):
+        run.input_states(PSEUDO, TT, grid_figures(0.01, 1.79, inverting=False))
+
+
+@pytest.mark.parametrize("name", deck.GRID_FIGURES)
+def test_missing_grid_figure_fails(name):
+    states = grid_figures(0.05, 1.79)
+    del states[name]
+    with pytest.raises(run.CharacteriseError, match=f"no {name}"):
+        run.input_states(PSEUDO, TT, states)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 0.05, 1.8), (1.79, math.inf, 1.8),
+                                    (1.79, "0.05", 1.8), (1.79, None, 1.8), (1.79, 0.05, 0.0)])
+def test_garbled_levels_fail(values):
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.output_levels(*values, inverting=True)
 
 
 # ----------------------------------------------------------------------------
@@ -171,8 +301,8 @@ def test_internal_energy_takes_the_load_only_on_a_rise(rising):
 
 def test_time_scale_by_hand():
     # 1 fF over 1.8 V at 72 uA is 25 ps, from the weaker device in either order
-    assert deck.time_scale(7.2e-5, 1e-3, 1.8) == pytest.approx(2.5e-11)
-    assert deck.time_scale(1e-3, 7.2e-5, 1.8) == pytest.approx(2.5e-11)
+    assert deck.time_scale(7.2e-5, 1e-3, 1.8) == pytest.approx(2.5e-11, rel=1e-6, abs=0)
+    assert deck.time_scale(1e-3, 7.2e-5, 1.8) == pytest.approx(2.5e-11, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("currents", [(0.0, 1e-6), (-1e-6, 1e-6), (math.nan, 1e-6)])
@@ -184,12 +314,25 @@ def test_time_scale_refuses_bad_currents(currents):
 def test_points_fit_their_edges():
     cell = make_cell("buf", 4)
     grid = deck.points(cell, TT, 2.5e-11, 7e-5)
-    assert len(grid) == 25 and len({point.name for point in grid}) == 25
+    assert len(grid) == 25 and len({name for point in grid for name in point.names}) == 50
     for point in grid:
-        assert point.ramp == pytest.approx(point.slew / 0.6)
-        assert 0 < point.rise_at < point.rise_at + point.ramp < point.fall_at
-        assert point.fall_at + point.ramp < point.stop
-    assert deck.loads(cell)[0] == pytest.approx(4 * 0.5e-15)
+        assert point.ramp == pytest.approx(point.slew / 0.6, rel=1e-6, abs=0)
+        assert 0 < point.start < point.start + point.ramp < min(point.rise_stop, point.fall_stop)
+    assert deck.loads(cell)[0] == pytest.approx(4 * 0.5e-15, rel=1e-6, abs=0)
+
+
+def test_grid_deck_runs_one_transient_an_input_edge(tmp_path):
+    cell = make_cell("inv", 1)
+    point = deck.points(cell, TT, 2.5e-11, 7e-5)[0]
+    lines = deck.grid_deck(cell, TT, tmp_path / "cell.spice", [point]).splitlines()
+    edges = [line for line in lines if line.startswith("alter @vin[pwl] = [ 0 0 ")
+             or line.startswith("alter @vin[pwl] = [ 0 1.8 ")]
+    assert edges[2:] == [
+        f"alter @vin[pwl] = [ 0 0 {point.start:.9g} 0 {point.start + point.ramp:.9g} 1.8 ]",
+        f"alter @vin[pwl] = [ 0 1.8 {point.start:.9g} 1.8 {point.start + point.ramp:.9g} 0 ]"]
+    assert [line for line in lines if line.startswith("wrdata")] == [
+        f"wrdata {name} v(a) v(y) i(vdd) i(vin)" for name in point.names]
+    assert "rin in a 1" in lines and "xdut a y vdd vss lekvane__inv_1" in lines
 
 
 def test_decks_pass_the_guard(tmp_path):
@@ -200,6 +343,98 @@ def test_decks_pass_the_guard(tmp_path):
     spice.check_deck("deck.sp", deck.grid_deck(cell, TT, netlist, grid), tmp_path)
     spice.check_deck("deck.sp", deck.probe_deck(TT), tmp_path)
 
+
+def test_probe_deck_measures_one_load_finger(kit):
+    lines = deck.probe_deck(TT, kit).splitlines()
+    load = devices.LOAD
+    assert f"xl 0 0 sl vdd {devices.PFET} w={load['width']:g} l={load['length']:g} m=1" in lines
+    assert "vsl vdd sl 0" in lines
+    assert lines.index("let load = abs(i(vsl))") < lines.index("print load")
+    assert deck.PROBE_FIGURES == ("pull_down", "pull_up", "load")
+
+
+def test_grid_deck_prints_both_levels(kit, tmp_path):
+    grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5)
+    lines = deck.grid_deck(PSEUDO, TT, tmp_path / "cell.spice", grid, kit).splitlines()
+    for state, level in (("low", "0"), ("high", "1.8")):
+        start = lines.index(f"alter @vin[pwl] = [ 0 {level} 1 {level} ]")
+        assert lines[start + 1:start + 6] == [
+            "op", f"let leakage_{state} = -i(vdd)", f"let level_{state} = v(y)",
+            f"print leakage_{state}", f"print level_{state}"]
+
+
+# Unit current 70 uA against a load of 28 uA or of 100 uA. The load alone
+# pulls the output up, after the input falls.
+@pytest.mark.parametrize("load_current, weaker", [(2.8e-5, 2.8e-5), (1e-4, 7e-5)])
+def test_pseudo_stage_settles_on_the_weaker_current(load_current, weaker):
+    cmos = make_cell("inv", 1)
+    rise = deck.settle_time(PSEUDO, 8e-15, 1.8, False, 7e-5, load_current)
+    fall = deck.settle_time(PSEUDO, 8e-15, 1.8, True, 7e-5, load_current)
+    assert rise == pytest.approx(deck.settle_time(cmos, 8e-15, 1.8, False, weaker), rel=1e-6,
+                                 abs=0)
+    assert fall == deck.settle_time(cmos, 8e-15, 1.8, True, 7e-5)
+    for input_rising in (True, False):
+        assert deck.settle_time(cmos, 8e-15, 1.8, input_rising, 7e-5, load_current) \
+            == deck.settle_time(cmos, 8e-15, 1.8, input_rising, 7e-5)
+
+    # 12 x (8 fF + 4 fF) x 1.8 V over the current
+    assert rise == pytest.approx(12 * 12e-15 * 1.8 / weaker, rel=1e-6, abs=0)
+    assert fall == pytest.approx(12 * 12e-15 * 1.8 / 7e-5, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("load_current", [None, 0.0, -2.8e-5, math.nan, math.inf])
+def test_pseudo_stage_needs_a_load_current(load_current):
+    with pytest.raises(ValueError, match="load current"):
+        deck.settle_time(PSEUDO, 8e-15, 1.8, False, 7e-5, load_current)
+
+
+def test_pseudo_points_fit_their_edges():
+    grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5)
+    slower = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 1.4e-5)
+    for point, late in zip(grid, slower):
+        assert 0 < point.start < point.start + point.ramp < point.rise_stop < point.fall_stop
+        assert point.rise_stop == late.rise_stop and point.fall_stop < late.fall_stop
+
+
+# ----------------------------------------------------------------------------
+# Probe and grid jobs against a stand-in ngspice
+# ----------------------------------------------------------------------------
+
+FAKE_NGSPICE = f"""#!{sys.executable}
+import os
+print(os.environ["FAKE_FIGURES"].replace(";", "\\n"))
+"""
+
+
+@pytest.fixture
+def fake(tool, monkeypatch):
+    tool("ngspice", FAKE_NGSPICE)
+    return lambda text: monkeypatch.setenv("FAKE_FIGURES", text)
+
+
+def test_probe_job_reads_the_load(kit, tmp_path, fake):
+    fake("pull_down = 7.2e-04;pull_up = 7.2e-05;load = 2.8e-05")
+    assert run.probe_job(TT, tmp_path, kit) == (pytest.approx(2.5e-11, rel=1e-6, abs=0), 7.2e-5, 2.8e-5)
+
+
+@pytest.mark.parametrize("text, error, message", [
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05", spice.SpiceError, "load is missing"),
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05;load = x", spice.SpiceError, "no number"),
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05;load = nan", spice.SpiceError, "no number"),
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05;load = 0", run.CharacteriseError, "load current"),
+])
+def test_probe_job_refuses_a_garbled_load(kit, tmp_path, fake, text, error, message):
+    fake(text)
+    with pytest.raises(error, match=message):
+        run.probe_job(TT, tmp_path, kit)
+
+
+def test_grid_job_refuses_a_missing_level(kit, tmp_path, fake):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt lekvane__pninv_1 A Y VDD VSS\n.ends\n")
+    fake("leakage_low = 1e-12;leakage_high = 2.8e-05;level_low = 1.8")
+    with pytest.raises(spice.SpiceError, match="level_high is missing"):
+        run.grid_job(PSEUDO, TT, netlist, 2.5e-11, 7e-5, 2.8e-5, {}, tmp_path / "run", kit)
 
 # ----------------------------------------------------------------------------
 # Tables from edges
@@ -222,7 +457,10 @@ def test_rise_and_fall_land_in_their_tables(function):
                       (100 + mark) * 1e-15, 2.2e-15)
         edges[point.slew_index, point.load_index] = (first, second)
     floors = {("tt", 25.0): 0.2, ("sf", 25.0): 0.25, ("fs", 25.0): 0.3}
-    result = run.assemble(cell, TT, Path("x.spice"), grid, edges, 1e-12, 2e-12, floors)
+    floors.update({(section, temp): 0.4 + temp / 1000 for section in ("tt", "sf", "fs")
+                   for temp in (-40.0, 27.0, 125.0)})
+    levels = Levels(0.01, 1.79)
+    result = run.assemble(cell, TT, Path("x.spice"), grid, edges, 1e-12, 2e-12, levels, floors)
 
     arc = result.arcs[0]
     rise_base, fall_base = (100, 1) if inverting else (1, 100)
@@ -231,21 +469,35 @@ def test_rise_and_fall_land_in_their_tables(function):
     for i in range(5):
         for j in range(5):
             mark = i + 10 * j
-            assert arc.cell_rise.at(i, j) == pytest.approx((rise_base + mark) * 1e-9)
-            assert arc.cell_fall.at(i, j) == pytest.approx((fall_base + mark) * 1e-9)
-            assert arc.rise_transition.at(i, j) == pytest.approx((rise_base + mark) * 1e-10)
-            assert arc.fall_transition.at(i, j) == pytest.approx((fall_base + mark) * 1e-10)
+            assert arc.cell_rise.at(i, j) == pytest.approx((rise_base + mark) * 1e-9, rel=1e-6, abs=0)
+            assert arc.cell_fall.at(i, j) == pytest.approx((fall_base + mark) * 1e-9, rel=1e-6, abs=0)
+            assert arc.rise_transition.at(i, j) == pytest.approx((rise_base + mark) * 1e-10, rel=1e-6, abs=0)
+            assert arc.fall_transition.at(i, j) == pytest.approx((fall_base + mark) * 1e-10, rel=1e-6, abs=0)
 
             # The supply charges the load on a rise only
             assert arc.rise_energy.at(i, j) == pytest.approx(
-                (rise_base + mark) * 1e-15 - loads[j] * 1.8 ** 2)
-            assert arc.fall_energy.at(i, j) == pytest.approx((fall_base + mark) * 1e-15)
+                (rise_base + mark) * 1e-15 - loads[j] * 1.8 ** 2, rel=1e-6, abs=0)
+            assert arc.fall_energy.at(i, j) == pytest.approx((fall_base + mark) * 1e-15, rel=1e-6, abs=0)
 
     assert arc.sense == ("negative_unate" if inverting else "positive_unate")
-    assert result.inputs[0].rise_capacitance == pytest.approx(2e-15 / 1.8)
-    assert result.inputs[0].fall_capacitance == pytest.approx(2.2e-15 / 1.8)
-    assert result.leakage == {"!A": pytest.approx(1.8e-12), "A": pytest.approx(3.6e-12)}
+    assert result.inputs[0].rise_capacitance == pytest.approx(2e-15 / 1.8, rel=1e-6, abs=0)
+    assert result.inputs[0].fall_capacitance == pytest.approx(2.2e-15 / 1.8, rel=1e-6, abs=0)
+    assert result.leakage == {"!A": pytest.approx(1.8e-12, rel=1e-6, abs=0), "A": pytest.approx(3.6e-12, rel=1e-6, abs=0)}
     assert result.floor == {"tt": 0.2, "sf": 0.25, "fs": 0.3}
+    assert result.study_floor == {key: value for key, value in floors.items() if key[1] != 25.0}
+    assert result.levels == levels and result.style == "cmos"
+
+
+def test_assemble_refuses_a_missing_study_floor():
+    cell = make_cell("inv", 1)
+    grid = deck.points(cell, TT, 2.5e-11, 7e-5)
+    edge = Edge(True, 1e-9, 1e-10, 1e-15, 2e-15)
+    edges = {(point.slew_index, point.load_index): (edge, edge) for point in grid}
+    floors = {(section, temp): 0.3 for section in ("tt", "sf", "fs")
+              for temp in (25.0, -40.0, 27.0, 125.0)}
+    del floors["sf", 125.0]
+    with pytest.raises(run.CharacteriseError, match="no floor at sf 125 C"):
+        run.assemble(cell, TT, Path("x.spice"), grid, edges, 1e-12, 1e-12, RAILS, floors)
 
 
 # ----------------------------------------------------------------------------
@@ -301,7 +553,7 @@ def test_datasheet_fo4_against_a_chain(tmp_path):
     # rise is more than three times fall at this corner.
     assert figures["fo4_rise"] > 3 * figures["fo4_fall"]
     for edge in ("rise", "fall"):
-        assert sheet[edge] == pytest.approx(figures[f"fo4_{edge}"], rel=0.25), edge
+        assert sheet[edge] == pytest.approx(figures[f"fo4_{edge}"], rel=0.25, abs=0), edge
 
 
 # ----------------------------------------------------------------------------
@@ -336,7 +588,7 @@ def fake_floor(cell, schematic, section, temps, folder, pdk_root=None):
 
 
 def fake_probe(corner, folder, pdk_root=None):
-    return 1e-9, 1e-6
+    return 1e-9, 1e-6, 1e-7
 
 
 def no_grid(*arguments):
@@ -356,6 +608,92 @@ def test_refused_library_writes_no_views(tmp_path, monkeypatch):
         build.build_models(tmp_path / "out")
     for folder in ("lib", "verilog", "datasheets"):
         assert not (tmp_path / "out" / folder).exists()
+
+
+# ----------------------------------------------------------------------------
+# Pseudo-NMOS cells left out below a floor
+# ----------------------------------------------------------------------------
+
+def pseudo_floors(tt: float = 0.25, sf: float = 0.425, fs: float = 0.30) -> dict:
+    return {"lekvane__pninv_1": {("tt", 25.0): tt, ("sf", 25.0): sf, ("fs", 25.0): fs}}
+
+
+def test_pseudo_cell_at_its_floor_is_kept():
+    assert run.leave_out([PSEUDO], (LOW,), pseudo_floors(sf=0.40)) == []
+
+
+def test_pseudo_cell_just_below_its_floor_is_left_out():
+    assert run.leave_out([PSEUDO], (LOW,), pseudo_floors(sf=0.401)) \
+        == [LeftOut("lekvane__pninv_1", LOW, "sf", 0.401)]
+
+
+@pytest.mark.parametrize("floors, section, value", [
+    (dict(sf=0.43, fs=0.45), "fs", 0.45),
+    (dict(sf=0.45, fs=0.43), "sf", 0.45),
+    (dict(tt=0.47, sf=0.43), "tt", 0.47),
+    (dict(tt=0.43, sf=0.47), "sf", 0.47),
+])
+def test_highest_floor_refuses_the_corner(floors, section, value):
+    assert run.leave_out([PSEUDO], (LOW,), pseudo_floors(**floors)) \
+        == [LeftOut("lekvane__pninv_1", LOW, section, value)]
+
+
+def test_left_out_line_names_cell_corner_supply_and_floor():
+    assert run.left_out_line(LeftOut("lekvane__pninv_1", LOW, "sf", 0.425)) == (
+        "lekvane__pninv_1 left out of tt_025C_0v40: supply 0.40 V lies below its sf floor "
+        "of 0.425 V at 25 C")
+
+
+def test_cmos_cell_below_a_floor_still_refuses_beside_a_pseudo_cell():
+    floors = {**floors_at(0.401), **pseudo_floors()}
+    with pytest.raises(run.CharacteriseError, match="lekvane__inv_1 refused at tt_025C_0v40"):
+        run.leave_out([make_cell("inv", 1), PSEUDO], (LOW,), floors)
+
+
+@pytest.mark.parametrize("value", [None, math.nan, 0.0])
+def test_pseudo_cell_with_a_missing_or_garbled_floor_fails(value):
+    floors = pseudo_floors()
+    if value is None:
+        del floors["lekvane__pninv_1"][("fs", 25.0)]
+    else:
+        floors["lekvane__pninv_1"][("fs", 25.0)] = value
+    with pytest.raises(run.CharacteriseError, match="lekvane__pninv_1 at tt_025C_0v40: .*fs"):
+        run.leave_out([PSEUDO], (LOW,), floors)
+
+
+def pseudo_chain(cell, schematic, section, temps, folder, pdk_root=None):
+    # The pseudo-NMOS sf floor lies above 0.40 V, every other floor below
+    above = cell.style == "pseudo" and section == "sf"
+    return {temp: 0.425 if above else 0.3 for temp in temps}
+
+
+def stand_in_grid(cell, corner, netlist, scale, unit_current, load_current, floors, folder,
+                  pdk_root=None):
+    return SimpleNamespace(cell=cell.name, corner=corner.name, load_current=load_current,
+                           temps=sorted({temp for _, temp in floors}))
+
+
+def test_pool_leaves_a_pseudo_cell_out_of_a_corner(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(run, "floor_job", pseudo_chain)
+    monkeypatch.setattr(run, "probe_job", fake_probe)
+    monkeypatch.setattr(run, "grid_job", stand_in_grid)
+    cells = [make_cell("inv", 1), PSEUDO]
+    paths = {cell.name: tmp_path for cell in cells}
+
+    results, left, progress = run.characterise(cells, paths, paths, (TT, LOW), tmp_path, jobs=2)
+    assert [result.cell for result in results["tt_025C_1v80"]] == ["lekvane__inv_1",
+                                                                   "lekvane__pninv_1"]
+    assert [result.cell for result in results["tt_025C_0v40"]] == ["lekvane__inv_1"]
+    assert left == [LeftOut("lekvane__pninv_1", LOW, "sf", 0.425)]
+    assert progress.done == progress.total == 2 * 3 + 2 + 3
+
+    # Grid jobs take the probe's load current and floors at every temperature
+    for result in results["tt_025C_1v80"]:
+        assert result.load_current == 1e-7
+        assert result.temps == [-40.0, 25.0, 27.0, 125.0]
+    printed = capsys.readouterr().out.splitlines()
+    assert printed.count("lekvane__pninv_1 left out of tt_025C_0v40: supply 0.40 V lies below "
+                         "its sf floor of 0.425 V at 25 C") == 1
 
 
 # ----------------------------------------------------------------------------
@@ -419,7 +757,50 @@ def test_clock_edge_match_against_a_chain(tmp_path, corner, vdd, period):
     # The datasheet reads the tables with a straight-ramp input edge, and the
     # chain drives its own edge. 25% still tells a factor of 2.
     for edge in ("rise", "fall"):
-        assert row[edge] * row["unit"] == pytest.approx(figures[f"clock_{edge}"], rel=0.25), edge
+        assert row[edge] * row["unit"] == pytest.approx(figures[f"clock_{edge}"], rel=0.25, abs=0), edge
     assert abs(row["difference"]) <= MATCH_TOLERANCE
     rise, fall = figures["clock_rise"], figures["clock_fall"]
     assert abs(rise - fall) / ((rise + fall) / 2) <= MATCH_TOLERANCE
+
+
+# ----------------------------------------------------------------------------
+# Pseudo-NMOS operating points against a hand deck of its devices
+# ----------------------------------------------------------------------------
+
+def pseudo_op_deck() -> str:
+    unit, load = devices.UNIT, devices.LOAD
+    lines = ["* pseudo-NMOS stage of drive 1 by hand", spice.header("tt", 25).rstrip(),
+             "vdd vdd 0 1.8", "vin a 0 0"]
+    lines += [f"xn{finger} y a 0 0 {devices.NFET_LVT} w={unit['n_width']:g} "
+              f"l={unit['n_length']:g}" for finger in range(unit["n_fingers"])]
+    lines += [f"xl y 0 vdd vdd {devices.PFET} w={load['width']:g} l={load['length']:g}",
+              ".control", "set num_threads=1",
+              "op", "let hand_high = v(y)", "print hand_high",
+              "alter vin dc=1.8",
+              "op", "let hand_low = v(y)", "let hand_static = -i(vdd)",
+              "print hand_low", "print hand_static",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.ngspice
+def test_pseudo_levels_and_static_current_against_a_hand_deck(tmp_path):
+    from lekvane.views import cdl
+
+    # The grid deck of the schematic at one point, read as the grid job reads it
+    netlist = cdl.write(PSEUDO, tmp_path / "cells")
+    grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5)[:1]
+    figures = spice.run(deck.grid_deck(PSEUDO, TT, netlist, grid), tmp_path / "grid",
+                        deck.GRID_FIGURES)
+    _, static, levels = run.input_states(PSEUDO, TT, figures)
+
+    hand = spice.run(pseudo_op_deck(), tmp_path / "hand", ["hand_low", "hand_high",
+                                                            "hand_static"])
+
+    # The low level is some tens of mV and the static current some tens of uA,
+    # so 5% tells a factor of 2 and a swap of the levels
+    assert levels.low == pytest.approx(hand["hand_low"], rel=0.05, abs=0)
+    assert levels.high == pytest.approx(hand["hand_high"], abs=0.01)
+    assert static == pytest.approx(hand["hand_static"], rel=0.05, abs=0)
+    assert 1e-3 < hand["hand_low"] < 0.18 and hand["hand_high"] > 1.62
+    assert 1e-5 < hand["hand_static"] < 1e-4

@@ -381,11 +381,11 @@ def sweep_rows(through_low, through_high):
 def test_job_reads_each_chain(kit, tmp_path, fake):
     fake(sweep_rows(0.2, 0.3))
     floors = floor.job(CELL, NETLIST, "inv", "tt", [25.0, 125.0], tmp_path / "run", kit)
-    assert floors == {25.0: pytest.approx(0.305), 125.0: pytest.approx(0.305)}
+    assert floors == {25.0: pytest.approx(0.305, rel=1e-6, abs=0), 125.0: pytest.approx(0.305, rel=1e-6, abs=0)}
 
     fake(sweep_rows(0.3, 0.2))
     assert floor.job(CELL, NETLIST, "inv", "tt", [25.0], tmp_path / "run", kit) \
-        == {25.0: pytest.approx(0.305)}
+        == {25.0: pytest.approx(0.305, rel=1e-6, abs=0)}
 
 
 def test_job_never_reads_an_earlier_sweep(kit, tmp_path, fake):
@@ -459,6 +459,18 @@ def test_supply_check_lists_every_section_above_it_worst_first():
     floors = {("tt", 25.0): 0.20, ("sf", 25.0): 0.35, ("fs", 25.0): 0.30}
     with pytest.raises(FloorError, match=r"\(sf 0.350 V, fs 0.300 V, tt 0.200 V\)"):
         floor.check_supply(floors, 0.15, 25.0, cell=CELL)
+
+
+# sf and fs above 0.25 V in either order, tt below it
+@pytest.mark.parametrize("sf, fs, expected", [
+    (0.30, 0.28, [("sf", 0.30), ("fs", 0.28)]),
+    (0.28, 0.30, [("fs", 0.30), ("sf", 0.28)]),
+    (0.25, 0.251, [("fs", 0.251)]),
+    (0.25, 0.25, []),
+])
+def test_floors_above_the_supply_highest_first(sf, fs, expected):
+    floors = {("tt", 25.0): 0.2, ("sf", 25.0): sf, ("fs", 25.0): fs}
+    assert floor.floors_above(floors, 0.25, 25.0, cell=CELL) == expected
 
 
 @pytest.mark.parametrize("section", floor.SECTIONS)

@@ -77,7 +77,8 @@ def test_unit_fits_finger_limits(cell):
 # Drawn slices
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell, sites", list(zip(CELLS, [4, 10, 9, 23])), ids=IDS)
+@pytest.mark.parametrize("cell, sites", list(zip(CELLS, [4, 10, 9, 23, 5, 7], strict=True)),
+                         ids=IDS)
 def test_width_in_sites(cell, sites):
     regions, _, width, f = drawn(cell)
     assert width == sites * nm(SITE_WIDTH)
@@ -229,3 +230,84 @@ def test_tap_reach(drive, columns):
 def test_tap_column_between_stages():
     count, farthest = tap_distances(make_cell("buf", 20))
     assert count >= 2 and farthest <= TAP_REACH
+
+
+# ----------------------------------------------------------------------------
+# Pseudo-NMOS load
+# ----------------------------------------------------------------------------
+
+PSEUDO = [cell for cell in CELLS if cell.style == "pseudo"]
+PSEUDO_IDS = [cell.name for cell in PSEUDO]
+
+
+def polygon_at(region: kdb.Region, x: int, y: int) -> kdb.Polygon | None:
+    point = kdb.Point(x, y)
+    return next((polygon for polygon in region.each() if polygon.inside(point)), None)
+
+
+def test_library_holds_both_pseudo_cells():
+    assert PSEUDO_IDS == ["lekvane__pninv_1", "lekvane__pninv_2"]
+
+
+@pytest.mark.parametrize("cell", PSEUDO, ids=PSEUDO_IDS)
+def test_load_gates_apart_from_input(cell):
+    regions, _, _, f = drawn(cell)
+    poly = regions["poly.drawing"]
+    n_gates = gates(regions, f, "n")
+    p_gates = gates(regions, f, "p")
+    input_poly = polygon_at(poly, n_gates[0].center().x, n_gates[0].center().y)
+    load_poly = polygon_at(poly, p_gates[0].center().x, p_gates[0].center().y)
+    assert all(input_poly.inside(gate.center()) for gate in n_gates)
+    assert all(load_poly.inside(gate.center()) for gate in p_gates)
+    assert not any(input_poly.inside(gate.center()) for gate in p_gates)
+    assert kdb.Region(input_poly).separation_check(kdb.Region(load_poly), nm(RULES["poly.2"])) \
+        .is_empty()
+
+
+@pytest.mark.parametrize("cell", PSEUDO, ids=PSEUDO_IDS)
+def test_load_gate_tied_to_vss(cell):
+    regions, texts, width, f = drawn(cell)
+    p_gates = gates(regions, f, "p")
+    load_poly = kdb.Region(polygon_at(regions["poly.drawing"], p_gates[0].center().x,
+                                      p_gates[0].center().y))
+
+    # One poly contact, off the diffusion, in li1 joined to the VSS rail only
+    contacts = (regions["licon1.drawing"] & load_poly) - regions["diff.drawing"]
+    assert contacts.count() == 1
+    centre = contacts.bbox().center()
+    li = polygon_at(regions["li1.drawing"], centre.x, centre.y)
+    assert li.inside(kdb.Point(width // 2, 0))
+    assert not li.inside(kdb.Point(width // 2, nm(f.pitch)))
+    labels = {label: kdb.Point(x, y) for layer, label, x, y in texts if layer == "li1.label"}
+    assert not li.inside(labels["Y"]) and not li.inside(labels["A"])
+
+
+@pytest.mark.parametrize("drive, fails", [(16, False), (17, True)])
+def test_pseudo_stage_within_one_run(drive, fails):
+    cell = make_cell("inv", drive, "pseudo")
+    if fails:
+        with pytest.raises(LayoutError, match="inner tap column"):
+            draw(cell)
+    else:
+        count, farthest = tap_distances(cell)
+        assert count == 1 and farthest <= TAP_REACH
+
+
+@pytest.mark.parametrize("width, fails", [(0.495, False), (0.5, True)])
+def test_load_width_against_input_bar(width, fails):
+    cell = with_stage(make_cell("inv", 1, "pseudo"), pull_up={"width": width})
+    if fails:
+        with pytest.raises(LayoutError, match="input's poly bar"):
+            draw(cell)
+    else:
+        draw(cell)
+
+
+@pytest.mark.parametrize("length, fails", [(0.41, False), (0.42, True)])
+def test_load_output_column_against_input_pad(length, fails):
+    cell = with_stage(make_cell("inv", 2, "pseudo"), pull_up={"length": length})
+    if fails:
+        with pytest.raises(LayoutError, match="input pad"):
+            draw(cell)
+    else:
+        draw(cell)

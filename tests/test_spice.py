@@ -353,7 +353,7 @@ def test_guard_checks_sourced_circuits(kit, tmp_path):
 ])
 def test_spice_number(token, value):
     result = spice.spice_number(token)
-    assert result == pytest.approx(value) if value is not None else result is None
+    assert result == pytest.approx(value, rel=1e-6, abs=0) if value is not None else result is None
 
 
 # ngspice itself on a reverse diode, whose current is gmin times the 1 V across it

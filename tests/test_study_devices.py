@@ -64,20 +64,20 @@ def test_devices_at_slice_sizes():
 def test_slope_of_known_exponential():
     # Tenfold every 90 mV: 50 mV of window is 0.5556 decades, 50 / 0.5556 = 90
     gates = devices.GATES
-    assert devices.slope(gates, exponential(gates, 90.0)) == pytest.approx(90.0, rel=1e-9)
+    assert devices.slope(gates, exponential(gates, 90.0)) == pytest.approx(90.0, rel=1e-9, abs=0)
     assert devices.slope(gates, exponential(gates, 90.0, polarity=-1), -1) == \
-        pytest.approx(90.0, rel=1e-9)
+        pytest.approx(90.0, rel=1e-9, abs=0)
 
 
 def test_slope_ignores_a_bend_just_past_either_edge():
     gates = devices.steps(-0.15, 0.30, 0.005)
     above = bent(gates, 90.0, WINDOW[1], 160.0)
-    assert devices.slope(gates, above) == pytest.approx(90.0, rel=1e-9)
+    assert devices.slope(gates, above) == pytest.approx(90.0, rel=1e-9, abs=0)
 
     # Steeper below the window, bending into 90 mV/decade at its lower edge
     below = [1e-12 * 10 ** ((gate - WINDOW[0]) / 0.09) if gate >= WINDOW[0]
              else 1e-12 * 10 ** ((gate - WINDOW[0]) / 0.05) for gate in gates]
-    assert devices.slope(gates, below) == pytest.approx(90.0, rel=1e-9)
+    assert devices.slope(gates, below) == pytest.approx(90.0, rel=1e-9, abs=0)
 
 
 def test_slope_refuses_a_bend_just_inside_the_edge():
@@ -126,13 +126,13 @@ def test_local_slopes_in_both_orders():
     for first, second in ((60.0, 120.0), (120.0, 60.0)):
         currents = [1.0, 10 ** (100 / first), 10 ** (100 / first + 100 / second)]
         assert sorted(devices.local_slopes(gates, currents)) == \
-            [pytest.approx(60.0), pytest.approx(120.0)]
+            [pytest.approx(60.0, rel=1e-6, abs=0), pytest.approx(120.0, rel=1e-6, abs=0)]
 
 
 def test_swing_slopes():
     gates = devices.GATES
     low, high = devices.swing_slopes(gates, bent(gates, 80.0, 0.15, 130.0))
-    assert (low, high) == (pytest.approx(80.0), pytest.approx(130.0))
+    assert (low, high) == (pytest.approx(80.0, rel=1e-6, abs=0), pytest.approx(130.0, rel=1e-6, abs=0))
 
 
 # ----------------------------------------------------------------------------
@@ -178,7 +178,7 @@ def test_dibl_just_inside_window():
 def test_on_current_and_signs():
     gates = devices.GATES
     currents = exponential(gates, 90.0, polarity=-1)
-    assert devices.on_current(gates, currents, -1) == pytest.approx(abs(currents[-1]))
+    assert devices.on_current(gates, currents, -1) == pytest.approx(abs(currents[-1]), rel=1e-6, abs=0)
     assert devices.current(-2e-12, -1) == 2e-12
     for value, polarity in ((2e-12, -1), (-2e-12, 1), (0.0, 1), (float("nan"), 1), ("1e-12x", 1),
                             (None, 1)):
@@ -238,7 +238,7 @@ def test_gmin_change_at_or_past_limit(change, order):
 def test_gmin_rerun_must_hold_currents():
     with pytest.raises(ValueError):
         devices.check_gmin({})
-    assert devices.relative_change(2e-12, 2.02e-12) == pytest.approx(0.01)
+    assert devices.relative_change(2e-12, 2.02e-12) == pytest.approx(0.01, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         devices.relative_change(0.0, 1e-12)
 
@@ -325,7 +325,7 @@ def test_job_reads_stand_in_output(fake_ngspice, kit, tmp_path, monkeypatch):
     assert raw.figures["i(vs_pfet_0300)"] == -1e-12
     assert list(raw.sweeps) == devices.sweep_columns()
     row = devices.measure(raw, devices.PULL_UP)
-    assert row.slope == pytest.approx(90.0) and row.off == 1e-12
+    assert row.slope == pytest.approx(90.0, rel=1e-6, abs=0) and row.off == 1e-12
 
 
 @pytest.mark.parametrize("mode, error", [
@@ -421,20 +421,20 @@ def test_analysis_of_made_up_currents():
     assert len(result.rows) == 45
     for row in result.rows:
         key = row.device.key
-        assert row.slope == pytest.approx(SLOPE[key], rel=1e-6)
-        assert row.dibl == pytest.approx(ETA[key] * 1000, rel=1e-6)
-        assert row.swing == (pytest.approx(SLOPE[key], rel=1e-6),) * 2
+        assert row.slope == pytest.approx(SLOPE[key], rel=1e-6, abs=0)
+        assert row.dibl == pytest.approx(ETA[key] * 1000, rel=1e-6, abs=0)
+        assert row.swing == (pytest.approx(SLOPE[key], rel=1e-6, abs=0),) * 2
         scale = (P_SCALE if row.device.polarity < 0 else N_SCALE)[row.section] \
             * TEMP_SCALE[row.temp]
-        assert row.on == pytest.approx(ON[key] * scale, rel=1e-9)
-        assert row.off == pytest.approx(ON[key] * scale * 10 ** (-0.3 / (SLOPE[key] / 1000)))
+        assert row.on == pytest.approx(ON[key] * scale, rel=1e-9, abs=0)
+        assert row.off == pytest.approx(ON[key] * scale * 10 ** (-0.3 / (SLOPE[key] / 1000)), rel=1e-6, abs=0)
 
     # 0.42 um x 8e-10 A / 2e-11 A
-    assert result.balance_width == pytest.approx(16.8)
+    assert result.balance_width == pytest.approx(16.8, rel=1e-6, abs=0)
     for temp in devices.TEMPS:
         assert result.directions(temp, "unit_down") == {
             "ss": "p-fast", "ff": "n-fast", "sf": "n-fast", "fs": "p-fast"}
-        assert result.ratios(temp, "unit_down")["tt"] == pytest.approx(1.0)
+        assert result.ratios(temp, "unit_down")["tt"] == pytest.approx(1.0, rel=1e-6, abs=0)
 
         # |ln(0.06 / 8)| = 4.89 against ln(9 / 0.1) = 4.50
         assert devices.most_skewed(result.ratios(temp, "unit_down")) == "sf"
@@ -585,12 +585,12 @@ def test_report_per_um_currents(report):
                               ("I_off 1.80 V (A)", "I_off 1.80 V (A/um)"),
                               ("I_on (A)", "I_on (A/um)")):
             assert float(row[per_um]) == pytest.approx(float(row[total]) / width[device],
-                                                       rel=2e-3)
+                                                       rel=2e-3, abs=0)
 
     for row in tables(section(report, 5))[0]:
         for device in ("pfet_01v8", "nfet_01v8_lvt"):
             assert float(row[f"{device} (A/um)"]) == pytest.approx(
-                float(row[f"{device} (A)"]) / width[device], rel=2e-3)
+                float(row[f"{device} (A)"]) / width[device], rel=2e-3, abs=0)
 
 
 def test_report_length_sweep_meets_device_table(report):
@@ -618,15 +618,15 @@ def test_report_ratios_and_balancing_width(report):
     for (name, temp), row in balance_rows(report).items():
         pull_up = float(row["I_pu (A)"])
         assert pull_up == pytest.approx(UNIT["p_fingers"] * on["pfet_01v8", name, temp],
-                                        rel=1e-3)
+                                        rel=1e-3, abs=0)
         unit_down = float(row["I_pd unit (A)"])
         assert unit_down == pytest.approx(UNIT["n_fingers"] * on["nfet_01v8_lvt", name, temp],
-                                          rel=1e-3)
+                                          rel=1e-3, abs=0)
         nfet_down = float(row["I_pd nfet_01v8 (A)"])
-        assert nfet_down == pytest.approx(direct * on["nfet_01v8", name, temp] / 0.42, rel=2e-3)
-        assert float(row["Ratio unit"]) == pytest.approx(pull_up / unit_down, rel=2e-3)
-        assert float(row["Ratio nfet_01v8"]) == pytest.approx(pull_up / nfet_down, rel=2e-3)
-    assert float(balance_rows(report)["tt", 27.0]["Ratio nfet_01v8"]) == pytest.approx(1.0)
+        assert nfet_down == pytest.approx(direct * on["nfet_01v8", name, temp] / 0.42, rel=2e-3, abs=0)
+        assert float(row["Ratio unit"]) == pytest.approx(pull_up / unit_down, rel=2e-3, abs=0)
+        assert float(row["Ratio nfet_01v8"]) == pytest.approx(pull_up / nfet_down, rel=2e-3, abs=0)
+    assert float(balance_rows(report)["tt", 27.0]["Ratio nfet_01v8"]) == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def test_report_most_skewed_sections(report):
@@ -651,7 +651,7 @@ def test_report_swing_extremes(report):
         weakest = min(ratios, key=ratios.get)
         value, where = row["Least I_on / I_off"].split(" at ")
         assert where == weakest
-        assert float(value) == pytest.approx(ratios[weakest], rel=2e-3)
+        assert float(value) == pytest.approx(ratios[weakest], rel=2e-3, abs=0)
         assert float(row["Least slope (mV/dec)"].split()[0]) \
             <= float(row["Greatest slope (mV/dec)"].split()[0])
 
@@ -666,7 +666,7 @@ def test_report_gmin_rerun(report):
         assert float(row["Relative change"]) == pytest.approx(abs(rerun / reference - 1),
                                                               abs=1e-6)
         assert float(devices_at[row["Device"], "tt", 27.0]["I_off 0.30 V (A)"]) == \
-            pytest.approx(reference, rel=1e-3)
+            pytest.approx(reference, rel=1e-3, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -700,5 +700,5 @@ def test_report_pfet_against_own_deck(report, tmp_path):
     fit = 1000 * np.polyfit(np.log10(data[:, 1]), drive, 1)[0]
 
     row = device_rows(report)["pfet_01v8", "tt", 27.0]
-    assert off == pytest.approx(float(row["I_off 0.30 V (A)"]), rel=2e-3)
+    assert off == pytest.approx(float(row["I_off 0.30 V (A)"]), rel=2e-3, abs=0)
     assert fit == pytest.approx(float(row["S (mV/dec)"]), abs=0.2)

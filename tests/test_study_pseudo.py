@@ -58,7 +58,7 @@ def test_levels_of_ideal_curve():
 
 def test_levels_at_the_rails():
     inputs, outputs = ideal(VDD, 0.0, VDD, 0.12, 0.18)
-    assert pseudo.levels(inputs, outputs, VDD) == (0.0, pytest.approx(VDD))
+    assert pseudo.levels(inputs, outputs, VDD) == (0.0, pytest.approx(VDD, rel=1e-6, abs=0))
 
 
 @pytest.mark.parametrize("low, high, expected", [
@@ -195,8 +195,8 @@ def test_supply_against_floor():
 def test_gate_region_by_hand():
     # 0.04 + 0.17 + 0.055 on each side of one gate, and a shared 0.17 contact
     # with 0.055 to each gate between two
-    assert pseudo.gate_region(0.4, 1) == pytest.approx(0.4 + 2 * 0.265)
-    assert pseudo.gate_region(0.4, 2) == pytest.approx(0.8 + 2 * 0.265 + 0.28)
+    assert pseudo.gate_region(0.4, 1) == pytest.approx(0.4 + 2 * 0.265, rel=1e-6, abs=0)
+    assert pseudo.gate_region(0.4, 2) == pytest.approx(0.8 + 2 * 0.265 + 0.28, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("temp, expected", [(25.0, 27.0), (29.0, 27.0), (-40.0, -40.0),
@@ -420,7 +420,7 @@ def test_analysis_of_made_up_curves():
     index = pseudo.LENGTHS.index(PICK)
     for section in pseudo.SECTIONS:
         for supply in pseudo.STATIC:
-            assert result.static[section, supply] == pytest.approx(1e-12 * (index + 1) * supply)
+            assert result.static[section, supply] == pytest.approx(1e-12 * (index + 1) * supply, rel=1e-6, abs=0)
 
     kinds = [(miss.kind, miss.length, miss.section, miss.temp) for miss in pseudo.misses(result)]
     assert kinds == [("Liberty supply", PICK, "sf", 27.0), ("no floor", 8.0, "fs", -40.0)]
@@ -526,6 +526,18 @@ def test_report_pick_from_its_own_floor_table(report):
             assert row[f"{temp} C"] == rows[length][f"{name} {temp} C"]
 
 
+def test_cells_carry_the_picked_load(report):
+    from lekvane.cells import library
+    from lekvane.tech import devices
+
+    assert devices.LOAD["length"] == picked(report)
+    assert devices.LOAD["width"] == pseudo.LOAD_WIDTH
+    loads = [stage.pull_up for cell in library() if cell.style == "pseudo"
+             for stage in cell.stages]
+    assert loads and {(load.width, load.length, load.gate) for load in loads} \
+        == {(devices.LOAD["width"], devices.LOAD["length"], "VSS")}
+
+
 def test_report_gate_regions(report):
     for length, row in floor_rows(report).items():
         assert float(row["Region 1 (um)"]) == pytest.approx(length + 0.53, abs=1e-6)
@@ -565,7 +577,7 @@ def test_report_static_power(report):
         for supply in ("0.40", "1.80"):
             current = float(row[f"I at {supply} V (A)"])
             assert float(row[f"P at {supply} V (W)"]) == pytest.approx(float(supply) * current,
-                                                                      rel=2e-3)
+                                                                      rel=2e-3, abs=0)
 
 
 def test_report_says_what_was_run(report):
@@ -673,4 +685,4 @@ def test_report_static_current_against_own_deck(report, tmp_path):
     ]) + "\n"
     drawn = -spice.run(text, tmp_path / "static", ["i(vsupply)"])["i(vsupply)"]
     row = {row["Section"].split()[0]: row for row in tables(section(report, 7))[0]}["tt"]
-    assert drawn == pytest.approx(float(row["I at 0.40 V (A)"]), rel=2e-3)
+    assert drawn == pytest.approx(float(row["I at 0.40 V (A)"]), rel=2e-3, abs=0)

@@ -176,7 +176,7 @@ def falling_sweep():
 
 @pytest.mark.parametrize("length", [0.15, 0.155, 0.1722, 0.20])
 def test_step_change_of_known_exponential(length):
-    assert unit.step_change(falling_sweep(), length) == pytest.approx(1 - math.exp(-DECAY * GRID))
+    assert unit.step_change(falling_sweep(), length) == pytest.approx(1 - math.exp(-DECAY * GRID), rel=1e-6, abs=0)
 
 
 def test_step_change_takes_the_interval_above():
@@ -199,8 +199,8 @@ def test_step_change_rising_current():
 def test_slope_of_known_exponential():
     # 90 mV/decade: the current rises tenfold every 0.09 V
     points = {gate: 1e-12 * 10 ** (gate / 0.09) for gate in (0.0, 0.1, 0.2, 0.3)}
-    assert unit.slope(points) == pytest.approx(90.0, rel=1e-9)
-    assert unit.local_slopes(points) == pytest.approx((90.0, 90.0), rel=1e-9)
+    assert unit.slope(points) == pytest.approx(90.0, rel=1e-9, abs=0)
+    assert unit.local_slopes(points) == pytest.approx((90.0, 90.0), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("points", [
@@ -222,7 +222,7 @@ def test_local_slopes_in_both_orders(steep_first):
     points = {0.0: 1e-12, 0.12: 1e-12 * 10 ** (120 / first),
               0.24: 1e-12 * 10 ** (120 / first + 120 / second)}
     low, high = unit.local_slopes(points)
-    assert (low, high) == (pytest.approx(60.0), pytest.approx(120.0))
+    assert (low, high) == (pytest.approx(60.0, rel=1e-6, abs=0), pytest.approx(120.0, rel=1e-6, abs=0))
 
 
 @pytest.mark.parametrize("moved", ["a", "b"])
@@ -232,7 +232,7 @@ def test_largest_change_in_both_orders(moved):
     rerun[moved] *= 1.03
     other = "b" if moved == "a" else "a"
     rerun[other] *= 0.99
-    assert unit.largest_change(reference, rerun) == pytest.approx(0.03)
+    assert unit.largest_change(reference, rerun) == pytest.approx(0.03, rel=1e-6, abs=0)
 
 
 def test_largest_change_refuses_mismatch():
@@ -255,7 +255,7 @@ def test_gmin_change_at_or_past_limit(change):
 
 def test_gmin_ratio_by_hand():
     # 1e-12 S x 0.30 V = 300 fA, against 5 fA
-    assert unit.gmin_ratio(5e-15) == pytest.approx(60.0, rel=1e-12)
+    assert unit.gmin_ratio(5e-15) == pytest.approx(60.0, rel=1e-12, abs=0)
     assert unit.gmin_ratio(4.94e-15) == pytest.approx(60.73, abs=0.01)
 
 
@@ -267,8 +267,8 @@ def test_gmin_ratio_refuses_garbled(off_current):
 
 def test_balance_width_by_hand():
     # Two 0.515 um fingers carry 1 nA, the pull-up 1.3 nA: 1.03 um x 1.3
-    assert unit.balance_width(1.3e-9, 1.0e-9, 0.515) == pytest.approx(1.339, rel=1e-12)
-    assert unit.balance_width(1.3e-9, 1.0e-9, 0.515, fingers=1) == pytest.approx(0.6695)
+    assert unit.balance_width(1.3e-9, 1.0e-9, 0.515) == pytest.approx(1.339, rel=1e-12, abs=0)
+    assert unit.balance_width(1.3e-9, 1.0e-9, 0.515, fingers=1) == pytest.approx(0.6695, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("pull_up, pull_down, width, fingers", [
@@ -354,31 +354,31 @@ def test_analysis_of_made_up_currents():
     result = unit.analyse(made_up_table())
     assert result.width == LIMITS.n_finger_max
     assert result.length == 0.165
-    assert result.ratio == pytest.approx(1.0)
-    assert result.slopes[NFET_LVT] == pytest.approx(90.0)
-    assert result.slopes[PFET] == pytest.approx(110.0)
+    assert result.ratio == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert result.slopes[NFET_LVT] == pytest.approx(90.0, rel=1e-6, abs=0)
+    assert result.slopes[PFET] == pytest.approx(110.0, rel=1e-6, abs=0)
     assert result.gmin_change == 0.0
     assert result.gmin_count == len(unit.probes(typical=True))
 
     # Off probe: 0.834 nA/um x 0.42 um, 0.3 V below the on level at 90 mV/decade
     off = FINGER * 0.42 * 10 ** (-0.3 / 0.090)
-    assert result.off_current == pytest.approx(off)
-    assert result.gmin_ratio == pytest.approx(0.3e-12 / off)
+    assert result.off_current == pytest.approx(off, rel=1e-6, abs=0)
+    assert result.gmin_ratio == pytest.approx(0.3e-12 / off, rel=1e-6, abs=0)
 
     # The pull-up at 0.150 um is exp(DECAY x 0.015) stronger than two 0.515 um fingers
-    assert result.balance_width == pytest.approx(2 * 0.515 * math.exp(DECAY * 0.015))
+    assert result.balance_width == pytest.approx(2 * 0.515 * math.exp(DECAY * 0.015), rel=1e-6, abs=0)
 
     # One finger needs half the pull-up current, so ln 2 / DECAY more length
     assert result.single_length == pytest.approx(0.165 + math.log(2) / DECAY, abs=1e-6)
-    assert result.step_change == pytest.approx(1 - math.exp(-DECAY * GRID))
-    assert result.single_step_change == pytest.approx(1 - math.exp(-DECAY * GRID))
+    assert result.step_change == pytest.approx(1 - math.exp(-DECAY * GRID), rel=1e-6, abs=0)
+    assert result.single_step_change == pytest.approx(1 - math.exp(-DECAY * GRID), rel=1e-6, abs=0)
 
     rendered = sections(unit.report(result))
     devices = tables(section(rendered, 1))[0]
     assert (devices[0]["W (um)"], devices[1]["L (um)"]) == ("0.515", "0.165")
     corners = {row["Section"]: row for row in tables(section(rendered, 8))[0]}
     assert corners["sf"]["Direction"] == "n-fast"
-    assert number(corners["fs"]["I_pu / I_pd"]) == pytest.approx(90.0, rel=1e-4)
+    assert number(corners["fs"]["I_pu / I_pd"]) == pytest.approx(90.0, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("balance, expected", [(0.1615, 0.160), (0.1635, 0.165)])
@@ -405,7 +405,7 @@ def test_analysis_gmin_limit(factor, passes):
     table = made_up_table()
     table["lowgmin"][unit.OFF.tag] *= factor
     if passes:
-        assert unit.analyse(table).gmin_change == pytest.approx(abs(factor - 1))
+        assert unit.analyse(table).gmin_change == pytest.approx(abs(factor - 1), rel=1e-6, abs=0)
     else:
         with pytest.raises(ValueError, match="gmin"):
             unit.analyse(table)
@@ -483,12 +483,12 @@ def pull_up_rows(report):
 def test_report_ratios_recomputed_from_its_tables(report):
     for row in tables(section(report, 3))[0]:
         direct = number(row["I_pd (nA)"]) / float(row["W (um)"])
-        assert number(row["I_pd / W (nA/um)"]) == pytest.approx(direct, rel=1e-3)
+        assert number(row["I_pd / W (nA/um)"]) == pytest.approx(direct, rel=1e-3, abs=0)
 
     pull_down = pull_down_rows(report)[UNIT["n_width"]]
     for row in pull_up_rows(report).values():
         direct = number(row["I_pu (nA)"]) / pull_down
-        assert number(row["I_pu / I_pd"]) == pytest.approx(direct, rel=1e-3)
+        assert number(row["I_pu / I_pd"]) == pytest.approx(direct, rel=1e-3, abs=0)
 
     for row in tables(section(report, 5))[0]:
         source = pull_up_rows(report)[float(row["L (um)"])]
@@ -500,10 +500,10 @@ def test_report_ratios_recomputed_from_its_tables(report):
     corners = {row["Section"]: row for row in tables(section(report, 8))[0]}
     for row in corners.values():
         direct = number(row["I_pu (nA)"]) / number(row["I_pd (nA)"])
-        assert number(row["I_pu / I_pd"]) == pytest.approx(direct, rel=1e-3)
+        assert number(row["I_pu / I_pd"]) == pytest.approx(direct, rel=1e-3, abs=0)
 
     stated = re.search(r"ratio I_pu / I_pd of this unit is (\S+) ", " ".join(section(report, 1)))
-    assert float(stated.group(1)) == pytest.approx(number(corners["tt"]["I_pu / I_pd"]), rel=1e-4)
+    assert float(stated.group(1)) == pytest.approx(number(corners["tt"]["I_pu / I_pd"]), rel=1e-4, abs=0)
 
 
 def test_report_pick_is_closest_shown(report):
@@ -526,7 +526,7 @@ def test_report_fold_recomputed_from_its_tables(report):
     rows = tables(section(report, 6))[0]
     fold, single = rows
     assert number(fold["I_pd (nA)"]) == pull_down_rows(report)[UNIT["n_width"]]
-    assert number(fold["I_pd (nA)"]) == pytest.approx(2 * number(single["I_pd (nA)"]), rel=2e-3)
+    assert number(fold["I_pd (nA)"]) == pytest.approx(2 * number(single["I_pd (nA)"]), rel=2e-3, abs=0)
     assert number(fold["Pull-up L (um)"]) == UNIT["p_length"]
 
     pull_up = sorted((length, number(row["I_pu (nA)"]))
@@ -556,7 +556,7 @@ def test_report_slopes_recomputed_from_its_tables(report):
         column = f"{row['Device']} (pA)"
         currents = [number(point[column]) for point in sweep]
         end_to_end = 1000 * (gates[-1] - gates[0]) / math.log10(currents[-1] / currents[0])
-        assert number(row["S (mV/dec)"]) == pytest.approx(end_to_end, rel=0.03)
+        assert number(row["S (mV/dec)"]) == pytest.approx(end_to_end, rel=0.03, abs=0)
 
         local = [1000 * (b - a) / math.log10(j / i)
                  for a, b, i, j in zip(gates, gates[1:], currents, currents[1:])]
@@ -602,7 +602,7 @@ def test_report_gmin_rerun(report):
 
 def test_report_gmin_ratio_by_hand(report):
     ratio = float(conditions(report)["1e-12 S x 0.30 V / I_off"])
-    assert ratio == pytest.approx(0.3e-12 / off_current(report), rel=1e-3)
+    assert ratio == pytest.approx(0.3e-12 / off_current(report), rel=1e-3, abs=0)
 
 
 def test_report_balance_width_recomputed_from_its_tables(report):
@@ -634,4 +634,4 @@ def test_report_off_current_against_own_deck(report, tmp_path):
         ".end",
     ]) + "\n"
     current = spice.run(text, tmp_path / "run", ["i(vs)"])["i(vs)"]
-    assert current == pytest.approx(off_current(report), rel=0.05)
+    assert current == pytest.approx(off_current(report), rel=0.05, abs=0)

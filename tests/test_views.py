@@ -77,8 +77,8 @@ def test_cdl(cell):
     for words, device in zip(devices, cell.transistors):
         values = dict(word.split("=") for word in words if "=" in word)
         assert words[0] == f"X{device.name}" and device.model in words
-        assert float(values["w"]) == pytest.approx(device.width)
-        assert float(values["l"]) == pytest.approx(device.length)
+        assert float(values["w"]) == pytest.approx(device.width, rel=1e-6, abs=0)
+        assert float(values["l"]) == pytest.approx(device.length, rel=1e-6, abs=0)
         assert int(values["m"]) == device.fingers
 
 

@@ -7,10 +7,12 @@ import re
 import shutil
 import subprocess
 from dataclasses import replace
+from types import SimpleNamespace
 
 import pytest
 
-from lekvane.characterise.model import Arc, Corner, Pin, Result, Table, corners
+from lekvane.characterise.floor import TEMPS
+from lekvane.characterise.model import Arc, Corner, LeftOut, Levels, Pin, Result, Table, corners
 from lekvane.views import datasheet, liberty, verilog
 from lekvane.views.datasheet import DatasheetError, OutsideError
 from lekvane.views.liberty import LibertyError
@@ -47,6 +49,13 @@ def slowdown(corner: Corner) -> float:
     return math.exp(4.0 * (1.8 - corner.vdd)) * (1.4 if corner.process == "ss" else 1.0)
 
 
+def study_floor(tt: float = 0.182, sf: float = 0.205, fs: float = 0.214) -> dict:
+    """Floors at the study temperatures, each section rising 1 mV a degree from its 27 C
+    figure."""
+    return {(section, temp): round(value + (temp - 27) * 1e-3, 3)
+            for section, value in (("tt", tt), ("sf", sf), ("fs", fs)) for temp in TEMPS}
+
+
 def made_up(cell: str, corner: Corner, drive: int = 1, function: str = "(!A)") -> Result:
     """A plausible result with delays of tens of ps at 1.8 V and tables wide enough for FO4."""
     k = slowdown(corner)
@@ -66,12 +75,25 @@ def made_up(cell: str, corner: Corner, drive: int = 1, function: str = "(!A)") -
               cell_rise=table(12, 0.30, 1.2), cell_fall=table(9, 0.25, 1.0),
               rise_transition=table(7, 0.10, 2.4), fall_transition=table(5, 0.10, 2.0),
               rise_energy=energy(2.0, 0.02), fall_energy=energy(1.5, 0.01))
-    return Result(cell=cell, corner=corner, area=5.0 * drive, function=function,
+    return Result(cell=cell, corner=corner, area=5.0 * drive, function=function, style="cmos",
                   inputs=(Pin("A", 2.3 * drive * FF, 2.2 * drive * FF),),
                   leakage={"A": 12e-12 * drive / k ** 0.2, "!A": 3e-12 * drive / k ** 0.2},
+                  levels=Levels(1e-6, corner.vdd - 1e-6),
                   arcs=(arc,),
                   floor={"tt": 0.182 + corner.temp * 1e-4, "sf": 0.205, "fs": 0.214},
+                  study_floor=study_floor(),
                   netlist=f"build/extracted/{cell}.spice")
+
+
+def made_up_pseudo(corner: Corner, drive: int = 1) -> Result:
+    """A pseudo-NMOS inverter with a low level of 40 mV and 28 uA a unit of drive drawn with
+    the input high."""
+    base = made_up(f"lekvane__pninv_{drive}", corner, drive)
+    return replace(base, style="pseudo",
+                   leakage={"!A": 3e-12 * drive, "A": 28e-6 * drive * corner.vdd},
+                   levels=Levels(0.04, corner.vdd - 1e-6),
+                   floor={"tt": 0.25, "sf": 0.425, "fs": 0.30},
+                   study_floor=study_floor(0.25, 0.425, 0.315))
 
 
 def library_results(corner: Corner) -> list[Result]:
@@ -488,8 +510,8 @@ def test_verilog_other_grid_point():
     arc = result.arcs[0]
     # Slew 20 ps, load 32 fF, 5 kohm: rise 12 + 0.3 x 20 + 1.2 x 5 x 32 = 210 ps,
     # fall 9 + 0.25 x 20 + 1.0 x 5 x 32 = 174 ps
-    assert arc.cell_rise.at(1, 3) == pytest.approx(210e-12)
-    assert arc.cell_fall.at(1, 3) == pytest.approx(174e-12)
+    assert arc.cell_rise.at(1, 3) == pytest.approx(210e-12, rel=1e-6, abs=0)
+    assert arc.cell_fall.at(1, 3) == pytest.approx(174e-12, rel=1e-6, abs=0)
     assert "        (A => Y) = (0.2100, 0.1740);" in text.splitlines()
     assert "input slew 0.02000 ns, load 0.03200 pF, tt_025C_1v80" in text
 
@@ -586,9 +608,9 @@ HAND = Table((1.0, 2.0, 4.0), (10.0, 20.0, 40.0),
 def test_interpolate_by_hand():
     # slew 3 is halfway from 2 to 4, load 25 a quarter from 20 to 40:
     # 0.5 x 0.75 x 5 + 0.5 x 0.25 x 9 + 0.5 x 0.75 x 8 + 0.5 x 0.25 x 16 = 8
-    assert datasheet.interpolate(HAND, 3.0, 25.0) == pytest.approx(8.0)
+    assert datasheet.interpolate(HAND, 3.0, 25.0) == pytest.approx(8.0, rel=1e-6, abs=0)
     # slew 1.5, load 10: halfway between 1 and 3 on the first column
-    assert datasheet.interpolate(HAND, 1.5, 10.0) == pytest.approx(2.0)
+    assert datasheet.interpolate(HAND, 1.5, 10.0) == pytest.approx(2.0, rel=1e-6, abs=0)
     assert datasheet.interpolate(HAND, 2.0, 20.0) == 5.0
     assert datasheet.interpolate(HAND, 4.0, 40.0) == 16.0
     assert datasheet.interpolate(HAND, 1.0, 10.0) == 1.0
@@ -615,8 +637,9 @@ def fo4_result(sense: str, rise: tuple, fall: tuple, rise_slew: tuple, fall_slew
               rise_transition=table(*rise_slew), fall_transition=table(*fall_slew),
               rise_energy=table(1, 0), fall_energy=table(1, 0))
     return Result("lekvane__inv_1", TYPICAL, 5.0, "(!A)" if sense == "negative_unate" else "(A)",
-                  (Pin("A", capacitance * 1.1, capacitance * 0.9),), {"A": 1e-11, "!A": 1e-11},
-                  (arc,), {"tt": 0.2, "sf": 0.2, "fs": 0.2}, "x.spice")
+                  "cmos", (Pin("A", capacitance * 1.1, capacitance * 0.9),),
+                  {"A": 1e-11, "!A": 1e-11}, Levels(0.0, 1.8), (arc,),
+                  {"tt": 0.2, "sf": 0.2, "fs": 0.2}, study_floor(0.2, 0.2, 0.2), "x.spice")
 
 
 def test_fo4_fixed_point_inverting():
@@ -626,8 +649,8 @@ def test_fo4_fixed_point_inverting():
     result = fo4_result("negative_unate", rise=(20, 0.25), fall=(10, 0.2),
                         rise_slew=(30, 0.5), fall_slew=(15, 0.5))
     rise, fall = datasheet.fo4(result)
-    assert rise == pytest.approx(30 * PS, rel=1e-3)
-    assert fall == pytest.approx(20 * PS, rel=1e-3)
+    assert rise == pytest.approx(30 * PS, rel=1e-3, abs=0)
+    assert fall == pytest.approx(20 * PS, rel=1e-3, abs=0)
 
 
 def test_fo4_fixed_point_non_inverting():
@@ -636,8 +659,8 @@ def test_fo4_fixed_point_non_inverting():
     result = fo4_result("positive_unate", rise=(20, 0.25), fall=(10, 0.2),
                         rise_slew=(30, 0.5), fall_slew=(15, 0.5))
     rise, fall = datasheet.fo4(result)
-    assert rise == pytest.approx(35 * PS, rel=1e-3)
-    assert fall == pytest.approx(16 * PS, rel=1e-3)
+    assert rise == pytest.approx(35 * PS, rel=1e-3, abs=0)
+    assert fall == pytest.approx(16 * PS, rel=1e-3, abs=0)
 
 
 SWAPS = [
@@ -661,7 +684,7 @@ SWAPS = [
 def test_fo4_keeps_rise_and_fall_apart(sense, rise, fall, rise_slew, fall_slew, wanted):
     result = fo4_result(sense, rise, fall, rise_slew, fall_slew)
     found = datasheet.fo4(result)
-    assert found == pytest.approx((wanted[0] * PS, wanted[1] * PS), rel=1e-3)
+    assert found == pytest.approx((wanted[0] * PS, wanted[1] * PS), rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("capacitance, rise_slew, message", [
@@ -773,14 +796,15 @@ def test_sheet_layout(page):
             "device mismatch") in text
 
     tables = rst_tables(lines)
-    assert len(tables) == 3
+    assert len(tables) == 4
     for top, _, _ in tables:
         assert lines[top - 1] == "" and lines[top - 2].endswith("."), "table without a sentence"
 
 
 def test_sheet_figures(page):
     results, text = page
-    (_, pin_head, pin_rows), (_, head, rows), (_, floor_head, floor_rows) = rst_tables(text.splitlines())
+    tables = rst_tables(text.splitlines())
+    (_, pin_head, pin_rows), (_, head, rows), (_, floor_head, floor_rows) = tables[:3]
 
     assert pin_head == ["Pin", "Direction"] + [f"C at {c.name} (fF)" for c in CORNERS]
     assert pin_rows[0][:2] == ["A", "input"] and pin_rows[1][:2] == ["Y", "output"]
@@ -800,15 +824,15 @@ def test_sheet_figures(page):
         for column, table in (("Delay rise", arc.cell_rise), ("Delay fall", arc.cell_fall),
                               ("Transition rise", arc.rise_transition),
                               ("Transition fall", arc.fall_transition)):
-            assert float(values[column]) == pytest.approx(table.at(2, 2) * scale, rel=1e-3), column
+            assert float(values[column]) == pytest.approx(table.at(2, 2) * scale, rel=1e-3, abs=0), column
         energy = (arc.rise_energy.at(2, 2) + arc.fall_energy.at(2, 2)) * 1e15
-        assert float(values["Energy rise + fall (fJ)"]) == pytest.approx(energy, rel=1e-3)
+        assert float(values["Energy rise + fall (fJ)"]) == pytest.approx(energy, rel=1e-3, abs=0)
         for state in ("A", "!A"):
             leak = float(values[f"Leakage {state} (pW)"])
-            assert leak == pytest.approx(result.leakage[state] * 1e12, rel=1e-3)
+            assert leak == pytest.approx(result.leakage[state] * 1e12, rel=1e-3, abs=0)
         rise, fall = datasheet.fo4(result)
-        assert float(values["FO4 rise"]) == pytest.approx(rise * scale, rel=1e-3)
-        assert float(values["FO4 fall"]) == pytest.approx(fall * scale, rel=1e-3)
+        assert float(values["FO4 rise"]) == pytest.approx(rise * scale, rel=1e-3, abs=0)
+        assert float(values["FO4 fall"]) == pytest.approx(fall * scale, rel=1e-3, abs=0)
     units = {row[0]: row[3] for row in rows}
     assert units == {"tt_025C_1v80": "ps", "ss_n40C_1v60": "ps", "tt_025C_0v40": "ns",
                      "ss_025C_0v40": "ns"}
@@ -817,6 +841,12 @@ def test_sheet_figures(page):
                           "Floor fs, p-fast (V)"]
     for row, result in zip(floor_rows, results):
         assert row[2:] == [f"{result.floor[section]:.3f}" for section in ("tt", "sf", "fs")]
+
+    # Floors at the study temperatures, 1 mV a degree from 0.182, 0.205 and 0.214 V at 27 C
+    _, study_head, study_rows = tables[3]
+    assert study_head == ["Temperature (C)"] + floor_head[2:]
+    assert study_rows == [["-40", "0.115", "0.138", "0.147"], ["27", "0.182", "0.205", "0.214"],
+                          ["125", "0.280", "0.303", "0.312"]]
 
 
 def test_sheet_buffer_names_its_function():
@@ -856,6 +886,174 @@ def test_sheet_write(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Datasheet: pseudo-NMOS page
+# ----------------------------------------------------------------------------
+
+SS_LOW = next(corner for corner in CORNERS if corner.name == "ss_025C_0v40")
+KEPT   = [TYPICAL, SLOW]
+LEFT   = [LeftOut("lekvane__pninv_1", LOW, "sf", 0.425),
+          LeftOut("lekvane__pninv_1", SS_LOW, "sf", 0.425)]
+
+
+@pytest.fixture
+def pseudo_page():
+    results = [made_up_pseudo(corner) for corner in KEPT]
+    return results, datasheet.sheet(results, RUN, left_out=LEFT)
+
+
+def test_pseudo_sheet_layout(pseudo_page):
+    _, text = pseudo_page
+    lines = text.splitlines()
+    assert lines[5:8] == ["=" * 16, "lekvane__pninv_1", "=" * 16]
+    assert "pseudo-NMOS inverter (Y = !A)" in lines[9] and "static current" in lines[9]
+
+    headings = [line for line, under in zip(lines, lines[1:])
+                if under and re.fullmatch(r"-+", under) and len(under) == len(line)]
+    assert headings == ["1. Pins and area", "2. Timing, energy and leakage", "3. Output levels",
+                        "4. Supply floor", "5. Corners not characterised"]
+    assert "lowest supply at which both output levels hold" in text
+    assert text.count("31-stage chain") == 1
+
+    tables = rst_tables(lines)
+    assert len(tables) == 6
+    for top, _, _ in tables:
+        assert lines[top - 1] == "" and lines[top - 2].endswith("."), "table without a sentence"
+
+
+def test_pseudo_sheet_figures(pseudo_page):
+    results, text = pseudo_page
+    tables = rst_tables(text.splitlines())
+    (_, head, rows), (_, level_head, level_rows) = tables[1:3]
+    (_, _, floor_rows), (_, study_head, study_rows), (_, left_head, left_rows) = tables[3:]
+
+    # Leakage with the input low and static current with it high, side by side
+    assert head[9:11] == ["Leakage !A (pW)", "Static current A (uA)"]
+    assert [row[9:11] for row in rows] == [["3.000", "28.00"], ["3.000", "28.00"]]
+
+    # 40 mV is 2.222 % of 1.8 V and 2.500 % of 1.6 V
+    assert level_head == ["Corner", "Supply (V)", "Temperature (C)", "Low level (V)",
+                          "Low level (%)", "High level (V)", "High level (%)"]
+    assert level_rows == [["tt_025C_1v80", "1.80", "25", "0.04000", "2.222", "1.800", "100.0"],
+                          ["ss_n40C_1v60", "1.60", "-40", "0.04000", "2.500", "1.600", "100.0"]]
+
+    assert [row[0] for row in floor_rows] == ["tt_025C_1v80", "ss_n40C_1v60"]
+    assert study_head == ["Temperature (C)", "Floor tt (V)", "Floor sf, n-fast (V)",
+                          "Floor fs, p-fast (V)"]
+    assert study_rows == [["-40", "0.183", "0.358", "0.248"], ["27", "0.250", "0.425", "0.315"],
+                          ["125", "0.348", "0.523", "0.413"]]
+
+    assert left_head == ["Corner", "Supply (V)", "Temperature (C)", "Section", "Floor (V)"]
+    assert left_rows == [["tt_025C_0v40", "0.40", "25", "sf (n-fast)", "0.425"],
+                         ["ss_025C_0v40", "0.40", "25", "sf (n-fast)", "0.425"]]
+
+
+def test_pseudo_sheet_without_corners_left_out():
+    results = [made_up_pseudo(corner) for corner in KEPT]
+    text = datasheet.sheet(results, RUN)
+    assert "Corners not characterised" not in text and "4. Supply floor" in text
+
+
+PSEUDO_REFUSED = [
+    pytest.param(lambda r, left: ([made_up("lekvane__pninv_1", TYPICAL)], left),
+                 "cmos cell is never left out", id="cmos_left_out"),
+    pytest.param(lambda r, left: (r, [replace(left[0], corner=TYPICAL)]),
+                 "characterised or listed twice", id="left_out_and_kept"),
+    pytest.param(lambda r, left: (r, [left[0], left[0]]), "listed twice", id="left_out_twice"),
+    pytest.param(lambda r, left: (r, [replace(left[0], floor=0.40)]), "does not lie above",
+                 id="floor_at_supply"),
+    pytest.param(lambda r, left: (r, [replace(left[0], floor=math.nan)]), "does not lie above",
+                 id="floor_nan"),
+    pytest.param(lambda r, left: (r, [replace(left[0], cell="lekvane__pninv_2")]),
+                 "names lekvane__pninv_2", id="other_cell"),
+    pytest.param(lambda r, left: (r, [replace(left[0], section="ss")]), "section",
+                 id="unknown_section"),
+    pytest.param(lambda r, left: ([r[0], replace(r[1], style="cmos")], left), "style",
+                 id="styles_differ"),
+    pytest.param(lambda r, left: ([r[0], replace(r[1], study_floor=study_floor(0.25, 0.43,
+                                                                            0.315))], left),
+                 "differ between corners", id="study_floors_differ"),
+    pytest.param(lambda r, left: ([replace(r[0], study_floor={})], left), "no supply floor",
+                 id="no_study_floor"),
+    pytest.param(lambda r, left: ([replace(r[0], levels=Levels(math.nan, 1.8))], left),
+                 "output levels", id="level_nan"),
+    pytest.param(lambda r, left: ([replace(r[0], levels=Levels(1.8, 0.04))], left),
+                 "output levels", id="levels_swapped"),
+    pytest.param(lambda r, left: ([replace(r[0], leakage={"!A": 1e-12})], left),
+                 "leakage at !A and A", id="no_static_current"),
+]
+
+
+@pytest.mark.parametrize("change, message", PSEUDO_REFUSED)
+def test_pseudo_sheet_refuses(change, message):
+    results, left = change([made_up_pseudo(corner) for corner in KEPT], LEFT)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.sheet(results, RUN, left_out=left)
+
+
+# Floor 0.401 V against the 0.40 V supply just lies above it
+def test_pseudo_sheet_takes_a_floor_just_above_the_supply():
+    results = [made_up_pseudo(corner) for corner in KEPT]
+    text = datasheet.sheet(results, RUN, left_out=[replace(LEFT[0], floor=0.401)])
+    assert "tt_025C_0v40  0.40        25               sf (n-fast)  0.401" in text
+
+
+# ----------------------------------------------------------------------------
+# Library build with a pseudo-NMOS cell left out
+# ----------------------------------------------------------------------------
+
+def stand_in_library(monkeypatch, left_out, drop=()):
+    from lekvane import build
+    from lekvane.cells import make_cell
+    from lekvane.characterise import run as characteriser
+
+    cells = [make_cell("inv", 1), make_cell("inv", 1, "pseudo")]
+    checks = [make_cell("inv", 3, tracks=9)]
+    results = {corner.name: [made_up("lekvane__inv_1", corner),
+                             made_up("lekvane__inv_3_t9", corner, drive=3)]
+               for corner in CORNERS}
+    for corner in KEPT:
+        if corner.name not in drop:
+            results[corner.name].append(made_up_pseudo(corner))
+
+    def characterise(cells, netlists, schematics, corners, work, pdk_root=None, jobs=None):
+        return results, left_out, SimpleNamespace(done=0)
+
+    monkeypatch.setattr(build, "library", lambda: cells)
+    monkeypatch.setattr(build, "pitch_checks", lambda: checks)
+    monkeypatch.setattr(build, "extract", lambda cells: {
+        cell.name: build.EXTRACTED / f"{cell.name}.spice" for cell in cells})
+    monkeypatch.setattr(characteriser, "characterise", characterise)
+    return build
+
+
+def test_build_passes_corners_left_out_to_the_datasheet(tmp_path, monkeypatch):
+    build = stand_in_library(monkeypatch, LEFT)
+    build.build_models(tmp_path)
+
+    for corner in CORNERS:
+        top = read_liberty((tmp_path / "lib" / f"lekvane__{corner.name}.lib").read_text())
+        cells = [cell.args[0] for cell in top.all("cell")]
+        expected = ["lekvane__inv_1"] + (["lekvane__pninv_1"] if corner in KEPT else [])
+        assert cells == expected, corner.name
+
+    page = (tmp_path / "datasheets" / "lekvane__pninv_1.rst").read_text()
+    assert "5. Corners not characterised" in page
+    assert "tt_025C_0v40  0.40        25               sf (n-fast)  0.425" in page
+    assert "Corners not characterised" not in (tmp_path / "datasheets"
+                                               / "lekvane__inv_1.rst").read_text()
+    assert (tmp_path / "verilog" / "lekvane__pninv_1.v").is_file()
+
+
+def test_build_refuses_a_cell_left_out_of_the_typical_corner(tmp_path, monkeypatch):
+    left = [*LEFT, LeftOut("lekvane__pninv_1", TYPICAL, "sf", 1.9)]
+    build = stand_in_library(monkeypatch, left, drop=(TYPICAL.name,))
+    with pytest.raises(build.ModelsError, match="lekvane__pninv_1 not characterised at "
+                                                "tt_025C_1v80"):
+        build.build_models(tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+# ----------------------------------------------------------------------------
 # Clock edge match
 # ----------------------------------------------------------------------------
 
@@ -872,9 +1070,9 @@ def matched(difference: float) -> list[Result]:
 
 def test_edge_match_by_hand():
     rise, fall, difference = datasheet.edge_match(matched(0.10)[0], 4.0)
-    assert fall == pytest.approx(100 * PS, rel=1e-6)
-    assert rise == pytest.approx(100 * 2.1 / 1.9 * PS, rel=1e-6)
-    assert difference == pytest.approx(0.10, rel=1e-6)
+    assert fall == pytest.approx(100 * PS, rel=1e-6, abs=0)
+    assert rise == pytest.approx(100 * 2.1 / 1.9 * PS, rel=1e-6, abs=0)
+    assert difference == pytest.approx(0.10, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("difference", [0.149, -0.149])

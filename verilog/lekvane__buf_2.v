@@ -26,7 +26,7 @@ module lekvane__buf_2 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.01600 pF, tt_025C_1v80
-        (A => Y) = (0.1793, 0.2083);
+        (A => Y) = (0.1792, 0.2083);
     endspecify
 endmodule
 `endcelldefine

@@ -26,7 +26,7 @@ module lekvane__clkbuf_8 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.06400 pF, tt_025C_1v80
-        (A => Y) = (0.2038, 0.2658);
+        (A => Y) = (0.2037, 0.2658);
     endspecify
 endmodule
 `endcelldefine

@@ -26,7 +26,7 @@ module lekvane__inv_3_t9 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.02400 pF, tt_025C_1v80
-        (A => Y) = (0.2187, 0.04855);
+        (A => Y) = (0.2187, 0.04856);
     endspecify
 endmodule
 `endcelldefine

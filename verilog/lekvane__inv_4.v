@@ -26,7 +26,7 @@ module lekvane__inv_4 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.03200 pF, tt_025C_1v80
-        (A => Y) = (0.2185, 0.04846);
+        (A => Y) = (0.2185, 0.04847);
     endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from lekvane.tech import devices
 from lekvane.tech.frame import DEFAULT_TRACKS
 
-STYLES = ("cmos",)
+STYLES = ("cmos", "pseudo")
 FUNCTIONS = ("inv", "buf", "clkbuf")
 PORTS = ("A", "Y", "VDD", "VSS")
 
@@ -35,7 +35,11 @@ class Transistor:
 
 @dataclass(frozen=True)
 class Stage:
-    """One inverting stage: a pull-down and a pull-up sharing input and output."""
+    """One inverting stage: a pull-down and a pull-up sharing the output.
+
+    In a CMOS stage both gates take the input. In a pseudo-NMOS stage the
+    pull-up is a load that is always on, its gate on VSS.
+    """
 
     index: int
     input: str
@@ -75,6 +79,27 @@ def cmos_stage(index: int, input: str, output: str, drive: int) -> Stage:
         fingers=unit["p_fingers"] * drive,
     )
     return Stage(index, input, output, drive, "cmos", pull_down, pull_up)
+
+
+def pseudo_stage(index: int, input: str, output: str, drive: int) -> Stage:
+    """The CMOS unit's pull-down under the load of the pseudo-NMOS load study."""
+    pull_down = cmos_stage(index, input, output, drive).pull_down
+    load = devices.LOAD
+    pull_up = Transistor(
+        name=f"MP{index}",
+        model=devices.PFET,
+        drain=output,
+        gate="VSS",
+        source="VDD",
+        body="VDD",
+        width=load["width"],
+        length=load["length"],
+        fingers=drive,
+    )
+    return Stage(index, input, output, drive, "pseudo", pull_down, pull_up)
+
+
+STAGE = {"cmos": cmos_stage, "pseudo": pseudo_stage}
 
 
 # ----------------------------------------------------------------------------
@@ -119,9 +144,11 @@ def make_cell(function: str, drive: int, style: str = "cmos",
         raise CellError(f"function must be one of {', '.join(FUNCTIONS)}, got {function!r}")
     if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
         raise CellError(f"drive must be a whole number of 1 or more, got {drive!r}")
+    if style == "pseudo" and function != "inv":
+        raise CellError(f"function of the pseudo style must be inv, got {function!r}")
 
     if function == "inv":
-        stages = (cmos_stage(0, "A", "Y", drive),)
+        stages = (STAGE[style](0, "A", "Y", drive),)
     else:
         # A buffer's first stage is a quarter of the output drive, and at
         # least drive 1. A clock buffer has the same two stages. Its rise and
@@ -150,6 +177,8 @@ def library() -> list[Cell]:
         make_cell("inv", 4),
         make_cell("buf", 2),
         make_cell("clkbuf", 8),
+        make_cell("inv", 1, "pseudo"),
+        make_cell("inv", 2, "pseudo"),
     ]
 
 

@@ -26,11 +26,15 @@ SETTLE_FACTOR  = 12.0
 UNIT_PARASITIC = 4e-15
 POINTS         = 2000
 
-PROBE_FIGURES   = ("pull_down", "pull_up")
+PROBE_FIGURES = ("pull_down", "pull_up", "load")
 
 # Vectors of every grid waveform, in the order measure.read takes them
 WAVEFORM = ("v(a)", "v(y)", "i(vdd)", "i(vin)")
+
+# Operating points of the grid deck, each named by its input state
 LEAKAGE_FIGURES = ("leakage_low", "leakage_high")
+LEVEL_FIGURES   = ("level_low", "level_high")
+GRID_FIGURES    = LEAKAGE_FIGURES + LEVEL_FIGURES
 
 
 # ----------------------------------------------------------------------------
@@ -38,25 +42,31 @@ LEAKAGE_FIGURES = ("leakage_low", "leakage_high")
 # ----------------------------------------------------------------------------
 
 def probe_deck(corner: Corner, pdk_root=None) -> str:
-    """Unit pull-down and pull-up with gate and drain at full supply."""
+    """Unit pull-down and pull-up with gate and drain at full supply, and one load finger
+    with gate and drain at 0 V."""
     unit = devices.UNIT
+    load = devices.LOAD
     return "\n".join([
-        f"* unit on-currents at {corner.name}",
+        f"* unit and load on-currents at {corner.name}",
         spice.header(corner.process, corner.temp, pdk_root).rstrip(),
         f"vdd vdd 0 {corner.vdd:g}",
         "vsn sn 0 0",
         "vsp vdd sp 0",
+        "vsl vdd sl 0",
         f"xn vdd vdd sn 0 {devices.NFET_LVT} w={unit['n_width']:g} l={unit['n_length']:g} "
         f"m={unit['n_fingers']}",
         f"xp 0 0 sp vdd {devices.PFET} w={unit['p_width']:g} l={unit['p_length']:g} "
         f"m={unit['p_fingers']}",
+        f"xl 0 0 sl vdd {devices.PFET} w={load['width']:g} l={load['length']:g} m=1",
         ".control",
         "set num_threads=1",
         "op",
         "let pull_down = abs(i(vsn))",
         "let pull_up = abs(i(vsp))",
+        "let load = abs(i(vsl))",
         "print pull_down",
         "print pull_up",
+        "print load",
         ".endc",
         ".end",
     ]) + "\n"
@@ -77,20 +87,23 @@ def time_scale(pull_down: float, pull_up: float, vdd: float) -> float:
 
 @dataclass(frozen=True)
 class Point:
-    """One transient: the input rises at rise_at and falls at fall_at."""
+    """Two transients, each starting from the DC state of one input level: the input
+    rises at `start` in one and falls at `start` in the other."""
 
     slew_index: int
     load_index: int
     slew: float
     load: float
     ramp: float
-    rise_at: float
-    fall_at: float
-    stop: float
+    start: float
+    rise_stop: float
+    fall_stop: float
 
     @property
-    def name(self) -> str:
-        return f"point_{self.slew_index}_{self.load_index}.txt"
+    def names(self) -> tuple[str, str]:
+        """Waveform files of the input's rise and of its fall."""
+        stem = f"point_{self.slew_index}_{self.load_index}"
+        return f"{stem}_rise.txt", f"{stem}_fall.txt"
 
 
 def slews(scale: float) -> tuple[float, ...]:
@@ -101,37 +114,60 @@ def loads(cell: Cell) -> tuple[float, ...]:
     return tuple(cell.stages[-1].drive * step for step in LOAD_STEPS)
 
 
-def settle_time(cell: Cell, load: float, vdd: float, unit_current: float) -> float:
+def stage_current(style: str, output_rising: bool, unit_current: float,
+                  load_current: float | None) -> float:
+    """Current a unit of drive settles its output with. A pseudo-NMOS load alone pulls
+    the output up, so its current sets a rise."""
+    if style == "cmos":
+        return unit_current
+    if style != "pseudo":
+        raise ValueError(f"stage style {style!r} has no settling current")
+    if load_current is None:
+        raise ValueError("a pseudo-NMOS stage needs the load current of the probe")
+    if not (math.isfinite(load_current) and load_current > 0):
+        raise ValueError(f"load current {load_current!r} is not a finite current above 0")
+    return min(unit_current, load_current) if output_rising else unit_current
+
+
+def settle_time(cell: Cell, load: float, vdd: float, input_rising: bool, unit_current: float,
+                load_current: float | None = None) -> float:
     total = 0.0
+    rising = input_rising
     for index, stage in enumerate(cell.stages):
+        rising = not rising
         following = (cell.stages[index + 1].drive * UNIT_PARASITIC
                      if index + 1 < len(cell.stages) else load)
         node = following + stage.drive * UNIT_PARASITIC
-        total += SETTLE_FACTOR * node * vdd / (stage.drive * unit_current)
+        current = stage_current(stage.style, rising, unit_current, load_current)
+        total += SETTLE_FACTOR * node * vdd / (stage.drive * current)
     return total
 
 
-def points(cell: Cell, corner: Corner, scale: float, unit_current: float) -> list[Point]:
+def points(cell: Cell, corner: Corner, scale: float, unit_current: float,
+           load_current: float | None = None) -> list[Point]:
     found = []
     for i, slew in enumerate(slews(scale)):
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        start = 0.1 * ramp
         for j, load in enumerate(loads(cell)):
-            half = ramp + settle_time(cell, load, corner.vdd, unit_current)
-            rise_at = 0.1 * ramp
-            fall_at = rise_at + half
-            found.append(Point(i, j, slew, load, ramp, rise_at, fall_at, fall_at + half))
+            rise_stop, fall_stop = (
+                start + ramp + settle_time(cell, load, corner.vdd, input_rising, unit_current,
+                                           load_current)
+                for input_rising in (True, False))
+            found.append(Point(i, j, slew, load, ramp, start, rise_stop, fall_stop))
     return found
 
 
-def _pwl(point: Point, vdd: float) -> str:
-    corners = [(0.0, 0.0), (point.rise_at, 0.0), (point.rise_at + point.ramp, vdd),
-               (point.fall_at, vdd), (point.fall_at + point.ramp, 0.0)]
+def _pwl(point: Point, vdd: float, input_rising: bool) -> str:
+    first, last = (0.0, vdd) if input_rising else (vdd, 0.0)
+    corners = [(0.0, first), (point.start, first), (point.start + point.ramp, last)]
     return " ".join(f"{time:.9g} {value:.9g}" for time, value in corners)
 
 
 def grid_deck(cell: Cell, corner: Corner, netlist: Path, grid: list[Point],
               pdk_root=None) -> str:
-    """Leakage at both input states, then every grid point, in one process."""
+    """Supply current and output level at both input states, then every grid point, in
+    one process."""
     vdd = corner.vdd
     first = grid[0]
     lines = [
@@ -140,7 +176,12 @@ def grid_deck(cell: Cell, corner: Corner, netlist: Path, grid: list[Point],
         f".include {Path(netlist).resolve()}",
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
-        f"vin a 0 pwl({_pwl(first, vdd)})",
+        f"vin in 0 pwl({_pwl(first, vdd, True)})",
+
+        # Driven straight from the source, the gates of lekvane__inv_20_t16 made
+        # ngspice stop on a small timestep in the source's branch (ss_n40C_1v60,
+        # input starting high). The resistor takes that branch off the gate node.
+        "rin in a 1",
         f"xdut a y vdd vss {cell.name}",
         f"cload y 0 {first.load:.9g}",
         ".control",
@@ -150,24 +191,30 @@ def grid_deck(cell: Cell, corner: Corner, netlist: Path, grid: list[Point],
         "option numdgt=9",
     ]
 
-    # Leakage in the supply lead, input low then high
+    # Supply lead and output, input low then high
     for state, level in (("low", 0.0), ("high", vdd)):
         lines += [
             f"alter @vin[pwl] = [ 0 {level:g} 1 {level:g} ]",
             "op",
             f"let leakage_{state} = -i(vdd)",
+            f"let level_{state} = v(y)",
             f"print leakage_{state}",
+            f"print level_{state}",
         ]
 
+    # Each input edge in a transient of its own, resolved to its own settling
+    # time, because a pseudo-NMOS output falls many times faster than it rises.
     for point in grid:
-        step = point.stop / POINTS
-        lines += [
-            f"alter @vin[pwl] = [ {_pwl(point, vdd)} ]",
-            f"alter cload {point.load:.9g}",
-            f"tran {step:.6g} {point.stop:.9g} 0 {step:.6g}",
-            f"wrdata {point.name} {' '.join(WAVEFORM)}",
-            "destroy all",
-        ]
+        for input_rising, stop, name in ((True, point.rise_stop, point.names[0]),
+                                         (False, point.fall_stop, point.names[1])):
+            step = stop / POINTS
+            lines += [
+                f"alter @vin[pwl] = [ {_pwl(point, vdd, input_rising)} ]",
+                f"alter cload {point.load:.9g}",
+                f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
+                f"wrdata {name} {' '.join(WAVEFORM)}",
+                "destroy all",
+            ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

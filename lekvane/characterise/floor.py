@@ -14,6 +14,9 @@ STAGES   = 31
 SECTIONS = ("tt", "sf", "fs")
 SHARE    = 0.10
 
+# Temperatures of the load study (C), swept beside those of the corners
+TEMPS = (-40.0, 27.0, 125.0)
+
 # Supply sweep (V)
 START = 0.050
 STOP  = 0.600
@@ -289,8 +292,9 @@ def job(cell: str, netlist: Path, logic: str, section: str, temps: list[float], 
 # Supply check
 # ----------------------------------------------------------------------------
 
-def check_supply(floors: dict[tuple[str, float], float], vdd: float, temp: float,
-                 cell: str | None = None) -> None:
+def floors_above(floors: dict[tuple[str, float], float], vdd: float, temp: float,
+                 cell: str | None = None) -> list[tuple[str, float]]:
+    """Sections whose floor at the temperature lies above the supply, the highest first."""
     where = f"{cell}: " if cell else ""
     missing = [section for section in SECTIONS if (section, temp) not in floors]
     if missing:
@@ -310,7 +314,14 @@ def check_supply(floors: dict[tuple[str, float], float], vdd: float, temp: float
 
     below = sorted((section for section in SECTIONS if vdd < found[section]),
                    key=lambda section: -found[section])
+    return [(section, found[section]) for section in below]
+
+
+def check_supply(floors: dict[tuple[str, float], float], vdd: float, temp: float,
+                 cell: str | None = None) -> None:
+    below = floors_above(floors, vdd, temp, cell)
     if below:
-        floors_text = ", ".join(f"{section} {found[section]:.3f} V" for section in below)
+        where = f"{cell}: " if cell else ""
+        floors_text = ", ".join(f"{section} {value:.3f} V" for section, value in below)
         raise FloorError(f"{where}supply {vdd:.3f} V at {temp:g} C is below the floor "
                          f"({floors_text})")

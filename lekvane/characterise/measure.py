@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py    Delays, slews, energy and charge from waveforms
+# measure.py    Output levels, delays, slews, energy and charge
 # ----------------------------------------------------------------------------
 
 import math
@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from lekvane.characterise.deck import WAVEFORM
-from lekvane.characterise.model import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW
+from lekvane.characterise.floor import SHARE
+from lekvane.characterise.model import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, Levels
 
 COLUMNS = ("time", *WAVEFORM)
 
-# An edge counts as settled within this share of the supply
+# An edge counts as settled within this share of the supply from its DC level
 SETTLED = 0.02
 
 
@@ -94,6 +95,35 @@ def integral(time: np.ndarray, values: np.ndarray) -> float:
 
 
 # ----------------------------------------------------------------------------
+# Output levels
+# ----------------------------------------------------------------------------
+
+def output_levels(level_low: float, level_high: float, vdd: float,
+                  inverting: bool) -> Levels:
+    """Output levels from the operating points at input low and input high, each of them
+    held within the floor's share of its rail."""
+    values = (level_low, level_high, vdd)
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+               and math.isfinite(value) for value in values) or vdd <= 0:
+        raise MeasureError(f"levels {level_low!r} V and {level_high!r} V at supply {vdd!r} V "
+                           "are not finite voltages")
+
+    # An inverter is low with its input high
+    if inverting:
+        found, low_input, high_input = Levels(level_high, level_low), "high", "low"
+    else:
+        found, low_input, high_input = Levels(level_low, level_high), "low", "high"
+
+    if found.low > SHARE * vdd:
+        raise MeasureError(f"low level {found.low:.4g} V at input {low_input} lies above "
+                           f"{SHARE:.0%} of the {vdd:g} V supply")
+    if found.high < (1 - SHARE) * vdd:
+        raise MeasureError(f"high level {found.high:.4g} V at input {high_input} lies below "
+                           f"{1 - SHARE:.0%} of the {vdd:g} V supply")
+    return found
+
+
+# ----------------------------------------------------------------------------
 # One output edge
 # ----------------------------------------------------------------------------
 
@@ -107,20 +137,21 @@ class Edge:
 
 
 def edge(wave: Waveform, vdd: float, input_rising: bool, output_rising: bool,
-         start: float, stop: float, leakage_before: float, leakage_after: float) -> Edge:
+         start: float, stop: float, leakage_before: float, leakage_after: float,
+         levels: Levels) -> Edge:
     """Measure the output edge that the input edge starting at `start` causes."""
     keep = _window(wave, start, stop)
     time = wave.time[keep]
     output = wave.output[keep]
 
-    # Both ends of the window must sit at their rails
-    before = 0.0 if output_rising else vdd
-    after = vdd if output_rising else 0.0
+    # Both ends of the window must sit at the DC levels of their states
+    before, after = (levels.low, levels.high) if output_rising else (levels.high, levels.low)
     if abs(output[0] - before) > SETTLED * vdd:
-        raise MeasureError(f"output starts at {output[0]:.4g} V, not at its rail {before:g} V")
+        raise MeasureError(f"output starts at {output[0]:.4g} V, not within {SETTLED:.0%} of "
+                           f"its level {before:.4g} V")
     if abs(output[-1] - after) > SETTLED * vdd:
         raise MeasureError(f"output has not settled: {output[-1]:.4g} V at {time[-1]:.6g} s, "
-                           f"not within {SETTLED:.0%} of {after:g} V")
+                           f"not within {SETTLED:.0%} of its level {after:.4g} V")
 
     input_middle = crossing(time, wave.input[keep], DELAY_THRESHOLD * vdd, input_rising)
     output_middle = crossing(time, output, DELAY_THRESHOLD * vdd, output_rising)
@@ -128,10 +159,13 @@ def edge(wave: Waveform, vdd: float, input_rising: bool, output_rising: bool,
     first_time = crossing(time, output, first * vdd, output_rising)
     second_time = crossing(time, output, second * vdd, output_rising, after=first_time)
 
-    # Leakage of the old state until the output's mid point, then of the new
+    # Leakage of the old input state until the input's mid point, then of the
+    # new. Liberty keys leakage by the input, and a pseudo-NMOS load charging
+    # its output would otherwise be counted as static current up to the
+    # output's mid point.
     supply = integral(time, -wave.supply_current[keep]) * vdd
-    leakage = vdd * (leakage_before * (output_middle - time[0])
-                     + leakage_after * (time[-1] - output_middle))
+    leakage = vdd * (leakage_before * (input_middle - time[0])
+                     + leakage_after * (time[-1] - input_middle))
     charge = integral(time, -wave.input_current[keep])
     if not input_rising:
         charge = -charge
@@ -140,14 +174,15 @@ def edge(wave: Waveform, vdd: float, input_rising: bool, output_rising: bool,
                 supply - leakage, charge)
 
 
-def point_edges(wave: Waveform, vdd: float, inverting: bool, rise_at: float, fall_at: float,
-                leakage_low: float, leakage_high: float) -> tuple[Edge, Edge]:
-    """The edges of the input's rise and of its fall, in that order."""
-    end = float(wave.time[-1])
+def point_edges(rise: Waveform, fall: Waveform, vdd: float, inverting: bool, start: float,
+                leakage_low: float, leakage_high: float, levels: Levels) -> tuple[Edge, Edge]:
+    """The edges of the input's rise and of its fall, each from its own waveform."""
 
     # Leakage is indexed by the input state
-    first = edge(wave, vdd, True, not inverting, rise_at, fall_at, leakage_low, leakage_high)
-    second = edge(wave, vdd, False, inverting, fall_at, end, leakage_high, leakage_low)
+    first = edge(rise, vdd, True, not inverting, start, float(rise.time[-1]),
+                 leakage_low, leakage_high, levels)
+    second = edge(fall, vdd, False, inverting, start, float(fall.time[-1]),
+                  leakage_high, leakage_low, levels)
     return first, second
 
 

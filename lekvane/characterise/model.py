@@ -120,6 +120,24 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Levels:
+    """DC output levels (V) of the low and the high output state."""
+
+    low: float
+    high: float
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    """A cell left out of a corner, with the highest chain floor above its supply."""
+
+    cell: str
+    corner: Corner
+    section: str
+    floor: float               # V, at the corner's temperature
+
+
+@dataclass(frozen=True)
 class Result:
     """One cell characterised at one corner."""
 
@@ -127,10 +145,13 @@ class Result:
     corner: Corner
     area: float                # um2
     function: str              # Liberty function of the output, such as "(!A)"
+    style: str                 # cmos or pseudo
     inputs: tuple[Pin, ...]
     leakage: dict[str, float]  # Liberty when condition to leakage power
+    levels: Levels
     arcs: tuple[Arc, ...]
     floor: dict[str, float]    # model section to chain floor (V) at the corner's temperature
+    study_floor: dict[tuple[str, float], float]   # (section, study temperature) to floor (V)
     netlist: str               # extracted netlist, relative to the project root
 
     @property

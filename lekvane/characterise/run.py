@@ -11,10 +11,13 @@ from pathlib import Path
 from lekvane import spice
 from lekvane.cells import Cell
 from lekvane.characterise import deck, floor, measure
-from lekvane.characterise.model import MIDDLE, Arc, Corner, Pin, Result, Table
+from lekvane.characterise.model import MIDDLE, Arc, Corner, LeftOut, Levels, Pin, Result, Table
 from lekvane.layout.slice import NM, draw
 from lekvane.tech.frame import frame
 
+# Styles whose cells are left out of a corner below their floor rather than
+# refused, because a ratioed output level sets their floor
+LEAVES_OUT = ("pseudo",)
 
 
 class CharacteriseError(RuntimeError):
@@ -38,10 +41,15 @@ def function(cell: Cell) -> str:
 # Jobs, each one ngspice start in its own folder
 # ----------------------------------------------------------------------------
 
-def probe_job(corner: Corner, folder: Path, pdk_root=None) -> tuple[float, float]:
+def probe_job(corner: Corner, folder: Path, pdk_root=None) -> tuple[float, float, float]:
+    """Time scale, unit current and load current of a corner."""
     figures = spice.run(deck.probe_deck(corner, pdk_root), folder, deck.PROBE_FIGURES)
     current = min(figures["pull_down"], figures["pull_up"])
-    return deck.time_scale(figures["pull_down"], figures["pull_up"], corner.vdd), current
+    load = figures["load"]
+    if not load > 0:
+        raise CharacteriseError(f"probe at {corner.name}: load current {load:g} A is not "
+                                "above 0")
+    return deck.time_scale(figures["pull_down"], figures["pull_up"], corner.vdd), current, load
 
 
 def floor_job(cell: Cell, schematic: Path, section: str, temps: list[float], folder: Path,
@@ -50,36 +58,53 @@ def floor_job(cell: Cell, schematic: Path, section: str, temps: list[float], fol
     return floor.job(cell.name, schematic, logic, section, temps, folder, pdk_root)
 
 
-def grid_job(cell: Cell, corner: Corner, netlist: Path, scale: float, unit_current: float,
-             floors: dict, folder: Path, pdk_root=None) -> Result:
-    grid = deck.points(cell, corner, scale, unit_current)
-    text = deck.grid_deck(cell, corner, netlist, grid, pdk_root)
-
-    # A waveform left by an earlier run is never measured
-    for point in grid:
-        (folder / point.name).unlink(missing_ok=True)
-    figures = spice.run(text, folder, deck.LEAKAGE_FIGURES)
+def input_states(cell: Cell, corner: Corner, figures: dict) -> tuple[float, float, Levels]:
+    """Supply current at input low and high, and the output levels, from the operating
+    points of the grid deck."""
+    if missing := [name for name in deck.GRID_FIGURES if name not in figures]:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: no {', '.join(missing)} "
+                                "from the grid deck")
     leakage_low, leakage_high = figures["leakage_low"], figures["leakage_high"]
     if leakage_low <= 0 or leakage_high <= 0:
         raise CharacteriseError(f"{cell.name} at {corner.name}: leakage {leakage_low:g} A, "
                                 f"{leakage_high:g} A is not drawn from the supply")
+    try:
+        levels = measure.output_levels(figures["level_low"], figures["level_high"], corner.vdd,
+                                       cell.inverting)
+    except measure.MeasureError as error:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
+    return leakage_low, leakage_high, levels
+
+
+def grid_job(cell: Cell, corner: Corner, netlist: Path, scale: float, unit_current: float,
+             load_current: float, floors: dict, folder: Path, pdk_root=None) -> Result:
+    grid = deck.points(cell, corner, scale, unit_current, load_current)
+    text = deck.grid_deck(cell, corner, netlist, grid, pdk_root)
+
+    # A waveform left by an earlier run is never measured
+    for point in grid:
+        for name in point.names:
+            (folder / name).unlink(missing_ok=True)
+    figures = spice.run(text, folder, deck.GRID_FIGURES)
+    leakage_low, leakage_high, levels = input_states(cell, corner, figures)
 
     inverting = cell.inverting
     edges = {}
     for point in grid:
-        wave = measure.read(folder / point.name)
+        rise, fall = (measure.read(folder / name) for name in point.names)
         try:
             edges[point.slew_index, point.load_index] = measure.point_edges(
-                wave, corner.vdd, inverting, point.rise_at, point.fall_at,
-                leakage_low, leakage_high)
+                rise, fall, corner.vdd, inverting, point.start, leakage_low, leakage_high,
+                levels)
         except measure.MeasureError as error:
             raise CharacteriseError(f"{cell.name} at {corner.name}, slew {point.slew:.4g} s, "
                                     f"load {point.load:.4g} F: {error}") from None
-    return assemble(cell, corner, netlist, grid, edges, leakage_low, leakage_high, floors)
+    return assemble(cell, corner, netlist, grid, edges, leakage_low, leakage_high, levels,
+                    floors)
 
 
 def assemble(cell: Cell, corner: Corner, netlist: Path, grid: list, edges: dict,
-             leakage_low: float, leakage_high: float, floors: dict) -> Result:
+             leakage_low: float, leakage_high: float, levels: Levels, floors: dict) -> Result:
     slews = tuple(point.slew for point in grid if point.load_index == 0)
     loads = tuple(point.load for point in grid if point.slew_index == 0)
     vdd = corner.vdd
@@ -111,15 +136,26 @@ def assemble(cell: Cell, corner: Corner, netlist: Path, grid: list, edges: dict,
         raise CharacteriseError(f"{cell.name} at {corner.name}: input charge gives "
                                 f"{pin.rise_capacitance:g} F, {pin.fall_capacitance:g} F")
 
+    # Floors at the corner and at every study temperature
+    wanted = [(section, temp) for temp in (corner.temp, *floor.TEMPS)
+              for section in floor.SECTIONS]
+    if missing := [key for key in wanted if key not in floors]:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: no floor at "
+                                + ", ".join(f"{section} {temp:g} C" for section, temp in missing))
+
     return Result(
         cell=cell.name,
         corner=corner,
         area=area(cell),
         function=function(cell),
+        style=cell.style,
         inputs=(pin,),
         leakage={"!A": vdd * leakage_low, "A": vdd * leakage_high},
+        levels=levels,
         arcs=(arc,),
         floor={section: floors[section, corner.temp] for section in floor.SECTIONS},
+        study_floor={(section, temp): floors[section, temp]
+                     for section in floor.SECTIONS for temp in floor.TEMPS},
         netlist=str(netlist),
     )
 
@@ -137,6 +173,33 @@ def refuse_below_floor(cells: list[Cell], corners: tuple[Corner, ...], floors: d
             except floor.FloorError as error:
                 raise CharacteriseError(f"{cell.name} refused at {corner.name}: {error}") \
                     from None
+
+
+def leave_out(cells: list[Cell], corners: tuple[Corner, ...], floors: dict) -> list[LeftOut]:
+    """Pairs of a pseudo-NMOS cell and a corner whose supply lies below one of the cell's
+    floors, each with the highest such floor. A CMOS cell below a floor refuses the library."""
+    refuse_below_floor([cell for cell in cells if cell.style not in LEAVES_OUT], corners,
+                       floors)
+
+    found = []
+    for cell in cells:
+        if cell.style not in LEAVES_OUT:
+            continue
+        for corner in corners:
+            try:
+                above = floor.floors_above(floors[cell.name], corner.vdd, corner.temp)
+            except floor.FloorError as error:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
+            if above:
+                section, value = above[0]
+                found.append(LeftOut(cell.name, corner, section, value))
+    return found
+
+
+def left_out_line(item: LeftOut) -> str:
+    return (f"{item.cell} left out of {item.corner.name}: supply {item.corner.vdd:.2f} V "
+            f"lies below its {item.section} floor of {item.floor:.3f} V at "
+            f"{item.corner.temp:g} C")
 
 
 @dataclass
@@ -158,14 +221,16 @@ def _timed(function_, *args):
 
 def characterise(cells: list[Cell], netlists: dict[str, Path], schematics: dict[str, Path],
                  corners: tuple[Corner, ...], work: Path, pdk_root=None,
-                 jobs: int | None = None) -> tuple[dict, Progress]:
+                 jobs: int | None = None) -> tuple[dict, list[LeftOut], Progress]:
     """Every cell at every corner, refused before any grid job if a supply lies below a floor.
+    A pseudo-NMOS cell is left out of a corner below its floor instead, and the pairs left
+    out are returned with the floor that refused each.
 
     The floor chains are built from the schematic, which holds each run of
     fingers as one device with a multiplier. A DC run sees no wiring
     capacitance, and a chain of a high-drive slice runs much faster so.
     """
-    temps = sorted({corner.temp for corner in corners})
+    temps = sorted({corner.temp for corner in corners} | set(floor.TEMPS))
     grid_count = len(cells) * len(corners)
     progress = Progress(len(cells) * len(floor.SECTIONS) + len(corners) + grid_count)
 
@@ -197,15 +262,22 @@ def characterise(cells: list[Cell], netlists: dict[str, Path], schematics: dict[
                 scales[name] = value
                 progress.report(f"time scale {name}", seconds)
 
-        refuse_below_floor(cells, corners, floors)
+        left = leave_out(cells, corners, floors)
+        skipped = {(item.cell, item.corner.name) for item in left}
+        for item in left:
+            print(left_out_line(item), flush=True)
+        progress.total -= len(left)
 
         pending = {}
         for cell in cells:
             for corner in corners:
-                scale, current = scales[corner.name]
+                if (cell.name, corner.name) in skipped:
+                    continue
+                scale, current, load_current = scales[corner.name]
                 folder = work / "grid" / f"{cell.name}_{corner.name}"
                 future = pool.submit(_timed, grid_job, cell, corner, netlists[cell.name],
-                                     scale, current, floors[cell.name], folder, pdk_root)
+                                     scale, current, load_current, floors[cell.name], folder,
+                                     pdk_root)
                 pending[future] = (cell.name, corner.name)
 
         results: dict[str, list[Result]] = {corner.name: [] for corner in corners}
@@ -218,5 +290,5 @@ def characterise(cells: list[Cell], netlists: dict[str, Path], schematics: dict[
     order = [cell.name for cell in cells]
     for corner_results in results.values():
         corner_results.sort(key=lambda result: order.index(result.cell))
-    return results, progress
+    return results, left, progress
 

@@ -42,6 +42,9 @@ LI_SPACE = nm(RULES["li.3"])
 MCON = nm(RULES["ct.1_a"])
 MET1_ENCLOSE_END = nm(RULES["m1.5"])
 GATE_EXTENSION = nm(RULES["poly.8"])
+POLY_WIDTH = nm(RULES["poly.1a"])
+POLY_SPACE = nm(RULES["poly.2"])
+POLY_TO_DIFF = nm(RULES["poly.4"])
 IMPLANT_ENCLOSE = nm(RULES["nsd.5a"])
 LVTN_ENCLOSE = nm(RULES["lvtn.4b"])
 DIFF_SPACE = nm(RULES["difftap.3"])
@@ -118,11 +121,17 @@ def p_finger_gates(n_gates: int, p_fingers: int) -> list[int]:
 
 
 def column_pitch(stage: Stage) -> int:
-    """Contact, the longer gate and two contact-to-gate gaps."""
+    """Contact, the longer gate crossing the n-row and two contact-to-gate gaps.
+
+    A pseudo-NMOS load sits in the p-row on gates of its own, so only the
+    pull-down sets the pitch of its stage.
+    """
     if stage.pull_down.fingers != 2 * stage.pull_up.fingers:
         raise LayoutError(
             f"stage {stage.index}: the slice draws two pull-down fingers a pull-up finger")
-    gate = max(nm(stage.pull_down.length), nm(stage.pull_up.length))
+    gate = nm(stage.pull_down.length)
+    if stage.style == "cmos":
+        gate = max(gate, nm(stage.pull_up.length))
     return CONTACT + 2 * CONTACT_TO_GATE + gate
 
 
@@ -131,8 +140,54 @@ def plan_stage(stage: Stage, first_x: int, units: int, has_input: bool) -> Stage
     n_gates = 2 * units
     columns = [first_x + k * pitch for k in range(n_gates + 1)]
     gates = [columns[k] + CONTACT // 2 + CONTACT_TO_GATE for k in range(n_gates)]
-    p_gates = p_finger_gates(n_gates, units)
+    p_gates = p_finger_gates(n_gates, units) if stage.style == "cmos" else []
     return StagePlan(stage, columns, gates, p_gates, has_input)
+
+
+# ----------------------------------------------------------------------------
+# Placement of a pseudo-NMOS load
+# ----------------------------------------------------------------------------
+
+@dataclass
+class LoadPlan:
+    """Load fingers in the p-row over their pull-down, output column at the right."""
+
+    stage: Stage
+    columns: list[int]       # right to left
+    gates: list[int]         # left edges, right to left
+    contact_x: int           # gate contact in the gap between the rows
+
+    def is_output(self, k: int) -> bool:
+        return k % 2 == 0
+
+    @property
+    def output_columns(self) -> list[int]:
+        return [x for k, x in enumerate(self.columns) if self.is_output(k)]
+
+    @property
+    def right(self) -> int:
+        """Least extent of the slice that holds the gate contact's poly pad."""
+        return self.contact_x + CONTACT // 2 + POLY_ENCLOSE + POLY_SPACE // 2
+
+
+def plan_load(plan: StagePlan) -> LoadPlan:
+    """Columns of the load, the rightmost on the pull-down's last column.
+
+    The load's gates meet in a poly bar above its diffusion, and a poly strip
+    beyond its right end carries them down to a contact in the gap, clear of
+    the input's poly bar and of the output bar in li1.
+    """
+    stage = plan.stage
+    half_contact = CONTACT // 2
+    length = nm(stage.pull_up.length)
+    pitch = CONTACT + 2 * CONTACT_TO_GATE + length
+    right = plan.last_x
+    columns = [right - k * pitch for k in range(stage.pull_up.fingers + 1)]
+    gates = [x - half_contact - CONTACT_TO_GATE - length for x in columns[:-1]]
+    contact_x = right + 2 * half_contact + LI_SPACE
+    if columns[-1] < plan.input_x:
+        raise LayoutError(f"stage {stage.index}: the load is wider than its pull-down")
+    return LoadPlan(stage, columns, gates, contact_x)
 
 
 def contact_rows(bottom: int, top: int, enclose: int) -> list[int]:
@@ -182,13 +237,21 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
                 reach_end = tap_left + CONTACT + nm(TAP_REACH)
                 first_x = tap_left + CONTACT + DIFF_SPACE + diff_margin
                 continue
+            if stage.style == "pseudo" and units < remaining:
+                raise LayoutError(f"{cell.name}: a pseudo-NMOS stage beyond tap reach "
+                                  "would need an inner tap column, which is not drawn")
             plan = plan_stage(stage, first_x, units, has_input)
             plans.append(plan)
             remaining -= units
             has_input = False
             first_x = plan.last_x + STAGE_GAP
 
+    loads = {plan.stage.index: plan_load(plan) for plan in plans if plan.stage.style == "pseudo"}
     extent = plans[-1].last_x + diff_margin + EDGE_CLEARANCE
+    for load in loads.values():
+        if load.right > reach_end:
+            raise LayoutError(f"{cell.name}: the load reaches beyond tap reach")
+        extent = max(extent, load.right)
     width = nm(width_for(extent / NM))
 
     # Device rows
@@ -199,7 +262,13 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
             raise LayoutError(f"pull-down finger {n_width} nm exceeds the n-row")
         if p_width > nm(frame.p_finger_max):
             raise LayoutError(f"pull-up finger {p_width} nm exceeds the p-row")
-        draw_stage(shapes, frame, plan, n_bottom, n_bottom + n_width, p_bottom, p_bottom + p_width)
+        if plan.stage.index in loads:
+            if p_width > nm(frame.p_finger_max):
+                raise LayoutError(f"load finger {p_width} nm exceeds the p-row")
+            draw_stage(shapes, frame, plan, n_bottom, n_bottom + n_width, p_bottom, p_bottom + p_width)
+            draw_load(shapes, frame, loads[plan.stage.index], width)
+        else:
+            draw_stage(shapes, frame, plan, n_bottom, n_bottom + n_width, p_bottom, p_bottom + p_width)
 
     # Gates of one stage joined across tap columns
     for left, right in zip(plans, plans[1:]):
@@ -213,6 +282,12 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
     for index, stage in enumerate(cell.stages):
         runs = [plan for plan in plans if plan.stage is stage]
         output_left = runs[0].columns[1] - half_contact
+        if stage.index in loads:
+            output_left = min(output_left, loads[stage.index].output_columns[-1] - half_contact)
+            pad_right = runs[0].input_x + half_contact
+            if output_left - pad_right < LI_SPACE:
+                raise LayoutError(f"stage {stage.index}: the load's output column comes "
+                                  f"{output_left - pad_right} nm from the input pad in li1")
         if index + 1 < len(cell.stages):
             following = next(plan for plan in plans if plan.stage is cell.stages[index + 1])
             output_right = following.input_x + half_contact
@@ -319,6 +394,69 @@ def draw_stage(shapes: Shapes, frame: Frame, plan: StagePlan,
                input_x + half_contact, contact_top + LI_ENCLOSE_END)
 
     draw_lvtn(shapes, plan, n_bottom, n_top)
+
+
+def draw_load(shapes: Shapes, frame: Frame, load: LoadPlan, width: int) -> None:
+    """Load fingers at the top of the p-row, gates joined above and tied to VSS."""
+    half_contact = CONTACT // 2
+    diff_margin = half_contact + DIFF_ENCLOSE_SIDE
+    length = nm(load.stage.pull_up.length)
+    rail_strap = nm(frame.rail_strap_width) // 2
+    signal_y = nm(frame.signal_y)
+    columns = load.columns
+
+    # The diffusion sits at the top of the row so that the gates end well
+    # above the input's poly bar in the gap.
+    top = nm(frame.p_row[1])
+    bottom = top - nm(load.stage.pull_up.width)
+    shapes.box("diff.drawing", columns[-1] - diff_margin, bottom, columns[0] + diff_margin, top)
+    contacts = contact_rows(bottom, top, DIFF_ENCLOSE_END)
+    li_bottom = contacts[0] - LI_ENCLOSE_END
+    li_top = contacts[-1] + CONTACT + LI_ENCLOSE_END
+    for k, x in enumerate(columns):
+        for y in contacts:
+            shapes.box("licon1.drawing", x - half_contact, y, x + half_contact, y + CONTACT)
+        if load.is_output(k):
+            shapes.box("li1.drawing", x - half_contact, signal_y - half_contact,
+                       x + half_contact, li_top)
+        else:
+            shapes.box("li1.drawing", x - half_contact, li_bottom,
+                       x + half_contact, nm(frame.pitch) + rail_strap)
+
+    # Gates and the bar above the diffusion
+    bar_bottom = top + POLY_TO_DIFF
+    bar_top = bar_bottom + POLY_WIDTH
+    if bar_top - top < GATE_EXTENSION:
+        raise LayoutError("the load's gate bar leaves its gates too short")
+    gate_bottom = bottom - GATE_EXTENSION
+    input_bar_top = signal_y + half_contact + POLY_ENCLOSE
+    if gate_bottom - input_bar_top < POLY_SPACE:
+        raise LayoutError(f"load gates come {gate_bottom - input_bar_top} nm from the "
+                          "input's poly bar")
+    for x in load.gates:
+        shapes.box("poly.drawing", x, gate_bottom, x + length, bar_top)
+    strip_left = columns[0] + diff_margin + POLY_TO_DIFF
+    shapes.box("poly.drawing", load.gates[-1], bar_bottom, strip_left + POLY_WIDTH, bar_top)
+
+    # Gate contact in the gap, tied down to the VSS rail in li1
+    x = load.contact_x
+    contact_bottom = signal_y - half_contact
+    contact_top = contact_bottom + CONTACT
+    pad_left = x - half_contact - POLY_ENCLOSE
+    if pad_left < strip_left:
+        raise LayoutError("the load's gate contact lies left of its poly strip")
+    shapes.box("poly.drawing", strip_left, contact_bottom - POLY_ENCLOSE_END,
+               strip_left + POLY_WIDTH, bar_top)
+    shapes.box("poly.drawing", pad_left, contact_bottom - POLY_ENCLOSE_END,
+               x + half_contact + POLY_ENCLOSE, contact_top + POLY_ENCLOSE_END)
+    shapes.box("licon1.drawing", x - half_contact, contact_bottom, x + half_contact, contact_top)
+
+    # The kit's cells run their npc band to both side edges, so a band that
+    # stops short of the edge would lie closer than npc.2 to a neighbour's.
+    shapes.box("npc.drawing", x - half_contact - NPC_ENCLOSE, contact_bottom - NPC_ENCLOSE,
+               width, contact_top + NPC_ENCLOSE)
+    shapes.box("li1.drawing", x - half_contact, -rail_strap,
+               x + half_contact, contact_top + LI_ENCLOSE_END)
 
 
 def draw_lvtn(shapes: Shapes, plan: StagePlan, n_bottom: int, n_top: int) -> None:

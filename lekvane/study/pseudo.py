@@ -18,7 +18,7 @@ from lekvane.characterise import floor as chain
 from lekvane.characterise.model import DIRECTIONS, corners
 from lekvane.characterise.run import workers
 from lekvane.study.unit import steps
-from lekvane.tech.devices import NFET_LVT, PFET, UNIT
+from lekvane.tech.devices import LOAD, NFET_LVT, PFET, UNIT
 from lekvane.tech.frame import frame
 from lekvane.tech.rules import RULES
 from lekvane.views import banner, rst_heading, rst_table
@@ -43,7 +43,7 @@ INPUT_STEP    = 0.001
 STATIC        = (0.40, 1.80)
 
 # Stage (um)
-LOAD_WIDTH   = 0.42
+LOAD_WIDTH   = LOAD["width"]
 DOWN_FINGERS = UNIT["n_fingers"]
 DOWN_WIDTH   = UNIT["n_width"]
 DOWN_LENGTH  = UNIT["n_length"]

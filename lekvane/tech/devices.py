@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# devices.py    SKY130 device names and CMOS unit sizes
+# devices.py    SKY130 device names, the CMOS unit and the pseudo-NMOS load
 # ----------------------------------------------------------------------------
 
 NFET     = "sky130_fd_pr__nfet_01v8"
@@ -14,4 +14,11 @@ UNIT = dict(
     p_width   = 0.42,
     p_fingers = 1,
     p_length  = 0.155,
+)
+
+# Pseudo-NMOS load finger (um), one a unit of drive, its gate on VSS; the
+# length is the pick of the load study (doc/reports/pseudo_load.rst)
+LOAD = dict(
+    width  = 0.42,
+    length = 0.40,
 )

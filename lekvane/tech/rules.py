@@ -32,6 +32,7 @@ _TABLE: list[tuple[str, float, str]] = [
     # poly
     ("poly.1a",          0.15,   KLAYOUT),   # min poly width
     ("poly.2",           0.21,   KLAYOUT),   # min poly spacing
+    ("poly.4",           0.075,  MAGIC),     # poly on field spacing to diffusion
     ("poly.8",           0.13,   MAGIC),     # poly endcap beyond gate (0.11 for SRAM core FETs)
     # diff / tap
     ("difftap.3",        0.27,   KLAYOUT),   # min diff/tap spacing

@@ -2,11 +2,13 @@
 # datasheet.py    Datasheet page of one cell, with FO4 delay
 # ----------------------------------------------------------------------------
 
+import itertools
+import math
 from pathlib import Path
 
-from lekvane.characterise.floor import SECTIONS, SHARE, STAGES
+from lekvane.characterise.floor import SECTIONS, SHARE, STAGES, TEMPS
 from lekvane.characterise.model import (DELAY_THRESHOLD, DIRECTIONS, MIDDLE, SLEW_HIGH, SLEW_LOW,
-                                        Arc, Result, Table)
+                                        Arc, LeftOut, Result, Table)
 from lekvane.views import banner, digits, rst_heading, rst_table
 
 FANOUT     = 4
@@ -25,6 +27,9 @@ NS = 1e9
 FF = 1e15
 FJ = 1e15
 PW = 1e12
+UA = 1e6
+
+STYLES = ("cmos", "pseudo")
 
 
 class DatasheetError(ValueError):
@@ -167,13 +172,53 @@ def _check(results: list[Result], run: str) -> Result:
                                  f"from {list(first.leakage)} or are none")
         if missing := [section for section in SECTIONS if section not in result.floor]:
             raise DatasheetError(f"{where}: no supply floor for {', '.join(missing)}")
+        if missing := [f"{section} {temp:g} C" for section in SECTIONS for temp in TEMPS
+                       if (section, temp) not in result.study_floor]:
+            raise DatasheetError(f"{where}: no supply floor for {', '.join(missing)}")
+        if result.study_floor != first.study_floor:
+            raise DatasheetError(f"{where}: the floors at {_listed([f'{t:g}' for t in TEMPS])} C "
+                                 "differ between corners")
+        if result.style != first.style or result.style not in STYLES:
+            raise DatasheetError(f"{where}: style {result.style!r} differs between corners or "
+                                 f"is not one of {', '.join(STYLES)}")
+        levels = (result.levels.low, result.levels.high)
+        if not (all(math.isfinite(value) for value in levels)
+                and result.levels.low < result.levels.high):
+            raise DatasheetError(f"{where}: output levels {levels} are not a finite low level "
+                                 "under a high level")
         arc = result.arcs[0]
         for table in (arc.cell_rise, arc.cell_fall, arc.rise_transition, arc.fall_transition,
                       arc.rise_energy, arc.fall_energy):
             if not (SLEW_INDEX < len(table.slews) and LOAD_INDEX < len(table.loads)):
                 raise DatasheetError(f"{where}: grid point ({SLEW_INDEX}, {LOAD_INDEX}) lies "
                                      "outside its tables")
+
+    # A pseudo-NMOS page names its states as an inverter's
+    if first.style == "pseudo" and ("".join(first.function.split()) != "(!A)"
+                                    or set(first.leakage) != {"!A", "A"}):
+        raise DatasheetError(f"{first.cell}: a pseudo-NMOS page needs an inverter with "
+                             f"leakage at !A and A, not {first.function} with "
+                             f"{list(first.leakage)}")
     return first
+
+
+def _check_left_out(first: Result, names: list[str], left_out: list[LeftOut]) -> None:
+    if left_out and first.style != "pseudo":
+        raise DatasheetError(f"{first.cell}: a {first.style} cell is never left out of a corner")
+    seen = set()
+    for item in left_out:
+        where = f"{first.cell} left out of {item.corner.name}"
+        if item.cell != first.cell:
+            raise DatasheetError(f"{where}: the entry names {item.cell}")
+        if item.corner.name in names or item.corner.name in seen:
+            raise DatasheetError(f"{where}: the corner is characterised or listed twice")
+        if item.section not in SECTIONS:
+            raise DatasheetError(f"{where}: section {item.section!r} is not one of "
+                                 f"{', '.join(SECTIONS)}")
+        if not (math.isfinite(item.floor) and item.floor > item.corner.vdd):
+            raise DatasheetError(f"{where}: floor {item.floor!r} V does not lie above the "
+                                 f"{item.corner.vdd:g} V supply")
+        seen.add(item.corner.name)
 
 
 def _point(result: Result) -> tuple[float, float]:
@@ -181,11 +226,30 @@ def _point(result: Result) -> tuple[float, float]:
     return table.slews[SLEW_INDEX], table.loads[LOAD_INDEX]
 
 
-def sheet(cell_results: list[Result], run: str, match_fanout: float | None = None) -> str:
-    """Datasheet page of one cell in reStructuredText, one result per corner."""
+def _floor_columns() -> list[str]:
+    return [f"Floor {section}, {DIRECTIONS[section]} (V)" if section in DIRECTIONS
+            else f"Floor {section} (V)" for section in SECTIONS]
+
+
+def _named(section: str) -> str:
+    return f"{section} ({DIRECTIONS[section]})" if section in DIRECTIONS else section
+
+
+def sheet(cell_results: list[Result], run: str, match_fanout: float | None = None,
+          left_out: list[LeftOut] | tuple = ()) -> str:
+    """Datasheet page of one cell in reStructuredText, one result per corner, with the
+    corners a pseudo-NMOS cell is left out of."""
     first = _check(cell_results, run)
+    names = [result.corner.name for result in cell_results]
+    left_out = list(left_out)
+    _check_left_out(first, names, left_out)
     cell = first.cell
     states = list(first.leakage)
+    pseudo = first.style == "pseudo"
+    number = itertools.count(1)
+
+    def heading(title: str) -> list[str]:
+        return rst_heading(f"{next(number)}. {title}")
 
     # Grid point
     points = {result.corner.name: _point(result) for result in cell_results}
@@ -200,11 +264,24 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
     out = [banner(f"{cell}.rst", f"Datasheet of {cell}",
                   "lekvane.views.datasheet from characterisation results", "..").rstrip("\n"), ""]
     out += ["=" * len(cell), cell, "=" * len(cell), ""]
+    if pseudo:
+        out += [
+            f"{cell} is a pseudo-NMOS {_describe(first.function).removeprefix('an ')} from the "
+            "Lekvane library. It is placed as one pitch-matched row of a driver column beside "
+            "a custom array. It pulls down with the pull-down of the CMOS unit and pulls up "
+            "with a pfet_01v8 load whose gate is tied to VSS. The load is always on, so a "
+            "static current flows from the supply while the input is high and the low level "
+            "lies above VSS. The cell works from 1.8 V down to its supply floor.",
+            "",
+        ]
+    else:
+        out += [
+            f"{cell} is {_describe(first.function)} from the Lekvane library. It is placed as "
+            "one pitch-matched row of a driver column beside a custom array, and it works from "
+            "1.8 V down into subthreshold supplies.",
+            "",
+        ]
     out += [
-        f"{cell} is {_describe(first.function)} from the Lekvane library. It is placed as one "
-        "pitch-matched row of a driver column beside a custom array, and it works from 1.8 V "
-        "down into subthreshold supplies.",
-        "",
         f"The figures on this page were produced by ``{run}``. Delay, output transition and "
         f"internal energy are read from the tables of each corner at grid point ({SLEW_INDEX}, "
         f"{LOAD_INDEX}), counted from 0 along the slew and load axes. This point is "
@@ -214,7 +291,7 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
     ]
 
     # Pins and area
-    out += rst_heading("1. Pins and area")
+    out += heading("Pins and area")
     out += [f"The pins of {cell} are listed below. The capacitance of an input is the mean of "
             "its rise and fall capacitance.", ""]
     head = ["Pin", "Direction"] + [f"C at {result.corner.name} (fF)" for result in cell_results]
@@ -226,20 +303,30 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
     out += [f"The area of {cell} is {first.area:.2f} um2.", ""]
 
     # Timing, energy and leakage
-    out += rst_heading("2. Timing, energy and leakage")
+    if pseudo:
+        supply_text = (
+            "Leakage is given with the input low. With the input high the load and the "
+            "pull-down are both on, and the current drawn from the supply in that state is "
+            "given as the static current. Both are read in the supply lead, and the Liberty "
+            "leakage when A holds the static current times the supply.")
+        supply_head = ["Leakage !A (pW)", "Static current A (uA)"]
+    else:
+        supply_text = ("Leakage is given for each input state, named by its Liberty when "
+                       "condition.")
+        supply_head = [f"Leakage {state} (pW)" for state in states]
+    out += heading("Timing, energy and leakage")
     out += [
         f"The timing, energy and leakage of {cell} at each corner are listed below. Times are "
         "given in the unit named in the Time unit column, which is ps when every time at that "
         "corner is under 1 ns and ns otherwise. The energy is the internal energy of an output "
-        "rise plus that of an output fall. Leakage is given for each input state, named by its "
-        "Liberty when condition. The FO4 delays are interpolated from the tables for a load of "
-        f"{FANOUT} times the input capacitance of the cell, driven by an input edge as slow as "
-        "the cell's own output transition into that load.",
+        f"rise plus that of an output fall. {supply_text} The FO4 delays are interpolated from "
+        f"the tables for a load of {FANOUT} times the input capacitance of the cell, driven by "
+        "an input edge as slow as the cell's own output transition into that load.",
         "",
     ]
     head = (["Corner", "Supply (V)", "Temperature (C)", "Time unit", "Delay rise", "Delay fall",
              "Transition rise", "Transition fall", "Energy rise + fall (fJ)"]
-            + [f"Leakage {state} (pW)" for state in states] + ["FO4 rise", "FO4 fall"])
+            + supply_head + ["FO4 rise", "FO4 fall"])
     rows = []
     for result in cell_results:
         arc = result.arcs[0]
@@ -249,32 +336,82 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
         unit, scale = ("ps", PS) if max(times) < 1e-9 else ("ns", NS)
         energy = (arc.rise_energy.at(SLEW_INDEX, LOAD_INDEX)
                   + arc.fall_energy.at(SLEW_INDEX, LOAD_INDEX))
+        if pseudo:
+            supply = [digits(result.leakage["!A"] * PW),
+                      digits(result.leakage["A"] / result.corner.vdd * UA)]
+        else:
+            supply = [digits(result.leakage[state] * PW) for state in states]
         rows.append([result.corner.name, f"{result.corner.vdd:.2f}", f"{result.corner.temp:g}",
                      unit, *(digits(value * scale) for value in times[:4]),
-                     digits(energy * FJ),
-                     *(digits(result.leakage[state] * PW) for state in states),
+                     digits(energy * FJ), *supply,
                      *(digits(value * scale) for value in times[4:])])
     out += rst_table(head, rows)
 
+    # Output levels
+    if pseudo:
+        out += heading("Output levels")
+        out += [
+            f"The output levels of {cell} at each corner are listed below, in volts and as a "
+            "share of the supply. They are DC operating points of the cell with no load, the "
+            "low level with the input high and the high level with the input low. Each level "
+            f"lies within {_percent(SHARE)} of its rail at every corner listed.",
+            "",
+        ]
+        head = ["Corner", "Supply (V)", "Temperature (C)", "Low level (V)", "Low level (%)",
+                "High level (V)", "High level (%)"]
+        rows = [[result.corner.name, f"{result.corner.vdd:.2f}", f"{result.corner.temp:g}",
+                 digits(result.levels.low), digits(result.levels.low / result.corner.vdd * 100),
+                 digits(result.levels.high),
+                 digits(result.levels.high / result.corner.vdd * 100)]
+                for result in cell_results]
+        out += rst_table(head, rows)
+
     # Supply floor
-    out += rst_heading("3. Supply floor")
-    out += [
-        f"The supply floor is the lowest supply at which every output of a {STAGES}-stage "
-        f"chain of the schematic of {cell} lies within {_percent(SHARE)} of its rail at both input states, at "
-        "the model sections named, with no device mismatch. The floor at the temperature of "
-        f"each corner is listed below for the {_listed(list(SECTIONS))} sections.",
-        "",
-    ]
-    head = ["Corner", "Temperature (C)"] + [
-        f"Floor {section}, {DIRECTIONS[section]} (V)" if section in DIRECTIONS
-        else f"Floor {section} (V)" for section in SECTIONS]
+    chain = (f"every output of a {STAGES}-stage chain of the schematic of {cell} lies within "
+             f"{_percent(SHARE)} of its rail at both input states, at the model sections "
+             "named, with no device mismatch")
+    out += heading("Supply floor")
+    if pseudo:
+        out += [
+            "The supply floor is the lowest supply at which both output levels hold, which is "
+            f"the lowest at which {chain}. The floor at the temperature of each corner "
+            f"characterised is listed below for the {_listed(list(SECTIONS))} sections.",
+            "",
+        ]
+    else:
+        out += [
+            f"The supply floor is the lowest supply at which {chain}. The floor at the "
+            "temperature of each corner is listed below for the "
+            f"{_listed(list(SECTIONS))} sections.",
+            "",
+        ]
+    head = ["Corner", "Temperature (C)"] + _floor_columns()
     rows = [[result.corner.name, f"{result.corner.temp:g}"]
             + [f"{result.floor[section]:.3f}" for section in SECTIONS]
             for result in cell_results]
     out += rst_table(head, rows)
+    out += [f"The floors of the same chains at {_listed([f'{temp:g}' for temp in TEMPS])} C "
+            "are listed below.", ""]
+    rows = [[f"{temp:g}"] + [f"{first.study_floor[section, temp]:.3f}" for section in SECTIONS]
+            for temp in TEMPS]
+    out += rst_table(["Temperature (C)"] + _floor_columns(), rows)
+
+    # Corners left out
+    if left_out:
+        out += heading("Corners not characterised")
+        out += [
+            f"{cell} is not characterised at the corners listed below, and the Liberty file of "
+            "each holds no entry for it. The supply of each corner lies below a floor of the "
+            "cell at the corner's temperature, and the highest such floor is given.",
+            "",
+        ]
+        head = ["Corner", "Supply (V)", "Temperature (C)", "Section", "Floor (V)"]
+        rows = [[item.corner.name, f"{item.corner.vdd:.2f}", f"{item.corner.temp:g}",
+                 _named(item.section), f"{item.floor:.3f}"] for item in left_out]
+        out += rst_table(head, rows)
 
     if match_fanout is not None:
-        out += _match_section(cell, cell_results, match_fanout)
+        out += _match_section(cell, cell_results, match_fanout, next(number))
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -284,8 +421,9 @@ def edge_match(result: Result, fanout: float) -> tuple[float, float, float]:
     return rise, fall, (rise - fall) / ((rise + fall) / 2)
 
 
-def _match_section(cell: str, cell_results: list[Result], fanout: float) -> list[str]:
-    out = rst_heading("4. Clock edge match")
+def _match_section(cell: str, cell_results: list[Result], fanout: float,
+                   number: int = 4) -> list[str]:
+    out = rst_heading(f"{number}. Clock edge match")
     out += [
         f"The rise and fall delays of {cell} match where both of its stages drive the same "
         f"fanout, which is a load of {fanout:g} times its input capacitance. They are read from "
@@ -312,9 +450,10 @@ def _match_section(cell: str, cell_results: list[Result], fanout: float) -> list
     return out
 
 
-def write(results: list[Result], run: str, folder: Path, match_fanout: float | None = None) -> Path:
+def write(results: list[Result], run: str, folder: Path, match_fanout: float | None = None,
+          left_out: list[LeftOut] | tuple = ()) -> Path:
     folder = Path(folder)
-    text = sheet(results, run, match_fanout)
+    text = sheet(results, run, match_fanout, left_out)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{results[0].cell}.rst"
     path.write_text(text)

@@ -50,7 +50,7 @@ One slice is generated into a folder by the slice command, for example:
 
     lekvane slice --pitch 2.72 --drive 4 --style cmos --function inv --out DIR
 
-The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. The functions are inv (Y = !A), buf and clkbuf (Y = A). A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style is known but has no generator yet.
+The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. The functions are inv (Y = !A), buf and clkbuf (Y = A). A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style (pseudo-NMOS) draws inverters only: the CMOS unit's pull-down under one pfet_01v8 load finger of W 0.42 um and L 0.40 um for each unit of drive, with the load gates tied to VSS. Its load fingers sit in the p-row over the pull-down, so a pseudo-NMOS stage must fit between the left tap column and the 15 um tap reach (drive 16 at most).
 
 `lekvane layout CELL` draws the GDS of one library cell only, as the planted fault of the sign-off needs.
 
@@ -69,9 +69,11 @@ The corners are those of the specification, listed below. Each has one Liberty f
 | tt_025C_0v40 | tt | 0.40 | 25 |
 | ss_025C_0v40 | ss | 0.40 | 25 |
 
-Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. Pin capacitance is the charge over the swing at the middle point, leakage is read in the supply lead at both input states, and internal energy is the supply energy of each output edge less leakage and, on a rise, the load's C V^2. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
+Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. Pin capacitance is the charge over the swing at the middle point, leakage is read in the supply lead at both input states (for a pseudo-NMOS cell with its input high, this is its static current), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
 
-Before any cell is characterised, a DC sweep of a 31-stage chain of its schematic at the tt, sf and fs sections finds its supply floor at each corner's temperature. A supply below the floor at any of the three is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
+The output level of each input state is read at the same operating points as the leakage. A level further than 10% of the supply from its rail fails the cell at that corner. Every edge must start within 2% of the supply of its old level and end within 2% of its new one, which lets the low level of a pseudo-NMOS cell lie above VSS. Each transient leaves every stage twelve times its C V / I to settle, where I is the current of the weaker unit device, and on a pseudo-NMOS output rise the weaker of that and its load, and it is stepped at no more than 1/2000 of its own length. The source drives the input through 1 ohm. A probe deck at each corner measures both unit devices and one load finger with gate and drain at 0 V.
+
+Before any cell is characterised, a DC sweep of a 31-stage chain of its schematic at the tt, sf and fs sections finds its supply floor at each corner's temperature and at -40, 27 and 125 C, the temperatures of the load study. A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. The pseudo-NMOS cells are left out of tt_025C_0v40 and ss_025C_0v40 so, because their sf (n-fast) floor at 25 C is 0.425 V (`make library`, their datasheets), as the load study found at 27 C (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
 
 The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1v80 tables at the middle grid point, and each datasheet (doc/datasheets/CELL.rst) gives the figures of every corner and the floors.
 
@@ -81,7 +83,7 @@ The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1
 
 The unit sizing study (`python -m lekvane.study.unit`, doc/reports/unit_sizing.rst) sets the CMOS unit. The device study (`make devices`, doc/reports/devices.rst) gives the off current, subthreshold slope, DIBL and on current of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the tt, ss, ff, sf and fs sections and at -40, 27 and 125 C, the balance of the unit at each of those points, and the measured direction of each skewed section. It runs in `make check` after the sign-off, writes its figures to build/study/devices.csv for later studies, and fails when a sweep crashes, a figure cannot be read, the off current moves by 1% or more at ten times lower gmin, or its report differs from the committed one.
 
-The pseudo-NMOS load study (`make pseudo-load`, doc/reports/pseudo_load.rst, outside CI) sizes the grounded-gate pfet_01v8 load of the pseudo-NMOS slices before their layout is drawn. It picks L = 0.40 um at W = 0.42 um, whose worst floor over sf and fs at -40, 27 and 125 C is 0.480 V (fs, 125 C), and it lists the 0.40 V corners as a miss, because the sf floor at 27 C is 0.430 V.
+The pseudo-NMOS load study (`make pseudo-load`, doc/reports/pseudo_load.rst, outside CI) sizes the grounded-gate pfet_01v8 load of the pseudo-NMOS slices, which the generator takes from lekvane/tech/devices.py. It picks L = 0.40 um at W = 0.42 um, whose worst floor over sf and fs at -40, 27 and 125 C is 0.480 V (fs, 125 C), and it lists the 0.40 V corners as a miss, because the sf floor at 27 C is 0.430 V.
 
 The measured directions name the skewed sections everywhere in the project: sf is n-fast and fs is p-fast at all three temperatures. The unit as built is skewed most by sf at -40 and 27 C and by fs at 125 C (doc/reports/devices.rst, section 6).
 
@@ -115,11 +117,15 @@ The cells shipped now are listed below. The rest of the library is listed in sig
 | lekvane__inv_4 | Y = !A | 4.60 x 2.72 | 12.51 | sky130_fd_sc_hd__inv_4, 2.30 x 2.72 | 6.26 |
 | lekvane__buf_2 | Y = A | 4.14 x 2.72 | 11.26 | sky130_fd_sc_hd__buf_2, 1.84 x 2.72 | 5.00 |
 | lekvane__clkbuf_8 | Y = A | 10.58 x 2.72 | 28.78 | sky130_fd_sc_hd__clkbuf_8, 5.06 x 2.72 | 13.76 |
+| lekvane__pninv_1 | Y = !A | 2.30 x 2.72 | 6.26 | sky130_fd_sc_hd__inv_1, 1.38 x 2.72 | 3.75 |
+| lekvane__pninv_2 | Y = !A | 3.22 x 2.72 | 8.76 | sky130_fd_sc_hd__inv_2, 1.38 x 2.72 | 3.75 |
 
 The areas of the slices are the lvs figures of `signoff run signoff/lekvane.toml`, and those of the kit cells come from the SIZE lines of the kit's LEF. A slice carries its own tap column, which takes 1.25 um2 of each area, while kit cells need a separate sky130_fd_sc_hd__tapvpwrvgnd_1 (0.46 x 2.72 um) within every 15 um of a row. The slices also pay for the two 0.515 um low-Vt pull-down fingers of each unit, which balance a 0.42 um pull-up in subthreshold (doc/reports/unit_sizing.rst).
 
-Timing, energy, leakage and supply floors of each shipped cell are given in its datasheet. All four cells have chain floors of 0.110 V at tt, 0.240 V at sf (n-fast) and 0.330 V at fs (p-fast), at 25 C (`make library`), so the deep-subthreshold corner at 0.25 V is refused and stays on signoff/pending. lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states.
+Timing, energy, leakage and supply floors of each shipped cell are given in its datasheet. The four CMOS cells have chain floors of 0.110 V at tt, 0.240 V at sf (n-fast) and 0.330 V at fs (p-fast), at 25 C (`make library`), so the deep-subthreshold corner at 0.25 V is refused and stays on signoff/pending.
 
-The sign-off plants one fault on every run: tests/faults/buf2_cut_mid.patch cuts the inner node mid of lekvane__buf_2 in the generator, and `signoff` must then fail lvs on that cell.
+The pseudo-NMOS cells lekvane__pninv_1 and lekvane__pninv_2 hold both output levels within 10% of their rails down to 0.250 V at tt, 0.425 V at sf and 0.300 V at fs, at 25 C (`make library`, their datasheets). They are therefore characterised at tt_025C_1v80 and ss_n40C_1v60 only, and their 0.40 V corners stand in signoff/pending with that floor. With the input high they draw a static current of 28.3 uA per unit of drive at tt_025C_1v80, which their Liberty leakage holds, and their low level is then 23 mV. Their rise is set by the always-on load (314 ps against 54 ps for the fall of lekvane__pninv_2 at 8 fF per unit of drive, tt_025C_1v80), and their `levels` entry in signoff/lekvane.toml states the 10% to 90% swing to `signoff`. lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states.
+
+The sign-off plants two faults on every run, each a patch of the generator after which `signoff` must fail lvs: tests/faults/buf2_cut_mid.patch cuts the inner node mid of lekvane__buf_2, and tests/faults/pninv1_float_load.patch cuts the load gates of lekvane__pninv_1 from VSS.
 
 Two generated slices that the library does not ship are signed off as blocks on every build, so that the generator is checked away from the default pitch and drive: lekvane__inv_3_t9 (9 tracks, drive 3) and lekvane__inv_20_t16 (16 tracks, drive 20, with an inner tap column).
