@@ -16,6 +16,12 @@ from lekvane.characterise.run import CharacteriseError, workers
 from lekvane.spice import SpiceError
 from lekvane.layout.slice import LayoutError, draw
 from lekvane.tech.frame import MET1_PITCH, MIN_TRACKS, DEFAULT_TRACKS
+from lekvane.views.datasheet import DatasheetError
+from lekvane.views.lef import LefError
+from lekvane.views.liberty import LibertyError
+from lekvane.views.verilog import VerilogError
+
+ViewError = (DatasheetError, LefError, LibertyError, VerilogError)
 
 KNOWN_STYLES = ("cmos", "pseudo")
 
@@ -231,7 +237,8 @@ def main(argv: list[str] | None = None) -> int:
     except ArgumentError as error:
         print(f"lekvane: {error}", file=sys.stderr)
         return 2
-    except (ModelsError, CharacteriseError, FloorError, MeasureError, SpiceError) as error:
+    except (ModelsError, CharacteriseError, FloorError, MeasureError, SpiceError,
+            *ViewError) as error:
         print(f"lekvane: {error}", file=sys.stderr)
         return 1
     return 0

@@ -111,3 +111,18 @@ def test_layout_refuses_unknown_cell(tmp_path, capsys):
     assert main(["layout", "lekvane__nand_2", "--out", str(tmp_path)]) == 2
     assert "no library cell lekvane__nand_2" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("error", ["DatasheetError", "LibertyError", "VerilogError", "LefError"])
+def test_view_error_ends_the_build_with_a_message(monkeypatch, capsys, error):
+    from lekvane import build
+
+    kind = next(kind for kind in build.ViewError if kind.__name__ == error)
+
+    def fails(*args, **kwargs):
+        raise kind("FO4 point lies outside the tables")
+
+    monkeypatch.setattr(build, "build_library", lambda out: None)
+    monkeypatch.setattr(build, "build_models", fails)
+    assert main(["library"]) == 1
+    assert "lekvane: FO4 point lies outside the tables" in capsys.readouterr().err
