@@ -149,9 +149,10 @@ VDD would sit in psdm and be read as a p-tap in the n-well).
 6. Side edges
 =============
 
-Every shape other than the rails, li1 straps, wells and implants keeps at least
-half its spacing rule from the left and right edges, so any slice can abut any
-other slice or a kit cell. The clearances are given below.
+Every shape other than the rails, li1 straps, wells, implants and the npc band
+of a pseudo-NMOS load keeps at least half its spacing rule from the left and
+right edges, so any slice can abut any other slice or a kit cell. The
+clearances are given below.
 
 =========  =========  =========
 Layer      Clearance  Rule
@@ -177,6 +178,24 @@ and every p-diffusion island ends on drains. The gates of a stage are joined by
 a poly bar between the rows, and the input poly contact is placed in the first
 column with 0.10 um of npc around it. The drains are joined by an li1 bar on
 the signal track.
+
+A pseudo-NMOS stage has the same pull-down, so its column pitch is set by the
+pull-down gate alone (0.43 um). Its load fingers (pfet_01v8, W 0.42 um, L 0.40
+um, one a unit of drive) lie at the top of the p-row over the pull-down, with
+their output columns and VDD columns alternating leftwards from the last
+pull-down column, which is an output column. The output columns drop to the
+output bar in li1. Placing the load diffusion at the top of the row keeps the
+load gates 0.21 um (poly.2) or more above the input's poly bar.
+
+The load gates are joined by a poly bar 0.075 um (poly.4) above their
+diffusion. A poly strip at the right end carries them down to a poly contact on
+the signal track, 0.34 um right of the last column so that its li1 clears the
+output bar by 0.17 um (li.3), and li1 ties that contact down to the VSS rail.
+The npc around this contact runs to the right edge of the slice. The kit's
+cells run their npc band to both side edges, and an npc that stopped short of
+the edge would lie closer than 0.27 um (npc.2) to theirs. A pseudo-NMOS stage
+is drawn between the left tap column and the 15 um tap reach, which allows
+drive 16 at most.
 
 8. Pins and signal track
 ========================
@@ -223,7 +242,8 @@ lvtn.2            0.38   lvtn inset of 0.19 from every edge
 licon.3           0.17   contact width in the contacted pitch
 licon.11          0.055  contact to gate in the contacted pitch
 npc.poly_contact  0.10   npc around the input poly contact
-poly.2            0.21   poly clearance at the side edges
+poly.2            0.21   poly clearance at the side edges, load gates to the input bar
+poly.4            0.075  load gate bar and strip to the load diffusion
 li.3              0.17   li1 clearance at the side edges
 m1.2              0.14   met1 clearance at the side edges
 m1.5              0.06   met1 pad around the pin mcon
