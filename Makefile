@@ -7,7 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIG  := signoff/lekvane.toml
 
-.PHONY: library views test signoff devices pseudo-load check clean
+.PHONY: library views block test signoff devices pseudo-load check clean
 
 # Runs a recipe line and prints how long it took
 define timed
@@ -42,13 +42,28 @@ views: library
 	cp build/datasheets/*.rst doc/datasheets/
 
 # ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+# Select-line driver bank through the OpenROAD flow scripts, on every core
+BLOCK_WORK := build/block
+
+block: library
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	$(call timed,$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+		NUM_CORES=$$(nproc) > $(BLOCK_WORK)/flow.log 2>&1 \
+		|| { tail -n 40 $(BLOCK_WORK)/flow.log; false; },block)
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
 test: $(VENV)/ready
 	$(call timed,$(PY) -m pytest -q,test)
 
-signoff: library
+signoff: library block
 	$(call timed,signoff run $(CONFIG),signoff)
 
 # Device study, held equal to the committed report

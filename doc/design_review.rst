@@ -44,8 +44,14 @@ it. Where the covering test or run is not built yet, the row says so.
        also lets repair swap one slice for another.
      - dont_touch on every slice instance before global placement, and a
        cell_footprint of its own for every slice.
-     - Not built yet. The ``signoff`` routed check, which needs every row cell
-       in the routed block, will cover it.
+     - Built. block/dont_touch.tcl runs before floorplan, where the flow
+       first removes buffers, joins the slices' VDD and VSS pins to the grid
+       (global connections skip dont_touch instances) and sets dont_touch on
+       all six slice instances, and the Liberty writer gives every slice a
+       cell_footprint of its own. ``make block`` builds the select-line
+       driver bank on sky130hd, and the ``signoff`` routed check finds every
+       row cell as now drawn in it and passes its DRC (Magic and KLayout)
+       and LVS (142 devices).
    * - 3
      - blocker
      - A Monte Carlo study of 200 samples is 200 ngspice starts of about 8 s

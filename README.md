@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 | Command | Effect |
 |---|---|
 | `make library` | creates the Python environment in .venv, draws every cell into build/, extracts it with `signoff extract` and characterises it at every corner |
-| `make check` | runs the library build, the tests, `signoff run signoff/lekvane.toml` and the device study |
+| `make check` | runs the library build, the tests, the routed block, `signoff run signoff/lekvane.toml` and the device study |
 
 The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` copies the rebuilt views over the committed ones (section 4).
 
@@ -104,6 +104,7 @@ The repository is laid out as follows.
 | lib | committed Liberty, one file a corner |
 | verilog | committed Verilog models |
 | signoff | sign-off configuration and the pending list |
+| block | the routed driver bank for the OpenROAD flow scripts |
 | tests | pytest |
 | doc | slice frame, design review, datasheets and reports |
 
@@ -127,5 +128,7 @@ Timing, energy, leakage and supply floors of each shipped cell are given in its 
 The pseudo-NMOS cells lekvane__pninv_1 and lekvane__pninv_2 hold both output levels within 10% of their rails down to 0.250 V at tt, 0.425 V at sf and 0.300 V at fs, at 25 C (`make library`, their datasheets). They are therefore characterised at tt_025C_1v80 and ss_n40C_1v60 only, and their 0.40 V corners stand in signoff/pending with that floor. With the input high they draw a static current of 28.3 uA per unit of drive at tt_025C_1v80, which their Liberty leakage holds, and their low level is then 23 mV. Their rise is set by the always-on load (314 ps against 54 ps for the fall of lekvane__pninv_2 at 8 fF per unit of drive, tt_025C_1v80), and their `levels` entry in signoff/lekvane.toml states the 10% to 90% swing to `signoff`. lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states.
 
 The sign-off plants two faults on every run, each a patch of the generator after which `signoff` must fail lvs: tests/faults/buf2_cut_mid.patch cuts the inner node mid of lekvane__buf_2, and tests/faults/pninv1_float_load.patch cuts the load gates of lekvane__pninv_1 from VSS.
+
+The routed block (block/, `make block`) is a select-line driver bank. A decoder of a 3-bit address and an enable, synthesised to sky130_fd_sc_hd cells, drives one instance of each of the six row cells, and every output is a port. The OpenROAD flow scripts place and route it on sky130hd with the slices' LEF, tt_025C_1v80 Liberty and GDS, on every core of the machine. block/dont_touch.tcl runs before floorplan, where the flow first removes buffers. It joins the slices' VDD and VSS pins to the grid, because the flow's global connections skip dont_touch instances, and then sets dont_touch on every slice. The block holds 12 cells before taps and fill and 329 after, and the flow took 75 s on 8 cores (`make block`). The routed check of `signoff` finds every row cell as now drawn in the block and passes its DRC and LVS.
 
 Two generated slices that the library does not ship are signed off as blocks on every build, so that the generator is checked away from the default pitch and drive: lekvane__inv_3_t9 (9 tracks, drive 3) and lekvane__inv_20_t16 (16 tracks, drive 20, with an inner tap column).
