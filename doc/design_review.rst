@@ -168,7 +168,12 @@ it. Where the covering test or run is not built yet, the row says so.
        ``signoff`` cannot run on it, and a check that cannot run fails.
      - The column also gets a structural Verilog model and a CLASS BLOCK LEF,
        both committed and held equal to the rebuilt ones by ``[[rebuilt]]``.
-     - Not built yet. ``signoff`` on lekvane__column_mixed will cover it.
+     - Built. lekvane/layout/column.py writes the GDS, CDL, structural
+       Verilog and CLASS BLOCK LEF of lekvane__column_mixed, the three text
+       views are committed and ``[[rebuilt]]`` holds them equal to the
+       rebuilt ones, and ``signoff run`` passes drc, lvs, lef and logic on
+       the column (tests/test_column.py checks the stacking, straps and
+       port lists).
    * - 10
      - major
      - A drive-1 unit balanced with a minimum pfet needs 1.338 um of lvt

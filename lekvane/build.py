@@ -14,6 +14,7 @@ from lekvane.characterise.floor import FloorError
 from lekvane.characterise.measure import MeasureError
 from lekvane.characterise.run import CharacteriseError, workers
 from lekvane.spice import SpiceError
+from lekvane.layout import column
 from lekvane.layout.slice import LayoutError, draw
 from lekvane.tech.frame import MET1_PITCH, MIN_TRACKS, DEFAULT_TRACKS
 from lekvane.views.datasheet import DatasheetError
@@ -21,7 +22,7 @@ from lekvane.views.lef import LefError
 from lekvane.views.liberty import LibertyError
 from lekvane.views.verilog import VerilogError
 
-ViewError = (DatasheetError, LefError, LibertyError, VerilogError)
+ViewError = (column.ColumnError, DatasheetError, LefError, LibertyError, VerilogError)
 
 KNOWN_STYLES = ("cmos", "pseudo")
 
@@ -88,9 +89,15 @@ def build_cell(cell: Cell, out: Path) -> dict[str, Path]:
 
 def build_library(out: Path) -> None:
     cells = library() + pitch_checks()
+    count = len(cells) + 1
     for number, cell in enumerate(cells, start=1):
         build_cell(cell, out)
-        print(f"[{number}/{len(cells)}] {cell.name}", flush=True)
+        print(f"[{number}/{count}] {cell.name}", flush=True)
+
+    # Driver column of the shipped slices, a generated block with no Liberty
+    mixed = column.mixed()
+    column.write(mixed, out)
+    print(f"[{count}/{count}] {mixed.name}", flush=True)
 
 
 # ----------------------------------------------------------------------------

@@ -52,7 +52,9 @@ def _rects(region: kdb.Region, dbu: float) -> list[str]:
     return lines
 
 
-def abstract(gds: Path, name: str, row: bool = True, site: str = "unithd") -> str:
+def abstract(gds: Path, name: str, row: bool = True, site: str = "unithd",
+             signals: dict[str, str] | None = None) -> str:
+    signals = SIGNAL_DIRECTION if signals is None else signals
     layout = kdb.Layout()
     layout.read(str(gds))
     if not layout.has_cell(name):
@@ -77,12 +79,12 @@ def abstract(gds: Path, name: str, row: bool = True, site: str = "unithd") -> st
             if len(nets) > 1:
                 raise LefError(f"{lef_layer} shape {polygon.bbox()} carries labels {sorted(nets)}")
             net = nets.pop() if nets else None
-            if net in SIGNAL_DIRECTION or (net in SUPPLY_USE and lef_layer == "met1"):
+            if net in signals or (net in SUPPLY_USE and lef_layer == "met1"):
                 pins.setdefault(net, []).append((lef_layer, kdb.Region(polygon)))
             else:
                 obstructions.append((lef_layer, kdb.Region(polygon)))
 
-    for port in (*SIGNAL_DIRECTION, *SUPPLY_USE):
+    for port in (*signals, *SUPPLY_USE):
         if port not in pins:
             raise LefError(f"{name} has no labelled shape for {port}")
 
@@ -102,10 +104,10 @@ def abstract(gds: Path, name: str, row: bool = True, site: str = "unithd") -> st
     if row:
         lines.append(f"  SITE {site} ;")
 
-    for port in (*SIGNAL_DIRECTION, *SUPPLY_USE):
+    for port in (*signals, *SUPPLY_USE):
         lines.append(f"  PIN {port}")
-        if port in SIGNAL_DIRECTION:
-            lines += [f"    DIRECTION {SIGNAL_DIRECTION[port]} ;", "    USE SIGNAL ;"]
+        if port in signals:
+            lines += [f"    DIRECTION {signals[port]} ;", "    USE SIGNAL ;"]
         else:
             lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLY_USE[port]} ;"]
             if row:
@@ -134,8 +136,9 @@ def abstract(gds: Path, name: str, row: bool = True, site: str = "unithd") -> st
     return "\n".join(lines) + "\n"
 
 
-def write(gds: Path, name: str, folder: Path, row: bool = True) -> Path:
+def write(gds: Path, name: str, folder: Path, row: bool = True,
+          signals: dict[str, str] | None = None) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.lef"
-    path.write_text(abstract(gds, name, row))
+    path.write_text(abstract(gds, name, row, signals=signals))
     return path

@@ -54,7 +54,7 @@ The command is installed in .venv/bin by `make library`. The arguments are check
 
 `lekvane layout CELL` draws the GDS of one library cell only, as the planted fault of the sign-off needs.
 
-The slice command writes layout, CDL and LEF only. Liberty and Verilog are made by the library build for the shipped cells and the generated blocks of section 7, and datasheets for the shipped cells.
+The slice command writes layout, CDL and LEF only. Liberty and Verilog are made by the library build for the shipped cells and the generated slices of section 7, and datasheets for the shipped cells. The driver column of section 7 gets a structural Verilog model and no Liberty.
 
 ## 4. Characterisation
 
@@ -132,3 +132,5 @@ The sign-off plants two faults on every run, each a patch of the generator after
 The routed block (block/, `make block`) is a select-line driver bank. A decoder of a 3-bit address and an enable, synthesised to sky130_fd_sc_hd cells, drives one instance of each of the six row cells, and every output is a port. The OpenROAD flow scripts place and route it on sky130hd with the slices' LEF, tt_025C_1v80 Liberty and GDS, on every core of the machine. block/dont_touch.tcl runs before floorplan, where the flow first removes buffers. It joins the slices' VDD and VSS pins to the grid, because the flow's global connections skip dont_touch instances, and then sets dont_touch on every slice. The block holds 12 cells before taps and fill and 329 after, and the flow took 75 s on 8 cores (`make block`). The routed check of `signoff` finds every row cell as now drawn in the block and passes its DRC and LVS.
 
 Two generated slices that the library does not ship are signed off as blocks on every build, so that the generator is checked away from the default pitch and drive: lekvane__inv_3_t9 (9 tracks, drive 3) and lekvane__inv_20_t16 (16 tracks, drive 20, with an inner tap column).
+
+The driver column lekvane__column_mixed stacks one slice of each of the six shipped cells, in the order of the cell table from the bottom, with every second slice flipped so that neighbours share their rails and wells. It is 10.58 um wide and 16.32 um tall. Each slice's input is strapped in met1 on its signal track to the left edge (A0 to A5) and its output to the right edge (Y0 to Y5), and every rail runs across the column. The library build writes its GDS, CDL, structural Verilog and CLASS BLOCK LEF (lekvane/layout/column.py), and `signoff` judges it as a block with no Liberty. Its VDD and VSS rails are separate stripes that the level above must join, as the rails of a row of cells are.
