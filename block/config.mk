@@ -4,7 +4,7 @@
 
 BLOCK_HOME := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 PROJECT    := $(abspath $(BLOCK_HOME)/..)
-SLICES     := inv_1 inv_4 buf_2 clkbuf_8 pninv_1 pninv_2
+SLICES     := inv_1 inv_4 buf_2 clkbuf_8 pninv_1 pninv_2 inv_2 inv_8 buf_4 clkbuf_16
 
 export DESIGN_NAME     = lekvane_select_bank
 export DESIGN_NICKNAME = select_bank

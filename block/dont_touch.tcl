@@ -5,8 +5,8 @@
 # Floorplan and timing-driven placement run remove_buffers and resizing,
 # which would delete the Y = A slices or swap one slice for another.
 set slices [get_cells -hierarchical u_*]
-if {[llength $slices] != 6} {
-    error "expected 6 slice instances, found [llength $slices]"
+if {[llength $slices] != 10} {
+    error "expected 10 slice instances, found [llength $slices]"
 }
 
 # Global connections skip dont_touch instances, so the slices' supply pins

@@ -224,12 +224,18 @@ signoff/pending.
        diffusion within 15 um of a tap (tap_distance_um of 15 in the limits
        of ``signoff``), and a drive-64 slice spans about 28 um of fingers.
      - The generator inserts a tap column wherever diffusion would otherwise
-       lie more than 15 um from a tap, and joins the stage's gates and
-       outputs across it.
+       lie more than 15 um from a tap. Each run of a split stage has its own
+       input contact and output bar, the inputs are strapped in met1 on the
+       signal track and the outputs in met1 two tracks up, so no run is fed
+       through the poly bar alone.
      - Fixed. tests/test_layout.py (drives 16, 17 and 40 and a drive-20
-       buffer keep every diffusion within 15 um of a tap).
-       lekvane__inv_20_t16, which needs an inner tap column, passes drc,
-       lvs, pex and lef in ``signoff run``.
+       buffer keep every diffusion within 15 um of a tap;
+       test_split_stage_strapped_in_metal takes drive 16, one run, and drive
+       17, just past the reach, whose two runs are strapped;
+       test_clock_buffer_16_runs_all_strapped). lekvane__inv_20_t16 and
+       lekvane__clkbuf_16, which need an inner tap column, pass drc, lvs,
+       pex and lef in ``signoff run``. The input resistance or finger delay
+       figure of lekvane__clkbuf_16 is not given yet (signoff/pending).
    * - 4
      - A chain can pass the yield bar while slices inside it miss their
        levels.

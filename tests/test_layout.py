@@ -77,7 +77,7 @@ def test_unit_fits_finger_limits(cell):
 # Drawn slices
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell, sites", list(zip(CELLS, [4, 10, 9, 23, 5, 7], strict=True)),
+@pytest.mark.parametrize("cell, sites", list(zip(CELLS, [4, 10, 9, 23, 5, 7, 6, 18, 13, 44], strict=True)),
                          ids=IDS)
 def test_width_in_sites(cell, sites):
     regions, _, width, f = drawn(cell)
@@ -153,7 +153,11 @@ def test_pins(cell):
     signal_y = nm(f.signal_y)
     mcons = {polygon.bbox().center().x for polygon in regions["mcon.drawing"].each()
              if polygon.bbox().center().y == signal_y}
-    assert mcons == {columns[0], columns[-1]}
+    # Split stages add the mcons of their input strap
+    if tap_distances(cell)[0] == 1:
+        assert mcons == {columns[0], columns[-1]}
+    else:
+        assert {columns[0], columns[-1]} < mcons
 
     labels = {label: (x, y) for layer, label, x, y in texts if layer == "met1.label"}
     assert labels["A"] == (columns[0], signal_y)
@@ -225,6 +229,56 @@ def test_tap_reach(drive, columns):
     count, farthest = tap_distances(make_cell("inv", drive))
     assert count == columns
     assert farthest <= TAP_REACH
+
+
+def signal_contacts(regions, f) -> list[kdb.Box]:
+    """Poly contacts on the signal track, left to right."""
+    signal_y = nm(f.signal_y)
+    contacts = regions["licon1.drawing"] - regions["diff.drawing"] - regions["tap.drawing"]
+    return sorted((polygon.bbox() for polygon in contacts.each()
+                   if polygon.bbox().center().y == signal_y), key=lambda box: box.left)
+
+
+def joined(region: kdb.Region, points: list[kdb.Point]) -> bool:
+    return any(all(polygon.inside(point) for point in points) for polygon in region.each())
+
+
+# Drive 16 fits one run within tap reach, drive 17 is split by an inner tap
+@pytest.mark.parametrize("drive, runs", [(16, 1), (17, 2)])
+def test_split_stage_strapped_in_metal(drive, runs):
+    regions, _, _, f = drawn(make_cell("inv", drive))
+    contacts = signal_contacts(regions, f)
+    assert len(contacts) == runs
+
+    # Every run's input contact carries an mcon, all on one met1 shape
+    centres = [box.center() for box in contacts]
+    mcons = regions["mcon.drawing"]
+    assert all(any(m.inside(point) for m in mcons.each()) for point in centres)
+    assert joined(regions["met1.drawing"], centres)
+
+    # Output bars stop at the tap column and meet in met1 over the drains
+    signal_y = nm(f.signal_y)
+    bars = [polygon for polygon in regions["li1.drawing"].each()
+            if polygon.inside(kdb.Point(centres[0].x + 2 * nm(0.43), signal_y))
+            or (runs > 1 and polygon.inside(kdb.Point(centres[1].x + 2 * nm(0.43), signal_y)))]
+    assert len({id(bar) for bar in bars}) == len(bars)
+    strap_y = signal_y + 2 * nm(0.34)
+    straps = [box for box in (polygon.bbox() for polygon in regions["met1.drawing"].each())
+              if box.bottom < strap_y < box.top and box.top < nm(f.pitch) - nm(0.24)]
+    assert len(straps) == runs - 1
+
+
+def test_clock_buffer_16_runs_all_strapped():
+    cell = make_cell("clkbuf", 16)
+    regions, _, _, f = drawn(cell)
+    count, farthest = tap_distances(cell)
+    assert count == 2 and farthest <= TAP_REACH
+
+    # Stage 0, then the two runs of stage 1 across the inner tap column
+    contacts = signal_contacts(regions, f)
+    assert len(contacts) == 3
+    assert joined(regions["met1.drawing"], [box.center() for box in contacts[1:]])
+    assert not joined(regions["met1.drawing"], [box.center() for box in contacts[:2]])
 
 
 def test_tap_column_between_stages():

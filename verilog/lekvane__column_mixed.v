@@ -17,12 +17,20 @@ module lekvane__column_mixed (
     A3,
     A4,
     A5,
+    A6,
+    A7,
+    A8,
+    A9,
     Y0,
     Y1,
     Y2,
     Y3,
     Y4,
-    Y5
+    Y5,
+    Y6,
+    Y7,
+    Y8,
+    Y9
 );
 `ifdef USE_POWER_PINS
     inout  wire VDD;
@@ -34,12 +42,20 @@ module lekvane__column_mixed (
     input  wire A3;
     input  wire A4;
     input  wire A5;
+    input  wire A6;
+    input  wire A7;
+    input  wire A8;
+    input  wire A9;
     output wire Y0;
     output wire Y1;
     output wire Y2;
     output wire Y3;
     output wire Y4;
     output wire Y5;
+    output wire Y6;
+    output wire Y7;
+    output wire Y8;
+    output wire Y9;
 
     lekvane__inv_1 slice0 (
 `ifdef USE_POWER_PINS
@@ -93,6 +109,42 @@ module lekvane__column_mixed (
 `endif
         .A   (A5),
         .Y   (Y5)
+    );
+
+    lekvane__inv_2 slice6 (
+`ifdef USE_POWER_PINS
+        .VDD (VDD),
+        .VSS (VSS),
+`endif
+        .A   (A6),
+        .Y   (Y6)
+    );
+
+    lekvane__inv_8 slice7 (
+`ifdef USE_POWER_PINS
+        .VDD (VDD),
+        .VSS (VSS),
+`endif
+        .A   (A7),
+        .Y   (Y7)
+    );
+
+    lekvane__buf_4 slice8 (
+`ifdef USE_POWER_PINS
+        .VDD (VDD),
+        .VSS (VSS),
+`endif
+        .A   (A8),
+        .Y   (Y8)
+    );
+
+    lekvane__clkbuf_16 slice9 (
+`ifdef USE_POWER_PINS
+        .VDD (VDD),
+        .VSS (VSS),
+`endif
+        .A   (A9),
+        .Y   (Y9)
     );
 endmodule
 

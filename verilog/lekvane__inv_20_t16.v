@@ -26,7 +26,7 @@ module lekvane__inv_20_t16 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.1600 pF, tt_025C_1v80
-        (A => Y) = (0.2199, 0.04895);
+        (A => Y) = (0.2210, 0.04932);
     endspecify
 endmodule
 `endcelldefine

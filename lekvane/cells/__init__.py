@@ -179,6 +179,10 @@ def library() -> list[Cell]:
         make_cell("clkbuf", 8),
         make_cell("inv", 1, "pseudo"),
         make_cell("inv", 2, "pseudo"),
+        make_cell("inv", 2),
+        make_cell("inv", 8),
+        make_cell("buf", 4),
+        make_cell("clkbuf", 16),
     ]
 
 

@@ -44,7 +44,7 @@ class Column:
 
 
 def mixed() -> Column:
-    return Column("lekvane__column_mixed", tuple(library()[:6]))
+    return Column("lekvane__column_mixed", tuple(library()))
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from lekvane.cells import Cell, Stage
-from lekvane.tech.frame import Frame, frame as make_frame, width_for, SITE_WIDTH, GRID, TAP_REACH
+from lekvane.tech.frame import (Frame, frame as make_frame, width_for, GRID, MET1_PITCH,
+                                 SITE_WIDTH, TAP_REACH)
 from lekvane.tech.layers import LAYERS
 from lekvane.tech.rules import RULES
 
@@ -41,6 +42,7 @@ LI_ENCLOSE_END = nm(RULES["li.5"])
 LI_SPACE = nm(RULES["li.3"])
 MCON = nm(RULES["ct.1_a"])
 MET1_ENCLOSE_END = nm(RULES["m1.5"])
+MET1_SPACE = nm(RULES["m1.2"])
 GATE_EXTENSION = nm(RULES["poly.8"])
 POLY_WIDTH = nm(RULES["poly.1a"])
 POLY_SPACE = nm(RULES["poly.2"])
@@ -243,7 +245,6 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
             plan = plan_stage(stage, first_x, units, has_input)
             plans.append(plan)
             remaining -= units
-            has_input = False
             first_x = plan.last_x + STAGE_GAP
 
     loads = {plan.stage.index: plan_load(plan) for plan in plans if plan.stage.style == "pseudo"}
@@ -262,13 +263,9 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
             raise LayoutError(f"pull-down finger {n_width} nm exceeds the n-row")
         if p_width > nm(frame.p_finger_max):
             raise LayoutError(f"pull-up finger {p_width} nm exceeds the p-row")
+        draw_stage(shapes, frame, plan, n_bottom, n_bottom + n_width, p_bottom, p_bottom + p_width)
         if plan.stage.index in loads:
-            if p_width > nm(frame.p_finger_max):
-                raise LayoutError(f"load finger {p_width} nm exceeds the p-row")
-            draw_stage(shapes, frame, plan, n_bottom, n_bottom + n_width, p_bottom, p_bottom + p_width)
             draw_load(shapes, frame, loads[plan.stage.index], width)
-        else:
-            draw_stage(shapes, frame, plan, n_bottom, n_bottom + n_width, p_bottom, p_bottom + p_width)
 
     # Gates of one stage joined across tap columns
     for left, right in zip(plans, plans[1:]):
@@ -294,8 +291,17 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
             shapes.text("li1.label", stage.output, runs[0].columns[1], signal_y)
         else:
             output_right = runs[-1].last_x + half_contact
-        shapes.box("li1.drawing", output_left, signal_y - half_contact,
-                   output_right, signal_y + half_contact)
+
+        # A stage split by tap columns has an output bar and an input contact
+        # in each run. Its inputs are strapped in met1 on the signal track and
+        # its outputs one track above the p-row drains, so no run hangs on the
+        # poly bar alone.
+        for k, run in enumerate(runs):
+            left = output_left if k == 0 else run.columns[1] - half_contact
+            right = output_right if k + 1 == len(runs) else run.last_x + half_contact
+            shapes.box("li1.drawing", left, signal_y - half_contact, right, signal_y + half_contact)
+        if len(runs) > 1:
+            strap_runs(shapes, frame, runs, index == 0)
 
     for tap_left in tap_lefts:
         draw_tap_column(shapes, frame, tap_left)
@@ -305,6 +311,43 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
 
     shapes.box("prBoundary.boundary", 0, 0, width, pitch)
     return shapes, width
+
+
+def p_drains(plan: StagePlan) -> list[int]:
+    """Columns of a CMOS run that take a pull-up drain."""
+    found = set()
+    for k in plan.p_gates:
+        for column in (k - 1, k):
+            if column % 4 != 2:
+                found.add(plan.columns[column])
+    return sorted(found)
+
+
+def strap_runs(shapes: Shapes, frame: Frame, runs: list[StagePlan], is_input_pin: bool) -> None:
+    half_contact = CONTACT // 2
+    signal_y = nm(frame.signal_y)
+    pad = MCON // 2 + MET1_ENCLOSE_END
+
+    # Inputs on the signal track, part of the A pin in the first stage
+    layers = ("met1.drawing", "met1.pin") if is_input_pin else ("met1.drawing",)
+    for run in runs:
+        shapes.square("mcon.drawing", run.input_x, signal_y, MCON)
+    for layer in layers:
+        shapes.box(layer, runs[0].input_x - pad, signal_y - pad,
+                   runs[-1].input_x + pad, signal_y + pad)
+
+    # Outputs two tracks up, over the pull-up drains
+    strap_y = signal_y + 2 * nm(MET1_PITCH)
+    rail_bottom = nm(frame.pitch) - nm(frame.rail_width) // 2
+    if strap_y + pad + MET1_SPACE > rail_bottom:
+        raise LayoutError("no room for the output strap under the VDD rail")
+    for left, right in zip(runs, runs[1:]):
+        ends = (p_drains(left)[-1], p_drains(right)[0])
+        for x in ends:
+            shapes.box("li1.drawing", x - half_contact, signal_y, x + half_contact,
+                       strap_y + MCON // 2)
+            shapes.square("mcon.drawing", x, strap_y, MCON)
+        shapes.box("met1.drawing", ends[0] - pad, strap_y - pad, ends[1] + pad, strap_y + pad)
 
 
 def draw_stage(shapes: Shapes, frame: Frame, plan: StagePlan,

@@ -50,7 +50,7 @@ One slice is generated into a folder by the slice command, for example:
 
     lekvane slice --pitch 2.72 --drive 4 --style cmos --function inv --out DIR
 
-The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. The functions are inv (Y = !A), buf and clkbuf (Y = A). A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style (pseudo-NMOS) draws inverters only: the CMOS unit's pull-down under one pfet_01v8 load finger of W 0.42 um and L 0.40 um for each unit of drive, with the load gates tied to VSS. Its load fingers sit in the p-row over the pull-down, so a pseudo-NMOS stage must fit between the left tap column and the 15 um tap reach (drive 16 at most).
+The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. Each run of fingers between tap columns then has its own input contact, and the runs' inputs are strapped in met1 on the signal track and their outputs in met1 two tracks higher, so that no run is fed through the poly bar alone. The LEF pins of A and Y are the met1 pads, with the li1 of the cell as obstruction. The functions are inv (Y = !A), buf and clkbuf (Y = A). A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style (pseudo-NMOS) draws inverters only: the CMOS unit's pull-down under one pfet_01v8 load finger of W 0.42 um and L 0.40 um for each unit of drive, with the load gates tied to VSS. Its load fingers sit in the p-row over the pull-down, so a pseudo-NMOS stage must fit between the left tap column and the 15 um tap reach (drive 16 at most).
 
 `lekvane layout CELL` draws the GDS of one library cell only, as the planted fault of the sign-off needs.
 
@@ -120,17 +120,23 @@ The cells shipped now are listed below. The rest of the library is listed in sig
 | lekvane__clkbuf_8 | Y = A | 10.58 x 2.72 | 28.78 | sky130_fd_sc_hd__clkbuf_8, 5.06 x 2.72 | 13.76 |
 | lekvane__pninv_1 | Y = !A | 2.30 x 2.72 | 6.26 | sky130_fd_sc_hd__inv_1, 1.38 x 2.72 | 3.75 |
 | lekvane__pninv_2 | Y = !A | 3.22 x 2.72 | 8.76 | sky130_fd_sc_hd__inv_2, 1.38 x 2.72 | 3.75 |
+| lekvane__inv_2 | Y = !A | 2.76 x 2.72 | 7.51 | sky130_fd_sc_hd__inv_2, 1.38 x 2.72 | 3.75 |
+| lekvane__inv_8 | Y = !A | 8.28 x 2.72 | 22.52 | sky130_fd_sc_hd__inv_8, 4.14 x 2.72 | 11.26 |
+| lekvane__buf_4 | Y = A | 5.98 x 2.72 | 16.27 | sky130_fd_sc_hd__buf_4, 2.76 x 2.72 | 7.51 |
+| lekvane__clkbuf_16 | Y = A | 20.24 x 2.72 | 55.05 | sky130_fd_sc_hd__clkbuf_16, 9.20 x 2.72 | 25.02 |
 
 The areas of the slices are the lvs figures of `signoff run signoff/lekvane.toml`, and those of the kit cells come from the SIZE lines of the kit's LEF. A slice carries its own tap column, which takes 1.25 um2 of each area, while kit cells need a separate sky130_fd_sc_hd__tapvpwrvgnd_1 (0.46 x 2.72 um) within every 15 um of a row. The slices also pay for the two 0.515 um low-Vt pull-down fingers of each unit, which balance a 0.42 um pull-up in subthreshold (doc/reports/unit_sizing.rst).
 
-Timing, energy, leakage and supply floors of each shipped cell are given in its datasheet. The four CMOS cells have chain floors of 0.110 V at tt, 0.240 V at sf (n-fast) and 0.330 V at fs (p-fast), at 25 C (`make library`), so the deep-subthreshold corner at 0.25 V is refused and stays on signoff/pending.
+Timing, energy, leakage and supply floors of each shipped cell are given in its datasheet. The eight CMOS cells have chain floors of 0.110 V at tt, 0.240 V at sf (n-fast) and 0.330 V at fs (p-fast), at 25 C (`make library`), so the deep-subthreshold corner at 0.25 V is refused and stays on signoff/pending.
 
-The pseudo-NMOS cells lekvane__pninv_1 and lekvane__pninv_2 hold both output levels within 10% of their rails down to 0.250 V at tt, 0.425 V at sf and 0.300 V at fs, at 25 C (`make library`, their datasheets). They are therefore characterised at tt_025C_1v80 and ss_n40C_1v60 only, and their 0.40 V corners stand in signoff/pending with that floor. With the input high they draw a static current of 28.3 uA per unit of drive at tt_025C_1v80, which their Liberty leakage holds, and their low level is then 23 mV. Their rise is set by the always-on load (314 ps against 54 ps for the fall of lekvane__pninv_2 at 8 fF per unit of drive, tt_025C_1v80), and their `levels` entry in signoff/lekvane.toml states the 10% to 90% swing to `signoff`. lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states.
+lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states. lekvane__inv_2 and lekvane__inv_8 are single stages, lekvane__buf_4 is drive 1 into drive 4, and lekvane__clkbuf_16 is drive 4 into drive 16, whose rise and fall delays at 16 times its input capacitance differ by 2.5% at tt_025C_1v80 and 2.9% at tt_025C_0v40 (its datasheet, section 4). Its output stage spans an inner tap column.
+
+The pseudo-NMOS cells lekvane__pninv_1 and lekvane__pninv_2 hold both output levels within 10% of their rails down to 0.250 V at tt, 0.425 V at sf and 0.300 V at fs, at 25 C (`make library`, their datasheets). They are therefore characterised at tt_025C_1v80 and ss_n40C_1v60 only, and their 0.40 V corners stand in signoff/pending with that floor. With the input high they draw a static current of 28.3 uA per unit of drive at tt_025C_1v80, which their Liberty leakage holds, and their low level is then 23 mV. Their rise is set by the always-on load (314 ps against 54 ps for the fall of lekvane__pninv_2 at 8 fF per unit of drive, tt_025C_1v80), and their `levels` entry in signoff/lekvane.toml states the 10% to 90% swing to `signoff`.
 
 The sign-off plants two faults on every run, each a patch of the generator after which `signoff` must fail lvs: tests/faults/buf2_cut_mid.patch cuts the inner node mid of lekvane__buf_2, and tests/faults/pninv1_float_load.patch cuts the load gates of lekvane__pninv_1 from VSS.
 
-The routed block (block/, `make block`) is a select-line driver bank. A decoder of a 3-bit address and an enable, synthesised to sky130_fd_sc_hd cells, drives one instance of each of the six row cells, and every output is a port. The OpenROAD flow scripts place and route it on sky130hd with the slices' LEF, tt_025C_1v80 Liberty and GDS, on every core of the machine. block/dont_touch.tcl runs before floorplan, where the flow first removes buffers. It joins the slices' VDD and VSS pins to the grid, because the flow's global connections skip dont_touch instances, and then sets dont_touch on every slice. The block holds 12 cells before taps and fill and 329 after, and the flow took 75 s on 8 cores (`make block`). The routed check of `signoff` finds every row cell as now drawn in the block and passes its DRC and LVS.
+The routed block (block/, `make block`) is a select-line driver bank. A decoder of a 4-bit address and an enable, synthesised to sky130_fd_sc_hd cells, drives one instance of each of the ten row cells, and every output is a port. The OpenROAD flow scripts place and route it on sky130hd with the slices' LEF, tt_025C_1v80 Liberty and GDS, on every core of the machine. block/dont_touch.tcl runs before floorplan, where the flow first removes buffers. It joins the slices' VDD and VSS pins to the grid, because the flow's global connections skip dont_touch instances, and then sets dont_touch on every slice. The block holds 26 cells before taps and fill and 343 after, and the flow alone took 32 s pinned to 2 cores (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk NUM_CORES=2`). The routed check of `signoff` finds every row cell as now drawn in the block and passes its DRC and LVS.
 
 Two generated slices that the library does not ship are signed off as blocks on every build, so that the generator is checked away from the default pitch and drive: lekvane__inv_3_t9 (9 tracks, drive 3) and lekvane__inv_20_t16 (16 tracks, drive 20, with an inner tap column).
 
-The driver column lekvane__column_mixed stacks one slice of each of the six shipped cells, in the order of the cell table from the bottom, with every second slice flipped so that neighbours share their rails and wells. It is 10.58 um wide and 16.32 um tall. Each slice's input is strapped in met1 on its signal track to the left edge (A0 to A5) and its output to the right edge (Y0 to Y5), and every rail runs across the column. The library build writes its GDS, CDL, structural Verilog and CLASS BLOCK LEF (lekvane/layout/column.py), and `signoff` judges it as a block with no Liberty. Its VDD and VSS rails are separate stripes that the level above must join, as the rails of a row of cells are.
+The driver column lekvane__column_mixed stacks one slice of each of the ten shipped cells, in the order of the cell table from the bottom, with every second slice flipped so that neighbours share their rails and wells. It is 20.24 um wide and 27.20 um tall. Each slice's input is strapped in met1 on its signal track to the left edge (A0 to A9) and its output to the right edge (Y0 to Y9), and every rail runs across the column. The library build writes its GDS, CDL, structural Verilog and CLASS BLOCK LEF (lekvane/layout/column.py), and `signoff` judges it as a block with no Liberty. Its VDD and VSS rails are separate stripes that the level above must join, as the rails of a row of cells are.
