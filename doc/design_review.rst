@@ -234,8 +234,11 @@ signoff/pending.
        17, just past the reach, whose two runs are strapped;
        test_clock_buffer_16_runs_all_strapped). lekvane__inv_20_t16 and
        lekvane__clkbuf_16, which need an inner tap column, pass drc, lvs,
-       pex and lef in ``signoff run``. The input resistance or finger delay
-       figure of lekvane__clkbuf_16 is not given yet (signoff/pending).
+       pex and lef in ``signoff run``. The datasheet of lekvane__clkbuf_16
+       gives the extracted resistance from each stage's driving point to its
+       nearest and farthest gate (465 and 1035 ohm for the output stage,
+       ``make library``), and tests/test_gate.py repeats two of them with
+       ngspice on the same resistor network.
    * - 4
      - A chain can pass the yield bar while slices inside it miss their
        levels.

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from lekvane.cells import CellError, STYLES, make_cell, library, pitch_checks, Cell
 from lekvane.characterise.floor import FloorError
+from lekvane.characterise.gate import GateError, stage_resistance
 from lekvane.characterise.measure import MeasureError
 from lekvane.characterise.run import CharacteriseError, workers
 from lekvane.spice import SpiceError
@@ -22,7 +23,8 @@ from lekvane.views.lef import LefError
 from lekvane.views.liberty import LibertyError
 from lekvane.views.verilog import VerilogError
 
-ViewError = (column.ColumnError, DatasheetError, LefError, LibertyError, VerilogError)
+ViewError = (column.ColumnError, DatasheetError, GateError, LefError, LibertyError,
+             VerilogError)
 
 KNOWN_STYLES = ("cmos", "pseudo")
 
@@ -130,6 +132,48 @@ def extract(cells: list[Cell]) -> dict[str, Path]:
     return netlists
 
 
+EXTRACTED_RC = BUILD / "extracted_rc"
+RC_CONFIG    = BUILD / "rc" / "lekvane_rc.toml"
+
+
+def split(cell: Cell) -> bool:
+    """Whether a stage of the cell is split by an inner tap column."""
+    shapes, _ = draw(cell)
+    taps = {(polygon.bbox().left, polygon.bbox().right)
+            for polygon in shapes.merged()["tap.drawing"].each()}
+    return len(taps) > 1
+
+
+def extract_rc(cells: list[Cell]) -> dict[str, Path]:
+    """Resistance extractions of the given cells, kept apart from the netlists signoff
+    simulates. Run before extract, which writes those again."""
+    if not cells:
+        return {}
+    RC_CONFIG.parent.mkdir(parents=True, exist_ok=True)
+    entries = "".join(f'\n[[cell]]\nname       = "{cell.name}"\nparasitics = "rc"\n'
+                      for cell in cells)
+    RC_CONFIG.write_text(f'include = "{CONFIG}"\nname = "lekvane_rc"\n{entries}')
+
+    command = ["signoff", "extract", str(RC_CONFIG.relative_to(ROOT)),
+               *(cell.name for cell in cells)]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    except FileNotFoundError:
+        raise ModelsError("signoff is not on PATH, so no netlist can be extracted") from None
+    if result.returncode != 0:
+        raise ModelsError(f"signoff extract (rc) exited with {result.returncode}:\n"
+                          f"{result.stdout}{result.stderr}")
+
+    EXTRACTED_RC.mkdir(parents=True, exist_ok=True)
+    found = {}
+    for cell in cells:
+        source = EXTRACTED / f"{cell.name}.spice"
+        if not source.is_file():
+            raise ModelsError(f"signoff extract (rc) wrote no {source}")
+        found[cell.name] = source.replace(EXTRACTED_RC / source.name)
+    return found
+
+
 def match_fanout(cell: Cell) -> float | None:
     """Load, in multiples of a clock buffer's input, at which both stages see one fanout."""
     if cell.function != "clkbuf":
@@ -145,7 +189,10 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
 
     shipped, checks = library(), pitch_checks()
     cells = shipped + checks
+    split_netlists = extract_rc([cell for cell in shipped if split(cell)])
     netlists = extract(cells)
+    gates = {name: stage_resistance(path, next(c for c in shipped if c.name == name))
+             for name, path in split_netlists.items()}
 
     start = time.monotonic()
     schematics = {cell.name: out / "cells" / f"{cell.name}.cdl" for cell in cells}
@@ -180,7 +227,8 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
         run = (f"make library (lekvane.characterise on "
                f"{netlists[cell.name].relative_to(ROOT)})")
         datasheet.write(cell_results, run, out / "datasheets", match_fanout(cell),
-                        [item for item in left_out if item.cell == cell.name])
+                        [item for item in left_out if item.cell == cell.name],
+                        gates.get(cell.name, ()))
 
 
 # ----------------------------------------------------------------------------

@@ -236,7 +236,7 @@ def _named(section: str) -> str:
 
 
 def sheet(cell_results: list[Result], run: str, match_fanout: float | None = None,
-          left_out: list[LeftOut] | tuple = ()) -> str:
+          left_out: list[LeftOut] | tuple = (), gates: list | tuple = ()) -> str:
     """Datasheet page of one cell in reStructuredText, one result per corner, with the
     corners a pseudo-NMOS cell is left out of."""
     first = _check(cell_results, run)
@@ -412,7 +412,31 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
 
     if match_fanout is not None:
         out += _match_section(cell, cell_results, match_fanout, next(number))
+    if gates:
+        out += _gate_section(cell, gates, next(number))
     return "\n".join(out).rstrip("\n") + "\n"
+
+
+def _gate_section(cell: str, gates, number: int) -> list[str]:
+    for stage in gates:
+        if not (0 <= stage.nearest <= stage.farthest and math.isfinite(stage.farthest)):
+            raise DatasheetError(f"{cell} stage {stage.index}: gate resistance "
+                                 f"{stage.nearest!r} to {stage.farthest!r} ohm is not in order")
+    out = rst_heading(f"{number}. Input resistance")
+    out += [
+        f"A stage of {cell} is split by an inner tap column. Each run of its fingers has its "
+        "own input contact, and the runs' inputs are strapped in met1. The resistance from "
+        "the driving point of each stage to its nearest and farthest gate is listed below. "
+        "It is the effective resistance of the input net in a resistance extraction of the "
+        "layout (signoff extract with parasitics rc), with the driving point at the input "
+        "pin for the first stage and at the drains of the stage before for a later one.",
+        "",
+    ]
+    head = ["Stage", "Input", "Gates", "Nearest gate (ohm)", "Farthest gate (ohm)"]
+    rows = [[str(stage.index), stage.input, str(stage.gates), f"{stage.nearest:.0f}",
+             f"{stage.farthest:.0f}"] for stage in gates]
+    out += rst_table(head, rows)
+    return out
 
 
 def edge_match(result: Result, fanout: float) -> tuple[float, float, float]:
@@ -451,9 +475,9 @@ def _match_section(cell: str, cell_results: list[Result], fanout: float,
 
 
 def write(results: list[Result], run: str, folder: Path, match_fanout: float | None = None,
-          left_out: list[LeftOut] | tuple = ()) -> Path:
+          left_out: list[LeftOut] | tuple = (), gates: list | tuple = ()) -> Path:
     folder = Path(folder)
-    text = sheet(results, run, match_fanout, left_out)
+    text = sheet(results, run, match_fanout, left_out, gates)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{results[0].cell}.rst"
     path.write_text(text)

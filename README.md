@@ -58,7 +58,7 @@ The slice command writes layout, CDL and LEF only. Liberty and Verilog are made 
 
 ## 4. Characterisation
 
-The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets gmin to 1e-15 S and abstol to 1e-16 A.
+The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets gmin to 1e-15 S and abstol to 1e-16 A. A shipped cell with a stage split by an inner tap column is also extracted with resistance, through a configuration that the build writes to build/rc and that includes signoff/lekvane.toml, into build/extracted_rc. That netlist serves only the input resistance figure of the cell's datasheet.
 
 The corners are those of the specification, listed below. Each has one Liberty file for the shipped cells, lib/lekvane__CORNER.lib, and one for the generated blocks of section 7, lib/lekvane_checks__CORNER.lib.
 
@@ -129,7 +129,7 @@ The areas of the slices are the lvs figures of `signoff run signoff/lekvane.toml
 
 Timing, energy, leakage and supply floors of each shipped cell are given in its datasheet. The eight CMOS cells have chain floors of 0.110 V at tt, 0.240 V at sf (n-fast) and 0.330 V at fs (p-fast), at 25 C (`make library`), so the deep-subthreshold corner at 0.25 V is refused and stays on signoff/pending.
 
-lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states. lekvane__inv_2 and lekvane__inv_8 are single stages, lekvane__buf_4 is drive 1 into drive 4, and lekvane__clkbuf_16 is drive 4 into drive 16, whose rise and fall delays at 16 times its input capacitance differ by 2.5% at tt_025C_1v80 and 2.9% at tt_025C_0v40 (its datasheet, section 4). Its output stage spans an inner tap column.
+lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states. lekvane__inv_2 and lekvane__inv_8 are single stages, lekvane__buf_4 is drive 1 into drive 4, and lekvane__clkbuf_16 is drive 4 into drive 16, whose rise and fall delays at 16 times its input capacitance differ by 2.5% at tt_025C_1v80 and 2.9% at tt_025C_0v40 (its datasheet, section 4). Its output stage spans an inner tap column, and its datasheet gives the extracted resistance from each stage's driving point to its nearest and farthest gate (465 and 1035 ohm for the output stage, `make library`).
 
 The pseudo-NMOS cells lekvane__pninv_1 and lekvane__pninv_2 hold both output levels within 10% of their rails down to 0.250 V at tt, 0.425 V at sf and 0.300 V at fs, at 25 C (`make library`, their datasheets). They are therefore characterised at tt_025C_1v80 and ss_n40C_1v60 only, and their 0.40 V corners stand in signoff/pending with that floor. With the input high they draw a static current of 28.3 uA per unit of drive at tt_025C_1v80, which their Liberty leakage holds, and their low level is then 23 mV. Their rise is set by the always-on load (314 ps against 54 ps for the fall of lekvane__pninv_2 at 8 fF per unit of drive, tt_025C_1v80), and their `levels` entry in signoff/lekvane.toml states the 10% to 90% swing to `signoff`.
 
