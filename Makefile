@@ -40,6 +40,7 @@ views: library
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/*.rst doc/datasheets/
+	cp build/reports/kit_comparison.rst doc/reports/
 
 # ----------------------------------------------------------------------------
 # Routed block

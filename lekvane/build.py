@@ -12,6 +12,7 @@ from pathlib import Path
 from lekvane.cells import CellError, STYLES, make_cell, library, pitch_checks, Cell
 from lekvane.characterise.floor import FloorError
 from lekvane.characterise.gate import GateError, stage_resistance
+from lekvane.characterise.kit import KitError
 from lekvane.characterise.measure import MeasureError
 from lekvane.characterise.run import CharacteriseError, workers
 from lekvane.spice import SpiceError
@@ -19,12 +20,13 @@ from lekvane.layout import column
 from lekvane.layout.slice import LayoutError, draw
 from lekvane.tech.frame import MET1_PITCH, MIN_TRACKS, DEFAULT_TRACKS
 from lekvane.views.datasheet import DatasheetError
+from lekvane.views.kit import KitPageError
 from lekvane.views.lef import LefError
 from lekvane.views.liberty import LibertyError
 from lekvane.views.verilog import VerilogError
 
-ViewError = (column.ColumnError, DatasheetError, GateError, LefError, LibertyError,
-             VerilogError)
+ViewError = (column.ColumnError, DatasheetError, GateError, KitPageError, LefError,
+             LibertyError, VerilogError)
 
 KNOWN_STYLES = ("cmos", "pseudo")
 
@@ -186,11 +188,14 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
     from lekvane.characterise.model import corners
     from lekvane.characterise.run import characterise
     from lekvane.views import datasheet, liberty, verilog
+    from lekvane.characterise import kit
+    from lekvane.views import kit as kit_page
 
     shipped, checks = library(), pitch_checks()
     cells = shipped + checks
     split_netlists = extract_rc([cell for cell in shipped if split(cell)])
     netlists = extract(cells)
+    kit.extract(shipped, EXTRACTED, pdk_root)
     gates = {name: stage_resistance(path, next(c for c in shipped if c.name == name))
              for name, path in split_netlists.items()}
 
@@ -200,6 +205,13 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
                                                out / "characterise", pdk_root)
     print(f"characterised {len(cells)} cells at {len(results)} corners: "
           f"{progress.done} ngspice starts on {workers()} cores, "
+          f"{time.monotonic() - start:.0f} s", flush=True)
+
+    # Kit comparison, one ngspice start a corner
+    start = time.monotonic()
+    comparison = kit.compare_corners(out / "kit", shipped, EXTRACTED, pdk_root)
+    print(f"compared {len(comparison[kit.CORNERS[0]])} cells with the kit at "
+          f"{len(comparison)} corners: {len(comparison)} ngspice starts, "
           f"{time.monotonic() - start:.0f} s", flush=True)
 
     # Every shipped cell needs the typical corner for its Verilog model
@@ -221,6 +233,8 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
 
     for result in results[verilog.TYPICAL]:
         verilog.write(result, out / "verilog")
+    kit_page.write(comparison, "make library (lekvane.characterise.kit)",
+                   out / "reports" / kit_page.PAGE)
     for cell in shipped:
         cell_results = [result for corner_results in results.values()
                         for result in corner_results if result.cell == cell.name]
@@ -228,7 +242,7 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
                f"{netlists[cell.name].relative_to(ROOT)})")
         datasheet.write(cell_results, run, out / "datasheets", match_fanout(cell),
                         [item for item in left_out if item.cell == cell.name],
-                        gates.get(cell.name, ()))
+                        gates.get(cell.name, ()), kit.for_cell(comparison, cell.name))
 
 
 # ----------------------------------------------------------------------------
@@ -292,7 +306,7 @@ def main(argv: list[str] | None = None) -> int:
     except ArgumentError as error:
         print(f"lekvane: {error}", file=sys.stderr)
         return 2
-    except (ModelsError, CharacteriseError, FloorError, MeasureError, SpiceError,
+    except (ModelsError, CharacteriseError, FloorError, KitError, MeasureError, SpiceError,
             *ViewError) as error:
         print(f"lekvane: {error}", file=sys.stderr)
         return 1

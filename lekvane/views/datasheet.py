@@ -10,6 +10,7 @@ from lekvane.characterise.floor import SECTIONS, SHARE, STAGES, TEMPS
 from lekvane.characterise.model import (DELAY_THRESHOLD, DIRECTIONS, MIDDLE, SLEW_HIGH, SLEW_LOW,
                                         Arc, LeftOut, Result, Table)
 from lekvane.views import banner, digits, rst_heading, rst_table
+from lekvane.views import kit as kit_page
 
 FANOUT     = 4
 STEPS      = 20       # most fixed-point steps
@@ -236,7 +237,8 @@ def _named(section: str) -> str:
 
 
 def sheet(cell_results: list[Result], run: str, match_fanout: float | None = None,
-          left_out: list[LeftOut] | tuple = (), gates: list | tuple = ()) -> str:
+          left_out: list[LeftOut] | tuple = (), gates: list | tuple = (),
+          kit_pairs: list | tuple = ()) -> str:
     """Datasheet page of one cell in reStructuredText, one result per corner, with the
     corners a pseudo-NMOS cell is left out of."""
     first = _check(cell_results, run)
@@ -414,6 +416,8 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
         out += _match_section(cell, cell_results, match_fanout, next(number))
     if gates:
         out += _gate_section(cell, gates, next(number))
+    if kit_pairs:
+        out += kit_page.section(cell, list(kit_pairs), next(number))
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -475,9 +479,10 @@ def _match_section(cell: str, cell_results: list[Result], fanout: float,
 
 
 def write(results: list[Result], run: str, folder: Path, match_fanout: float | None = None,
-          left_out: list[LeftOut] | tuple = (), gates: list | tuple = ()) -> Path:
+          left_out: list[LeftOut] | tuple = (), gates: list | tuple = (),
+          kit_pairs: list | tuple = ()) -> Path:
     folder = Path(folder)
-    text = sheet(results, run, match_fanout, left_out, gates)
+    text = sheet(results, run, match_fanout, left_out, gates, kit_pairs)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{results[0].cell}.rst"
     path.write_text(text)

@@ -127,6 +127,21 @@ The cells shipped now are listed below. The rest of the library is listed in sig
 
 The areas of the slices are the lvs figures of `signoff run signoff/lekvane.toml`, and those of the kit cells come from the SIZE lines of the kit's LEF. A slice carries its own tap column, which takes 1.25 um2 of each area, while kit cells need a separate sky130_fd_sc_hd__tapvpwrvgnd_1 (0.46 x 2.72 um) within every 15 um of a row. The slices also pay for the two 0.515 um low-Vt pull-down fingers of each unit, which balance a 0.42 um pull-up in subthreshold (doc/reports/unit_sizing.rst).
 
+Every CMOS cell is compared with its kit namesake on one FO4 testbench, both extracted by `signoff extract` and simulated in the same ngspice transient at each corner (doc/reports/kit_comparison.rst and each datasheet, from `make library`). The figures are listed below, with the FO4 delay as the mean of rise and fall and the energy per transition including the load's charge.
+
+| Cell | Area ratio | FO4 at 1.80 V, ours / kit (ps) | Energy at 1.80 V, ours / kit (fJ) | FO4 at 0.40 V, ours / kit (us) | Energy at 0.40 V, ours / kit (fJ) |
+|---|---|---|---|---|---|
+| lekvane__inv_1 | 1.33 | 121.7 / 103.1 | 18.59 / 18.75 | 0.753 / 22.17 | 0.739 / 0.705 |
+| lekvane__inv_2 | 2.00 | 116.4 / 97.1 | 35.58 / 35.18 | 0.713 / 20.31 | 1.400 / 1.288 |
+| lekvane__inv_4 | 2.00 | 114.1 / 99.2 | 69.73 / 71.95 | 0.695 / 21.01 | 2.730 / 2.658 |
+| lekvane__inv_8 | 2.00 | 113.0 / 99.2 | 138.1 / 143.9 | 0.686 / 21.05 | 5.392 / 5.321 |
+| lekvane__buf_2 | 2.25 | 124.9 / 126.1 | 30.58 / 26.99 | 0.814 / 21.21 | 1.252 / 1.075 |
+| lekvane__buf_4 | 2.17 | 137.9 / 124.7 | 42.68 / 43.34 | 0.918 / 27.45 | 1.735 / 1.700 |
+| lekvane__clkbuf_8 | 2.09 | 135.6 / 127.7 | 83.56 / 73.56 | 0.900 / 28.62 | 3.380 / 2.873 |
+| lekvane__clkbuf_16 | 2.20 | 140.7 / 126.7 | 171.8 / 145.0 | 0.945 / 28.40 | 6.975 / 5.649 |
+
+At 1.80 V the slices are 1.0 to 1.2 times the kit's FO4 delay at about twice its area. At 0.40 V they are 26 to 32 times faster. The kit's cells are built from standard-Vt nfets and high-Vt pfets (their extracted netlists), which carry far less current at 0.40 V than the slices' low-Vt pull-downs and standard-Vt pull-ups.
+
 Timing, energy, leakage and supply floors of each shipped cell are given in its datasheet. The eight CMOS cells have chain floors of 0.110 V at tt, 0.240 V at sf (n-fast) and 0.330 V at fs (p-fast), at 25 C (`make library`), so the deep-subthreshold corner at 0.25 V is refused and stays on signoff/pending.
 
 lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states. lekvane__inv_2 and lekvane__inv_8 are single stages, lekvane__buf_4 is drive 1 into drive 4, and lekvane__clkbuf_16 is drive 4 into drive 16, whose rise and fall delays at 16 times its input capacitance differ by 2.5% at tt_025C_1v80 and 2.9% at tt_025C_0v40 (its datasheet, section 4). Its output stage spans an inner tap column, and its datasheet gives the extracted resistance from each stage's driving point to its nearest and farthest gate (465 and 1035 ohm for the output stage, `make library`).
