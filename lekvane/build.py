@@ -207,18 +207,18 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
           f"{progress.done} ngspice starts on {workers()} cores, "
           f"{time.monotonic() - start:.0f} s", flush=True)
 
+    # Every shipped cell needs the typical corner for its Verilog model
+    typical = {result.cell for result in results[verilog.TYPICAL]}
+    if missing := [cell.name for cell in shipped if cell.name not in typical]:
+        raise ModelsError(f"{', '.join(missing)} not characterised at {verilog.TYPICAL}, "
+                          "so no Verilog model can be written")
+
     # Kit comparison, one ngspice start a corner
     start = time.monotonic()
     comparison = kit.compare_corners(out / "kit", shipped, EXTRACTED, pdk_root)
     print(f"compared {len(comparison[kit.CORNERS[0]])} cells with the kit at "
           f"{len(comparison)} corners: {len(comparison)} ngspice starts, "
           f"{time.monotonic() - start:.0f} s", flush=True)
-
-    # Every shipped cell needs the typical corner for its Verilog model
-    typical = {result.cell for result in results[verilog.TYPICAL]}
-    if missing := [cell.name for cell in shipped if cell.name not in typical]:
-        raise ModelsError(f"{', '.join(missing)} not characterised at {verilog.TYPICAL}, "
-                          "so no Verilog model can be written")
 
     # Nothing is written until every cell has passed its floor check and
     # every measurement

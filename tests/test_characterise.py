@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -714,7 +715,9 @@ def clock_sheet() -> tuple[dict, dict]:
 
     start = lines.index("4. Clock edge match")
     rows = {}
-    for line in lines[start:]:
+    for line in lines[start + 1:]:
+        if re.match(r"\d+\. ", line):
+            break
         cells = line.split()
         if cells and cells[0] in capacitance:
             rows[cells[0]] = {"unit": SCALE[cells[2]], "rise": float(cells[3]),
