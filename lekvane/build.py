@@ -4,11 +4,11 @@
 
 import argparse
 import math
-import subprocess
 import sys
 import time
 from pathlib import Path
 
+from lekvane.extract import signoff_extract
 from lekvane.cells import CellError, STYLES, make_cell, library, pitch_checks, Cell
 from lekvane.characterise.floor import FloorError
 from lekvane.characterise.gate import GateError, stage_resistance
@@ -116,22 +116,8 @@ EXTRACTED = BUILD / "extracted"
 
 def extract(cells: list[Cell]) -> dict[str, Path]:
     """The netlists that signoff simulates, one for each cell."""
-    netlists = {cell.name: EXTRACTED / f"{cell.name}.spice" for cell in cells}
-    for path in netlists.values():
-        path.unlink(missing_ok=True)
-
-    command = ["signoff", "extract", CONFIG, *(cell.name for cell in cells)]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
-    except FileNotFoundError:
-        raise ModelsError("signoff is not on PATH, so no netlist can be extracted") from None
-    if result.returncode != 0:
-        raise ModelsError(f"signoff extract exited with {result.returncode}:\n"
-                          f"{result.stdout}{result.stderr}")
-    missing = [str(path) for path in netlists.values() if not path.is_file()]
-    if missing:
-        raise ModelsError(f"signoff extract wrote no {', '.join(missing)}")
-    return netlists
+    return signoff_extract(CONFIG, [cell.name for cell in cells], EXTRACTED,
+                           BUILD / "extract" / "signoff", ModelsError)
 
 
 EXTRACTED_RC = BUILD / "extracted_rc"
@@ -147,33 +133,16 @@ def split(cell: Cell) -> bool:
 
 
 def extract_rc(cells: list[Cell]) -> dict[str, Path]:
-    """Resistance extractions of the given cells, kept apart from the netlists signoff
-    simulates. Run before extract, which writes those again."""
+    """Resistance extractions of the given cells, in a folder apart from the netlists
+    signoff simulates."""
     if not cells:
         return {}
     RC_CONFIG.parent.mkdir(parents=True, exist_ok=True)
     entries = "".join(f'\n[[cell]]\nname       = "{cell.name}"\nparasitics = "rc"\n'
                       for cell in cells)
     RC_CONFIG.write_text(f'include = "{CONFIG}"\nname = "lekvane_rc"\n{entries}')
-
-    command = ["signoff", "extract", str(RC_CONFIG.relative_to(ROOT)),
-               *(cell.name for cell in cells)]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
-    except FileNotFoundError:
-        raise ModelsError("signoff is not on PATH, so no netlist can be extracted") from None
-    if result.returncode != 0:
-        raise ModelsError(f"signoff extract (rc) exited with {result.returncode}:\n"
-                          f"{result.stdout}{result.stderr}")
-
-    EXTRACTED_RC.mkdir(parents=True, exist_ok=True)
-    found = {}
-    for cell in cells:
-        source = EXTRACTED / f"{cell.name}.spice"
-        if not source.is_file():
-            raise ModelsError(f"signoff extract (rc) wrote no {source}")
-        found[cell.name] = source.replace(EXTRACTED_RC / source.name)
-    return found
+    return signoff_extract(str(RC_CONFIG.relative_to(ROOT)), [cell.name for cell in cells],
+                           EXTRACTED_RC, BUILD / "rc" / "signoff", ModelsError)
 
 
 def match_fanout(cell: Cell) -> float | None:

@@ -90,7 +90,7 @@ def spice_number(token: str):
     return value if math.isfinite(value) else None
 
 
-def _logical_lines(text: str, title: bool) -> list[tuple[int, str]]:
+def logical_lines(text: str, title: bool = False) -> list[tuple[int, str]]:
     """Lines as ngspice reads them, with comments cut and continuations joined."""
     lines: list[tuple[int, str]] = []
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -132,7 +132,7 @@ class DeckSettings:
 
     def walk(self, text: str, where: str, origin: Path, title: bool,
              section: str | None = None) -> None:
-        lines = _logical_lines(text, title)
+        lines = logical_lines(text, title)
         if section is not None:
             lines = _lib_section(lines, section, where)
 

@@ -772,8 +772,8 @@ def test_clock_edge_match_against_a_chain(tmp_path, corner, vdd, period):
 
 def pseudo_op_deck() -> str:
     unit, load = devices.UNIT, devices.LOAD
-    lines = ["* pseudo-NMOS stage of drive 1 by hand", spice.header("tt", 25).rstrip(),
-             "vdd vdd 0 1.8", "vin a 0 0"]
+    lines = ["* pseudo-NMOS stage of drive 1 from the unit and load sizes",
+             spice.header("tt", 25).rstrip(), "vdd vdd 0 1.8", "vin a 0 0"]
     lines += [f"xn{finger} y a 0 0 {devices.NFET_LVT} w={unit['n_width']:g} "
               f"l={unit['n_length']:g}" for finger in range(unit["n_fingers"])]
     lines += [f"xl y 0 vdd vdd {devices.PFET} w={load['width']:g} l={load['length']:g}",

@@ -89,14 +89,7 @@ def _check_netlist(cell: str, netlist: Path) -> None:
     except OSError as error:
         raise FloorError(f"netlist of {cell} cannot be read ({error})") from None
 
-    # Continuation lines joined
-    lines: list[list[str]] = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith("+") and lines:
-            lines[-1] += [words[0][1:]] + words[1:]
-        elif words and not words[0].startswith("*"):
-            lines.append(words)
+    lines = [line.split() for _, line in spice.logical_lines(text)]
 
     for words in lines:
         if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():

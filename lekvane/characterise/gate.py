@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lekvane import spice
 from lekvane.cells import Cell
 
 
@@ -43,19 +44,13 @@ def net(node: str) -> str:
 # ----------------------------------------------------------------------------
 
 def read(path: Path, cell: str) -> tuple[list[tuple[str, str, float]], list[Device]]:
-    """Resistors and transistors of one subcircuit, continuation lines joined."""
+    """Resistors and transistors of one subcircuit."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise GateError(f"RC netlist of {cell} cannot be read ({error})") from None
 
-    lines: list[list[str]] = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith("+") and lines:
-            lines[-1] += [words[0][1:]] + words[1:]
-        elif words and not words[0].startswith("*"):
-            lines.append(words)
+    lines = [line.split() for _, line in spice.logical_lines(text)]
 
     inside = False
     resistors, devices = [], []

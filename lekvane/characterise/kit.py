@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from lekvane import spice
+from lekvane.extract import signoff_extract
 from lekvane.cells import Cell, library
 from lekvane.characterise.deck import SCALE_CAPACITANCE
 from lekvane.characterise.measure import SETTLED, MeasureError, crossing, integral
@@ -149,17 +149,6 @@ class Netlist:
     devices: tuple[tuple[str, float, float], ...]   # distinct model, w and l (um)
 
 
-def _logical(text: str) -> list[tuple[int, str]]:
-    lines: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split(";")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        elif line and not line.startswith("*"):
-            lines.append((number, line))
-    return lines
-
-
 def read_netlist(name: str, folder: Path = EXTRACTED) -> Netlist:
     path = Path(folder) / f"{name}.spice"
     if not path.is_file():
@@ -170,7 +159,7 @@ def read_netlist(name: str, folder: Path = EXTRACTED) -> Netlist:
     ports = None
     inside = False
     devices = set()
-    for number, line in _logical(text):
+    for number, line in spice.logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) >= 2 and words[1] == name:
@@ -536,22 +525,7 @@ def extract(cells: list[Cell] | None = None, folder: Path = EXTRACTED,
             pdk_root=None) -> list[Path]:
     """The kit namesakes through signoff extract, into the folder of our netlists."""
     names = [name for _, name in pairs(cells, lef_sizes(kit_lef(pdk_root)))]
-    paths = [Path(folder) / f"{name}.spice" for name in names]
-    for path in paths:
-        path.unlink(missing_ok=True)
-
-    command = ["signoff", "extract", CONFIG, *names, "--to", str(folder),
-               "--out", str(WORK / "signoff")]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
-    except FileNotFoundError:
-        raise KitError("signoff is not on PATH, so no kit cell can be extracted") from None
-    if result.returncode != 0:
-        raise KitError(f"signoff extract exited with {result.returncode}:\n"
-                       f"{result.stdout}{result.stderr}")
-    if missing := [str(path) for path in paths if not path.is_file()]:
-        raise KitError(f"signoff extract wrote no {', '.join(missing)}")
-    return paths
+    return list(signoff_extract(CONFIG, names, folder, WORK / "signoff", KitError).values())
 
 
 # ----------------------------------------------------------------------------
