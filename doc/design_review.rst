@@ -151,8 +151,13 @@ it. Where the covering test or run is not built yet, the row says so.
        10 mV. tests/test_characterise.py refuses a supply 1 mV below a floor,
        checks that a refused build runs no grid job and writes no Liberty,
        Verilog or datasheet, and fails a waveform just short of a
-       threshold. The slice command takes no supply yet (signoff/pending,
-       slice:supply).
+       threshold. The slice command checks its ``--supply`` against the
+       slice's floors at 25 C before it writes anything.
+       tests/test_build.py runs it on the pseudo-NMOS slice
+       lekvane__pninv_5_t9 1 mV below its sf floor of 0.425 V, which is
+       refused with the floors and the legal range and with nothing written,
+       and at the floor, which writes every view. A garbled supply, 0 V,
+       a negative one and one past 1.95 V are refused there too.
    * - 8
      - major
      - A yield bar of 99% over 200 samples passes a cell whose true yield is
@@ -169,11 +174,12 @@ it. Where the covering test or run is not built yet, the row says so.
      - The column also gets a structural Verilog model and a CLASS BLOCK LEF,
        both committed and held equal to the rebuilt ones by ``[[rebuilt]]``.
      - Built. lekvane/layout/column.py writes the GDS, CDL, structural
-       Verilog and CLASS BLOCK LEF of lekvane__column_mixed, the three text
-       views are committed and ``[[rebuilt]]`` holds them equal to the
-       rebuilt ones, and ``signoff run`` passes drc, lvs, lef and logic on
-       the column (tests/test_column.py checks the stacking, straps and
-       port lists).
+       Verilog and CLASS BLOCK LEF of lekvane__column_mixed and of the
+       11-track lekvane__column_t11, the three text views of each are
+       committed and ``[[rebuilt]]`` holds them equal to the rebuilt ones,
+       and ``signoff run`` passes drc, lvs, lef and logic on both columns
+       (tests/test_column.py checks the stacking, straps and port lists of
+       both).
    * - 10
      - major
      - A drive-1 unit balanced with a minimum pfet needs 1.338 um of lvt
@@ -213,12 +219,16 @@ signoff/pending.
        keeps every edge on the 5 nm grid. Generated slices of both styles at 9
        tracks and larger pitches with drives not in the library, and a column
        at one of those pitches, are to be added as row = false cells.
-     - Partly built. CMOS inverters at 9 and 16 tracks with unlisted drives
-       (lekvane__inv_3_t9, lekvane__inv_20_t16) are listed as row = false
-       cells and pass drc, lvs, pex and lef. The slice command draws the
-       pseudo-NMOS style at other pitches (tests/test_build.py draws
-       lekvane__pninv_5_t9), but no such slice is signed off yet, and no
-       column at such a pitch is built. Both are listed.
+     - Built. CMOS inverters at 9 and 16 tracks with unlisted drives
+       (lekvane__inv_3_t9, lekvane__inv_20_t16), pseudo-NMOS inverters at 9
+       and 16 tracks (lekvane__pninv_3_t9, lekvane__pninv_6_t16) and the
+       11-track column lekvane__column_t11 of lekvane__inv_3_t11,
+       lekvane__pninv_3_t11 and lekvane__buf_3_t11 are listed as row = false
+       cells in ``signoff run``, each slice with Liberty at every corner its
+       floor allows. The column's CDL, structural Verilog and CLASS BLOCK LEF
+       are committed and held equal to the rebuilt ones. The pseudo-NMOS
+       slices are left out of the two 0.40 V corners, which lie below their
+       sf floor of 0.425 V (signoff/pending).
    * - 3
      - One tap column cannot serve high drives. Latch-up rules need every
        diffusion within 15 um of a tap (tap_distance_um of 15 in the limits

@@ -3,18 +3,22 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import sys
+import tempfile
 import time
 from pathlib import Path
 
 from lekvane.extract import signoff_extract
 from lekvane.cells import CellError, STYLES, make_cell, library, pitch_checks, Cell
+from lekvane.characterise import floor
 from lekvane.characterise.floor import FloorError
 from lekvane.characterise.gate import GateError, stage_resistance
 from lekvane.characterise.kit import KitError
 from lekvane.characterise.measure import MeasureError
-from lekvane.characterise.run import CharacteriseError, workers
+from lekvane.characterise.model import DIRECTIONS, Corner
+from lekvane.characterise.run import CharacteriseError, Progress, workers
 from lekvane.spice import SpiceError
 from lekvane.layout import column
 from lekvane.layout.slice import LayoutError, draw
@@ -75,6 +79,66 @@ def check_slice(pitch: float, drive, style: str, function: str) -> Cell:
     return cell
 
 
+# Supply of a generated slice (V), its Liberty corners and their temperature
+SUPPLY_STEP = 0.001
+SUPPLY_MAX  = 1.95
+SLICE_TEMP  = 25.0
+SLICE_MODELS = ("tt", "ss")
+
+
+def parse_supply(text: str) -> float:
+    legal = f"legal values run from the slice's supply floor to {SUPPLY_MAX:.2f} V in 1 mV steps"
+    try:
+        value = float(text)
+    except ValueError:
+        raise ArgumentError(f"--supply must be a number of volts, got {text!r}; {legal}") \
+            from None
+    if not math.isfinite(value) or not 0 < value <= SUPPLY_MAX:
+        raise ArgumentError(f"--supply {text} V lies outside 0 to {SUPPLY_MAX:.2f} V; {legal}")
+    millivolts = value / SUPPLY_STEP
+    if abs(millivolts - round(millivolts)) > 1e-6:
+        raise ArgumentError(f"--supply {text} V is not a whole number of mV; {legal}")
+    return round(millivolts) * SUPPLY_STEP
+
+
+def supply_tag(vdd: float) -> str:
+    """Supply as the kit writes it in a corner name (0.35 V as 0v35, 0.425 V as 0v425)."""
+    whole, fraction = f"{vdd:.3f}".split(".")
+    fraction = fraction.rstrip("0").ljust(2, "0")
+    return f"{whole}v{fraction}"
+
+
+def slice_corners(vdd: float) -> tuple[Corner, ...]:
+    tag = supply_tag(vdd)
+    return tuple(Corner(f"{model}_{SLICE_TEMP:03.0f}C_{tag}", model, vdd, SLICE_TEMP)
+                 for model in SLICE_MODELS)
+
+
+def _named(section: str) -> str:
+    return f"{section} ({DIRECTIONS[section]})" if section in DIRECTIONS else section
+
+
+def check_floor(cell: Cell, vdd: float, work: Path, progress: Progress | None = None,
+                pdk_root=None) -> dict:
+    """Chain floors of the slice at tt and both skewed sections, refusing a supply below any
+    of them at the Liberty temperature."""
+    from lekvane.characterise.run import chain_floors
+    from lekvane.views import cdl
+
+    temps = sorted({SLICE_TEMP, *floor.TEMPS})
+    schematic = cdl.write(cell, work / "cells")
+    floors = chain_floors(cell, schematic, temps, work / "floor", pdk_root, progress=progress)
+    if above := floor.floors_above(floors, vdd, SLICE_TEMP, cell.name):
+        highest = above[0][1]
+        found = ", ".join(f"{_named(section)} {floors[section, SLICE_TEMP]:.3f} V"
+                          for section in floor.SECTIONS)
+        raise ArgumentError(
+            f"--supply {vdd:.3f} V lies below the supply floor of {cell.name} at "
+            f"{SLICE_TEMP:g} C ({found}); legal values for this slice run from "
+            f"{highest:.3f} V to {SUPPLY_MAX:.2f} V")
+    return floors
+
+
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
@@ -93,15 +157,16 @@ def build_cell(cell: Cell, out: Path) -> dict[str, Path]:
 
 def build_library(out: Path) -> None:
     cells = library() + pitch_checks()
-    count = len(cells) + 1
+    columns = column.columns()
+    count = len(cells) + len(columns)
     for number, cell in enumerate(cells, start=1):
         build_cell(cell, out)
         print(f"[{number}/{count}] {cell.name}", flush=True)
 
-    # Driver column of the shipped slices, a generated block with no Liberty
-    mixed = column.mixed()
-    column.write(mixed, out)
-    print(f"[{count}/{count}] {mixed.name}", flush=True)
+    # Driver columns, generated blocks with no Liberty
+    for number, stack in enumerate(columns, start=len(cells) + 1):
+        column.write(stack, out)
+        print(f"[{number}/{count}] {stack.name}", flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -143,6 +208,56 @@ def extract_rc(cells: list[Cell]) -> dict[str, Path]:
     RC_CONFIG.write_text(f'include = "{CONFIG}"\nname = "lekvane_rc"\n{entries}')
     return signoff_extract(str(RC_CONFIG.relative_to(ROOT)), [cell.name for cell in cells],
                            EXTRACTED_RC, BUILD / "rc" / "signoff", ModelsError)
+
+
+def extract_slice(cell: Cell, paths: dict[str, Path], work: Path) -> Path:
+    """The netlist of a generated slice from signoff extract, through a configuration of
+    its own in the work folder."""
+    config = work / "slice.toml"
+    config.parent.mkdir(parents=True, exist_ok=True)
+    layout, schematic = (json.dumps(str(paths[kind].resolve())) for kind in ("gds", "cdl"))
+    config.write_text(
+        f'kind = "cells"\nkit  = "sky130"\nname = "{cell.name}"\n\n'
+        f'[library]\ncells     = ["{cell.name}"]\n'
+        f'layout    = {layout}\nschematic = {schematic}\n\n'
+        f'[[cell]]\nname = "{cell.name}"\nrow  = {str(cell.tracks == DEFAULT_TRACKS).lower()}\n')
+    return signoff_extract(str(config.resolve()), [cell.name], work / "extracted",
+                           work / "signoff", ModelsError)[cell.name]
+
+
+def build_slice(cell: Cell, vdd: float, out: Path, command: str, pdk_root=None) -> dict:
+    """Every view of one slice at one supply. The supply is checked against the slice's
+    floors before anything is written into the out folder."""
+    from lekvane.characterise.run import characterise
+    from lekvane.views import datasheet, liberty, verilog
+
+    start = time.monotonic()
+    with tempfile.TemporaryDirectory(prefix="lekvane-floor-") as scratch:
+        floors = check_floor(cell, vdd, Path(scratch), pdk_root=pdk_root)
+
+    paths = build_cell(cell, out)
+    work = out / "work"
+    netlist = extract_slice(cell, paths, work)
+    corners = slice_corners(vdd)
+    results, left_out, progress = characterise(
+        [cell], {cell.name: netlist}, {cell.name: paths["cdl"]}, corners,
+        work / "characterise", pdk_root, floors={cell.name: floors})
+    if left_out:
+        raise ModelsError(f"{cell.name} was left out of "
+                          f"{', '.join(item.corner.name for item in left_out)}")
+
+    cell_results = [results[corner.name][0] for corner in corners]
+    for corner, result in zip(corners, cell_results):
+        name = f"{cell.name}__{corner.name}"
+        paths[f"lib {corner.process}"] = liberty.write(out / "lib" / f"{name}.lib", name,
+                                                       corner, [result])
+    paths["v"] = verilog.write(cell_results[0], out / "verilog", typical=corners[0].name)
+    paths["rst"] = datasheet.write(cell_results, command, out / "datasheet",
+                                   match_fanout(cell), origin="the Lekvane slice command")
+    starts = len(floor.SECTIONS) + progress.done
+    print(f"characterised {cell.name} at {len(corners)} corners: {starts} ngspice starts on "
+          f"{workers()} cores, {time.monotonic() - start:.0f} s", flush=True)
+    return paths
 
 
 def match_fanout(cell: Cell) -> float | None:
@@ -234,16 +349,69 @@ def parse_pitch(text: str) -> float:
             f"{MIN_TRACKS * MET1_PITCH:.2f} um and up in steps of {MET1_PITCH} um")
 
 
+SLICE_HELP = f"""\
+Generate one slice and every view of it at one supply: GDS, CDL, LEF, Liberty
+at {' and '.join(SLICE_MODELS)} {SLICE_TEMP:g} C, a Verilog model and a datasheet. The supply is checked
+against the slice's chain floor before anything is written.
+"""
+
+
+def slice_parser(commands) -> argparse.ArgumentParser:
+    one = commands.add_parser(
+        "slice", help="generate one slice with every view at one supply",
+        description=SLICE_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
+    one.add_argument(
+        "--pitch", default=f"{DEFAULT_TRACKS * MET1_PITCH:.2f}", metavar="UM",
+        help=f"slice height, the array's row pitch, in um (default %(default)s, {DEFAULT_TRACKS} "
+             f"tracks); a whole number of {MET1_PITCH} um met1 tracks, {MIN_TRACKS} tracks "
+             f"({MIN_TRACKS * MET1_PITCH:.2f} um) or more")
+    one.add_argument(
+        "--drive", default="1", metavar="N",
+        help="output drive in units of the CMOS unit inverter (default %(default)s); a whole "
+             "number of 1 or more, at most 16 for the pseudo style, whose load must lie "
+             "within the 15 um tap reach")
+    one.add_argument(
+        "--style", default="cmos", metavar="STYLE",
+        help=f"circuit style, one of {', '.join(STYLES)} (default %(default)s); pseudo is "
+             "pseudo-NMOS, a pull-down under an always-on pfet load, for inv only")
+    one.add_argument(
+        "--function", default="inv", metavar="FUNCTION",
+        help="logic function, one of inv (Y = !A), buf (Y = A) and clkbuf (Y = A with "
+             "matched edges) (default %(default)s)")
+    one.add_argument(
+        "--supply", default="1.80", metavar="V",
+        help=f"supply of the Liberty corners and datasheet, in V (default %(default)s); from "
+             f"the slice's supply floor at {SLICE_TEMP:g} C (tt and both skewed sections) up "
+             f"to {SUPPLY_MAX:.2f} V, in 1 mV steps")
+    one.add_argument(
+        "--out", default="build/slice", metavar="DIR",
+        help="folder that receives gds/, cells/, lef/, lib/, verilog/, datasheet/ and the "
+             "work/ folder of the extraction and characterisation (default %(default)s)")
+    return one
+
+
+def slice_command(args) -> None:
+    pitch, drive, supply = parse_pitch(args.pitch), parse_drive(args.drive), \
+        parse_supply(args.supply)
+    cell = check_slice(pitch, drive, args.style, args.function)
+
+    # ngspice cannot include a netlist from a path with a space in it
+    out = Path(args.out)
+    if any(character.isspace() for character in str(out.resolve())):
+        raise ArgumentError(f"--out {args.out!r} holds a space, which the decks' .include "
+                            "lines cannot take; legal values are paths without spaces")
+    command = (f"lekvane slice --pitch {pitch:.2f} --drive {drive} --style {args.style} "
+               f"--function {args.function} --supply {supply:.3f}")
+    print(f"{cell.name} at {supply:.3f} V", flush=True)
+    paths = build_slice(cell, supply, out, command)
+    for kind, path in paths.items():
+        print(f"{kind:6} {path}")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="lekvane")
     commands = parser.add_subparsers(dest="command", required=True)
-
-    one = commands.add_parser("slice", help="generate one slice")
-    one.add_argument("--pitch", default=f"{DEFAULT_TRACKS * MET1_PITCH:.2f}")
-    one.add_argument("--drive", default="1")
-    one.add_argument("--style", default="cmos")
-    one.add_argument("--function", default="inv")
-    one.add_argument("--out", default="build/slice")
+    slice_parser(commands)
 
     drawn = commands.add_parser("layout", help="draw the GDS of one library cell only")
     drawn.add_argument("cell", help="cell name, such as lekvane__buf_2")
@@ -256,11 +424,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         if args.command == "slice":
-            cell = check_slice(parse_pitch(args.pitch), parse_drive(args.drive),
-                               args.style, args.function)
-            paths = build_cell(cell, Path(args.out))
-            for kind, path in paths.items():
-                print(f"{kind:4} {path}")
+            slice_command(args)
         elif args.command == "layout":
             from lekvane.layout import write_gds
             cells = {cell.name: cell for cell in library() + pitch_checks()}

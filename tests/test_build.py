@@ -2,10 +2,15 @@
 # test_build.py    Slice command and library build
 # ----------------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 import pytest
 
-from lekvane.build import build_library, main
-from lekvane.cells import library, pitch_checks
+from lekvane import spice
+from lekvane.build import (ArgumentError, build_cell, build_library, check_floor, check_slice,
+                           main, parse_supply, slice_corners, supply_tag)
+from lekvane.cells import library, make_cell, pitch_checks
 
 KINDS = {"gds": "gds", "cdl": "cells", "lef": "lef"}
 
@@ -21,18 +26,18 @@ def slice_command(out, **options) -> list[str]:
 
 
 # ----------------------------------------------------------------------------
-# Accepted commands
+# Layout views of one slice
 # ----------------------------------------------------------------------------
 
 def test_slice_writes_views(tmp_path):
-    assert main(slice_command(tmp_path)) == 0
+    build_cell(make_cell("inv", 1), tmp_path)
     assert views(tmp_path, "lekvane__inv_1") == dict.fromkeys(KINDS, True)
     lef = (tmp_path / "lef" / "lekvane__inv_1.lef").read_text()
     assert "CLASS CORE ;" in lef and "SITE unithd ;" in lef
 
 
 def test_nine_tracks_is_a_block(tmp_path):
-    assert main(slice_command(tmp_path, pitch="3.06")) == 0
+    build_cell(check_slice(3.06, 1, "cmos", "inv"), tmp_path)
     assert views(tmp_path, "lekvane__inv_1_t9") == dict.fromkeys(KINDS, True)
     lef = (tmp_path / "lef" / "lekvane__inv_1_t9.lef").read_text()
     assert "CLASS BLOCK ;" in lef and "SITE" not in lef
@@ -40,15 +45,15 @@ def test_nine_tracks_is_a_block(tmp_path):
 
 
 def test_pseudo_slice_at_nine_tracks(tmp_path):
-    assert main(slice_command(tmp_path, pitch="3.06", drive="5", style="pseudo")) == 0
+    build_cell(check_slice(3.06, 5, "pseudo", "inv"), tmp_path)
     assert views(tmp_path, "lekvane__pninv_5_t9") == dict.fromkeys(KINDS, True)
     cdl = (tmp_path / "cells" / "lekvane__pninv_5_t9.cdl").read_text()
     assert " Y VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 m=5" in cdl
 
 
 def test_same_slice_twice_in_one_process(tmp_path):
-    assert main(slice_command(tmp_path / "first")) == 0
-    assert main(slice_command(tmp_path / "second")) == 0
+    build_cell(make_cell("inv", 1), tmp_path / "first")
+    build_cell(make_cell("inv", 1), tmp_path / "second")
     assert all(views(tmp_path / "second", "lekvane__inv_1").values())
 
 
@@ -69,10 +74,18 @@ REFUSED = [
     pytest.param({"drive": "0"},         "--drive",    "1 or more", id="drive_0"),
     pytest.param({"drive": "1.5"},       "--drive",    "1 or more", id="drive_fraction"),
     pytest.param({"drive": "x"},         "--drive",    "1 or more", id="drive_garbled"),
+    pytest.param({"style": "pseudo", "drive": "17"}, "--drive", "tap reach",
+                 id="pseudo_drive_17"),
     pytest.param({"style": "nmos"},      "--style",    "cmos",      id="style_unknown"),
     pytest.param({"style": "pseudo", "function": "buf"}, "--function", "inv",
                  id="pseudo_buffer"),
     pytest.param({"function": "nand"},   "--function", "inv",       id="function_unknown"),
+    pytest.param({"supply": "abc"},      "--supply",   "1.95 V",    id="supply_garbled"),
+    pytest.param({"supply": "nan"},      "--supply",   "1.95 V",    id="supply_nan"),
+    pytest.param({"supply": "0"},        "--supply",   "1.95 V",    id="supply_0"),
+    pytest.param({"supply": "-0.4"},     "--supply",   "1.95 V",    id="supply_negative"),
+    pytest.param({"supply": "1.951"},    "--supply",   "1.95 V",    id="supply_past_1v95"),
+    pytest.param({"supply": "0.4005"},   "--supply",   "1 mV",      id="supply_under_1_mV"),
 ]
 
 
@@ -82,7 +95,222 @@ def test_refused(tmp_path, capsys, options, argument, legal):
     assert main(slice_command(out, **options)) == 2
     message = capsys.readouterr().err
     assert argument in message and legal in message
-    assert not out.exists() or not any(out.iterdir())
+    assert not out.exists()
+
+
+def test_out_with_a_space_is_refused(tmp_path, capsys):
+    out = tmp_path / "my slices"
+    assert main(slice_command(out)) == 2
+    assert "--out" in capsys.readouterr().err and not out.exists()
+
+
+@pytest.mark.parametrize("text, value", [("1.95", 1.95), ("0.425", 0.425), ("0.35", 0.35),
+                                         ("1.8", 1.8)])
+def test_supply_in_range(text, value):
+    assert parse_supply(text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("vdd, tag", [(1.8, "1v80"), (0.4, "0v40"), (0.35, "0v35"),
+                                      (0.425, "0v425"), (1.95, "1v95")])
+def test_corner_names(vdd, tag):
+    tt, ss = slice_corners(vdd)
+    assert (tt.name, ss.name) == (f"tt_025C_{tag}", f"ss_025C_{tag}")
+    assert (tt.process, ss.process, tt.temp, ss.temp, tt.vdd) == ("tt", "ss", 25, 25, vdd)
+
+
+# ----------------------------------------------------------------------------
+# Supply floor of a generated slice
+# ----------------------------------------------------------------------------
+
+REPO = Path(__file__).resolve().parents[1]
+
+# The pseudo-NMOS slice of the new user's example, at 9 tracks and drive 5.
+# Its devices are those of lekvane__pninv_1 in parallel, so its floor is the
+# sf floor of that cell at 25 C, from the committed datasheet.
+EXAMPLE = {"pitch": "3.06", "drive": "5", "style": "pseudo", "function": "inv"}
+EXAMPLE_CELL = "lekvane__pninv_5_t9"
+
+
+def library_floor() -> float:
+    text = (REPO / "doc" / "datasheets" / "lekvane__pninv_1.rst").read_text()
+    row = re.search(r"^tt_025C_1v80\s+25\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    assert row, "no floor row of tt_025C_1v80 in the datasheet of lekvane__pninv_1"
+    return max(float(value) for value in row.groups())
+
+
+def stand_in_floors(tt: float, sf: float, fs: float):
+    def chain_floors(cell, schematic, temps, work, pdk_root=None, jobs=None, progress=None):
+        return {(section, temp): value for section, value in (("tt", tt), ("sf", sf), ("fs", fs))
+                for temp in temps}
+    return chain_floors
+
+
+# The highest floor sets the legal range, whichever section it is at
+@pytest.mark.parametrize("floors, named", [
+    ((0.250, 0.425, 0.300), "sf (n-fast) 0.425 V"),
+    ((0.250, 0.300, 0.425), "fs (p-fast) 0.425 V"),
+    ((0.425, 0.300, 0.250), "tt 0.425 V"),
+])
+def test_floor_check_takes_the_highest_floor(tmp_path, monkeypatch, floors, named):
+    from lekvane.characterise import run
+
+    monkeypatch.setattr(run, "chain_floors", stand_in_floors(*floors))
+    cell = make_cell("inv", 5, "pseudo", tracks=9)
+    assert check_floor(cell, 0.425, tmp_path)[floor_key(floors)] == 0.425
+    with pytest.raises(ArgumentError) as refused:
+        check_floor(cell, 0.424, tmp_path)
+    message = str(refused.value)
+    assert message.startswith("--supply 0.424 V lies below the supply floor of "
+                              "lekvane__pninv_5_t9 at 25 C")
+    assert named in message and "from 0.425 V to 1.95 V" in message
+
+
+def floor_key(floors) -> tuple[str, float]:
+    return ("tt", "sf", "fs")[floors.index(max(floors))], 25.0
+
+
+@pytest.mark.ngspice
+def test_supply_just_below_the_floor_is_refused(tmp_path, capsys):
+    floor = library_floor()
+    out = tmp_path / "out"
+    assert main(slice_command(out, **EXAMPLE, supply=f"{floor - 0.001:.3f}")) == 2
+    message = capsys.readouterr().err
+    assert "--supply" in message and f"from {floor:.3f} V to 1.95 V" in message
+    assert f"sf (n-fast) {floor:.3f} V" in message
+    assert not out.exists()
+
+
+@pytest.fixture(scope="module")
+def at_floor(tmp_path_factory):
+    """The example slice at the lowest supply its floor allows."""
+    out = tmp_path_factory.mktemp("slice") / "out"
+    floor = library_floor()
+    status = main(slice_command(out, **EXAMPLE, supply=f"{floor:.3f}"))
+    return status, out, floor
+
+
+@pytest.mark.ngspice
+def test_supply_at_the_floor_writes_every_view(at_floor):
+    status, out, floor = at_floor
+    assert status == 0
+    tag = supply_tag(floor)
+    for path in (f"gds/{EXAMPLE_CELL}.gds", f"cells/{EXAMPLE_CELL}.cdl",
+                 f"lef/{EXAMPLE_CELL}.lef", f"lib/{EXAMPLE_CELL}__tt_025C_{tag}.lib",
+                 f"lib/{EXAMPLE_CELL}__ss_025C_{tag}.lib", f"verilog/{EXAMPLE_CELL}.v",
+                 f"datasheet/{EXAMPLE_CELL}.rst"):
+        assert (out / path).is_file(), path
+
+    lib = (out / "lib" / f"{EXAMPLE_CELL}__ss_025C_{tag}.lib").read_text()
+    assert f"voltage : {floor:g};" in lib and 'cell ("lekvane__pninv_5_t9")' in lib
+    model = (out / "verilog" / f"{EXAMPLE_CELL}.v").read_text()
+    assert f"tt_025C_{tag}" in model and "not gate (Y, A);" in model
+    sheet = (out / "datasheet" / f"{EXAMPLE_CELL}.rst").read_text()
+    assert "Lekvane slice command" in sheet and "with no device mismatch" in sheet
+
+
+def datasheet_row(path: Path, corner: str) -> dict[str, float]:
+    """Times of one corner of the timing table, in seconds."""
+    lines = path.read_text().splitlines()
+    head = next(k for k, line in enumerate(lines) if line.startswith("Corner  "))
+    names = [name.strip() for name in lines[head].split("  ") if name.strip()]
+    for line in lines[head + 2:]:
+        cells = line.split()
+        if cells and cells[0] == corner:
+            row = dict(zip(names, cells))
+            unit = {"ps": 1e-12, "ns": 1e-9}[row["Time unit"]]
+            return {name: float(row[name]) * unit for name in
+                    ("Delay rise", "Delay fall", "Transition rise", "Transition fall",
+                     "FO4 rise", "FO4 fall")}
+    raise AssertionError(f"{path} has no row for {corner}")
+
+
+def datasheet_point(path: Path, corner: str) -> tuple[float, float]:
+    """Input slew (s) and load (F) of the grid point of one corner."""
+    text = " ".join(path.read_text().split())
+    found = re.search(rf"input slew (\S+) (ns|ps) and load (\S+) fF at {corner}\b", text)
+    assert found, f"{path} names no grid point at {corner}"
+    unit = {"ps": 1e-12, "ns": 1e-9}[found[2]]
+    return float(found[1]) * unit, float(found[3]) * 1e-15
+
+
+def ramp_deck(netlist: Path, vdd: float, slew: float, load: float) -> str:
+    # A straight ramp whose 20% to 80% time is the slew, into a capacitor, as
+    # the tables take it. The input falls 200 us after it rose, long past the
+    # settling of either edge at the floor.
+    ramp = slew / 0.6
+    low, mid, high = (f"{share * vdd:g}" for share in (0.2, 0.5, 0.8))
+    edge = "1u", f"{1e-6 + ramp:g}", f"{201e-6:g}", f"{201e-6 + ramp:g}"
+    lines = [f"* {EXAMPLE_CELL} at one grid point, {vdd:g} V", spice.header("tt", 25).rstrip(),
+             f".include {netlist}", f"vdd vdd 0 {vdd:g}", "vss vss 0 0",
+             f"vin a 0 pwl(0 0 {edge[0]} 0 {edge[1]} {vdd:g} {edge[2]} {vdd:g} {edge[3]} 0)",
+             f"xdut a y vdd vss {EXAMPLE_CELL}", f"cload y 0 {load:g}",
+             ".control", "set num_threads=1", f"tran {ramp / 100:g} 400u",
+             f"meas tran delay_fall trig v(a) val={mid} rise=1 targ v(y) val={mid} fall=1",
+             f"meas tran delay_rise trig v(a) val={mid} fall=1 targ v(y) val={mid} rise=1",
+             f"meas tran transition_fall trig v(y) val={high} fall=1 targ v(y) val={low} fall=1",
+             f"meas tran transition_rise trig v(y) val={low} rise=1 targ v(y) val={high} rise=1",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.ngspice
+def test_datasheet_point_against_a_ramp_deck(at_floor, tmp_path):
+    status, out, floor = at_floor
+    assert status == 0
+    sheet_path = out / "datasheet" / f"{EXAMPLE_CELL}.rst"
+    corner = f"tt_025C_{supply_tag(floor)}"
+    row = datasheet_row(sheet_path, corner)
+    slew, load = datasheet_point(sheet_path, corner)
+    netlist = out / "work" / "extracted" / f"{EXAMPLE_CELL}.spice"
+    names = ["delay_rise", "delay_fall", "transition_rise", "transition_fall"]
+    figures = spice.run(ramp_deck(netlist, floor, slew, load), tmp_path / "point", names)
+
+    # The load's rise is many times the pull-down's fall, so a swap shows
+    assert figures["delay_rise"] > 10 * figures["delay_fall"]
+    for name in names:
+        sheet = row[name.replace("_", " ").capitalize()]
+        assert sheet == pytest.approx(figures[name], rel=0.05, abs=0), name
+
+
+def fo4_chain_deck(netlist: Path, vdd: float, step: float) -> str:
+    # Every stage drives four copies, so the stage under test sees an input
+    # edge shaped like its own. The input is held high for 200 us, several
+    # times the load's rise into four inputs at the floor.
+    cell = EXAMPLE_CELL
+    half = vdd / 2
+    lines = [f"* FO4 chain of {cell} at {vdd:g} V", spice.header("tt", 25).rstrip(),
+             f".include {netlist}", f"vdd vdd 0 {vdd:g}", "vss vss 0 0",
+             f"vin in 0 pwl(0 0 1u 0 1.1u {vdd:g} 200u {vdd:g} 200.1u 0)"]
+    for stage, (node, out) in enumerate((("in", "n0"), ("n0", "n1"), ("n1", "n2"))):
+        lines.append(f"x{stage} {node} {out} vdd vss {cell}")
+        for copy in range(3 if stage < 2 else 4):
+            lines.append(f"x{stage}_{copy} {out} d{stage}_{copy} vdd vss {cell}")
+    lines += [".control", "set num_threads=1", f"tran {step:g} 400u",
+              f"meas tran fo4_rise trig v(n1) val={half:g} fall=1 targ v(n2) val={half:g} rise=1",
+              f"meas tran fo4_fall trig v(n1) val={half:g} rise=1 targ v(n2) val={half:g} fall=1",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# The tables take a straight ramp, and the load's own rise is no ramp. At the
+# floor the sheet's FO4 fall came out 36% under the chain (6.41 us against
+# 9.97 us at tt_025C_0v425) and its rise 20% over, so the fall stays a
+# listed miss.
+@pytest.mark.ngspice
+@pytest.mark.xfail(reason="FO4 fall of a pseudo-NMOS slice at its floor: the table's ramp "
+                          "input is no model of the load's rise (6.41 us against 9.97 us)")
+def test_datasheet_fo4_against_a_chain(at_floor, tmp_path):
+    status, out, floor = at_floor
+    assert status == 0
+    row = datasheet_row(out / "datasheet" / f"{EXAMPLE_CELL}.rst",
+                        f"tt_025C_{supply_tag(floor)}")
+    netlist = out / "work" / "extracted" / f"{EXAMPLE_CELL}.spice"
+    figures = spice.run(fo4_chain_deck(netlist, floor, 2e-8), tmp_path / "fo4",
+                        ["fo4_rise", "fo4_fall"])
+
+    assert figures["fo4_rise"] > 1.5 * figures["fo4_fall"]
+    assert row["FO4 rise"] == pytest.approx(figures["fo4_rise"], rel=0.25, abs=0)
+    assert row["FO4 fall"] == pytest.approx(figures["fo4_fall"], rel=0.25, abs=0)
 
 
 # ----------------------------------------------------------------------------

@@ -394,7 +394,60 @@ def test_pseudo_points_fit_their_edges():
     slower = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 1.4e-5)
     for point, late in zip(grid, slower):
         assert 0 < point.start < point.start + point.ramp < point.rise_stop < point.fall_stop
-        assert point.rise_stop == late.rise_stop and point.fall_stop < late.fall_stop
+        edge, late_edge = point.start + point.ramp, late.start + late.ramp
+        assert point.rise_stop - edge == pytest.approx(late.rise_stop - late_edge, rel=1e-9,
+                                                       abs=0)
+        assert point.fall_stop - edge < late.fall_stop - late_edge
+
+
+# ----------------------------------------------------------------------------
+# Slew axis of a pseudo-NMOS cell
+# ----------------------------------------------------------------------------
+
+def test_cmos_slews_are_the_steps_of_the_time_scale():
+    cmos = make_cell("buf", 4)
+    assert deck.stretch(cmos, 7e-5, 1e-9) == 1.0
+    assert deck.slews(2.5e-11, deck.stretch(cmos, 7e-5, 1e-9)) \
+        == tuple(2.5e-11 * step for step in deck.SLEW_STEPS)
+
+
+# The load at tt_025C_0v425: 71.39 pA against 5.425 nA of the unit pfet.
+# One slew more for each factor of 4, so 4.0 takes one and 4.1 two.
+@pytest.mark.parametrize("unit, load, expected, count", [
+    (5.425e-9, 7.139e-11, 76.0, 9),
+    (7e-5, 2.8e-5, 2.5, 6),
+    (4e-5, 1e-5, 4.0, 6),
+    (4.1e-5, 1e-5, 4.1, 7),
+    (2.8e-5, 7e-5, 1.0, 5),
+    (7e-5, 7e-5, 1.0, 5),
+])
+def test_pseudo_slews_grow_with_the_weaker_load(unit, load, expected, count):
+    assert deck.stretch(PSEUDO, unit, load) == expected
+    axis = deck.slews(1e-9, deck.stretch(PSEUDO, unit, load))
+    assert len(axis) == count and axis[0] == pytest.approx(0.5e-9, rel=1e-12, abs=0)
+    assert axis[-1] >= 128e-9 * expected
+    ratios = [later / earlier for earlier, later in zip(axis, axis[1:])]
+    assert ratios == pytest.approx([4.0] * (count - 1), rel=1e-9, abs=0)
+
+
+def test_pseudo_points_take_the_longer_axis():
+    grid = deck.points(PSEUDO, TT, 7.8e-8, 5.425e-9, 7.139e-11)
+    assert len(grid) == 9 * 5
+    assert max(point.slew for point in grid) == pytest.approx(128 * 4 ** 4 * 7.8e-8,
+                                                              rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("value", [0.99, 0.0, math.nan, math.inf])
+def test_slews_refuse_a_stretch_under_1(value):
+    with pytest.raises(ValueError, match="stretch"):
+        deck.slews(1e-9, value)
+
+
+@pytest.mark.parametrize("unit, load", [(0.0, 1e-9), (math.nan, 1e-9), (1e-9, None),
+                                        (1e-9, 0.0), (1e-9, -1e-9), (1e-9, math.inf)])
+def test_stretch_refuses_garbled_currents(unit, load):
+    with pytest.raises(ValueError, match="current"):
+        deck.stretch(PSEUDO, unit, load)
 
 
 # ----------------------------------------------------------------------------
@@ -695,6 +748,38 @@ def test_pool_leaves_a_pseudo_cell_out_of_a_corner(tmp_path, monkeypatch, capsys
     printed = capsys.readouterr().out.splitlines()
     assert printed.count("lekvane__pninv_1 left out of tt_025C_0v40: supply 0.40 V lies below "
                          "its sf floor of 0.425 V at 25 C") == 1
+
+
+def test_pool_takes_floors_found_before(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "probe_job", fake_probe)
+    monkeypatch.setattr(run, "grid_job", stand_in_grid)
+
+    def no_chain(*args):
+        raise AssertionError("a floor given was swept again")
+
+    monkeypatch.setattr(run, "floor_job", no_chain)
+    cell = make_cell("inv", 1)
+    given = {(section, temp): 0.3 for section in ("tt", "sf", "fs")
+             for temp in (-40.0, 25.0, 27.0, 125.0)}
+    paths = {cell.name: tmp_path}
+    results, left, progress = run.characterise([cell], paths, paths, (TT,), tmp_path, jobs=2,
+                                               floors={cell.name: given})
+    assert [result.cell for result in results["tt_025C_1v80"]] == ["lekvane__inv_1"]
+    assert left == [] and progress.done == progress.total == 2
+
+    del given["fs", 125.0]
+    with pytest.raises(run.CharacteriseError, match="lack fs 125 C"):
+        run.characterise([cell], paths, paths, (TT,), tmp_path, jobs=2,
+                         floors={cell.name: given})
+
+
+def test_chain_floors_of_one_cell(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(run, "floor_job", pseudo_chain)
+    floors = run.chain_floors(PSEUDO, tmp_path, [25.0, 27.0], tmp_path, jobs=2)
+    assert floors == {("tt", 25.0): 0.3, ("tt", 27.0): 0.3, ("sf", 25.0): 0.425,
+                      ("sf", 27.0): 0.425, ("fs", 25.0): 0.3, ("fs", 27.0): 0.3}
+    assert len([line for line in capsys.readouterr().out.splitlines()
+                if "floor lekvane__pninv_1" in line]) == 3
 
 
 # ----------------------------------------------------------------------------

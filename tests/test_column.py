@@ -11,19 +11,36 @@ import klayout.db as kdb
 import pytest
 
 from lekvane.cells import library, make_cell
-from lekvane.layout.column import Column, ColumnError, draw, mixed, netlist, verilog
+from lekvane.layout.column import (Column, ColumnError, columns, draw, mixed, mixed_t11,
+                                   netlist, verilog)
 from lekvane.tech.frame import MET1_PITCH, SITE_WIDTH, frame
 
 NM      = 1000
 ROOT    = Path(__file__).resolve().parents[1]
-SLICES  = library()
-PITCH   = round(frame().pitch * NM)
-SIGNAL  = round(frame().signal_y * NM)
+
+
+@pytest.fixture(scope="module", params=columns(), ids=lambda column: column.name)
+def column(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def drawing():
-    return draw(mixed())
+def drawing(column):
+    return draw(column)
+
+
+def pitch_of(column: Column) -> int:
+    return round(frame(column.cells[0].tracks).pitch * NM)
+
+
+def signal_of(column: Column) -> int:
+    return round(frame(column.cells[0].tracks).signal_y * NM)
+
+
+def test_columns_of_the_library():
+    assert [cell.name for cell in mixed().cells] == [cell.name for cell in library()]
+    assert [cell.name for cell in mixed_t11().cells] == [
+        "lekvane__inv_3_t11", "lekvane__pninv_3_t11", "lekvane__buf_3_t11"]
 
 
 def label_points(drawing, layer: str = "met1.label") -> dict[str, list[kdb.Point]]:
@@ -45,21 +62,23 @@ def piece_at(region: kdb.Region, point: kdb.Point) -> kdb.Polygon:
 # Stacking
 # ----------------------------------------------------------------------------
 
-def test_slices_in_library_order(drawing):
-    assert [placement.cell.name for placement in drawing.placements] == [cell.name for cell in SLICES]
-    assert [placement.flipped for placement in drawing.placements] == [k % 2 == 1 for k in range(len(SLICES))]
-    assert drawing.height == len(SLICES) * PITCH
+def test_slices_in_library_order(column, drawing):
+    slices, pitch, signal = list(column.cells), pitch_of(column), signal_of(column)
+    assert [placement.cell.name for placement in drawing.placements] == [cell.name for cell in slices]
+    assert [placement.flipped for placement in drawing.placements] == [k % 2 == 1 for k in range(len(slices))]
+    assert drawing.height == len(slices) * pitch
     assert drawing.width == max(placement.width for placement in drawing.placements)
 
 
-def test_shared_rails_carry_one_net(drawing):
-    expected = {k * PITCH: "VSS" if k % 2 == 0 else "VDD" for k in range(len(SLICES) + 1)}
+def test_shared_rails_carry_one_net(column, drawing):
+    slices, pitch, signal = list(column.cells), pitch_of(column), signal_of(column)
+    expected = {k * pitch: "VSS" if k % 2 == 0 else "VDD" for k in range(len(slices) + 1)}
     assert drawing.rails == expected
 
     # Both slices beside a rail put their own label of the same net on it
     for placement in drawing.placements:
-        assert {placement.pin(net).y for net in ("VDD", "VSS")} == {placement.index * PITCH,
-                                                                     (placement.index + 1) * PITCH}
+        assert {placement.pin(net).y for net in ("VDD", "VSS")} == {placement.index * pitch,
+                                                                     (placement.index + 1) * pitch}
         for net in ("VDD", "VSS"):
             assert expected[placement.pin(net).y] == net
 
@@ -72,13 +91,16 @@ def test_shared_rails_carry_one_net(drawing):
         assert kdb.Point(round(SITE_WIDTH * NM) // 2, y) in labels[net]
 
 
-def test_flipped_neighbours_share_wells(drawing):
+def test_flipped_neighbours_share_wells(column, drawing):
+    slices, pitch, signal = list(column.cells), pitch_of(column), signal_of(column)
     nwell = drawing.shapes.merged()["nwell.drawing"]
-    assert nwell.count() == len(SLICES) // 2
+    assert nwell.count() == (len(slices) + 1) // 2
     for y, net in drawing.rails.items():
         touching = nwell.interacting(kdb.Region(kdb.Box(NM, y - 1, NM + 1, y + 1)))
         if net == "VSS":
             assert touching.is_empty(), y
+        elif y == drawing.height:
+            piece_at(nwell, kdb.Point(NM, y - NM))
         else:
             below = piece_at(nwell, kdb.Point(NM, y - NM))
             above = piece_at(nwell, kdb.Point(NM, y + NM))
@@ -89,14 +111,15 @@ def test_flipped_neighbours_share_wells(drawing):
 # Straps
 # ----------------------------------------------------------------------------
 
-def test_straps_reach_edges_on_signal_track(drawing):
+def test_straps_reach_edges_on_signal_track(column, drawing):
+    slices, pitch, signal = list(column.cells), pitch_of(column), signal_of(column)
     met1 = drawing.shapes.merged()["met1.drawing"]
     mcon = drawing.shapes.merged()["mcon.drawing"]
     labels = label_points(drawing)
     for placement in drawing.placements:
         index = placement.index
-        track = PITCH - SIGNAL if placement.flipped else SIGNAL
-        y = index * PITCH + track
+        track = pitch - signal if placement.flipped else signal
+        y = index * pitch + track
         assert (y - round(MET1_PITCH * NM) // 2) % round(MET1_PITCH * NM) == 0
 
         for port, edge in (("A", 0), ("Y", drawing.width)):
@@ -110,9 +133,10 @@ def test_straps_reach_edges_on_signal_track(drawing):
             assert piece_at(met1, label).bbox() == strap
 
 
-def test_only_column_labels(drawing):
+def test_only_column_labels(column, drawing):
+    slices, pitch, signal = list(column.cells), pitch_of(column), signal_of(column)
     texts = {(layer, label) for layer, label, _, _ in drawing.shapes.texts}
-    ports = set(mixed().ports)
+    ports = set(column.ports)
     assert texts == {("met1.label", port) for port in ports}
 
 
@@ -120,43 +144,46 @@ def test_only_column_labels(drawing):
 # Netlists
 # ----------------------------------------------------------------------------
 
-def test_cdl_ports_and_instances():
-    text = netlist(mixed())
-    ports = [f"A{k}" for k in range(len(SLICES))] + [f"Y{k}" for k in range(len(SLICES))] + ["VDD", "VSS"]
-    assert re.search(r"^\.SUBCKT lekvane__column_mixed (.*)$", text, re.M)[1].split() == ports
+def test_cdl_ports_and_instances(column):
+    slices, pitch, signal = list(column.cells), pitch_of(column), signal_of(column)
+    text = netlist(column)
+    ports = [f"A{k}" for k in range(len(slices))] + [f"Y{k}" for k in range(len(slices))] + ["VDD", "VSS"]
+    assert re.search(rf"^\.SUBCKT {column.name} (.*)$", text, re.M)[1].split() == ports
     instances = re.findall(r"^X(\S+) (.*) (\S+)$", text, re.M)
-    assert [name for _, _, name in instances] == [cell.name for cell in SLICES]
+    assert [name for _, _, name in instances] == [cell.name for cell in slices]
     assert [nets.split() for _, nets, _ in instances] == [[f"A{k}", f"Y{k}", "VDD", "VSS"]
-                                                          for k in range(len(SLICES))]
+                                                          for k in range(len(slices))]
     assert text.startswith("* " + "-" * 76) and "* Generated by lekvane.layout.column" in text
 
 
-def test_verilog_ports_and_instances():
-    text = verilog(mixed())
-    header = re.search(r"^module lekvane__column_mixed \((.*?)\);", text, re.M | re.S)[1]
+def test_verilog_ports_and_instances(column):
+    slices, pitch, signal = list(column.cells), pitch_of(column), signal_of(column)
+    text = verilog(column)
+    header = re.search(rf"^module {column.name} \((.*?)\);", text, re.M | re.S)[1]
     header = re.sub(r"`ifdef USE_POWER_PINS.*?`endif", "", header, flags=re.S)
-    assert re.findall(r"\w+", header) == [f"A{k}" for k in range(len(SLICES))] + [f"Y{k}" for k in range(len(SLICES))]
+    assert re.findall(r"\w+", header) == [f"A{k}" for k in range(len(slices))] + [f"Y{k}" for k in range(len(slices))]
     instances = re.findall(r"^    (lekvane__\w+) (\w+) \((.*?)\);", text, re.M | re.S)
-    assert [cell for cell, _, _ in instances] == [cell.name for cell in SLICES]
+    assert [cell for cell, _, _ in instances] == [cell.name for cell in slices]
     for k, (_, _, body) in enumerate(instances):
         assert re.findall(r"\.(A|Y)\s+\((\w+)\)", body) == [("A", f"A{k}"), ("Y", f"Y{k}")]
     assert "// Generated by lekvane.layout.column" in text
 
 
-def test_verilog_against_slice_models(tmp_path):
+def test_verilog_against_slice_models(column, tmp_path):
+    slices, pitch, signal = list(column.cells), pitch_of(column), signal_of(column)
     # Icarus elaborates the column with the committed slice models and
     # steps one input pattern through it
     iverilog = shutil.which("iverilog")
     assert iverilog, "iverilog is not on PATH"
-    (tmp_path / "column.v").write_text(verilog(mixed()))
-    count = len(SLICES)
+    (tmp_path / "column.v").write_text(verilog(column))
+    count = len(slices)
     patterns = (0b1010010110 & ((1 << count) - 1), 0b0101101001 & ((1 << count) - 1))
     (tmp_path / "bench.v").write_text("\n".join([
         "`timescale 1ns / 1ps",
         "module bench;",
         f"    reg  [{count - 1}:0] a;",
         f"    wire [{count - 1}:0] y;",
-        "    lekvane__column_mixed dut (",
+        f"    {column.name} dut (",
         *(f"        .A{k} (a[{k}]), .Y{k} (y[{k}]){',' if k < count - 1 else ''}"
           for k in range(count)),
         "    );",
@@ -165,7 +192,7 @@ def test_verilog_against_slice_models(tmp_path):
           for pattern in patterns),
         "    end",
         "endmodule", ""]))
-    models = [ROOT / "verilog" / f"{cell.name}.v" for cell in SLICES]
+    models = [ROOT / "verilog" / f"{cell.name}.v" for cell in slices]
     build = subprocess.run([iverilog, "-g2012", "-s", "bench", "-o", str(tmp_path / "bench.vvp"),
                             str(tmp_path / "column.v"), str(tmp_path / "bench.v"), *map(str, models)],
                            capture_output=True, text=True, timeout=60)
@@ -175,7 +202,7 @@ def test_verilog_against_slice_models(tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
 
     # Inverters flip their line, buffers pass it
-    inverting = sum(1 << k for k, cell in enumerate(SLICES) if cell.inverting)
+    inverting = sum(1 << k for k, cell in enumerate(slices) if cell.inverting)
     for pattern, line in zip(patterns, re.findall(r"^Y ([01]+)$", run.stdout, re.M),
                              strict=True):
         assert int(line, 2) == pattern ^ inverting

@@ -40,3 +40,5 @@ def test_pdk_builds_wires():
     box = wire.dbbox()
     assert abs(box.height() - 0.14) < 1e-9 and abs(box.width() - 2.0) < 1e-9
     assert [tuple(layer) for layer in wire.layers] == [(68, 20)]
+    assert [(port.name, port.port_type) for port in wire.ports] == [("e1", "electrical"),
+                                                                   ("e2", "electrical")]

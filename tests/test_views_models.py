@@ -419,12 +419,26 @@ def with_capacitance(rise: float, fall: float):
     return lambda result: replace(result, inputs=(Pin("A", rise, fall),))
 
 
-def seven_by_five(result: Result) -> Result:
+def reshaped(result: Result, slews: int, loads: int) -> Result:
     arc = result.arcs[0]
-    slews = tuple(i * 1e-11 for i in range(1, 8))
-    table = grid(lambda s, c: 1e-11 + s + 1e3 * c, slews, arc.cell_rise.loads)
+    table = grid(lambda s, c: 1e-11 + s + 1e3 * c, tuple(i * 1e-11 for i in range(1, slews + 1)),
+                 tuple(i * 1e-15 for i in range(1, loads + 1)))
     return replace(result, arcs=(replace(arc, cell_rise=table, cell_fall=table,
                                          rise_transition=table, fall_transition=table),))
+
+
+def seven_by_five(result: Result) -> Result:
+    return reshaped(result, 7, 5)
+
+
+def test_liberty_template_for_every_shape():
+    inv_1, inv_4 = library_results(TYPICAL)
+    text = liberty.library("lekvane__tt_025C_1v80", inv_1.corner, [inv_1, seven_by_five(inv_4)])
+    assert re.findall(r'(?:lu_table|power_lut)_template \("(\w+)"\)', text) \
+        == ["energy_5x5", "delay_5x5", "energy_7x5", "delay_7x5"]
+    assert 'index_1 ("1, 2, 3, 4, 5, 6, 7");' in text
+    cell_4 = text[text.index('cell ("lekvane__inv_4")'):]
+    assert 'cell_rise ("delay_7x5")' in cell_4 and 'rise_power ("energy_5x5")' in cell_4
 
 
 def refused(change):
@@ -444,7 +458,10 @@ REFUSED = [
     pytest.param(refused(lambda a, b: [a, with_capacitance(2e-15, -1e-15)(b)]),
                  "not a positive number", id="negative_capacitance"),
     pytest.param(refused(lambda a, b: []), "no results", id="empty"),
-    pytest.param(refused(lambda a, b: [seven_by_five(a)]), "not 5 by 5", id="not_5_by_5"),
+    pytest.param(refused(lambda a, b: [reshaped(a, 4, 5)]), "not 5 or more by 5",
+                 id="four_slews"),
+    pytest.param(refused(lambda a, b: [reshaped(a, 5, 6)]), "not 5 or more by 5",
+                 id="six_loads"),
     pytest.param(refused(lambda a, b: [replace(a, arcs=(replace(a.arcs[0], sense="unate"),))]),
                  "sense", id="unknown_sense"),
     pytest.param(refused(lambda a, b: [replace(a, leakage={})]), "no leakage state", id="no_leakage"),
@@ -529,6 +546,15 @@ VERILOG_REFUSED = [
 def test_verilog_refuses(make, message):
     with pytest.raises(VerilogError, match=message):
         verilog.model(make())
+
+
+def test_verilog_of_a_generated_slice_names_its_corner():
+    corner = Corner("tt_025C_0v425", "tt", 0.425, 25.0)
+    result = replace(made_up("lekvane__inv_1", TYPICAL), corner=corner)
+    text = verilog.model(result, typical=corner.name)
+    assert "from the tt_025C_0v425 characterisation" in text and TYPICAL.name not in text
+    with pytest.raises(VerilogError, match="not from tt_025C_0v425"):
+        verilog.model(result)
 
 
 def test_verilog_refuses_point_off_grid():
@@ -876,6 +902,21 @@ def test_sheet_refuses_fo4_off_the_tables():
     big = replace(result, inputs=(Pin("A", 50 * FF, 50 * FF),))
     with pytest.raises(OutsideError):
         datasheet.sheet([big], RUN)
+
+
+def test_sheet_of_a_generated_slice_at_its_own_supply():
+    corner = Corner("tt_025C_0v425", "tt", 0.425, 25.0)
+    result = replace(made_up("lekvane__inv_1", TYPICAL), corner=corner)
+    text = datasheet.sheet([result], RUN, origin="the Lekvane slice command")
+    assert "from the Lekvane slice command. It is placed" in text
+    assert re.search(r"^tt_025C_0v425\s+0\.425\s+25\s", text, re.M)
+    assert "No floor on this page holds device mismatch" in text
+
+
+@pytest.mark.parametrize("vdd, text", [(0.425, "0.425"), (0.4, "0.40"), (1.8, "1.80"),
+                                       (0.35, "0.35"), (1.951, "1.951")])
+def test_sheet_supply_to_the_millivolt(vdd, text):
+    assert datasheet._volts(vdd) == text
 
 
 def test_sheet_write(tmp_path):

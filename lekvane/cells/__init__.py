@@ -188,9 +188,20 @@ def library() -> list[Cell]:
 
 # Slices at other pitches and drives that the library does not ship, drawn
 # and signed off so that the generator's scaling and its inner tap columns
-# are checked on every build
+# are checked on every build. The 11-track slices also make up a column.
+def column_t11() -> list[Cell]:
+    return [
+        make_cell("inv", 3, tracks=11),
+        make_cell("inv", 3, "pseudo", tracks=11),
+        make_cell("buf", 3, tracks=11),
+    ]
+
+
 def pitch_checks() -> list[Cell]:
     return [
         make_cell("inv", 3, tracks=9),
         make_cell("inv", 20, tracks=16),
+        make_cell("inv", 3, "pseudo", tracks=9),
+        make_cell("inv", 6, "pseudo", tracks=16),
+        *column_t11(),
     ]

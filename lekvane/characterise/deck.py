@@ -14,6 +14,7 @@ from lekvane.tech import devices
 # Table axes: input slews are multiples of the corner's time scale, loads
 # are multiples of the output stage's drive
 SLEW_STEPS = (0.5, 2.0, 8.0, 32.0, 128.0)
+SLEW_RATIO = 4.0
 LOAD_STEPS = (0.5e-15, 2e-15, 8e-15, 32e-15, 128e-15)
 
 # Time scale of a corner: this capacitance swung over the supply by the
@@ -106,8 +107,33 @@ class Point:
         return f"{stem}_rise.txt", f"{stem}_fall.txt"
 
 
-def slews(scale: float) -> tuple[float, ...]:
-    return tuple(scale * step for step in SLEW_STEPS)
+def slews(scale: float, stretch: float = 1.0) -> tuple[float, ...]:
+    """Input slews, with one more at the slow end, four times the last, for every factor
+    of 4 (or part of one) by which the stretch exceeds 1."""
+    if not (math.isfinite(stretch) and stretch >= 1):
+        raise ValueError(f"slew stretch {stretch!r} is not 1 or more")
+    extra = math.ceil(math.log(stretch, SLEW_RATIO) - 1e-9)
+    steps = SLEW_STEPS + tuple(SLEW_STEPS[-1] * SLEW_RATIO ** count
+                               for count in range(1, extra + 1))
+    return tuple(scale * step for step in steps)
+
+
+def stretch(cell: Cell, unit_current: float, load_current: float | None) -> float:
+    """How much slower a pseudo-NMOS load pulls up than the unit, to two significant digits,
+    and 1 for a CMOS cell or a load as strong as the unit.
+
+    A pseudo-NMOS cell needs slews from the unit's fast edges up to its load's
+    slow rise, which at tt_025C_0v425 is 76 times slower (71 pA from the load
+    finger against 5.4 nA from the unit pfet). Five slews spread over that
+    range put the FO4 fall of lekvane__pninv_5_t9 45% short of a chain of the
+    cell, so the axis keeps its factor of 4 and grows instead.
+    """
+    if all(stage.style == "cmos" for stage in cell.stages):
+        return 1.0
+    if not (math.isfinite(unit_current) and unit_current > 0):
+        raise ValueError(f"unit current {unit_current!r} is not above 0")
+    ratio = unit_current / stage_current("pseudo", True, unit_current, load_current)
+    return max(1.0, float(f"{ratio:.2g}"))
 
 
 def loads(cell: Cell) -> tuple[float, ...]:
@@ -146,7 +172,7 @@ def settle_time(cell: Cell, load: float, vdd: float, input_rising: bool, unit_cu
 def points(cell: Cell, corner: Corner, scale: float, unit_current: float,
            load_current: float | None = None) -> list[Point]:
     found = []
-    for i, slew in enumerate(slews(scale)):
+    for i, slew in enumerate(slews(scale, stretch(cell, unit_current, load_current))):
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
         start = 0.1 * ramp
         for j, load in enumerate(loads(cell)):

@@ -219,26 +219,53 @@ def _timed(function_, *args):
     return function_(*args), time.monotonic() - start
 
 
+def chain_floors(cell: Cell, schematic: Path, temps: list[float], work: Path, pdk_root=None,
+                 jobs: int | None = None, progress: "Progress | None" = None) -> dict:
+    """Floors of one cell at every section and temperature, one ngspice start a section."""
+    progress = progress or Progress(len(floor.SECTIONS))
+    floors = {}
+    with ProcessPoolExecutor(jobs or workers()) as pool:
+        pending = {pool.submit(_timed, floor_job, cell, schematic, section, temps,
+                               work / f"{cell.name}_{section}", pdk_root): section
+                   for section in floor.SECTIONS}
+        for future in as_completed(pending):
+            section = pending[future]
+            value, seconds = future.result()
+            for temp, supply in value.items():
+                floors[section, temp] = supply
+            progress.report(f"floor {cell.name} {section}", seconds)
+    return floors
+
+
 def characterise(cells: list[Cell], netlists: dict[str, Path], schematics: dict[str, Path],
                  corners: tuple[Corner, ...], work: Path, pdk_root=None,
-                 jobs: int | None = None) -> tuple[dict, list[LeftOut], Progress]:
+                 jobs: int | None = None, floors: dict | None = None
+                 ) -> tuple[dict, list[LeftOut], Progress]:
     """Every cell at every corner, refused before any grid job if a supply lies below a floor.
     A pseudo-NMOS cell is left out of a corner below its floor instead, and the pairs left
-    out are returned with the floor that refused each.
+    out are returned with the floor that refused each. Floors already found for a cell, at
+    every section and temperature, are given in floors and not run again.
 
     The floor chains are built from the schematic, which holds each run of
     fingers as one device with a multiplier. A DC run sees no wiring
     capacitance, and a chain of a high-drive slice runs much faster so.
     """
     temps = sorted({corner.temp for corner in corners} | set(floor.TEMPS))
+    known = {name: dict(found) for name, found in (floors or {}).items()}
+    for name, found in known.items():
+        if missing := [(section, temp) for section in floor.SECTIONS for temp in temps
+                       if (section, temp) not in found]:
+            raise CharacteriseError(f"{name}: the floors given lack " + ", ".join(
+                f"{section} {temp:g} C" for section, temp in missing))
+    swept = [cell for cell in cells if cell.name not in known]
     grid_count = len(cells) * len(corners)
-    progress = Progress(len(cells) * len(floor.SECTIONS) + len(corners) + grid_count)
+    progress = Progress(len(swept) * len(floor.SECTIONS) + len(corners) + grid_count)
 
     with ProcessPoolExecutor(jobs or workers()) as pool:
 
         # Floors and corner time scales
         pending = {}
-        for cell in cells:
+        for cell in swept:
             for section in floor.SECTIONS:
                 folder = work / "floor" / f"{cell.name}_{section}"
                 future = pool.submit(_timed, floor_job, cell, schematics[cell.name], section,
@@ -249,7 +276,7 @@ def characterise(cells: list[Cell], netlists: dict[str, Path], schematics: dict[
                                  pdk_root)
             pending[future] = ("probe", corner.name, None)
 
-        floors: dict[str, dict] = {cell.name: {} for cell in cells}
+        floors = {cell.name: known.get(cell.name, {}) for cell in cells}
         scales = {}
         for future in as_completed(pending):
             kind, name, section = pending[future]

@@ -5,10 +5,11 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+import gdsfactory as gf
 import klayout.db as kdb
 
-from lekvane.cells import Cell, library
-from lekvane.layout import from_shapes
+from lekvane.cells import Cell, column_t11, library
+from lekvane.layout import add_ports, from_shapes
 from lekvane.layout.slice import MCON, MET1_ENCLOSE_END, Shapes, draw as draw_slice, nm
 from lekvane.tech.frame import SITE_WIDTH, frame as make_frame
 from lekvane.views import banner, lef
@@ -45,6 +46,14 @@ class Column:
 
 def mixed() -> Column:
     return Column("lekvane__column_mixed", tuple(library()))
+
+
+def mixed_t11() -> Column:
+    return Column("lekvane__column_t11", tuple(column_t11()))
+
+
+def columns() -> list[Column]:
+    return [mixed(), mixed_t11()]
 
 
 # ----------------------------------------------------------------------------
@@ -165,10 +174,17 @@ def draw(column: Column) -> Drawing:
     return Drawing(column, shapes, width, height, placements, rails)
 
 
+def component(column: Column) -> gf.Component:
+    shapes = draw(column).shapes
+    result = from_shapes(column.name, shapes)
+    add_ports(result, shapes, column.inputs, column.outputs)
+    return result
+
+
 def write_gds(column: Column, folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{column.name}.gds"
-    from_shapes(column.name, draw(column).shapes).write_gds(str(path))
+    component(column).write_gds(str(path))
     return path
 
 

@@ -29,9 +29,15 @@ def build() -> gf.Pdk:
         for member, gds in members.items():
             namespace[member] = gds
 
+    # The cell module draws through this PDK, so it is imported here and not
+    # at the top, where the import would be circular
+    from lekvane.layout import pdk_cells
+
     layer_map = types.new_class("LekvaneLayerMap", (LayerMap,), exec_body=fill_namespace)
     cross_sections = {"li1": xsections.li1, "met1": xsections.met1, "met2": xsections.met2}
-    return gf.Pdk(name="lekvane", layers=layer_map, cells={}, cross_sections=cross_sections)
+    cells = {"slice": pdk_cells.slice_cell, "column": pdk_cells.column_cell,
+             "via1": pdk_cells.via1}
+    return gf.Pdk(name="lekvane", layers=layer_map, cells=cells, cross_sections=cross_sections)
 
 
 def activate() -> gf.Pdk:

@@ -61,8 +61,17 @@ _TABLE: list[tuple[str, float, str]] = [
     ("m1.1",             0.14,   KLAYOUT),   # min met1 width
     ("m1.2",             0.14,   KLAYOUT),   # min met1 spacing
     ("m1.5",             0.06,   KLAYOUT),   # met1 enclosure of mcon on 2 adjacent edges
+    # via
+    ("via.1a_a",         0.15,   KLAYOUT),   # min via width
+    ("via.1a_b",         0.15,   KLAYOUT),   # max via length
+    ("via.4a",           0.055,  KLAYOUT),   # met1 enclosure of via
+    ("via.5a",           0.085,  KLAYOUT),   # met1 enclosure of via on 2 adjacent edges
     # met2
     ("m2.1",             0.14,   KLAYOUT),   # min met2 width
+    ("m2.2",             0.14,   KLAYOUT),   # min met2 spacing
+    ("m2.4",             0.055,  KLAYOUT),   # met2 enclosure of via
+    ("m2.5",             0.085,  KLAYOUT),   # met2 enclosure of via on 2 adjacent edges
+    ("m2.6",             0.0676, KLAYOUT),   # min met2 area
     # implants
     ("nsdm.1",           0.38,   KLAYOUT),   # min nsdm spacing
     ("nsdm.2",           0.38,   KLAYOUT),   # min nsdm width

@@ -227,6 +227,12 @@ def _point(result: Result) -> tuple[float, float]:
     return table.slews[SLEW_INDEX], table.loads[LOAD_INDEX]
 
 
+def _volts(value: float) -> str:
+    """A supply to 10 mV, or to 1 mV where it needs it (0.425)."""
+    text = f"{value:.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
 def _floor_columns() -> list[str]:
     return [f"Floor {section}, {DIRECTIONS[section]} (V)" if section in DIRECTIONS
             else f"Floor {section} (V)" for section in SECTIONS]
@@ -238,7 +244,7 @@ def _named(section: str) -> str:
 
 def sheet(cell_results: list[Result], run: str, match_fanout: float | None = None,
           left_out: list[LeftOut] | tuple = (), gates: list | tuple = (),
-          kit_pairs: list | tuple = ()) -> str:
+          kit_pairs: list | tuple = (), origin: str = "the Lekvane library") -> str:
     """Datasheet page of one cell in reStructuredText, one result per corner, with the
     corners a pseudo-NMOS cell is left out of."""
     first = _check(cell_results, run)
@@ -268,8 +274,8 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
     out += ["=" * len(cell), cell, "=" * len(cell), ""]
     if pseudo:
         out += [
-            f"{cell} is a pseudo-NMOS {_describe(first.function).removeprefix('an ')} from the "
-            "Lekvane library. It is placed as one pitch-matched row of a driver column beside "
+            f"{cell} is a pseudo-NMOS {_describe(first.function).removeprefix('an ')} from "
+            f"{origin}. It is placed as one pitch-matched row of a driver column beside "
             "a custom array. It pulls down with the pull-down of the CMOS unit and pulls up "
             "with a pfet_01v8 load whose gate is tied to VSS. The load is always on, so a "
             "static current flows from the supply while the input is high and the low level "
@@ -278,7 +284,7 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
         ]
     else:
         out += [
-            f"{cell} is {_describe(first.function)} from the Lekvane library. It is placed as "
+            f"{cell} is {_describe(first.function)} from {origin}. It is placed as "
             "one pitch-matched row of a driver column beside a custom array, and it works from "
             "1.8 V down into subthreshold supplies.",
             "",
@@ -343,7 +349,7 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
                       digits(result.leakage["A"] / result.corner.vdd * UA)]
         else:
             supply = [digits(result.leakage[state] * PW) for state in states]
-        rows.append([result.corner.name, f"{result.corner.vdd:.2f}", f"{result.corner.temp:g}",
+        rows.append([result.corner.name, _volts(result.corner.vdd), f"{result.corner.temp:g}",
                      unit, *(digits(value * scale) for value in times[:4]),
                      digits(energy * FJ), *supply,
                      *(digits(value * scale) for value in times[4:])])
@@ -361,7 +367,7 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
         ]
         head = ["Corner", "Supply (V)", "Temperature (C)", "Low level (V)", "Low level (%)",
                 "High level (V)", "High level (%)"]
-        rows = [[result.corner.name, f"{result.corner.vdd:.2f}", f"{result.corner.temp:g}",
+        rows = [[result.corner.name, _volts(result.corner.vdd), f"{result.corner.temp:g}",
                  digits(result.levels.low), digits(result.levels.low / result.corner.vdd * 100),
                  digits(result.levels.high),
                  digits(result.levels.high / result.corner.vdd * 100)]
@@ -393,7 +399,9 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
             for result in cell_results]
     out += rst_table(head, rows)
     out += [f"The floors of the same chains at {_listed([f'{temp:g}' for temp in TEMPS])} C "
-            "are listed below.", ""]
+            "are listed below. No floor on this page holds device mismatch, because the "
+            "spread study that will add it is not built yet, so a slice in an array can need "
+            "a higher supply.", ""]
     rows = [[f"{temp:g}"] + [f"{first.study_floor[section, temp]:.3f}" for section in SECTIONS]
             for temp in TEMPS]
     out += rst_table(["Temperature (C)"] + _floor_columns(), rows)
@@ -408,7 +416,7 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
             "",
         ]
         head = ["Corner", "Supply (V)", "Temperature (C)", "Section", "Floor (V)"]
-        rows = [[item.corner.name, f"{item.corner.vdd:.2f}", f"{item.corner.temp:g}",
+        rows = [[item.corner.name, _volts(item.corner.vdd), f"{item.corner.temp:g}",
                  _named(item.section), f"{item.floor:.3f}"] for item in left_out]
         out += rst_table(head, rows)
 
@@ -480,9 +488,9 @@ def _match_section(cell: str, cell_results: list[Result], fanout: float,
 
 def write(results: list[Result], run: str, folder: Path, match_fanout: float | None = None,
           left_out: list[LeftOut] | tuple = (), gates: list | tuple = (),
-          kit_pairs: list | tuple = ()) -> Path:
+          kit_pairs: list | tuple = (), origin: str = "the Lekvane library") -> Path:
     folder = Path(folder)
-    text = sheet(results, run, match_fanout, left_out, gates, kit_pairs)
+    text = sheet(results, run, match_fanout, left_out, gates, kit_pairs, origin)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{results[0].cell}.rst"
     path.write_text(text)

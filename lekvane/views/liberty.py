@@ -27,10 +27,11 @@ LEAKAGE     = 1e12
 # unit times the voltage unit squared, which is pJ here.
 ENERGY      = 1e12
 
-# Tables
+# Tables: five loads and at least five slews. A pseudo-NMOS cell has more
+# slews, and each shape has its own template pair.
 GRID            = 5
-DELAY_TEMPLATE  = "delay_5x5"
-ENERGY_TEMPLATE = "energy_5x5"
+DELAY_TEMPLATE  = "delay_{slews}x{loads}"
+ENERGY_TEMPLATE = "energy_{slews}x{loads}"
 DIGITS          = 7
 
 SENSES        = ("positive_unate", "negative_unate", "non_unate")
@@ -72,10 +73,14 @@ def _energy(arc: Arc) -> dict[str, Table]:
     return {"rise_power": arc.rise_energy, "fall_power": arc.fall_energy}
 
 
+def _shape(table: Table) -> tuple[int, int]:
+    return len(table.slews), len(table.loads)
+
+
 def _check_table(where: str, table: Table):
-    if len(table.slews) != GRID or len(table.loads) != GRID:
+    if len(table.slews) < GRID or len(table.loads) != GRID:
         raise LibertyError(f"{where} is {len(table.slews)} by {len(table.loads)}, "
-                           f"not {GRID} by {GRID}")
+                           f"not {GRID} or more by {GRID}")
     for axis, values in (("slew", table.slews), ("load", table.loads)):
         if values[0] < 0 or any(b <= a for a, b in zip(values, values[1:])):
             raise LibertyError(f"{where} has {axis} axis {values}, which is negative "
@@ -152,7 +157,7 @@ def _check(name: str, corner: Corner, results: list[Result]):
 # Groups
 # ----------------------------------------------------------------------------
 
-def _header(name: str, corner: Corner) -> list[str]:
+def _header(name: str, corner: Corner, shapes: list[tuple[int, int]]) -> list[str]:
     comment = banner(f"{name}.lib", f"Liberty of Lekvane slices at {corner.name}",
                      "lekvane.views.liberty from characterisation results", " *")
     if "*/" in comment:
@@ -160,7 +165,6 @@ def _header(name: str, corner: Corner) -> list[str]:
     lines = ["/*", *comment.rstrip("\n").split("\n"), " */"]
 
     # Units and conditions
-    axes = '"' + ", ".join(str(index + 1) for index in range(GRID)) + '"'
     lines += [
         f'library ("{name}") {{',
         '    technology ("cmos");',
@@ -180,19 +184,24 @@ def _header(name: str, corner: Corner) -> list[str]:
     ]
 
     # Templates
+    for slews, loads in shapes:
+        index_1, index_2 = ('"' + ", ".join(str(index + 1) for index in range(count)) + '"'
+                            for count in (slews, loads))
+        lines += [
+            f'    power_lut_template ("{ENERGY_TEMPLATE.format(slews=slews, loads=loads)}") {{',
+            '        variable_1 : "input_transition_time";',
+            '        variable_2 : "total_output_net_capacitance";',
+            f"        index_1 ({index_1});",
+            f"        index_2 ({index_2});",
+            "    }",
+            f'    lu_table_template ("{DELAY_TEMPLATE.format(slews=slews, loads=loads)}") {{',
+            '        variable_1 : "input_net_transition";',
+            '        variable_2 : "total_output_net_capacitance";',
+            f"        index_1 ({index_1});",
+            f"        index_2 ({index_2});",
+            "    }",
+        ]
     lines += [
-        f'    power_lut_template ("{ENERGY_TEMPLATE}") {{',
-        '        variable_1 : "input_transition_time";',
-        '        variable_2 : "total_output_net_capacitance";',
-        f"        index_1 ({axes});",
-        f"        index_2 ({axes});",
-        "    }",
-        f'    lu_table_template ("{DELAY_TEMPLATE}") {{',
-        '        variable_1 : "input_net_transition";',
-        '        variable_2 : "total_output_net_capacitance";',
-        f"        index_1 ({axes});",
-        f"        index_2 ({axes});",
-        "    }",
         f'    voltage_map ("{POWER}", {number(corner.vdd)});',
         f'    voltage_map ("{GROUND}", 0);',
     ]
@@ -217,6 +226,8 @@ def _header(name: str, corner: Corner) -> list[str]:
 
 
 def _table(kind: str, template: str, table: Table, scale: float, indent: str) -> list[str]:
+    slews, loads = _shape(table)
+    template = template.format(slews=slews, loads=loads)
     rows = ['"' + ", ".join(number(value * scale) for value in row) + '"' for row in table.values]
     inner = indent + "    "
     lines = [f'{indent}{kind} ("{template}") {{',
@@ -299,7 +310,9 @@ def _cell(result: Result) -> list[str]:
 def library(name: str, corner: Corner, results: list[Result]) -> str:
     """Liberty text of the cells characterised at one corner."""
     _check(name, corner, results)
-    lines = _header(name, corner)
+    shapes = sorted({_shape(table) for result in results for arc in result.arcs
+                     for table in (*_timing(arc).values(), *_energy(arc).values())})
+    lines = _header(name, corner, shapes)
     for result in sorted(results, key=lambda result: result.cell):
         lines += ["", *_cell(result)]
     lines.append("}")

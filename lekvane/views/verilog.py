@@ -19,13 +19,14 @@ class VerilogError(ValueError):
     pass
 
 
-def model(result: Result, slew_index: int = MIDDLE[0], load_index: int = MIDDLE[1]) -> str:
+def model(result: Result, slew_index: int = MIDDLE[0], load_index: int = MIDDLE[1],
+          typical: str = TYPICAL) -> str:
     """Verilog of the cell, with the (A => Y) delays of its typical tables at one grid point."""
     name = result.cell
 
     # Checks
-    if result.corner.name != TYPICAL:
-        raise VerilogError(f"{name}: the model takes its delays from {TYPICAL}, "
+    if result.corner.name != typical:
+        raise VerilogError(f"{name}: the model takes its delays from {typical}, "
                            f"not from {result.corner.name}")
     function = "".join(result.function.split())
     if function not in GATES:
@@ -55,7 +56,7 @@ def model(result: Result, slew_index: int = MIDDLE[0], load_index: int = MIDDLE[
     # Module
     lines = [
         banner(f"{name}.v", f"Verilog model of {name}",
-               f"lekvane.views.verilog from the {TYPICAL} characterisation", "//").rstrip("\n"),
+               f"lekvane.views.verilog from the {typical} characterisation", "//").rstrip("\n"),
         "",
         "`timescale 1ns / 1ps",
         "`default_nettype none",
@@ -80,7 +81,7 @@ def model(result: Result, slew_index: int = MIDDLE[0], load_index: int = MIDDLE[
         "",
         "    specify",
         f"        // cell_rise and cell_fall at grid point ({slew_index}, {load_index}): input slew "
-        f"{digits(slew * NS)} ns, load {digits(load * PF)} pF, {TYPICAL}",
+        f"{digits(slew * NS)} ns, load {digits(load * PF)} pF, {typical}",
         f"        (A => Y) = ({digits(rise * NS)}, {digits(fall * NS)});",
         "    endspecify",
         "endmodule",
@@ -91,9 +92,10 @@ def model(result: Result, slew_index: int = MIDDLE[0], load_index: int = MIDDLE[
     return "\n".join(lines) + "\n"
 
 
-def write(result: Result, folder: Path) -> Path:
+def write(result: Result, folder: Path, typical: str = TYPICAL) -> Path:
+    text = model(result, typical=typical)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{result.cell}.v"
-    path.write_text(model(result))
+    path.write_text(text)
     return path

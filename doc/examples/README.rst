@@ -1,0 +1,115 @@
+.. ----------------------------------------------------------------------------
+.. README.rst    gdsfactory cells and the column routing example
+.. ----------------------------------------------------------------------------
+
+===================================
+gdsfactory cells and column routing
+===================================
+
+1. Cells
+========
+
+The lekvane PDK for gdsfactory (lekvane.tech.pdk) holds the kit's layers, the
+li1, met1 and met2 wire cross-sections and the cells listed below. The
+generator activates the PDK whenever it draws, and a script can activate it
+itself with ``pdk.activate()`` before calling ``gf.get_component``.
+
+=======  ===============================  =========================  ==================================
+Cell     Arguments                        Defaults                   Returns
+=======  ===============================  =========================  ==================================
+slice    pitch (um), drive, style,        2.72, 1, cmos, inv         one slice (lekvane__inv_1)
+         function
+column   name                             lekvane__column_mixed      a driver column
+via1     none                                                        one via from met1 to met2
+=======  ===============================  =========================  ==================================
+
+The slice arguments are those of the slice command. Style is cmos or pseudo,
+function is inv, buf or clkbuf, and the pseudo style draws inverters only. The
+pitch must be a whole number of 0.34 um met1 tracks and at least 8 tracks.
+The columns are lekvane__column_mixed and lekvane__column_t11. Any other value
+raises ValueError, as does a drive that cannot be drawn at the given pitch.
+
+Slices and columns keep the names of their GDS, LEF and CDL views, and a cell
+asked for twice with the same arguments is returned from the cache. Note that
+drawing a cell again through lekvane.layout (as the library build does)
+replaces the cell of that name, so a component taken from the PDK before then
+must be fetched again.
+
+2. Ports
+========
+
+Every port is electrical, on met1 (68/20), and carries the met1 cross-section
+of its own width. Each lies on the met1 pin shape under the cell's met1 label
+of the same name. The ports are listed below, with n the number of slices in a
+column and W its width.
+
+==================  ======  ===========================================  =====  ===========
+Port                Cell    Position                                     Faces  Width (um)
+==================  ======  ===========================================  =====  ===========
+A                   slice   west edge of the input pad                   west   0.29
+Y                   slice   east edge of the output pad                  east   0.29
+A0 to An-1          column  west edge of the input strap, at x = 0       west   0.29
+Y0 to Yn-1          column  east edge of the output strap, at x = W      east   0.29
+VSS                 both    centre line of the lowest VSS rail           south  rail length
+VDD                 both    centre line of the highest VDD rail          north  rail length
+==================  ======  ===========================================  =====  ===========
+
+The signal pads are 0.29 um square (an mcon and its met1 enclosure) on the
+signal track. In a slice the input pad lies inside the cell, east of the tap
+column. The signal track carries no met1 between either pad and the side edge
+it faces, so a met1 wire can reach the pad along the track.
+
+A column has a rail on every pitch, and only one rail of each net carries a
+port. In a column of an even number of slices both edge rails carry VSS, so
+the VDD port lies one pitch below the top edge, with the top slice's met1
+above it. It should be reached on met2 or higher. The other rails are not
+ports. They must be joined by the power grid, and the column's LEF lists all
+of them.
+
+3. Via
+======
+
+The via1 cell is a single cut with square landing pads, sized from the rules
+below so that every side of the cut meets the two-edge enclosure.
+
+=========  ======  ==============  ==================================
+Shape      Layer   Size (um)       Rules
+=========  ======  ==============  ==================================
+Cut        68/44   0.15 x 0.15     via.1a_a, via.1a_b
+met1 pad   68/20   0.32 x 0.32     via.4a (0.055), via.5a (0.085)
+met2 pad   69/20   0.32 x 0.32     m2.4 (0.055), m2.5 (0.085)
+=========  ======  ==============  ==================================
+
+Port e1 is on met1 at the east edge of the pad, facing east, and port e2 on
+met2 at the west edge, facing west. Both are 0.32 um wide.
+
+4. Column routing example
+=========================
+
+The example column_routing.py places a column and brings each input out to a
+met2 pin at the column's west side. From every A port a met1 wire as wide as
+the strap (0.29 um) runs 1.0 um west to a via1, and a met2 pin 0.5 um long and
+0.32 um wide continues west from the via. The pin is drawn on met2.drawing and
+met2.pin (69/16), with a met2.label (69/5) text of the input's name at its
+centre. The routed block has one port on each pin, facing west, and passes on
+the column's Y, VDD and VSS ports.
+
+The example is run with the folder for the GDS and, optionally, a column name.
+
+.. code-block:: shell
+
+   .venv/bin/python doc/examples/column_routing.py example --column lekvane__column_t11
+
+It writes example/lekvane__column_t11_routed.gds. An unknown column name stops
+it with exit status 2.
+
+5. Checks
+=========
+
+The example is run in the tests, which extract the connectivity of the routed
+GDS from li1 up to met2 with KLayout. Every met2 pin must reach, through
+exactly one via and an unbroken met1 wire, the A port of its own index and no
+other port of the column or any other pin. The met2 shapes must also meet
+m2.1 (0.14 um width), m2.2 (0.14 um spacing) and m2.6 (0.0676 um² area), and
+every via the rules of Section 3. The rule values are read from the project's
+rule table, which is compared against the kit's KLayout deck.

@@ -46,15 +46,45 @@ The project runs on Python 3.11 with the pinned packages below. gdsfactory 9.45.
 
 ## 3. Generating a slice
 
-One slice is generated into a folder by the slice command, for example:
+The slice command draws one slice and writes every view of it at one supply, for example:
 
-    lekvane slice --pitch 2.72 --drive 4 --style cmos --function inv --out DIR
+    lekvane slice --pitch 3.06 --drive 5 --style pseudo --function inv --supply 0.45 --out DIR
 
-The command is installed in .venv/bin by `make library`. The arguments are checked before anything is written. A pitch that is not a whole number of met1 tracks or is below 8 tracks, a drive below 1, or an unknown style or function is refused with a message naming the argument and its legal range, and the command exits with status 2. A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. Each run of fingers between tap columns then has its own input contact, and the runs' inputs are strapped in met1 on the signal track and their outputs in met1 two tracks higher, so that no run is fed through the poly bar alone. The LEF pins of A and Y are the met1 pads, with the li1 of the cell as obstruction. The functions are inv (Y = !A), buf and clkbuf (Y = A). A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style (pseudo-NMOS) draws inverters only: the CMOS unit's pull-down under one pfet_01v8 load finger of W 0.42 um and L 0.40 um for each unit of drive, with the load gates tied to VSS. Its load fingers sit in the p-row over the pull-down, so a pseudo-NMOS stage must fit between the left tap column and the 15 um tap reach (drive 16 at most).
+The command is installed in .venv/bin by `make library`, and `lekvane slice --help` describes each argument. Its arguments are listed below.
+
+| Argument | Meaning | Unit | Default | Legal values |
+|---|---|---|---|---|
+| --pitch | slice height, the array's row pitch | um | 2.72 (8 tracks) | a whole number of 0.34 um met1 tracks, 8 tracks or more |
+| --drive | output drive in CMOS unit inverters | | 1 | a whole number of 1 or more, at most 16 for the pseudo style |
+| --style | cmos, or pseudo (pseudo-NMOS) | | cmos | pseudo draws inverters only |
+| --function | inv (Y = !A), buf (Y = A) or clkbuf (Y = A, matched edges) | | inv | |
+| --supply | supply of the Liberty corners and the datasheet | V | 1.80 | the slice's floor up to 1.95 V, in 1 mV steps |
+| --out | folder of the views | | build/slice | |
+
+The folder receives the views below, all of the one slice, and a work/ folder with the extracted netlist and the characterisation runs.
+
+| Folder | View |
+|---|---|
+| gds/ | layout |
+| cells/ | CDL schematic |
+| lef/ | LEF abstract, CLASS CORE at 8 tracks and CLASS BLOCK at other pitches |
+| lib/ | Liberty at tt and ss, 25 C, at the supply (CELL__tt_025C_0v45.lib for 0.45 V) |
+| verilog/ | Verilog model with the specify delays of the tt Liberty |
+| datasheet/ | one-page datasheet |
+
+The arguments are checked before anything is written. A pitch, drive, style, function or supply outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the three floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 3 ngspice starts and the characterisation 4 more. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
+
+Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
+
+The timing tables are driven by a straight ramp, and the datasheet's FO4 delay drives each edge with a ramp as slow as the cell's own output transition. A pseudo-NMOS output rises through its load in no such ramp, so at a low supply its FO4 fall is off. For lekvane__pninv_5_t9 at 0.425 V the datasheet gives an FO4 fall of 6.41 us and a chain of the extracted cell 9.97 us, and tests/test_build.py keeps this as a listed miss. Its delays and transitions at the grid point agree with a ramp deck on the same netlist within 0.1%.
+
+A pseudo-NMOS slice needs more supply than a CMOS one. The drive-5 slice at 9 tracks above has floors of 0.250 V at tt, 0.425 V at sf and 0.300 V at fs at 25 C, so `--supply 0.35` is refused. A CMOS slice goes down to 0.330 V (its fs floor).
+
+A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. Each run of fingers between tap columns then has its own input contact, and the runs' inputs are strapped in met1 on the signal track and their outputs in met1 two tracks higher, so that no run is fed through the poly bar alone. The LEF pins of A and Y are the met1 pads, with the li1 of the cell as obstruction. A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style draws the CMOS unit's pull-down under one pfet_01v8 load finger of W 0.42 um and L 0.40 um for each unit of drive, with the load gates tied to VSS. Its load fingers sit in the p-row over the pull-down, so a pseudo-NMOS stage must fit between the left tap column and the 15 um tap reach (drive 16 at most).
+
+The slices and columns are also gdsfactory cells of the package's own PDK (lekvane.tech.pdk), with electrical met1 ports A, Y, VDD and VSS on a slice and A0 to An-1, Y0 to Yn-1, VDD and VSS on a column. doc/examples/README.rst describes them, and its example (doc/examples/column_routing.py, run in the tests) places a column and brings its inputs out to met2 pins with the package's cross-sections.
 
 `lekvane layout CELL` draws the GDS of one library cell only, as the planted fault of the sign-off needs.
-
-The slice command writes layout, CDL and LEF only. Liberty and Verilog are made by the library build for the shipped cells and the generated slices of section 7, and datasheets for the shipped cells. The driver column of section 7 gets a structural Verilog model and no Liberty.
 
 ## 4. Characterisation
 
@@ -69,7 +99,7 @@ The corners are those of the specification, listed below. Each has one Liberty f
 | tt_025C_0v40 | tt | 0.40 | 25 |
 | ss_025C_0v40 | ss | 0.40 | 25 |
 
-Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. Pin capacitance is the charge over the swing at the middle point, leakage is read in the supply lead at both input states (for a pseudo-NMOS cell with its input high, this is its static current), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
+Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. A pseudo-NMOS cell rises through its load, which is weaker than the unit (2.6 times at tt_025C_1v80 and 76 times at 0.425 V, tt, from the probe deck), so its slew axis continues in steps of 4 (512, 2048 and so on) until it passes 128 times that ratio. Each table shape has its own Liberty template. Pin capacitance is the charge over the swing at the middle point, leakage is read in the supply lead at both input states (for a pseudo-NMOS cell with its input high, this is its static current), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
 
 The output level of each input state is read at the same operating points as the leakage. A level further than 10% of the supply from its rail fails the cell at that corner. Every edge must start within 2% of the supply of its old level and end within 2% of its new one, which lets the low level of a pseudo-NMOS cell lie above VSS. Each transient leaves every stage twelve times its C V / I to settle, where I is the current of the weaker unit device, and on a pseudo-NMOS output rise the weaker of that and its load, and it is stepped at no more than 1/2000 of its own length. The source drives the input through 1 ohm. A probe deck at each corner measures both unit devices and one load finger with gate and drain at 0 V.
 
@@ -152,6 +182,18 @@ The sign-off plants two faults on every run, each a patch of the generator after
 
 The routed block (block/, `make block`) is a select-line driver bank. A decoder of a 4-bit address and an enable, synthesised to sky130_fd_sc_hd cells, drives one instance of each of the ten row cells, and every output is a port. The OpenROAD flow scripts place and route it on sky130hd with the slices' LEF, tt_025C_1v80 Liberty and GDS, on every core of the machine. block/dont_touch.tcl runs before floorplan, where the flow first removes buffers. It joins the slices' VDD and VSS pins to the grid, because the flow's global connections skip dont_touch instances, and then sets dont_touch on every slice. The block holds 26 cells before taps and fill and 343 after, and the flow alone took 32 s pinned to 2 cores (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk NUM_CORES=2`). The routed check of `signoff` finds every row cell as now drawn in the block and passes its DRC and LVS.
 
-Two generated slices that the library does not ship are signed off as blocks on every build, so that the generator is checked away from the default pitch and drive: lekvane__inv_3_t9 (9 tracks, drive 3) and lekvane__inv_20_t16 (16 tracks, drive 20, with an inner tap column).
+Generated slices that the library does not ship are signed off as blocks on every build, so that the generator is checked away from the default pitch and drive. They are listed below, and their Liberty is lib/lekvane_checks__CORNER.lib.
+
+| Cell | Pitch (tracks) | Style | Drive | Size (um) |
+|---|---|---|---|---|
+| lekvane__inv_3_t9 | 9 | CMOS | 3 | 3.68 x 3.06 |
+| lekvane__inv_20_t16 | 16 | CMOS, with an inner tap column | 20 | 19.32 x 5.44 |
+| lekvane__pninv_3_t9 | 9 | pseudo-NMOS | 3 | 4.14 x 3.06 |
+| lekvane__pninv_6_t16 | 16 | pseudo-NMOS | 6 | 6.44 x 5.44 |
+| lekvane__inv_3_t11 | 11 | CMOS | 3 | 3.68 x 3.74 |
+| lekvane__pninv_3_t11 | 11 | pseudo-NMOS | 3 | 4.14 x 3.74 |
+| lekvane__buf_3_t11 | 11 | CMOS, drive 1 into 3 | 3 | 5.06 x 3.74 |
+
+The pseudo-NMOS slices among them have the sf floor of 0.425 V at 25 C of the library's own and are left out of the 0.40 V corners in the same way. The three 11-track slices make up the column lekvane__column_t11 (5.06 x 11.22 um), built and judged as the column below.
 
 The driver column lekvane__column_mixed stacks one slice of each of the ten shipped cells, in the order of the cell table from the bottom, with every second slice flipped so that neighbours share their rails and wells. It is 20.24 um wide and 27.20 um tall. Each slice's input is strapped in met1 on its signal track to the left edge (A0 to A9) and its output to the right edge (Y0 to Y9), and every rail runs across the column. The library build writes its GDS, CDL, structural Verilog and CLASS BLOCK LEF (lekvane/layout/column.py), and `signoff` judges it as a block with no Liberty. Its VDD and VSS rails are separate stripes that the level above must join, as the rails of a row of cells are.
