@@ -224,8 +224,9 @@ signoff/pending.
        and 16 tracks (lekvane__pninv_3_t9, lekvane__pninv_6_t16) and the
        11-track column lekvane__column_t11 of lekvane__inv_3_t11,
        lekvane__pninv_3_t11 and lekvane__buf_3_t11 are listed as row = false
-       cells in ``signoff run``, each slice with Liberty at every corner its
-       floor allows. The column's CDL, structural Verilog and CLASS BLOCK LEF
+       cells and pass drc, lvs, pex, lef, liberty, arcs and logic in
+       ``signoff run``, each slice with Liberty at every corner its floor
+       allows. The column's CDL, structural Verilog and CLASS BLOCK LEF
        are committed and held equal to the rebuilt ones. The pseudo-NMOS
        slices are left out of the two 0.40 V corners, which lie below their
        sf floor of 0.425 V (signoff/pending).

@@ -125,8 +125,10 @@ def stretch(cell: Cell, unit_current: float, load_current: float | None) -> floa
     A pseudo-NMOS cell needs slews from the unit's fast edges up to its load's
     slow rise, which at tt_025C_0v425 is 76 times slower (71 pA from the load
     finger against 5.4 nA from the unit pfet). Five slews spread over that
-    range put the FO4 fall of lekvane__pninv_5_t9 45% short of a chain of the
-    cell, so the axis keeps its factor of 4 and grows instead.
+    range, 11.8 times apart, put the FO4 fall of lekvane__pninv_5_t9 45% short
+    of a chain of the cell at 0.425 V. The axis keeps its factor of 4 and grows
+    instead, which leaves it 36% short, the part that a straight ramp input
+    does not model.
     """
     if all(stage.style == "cmos" for stage in cell.stages):
         return 1.0

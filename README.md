@@ -123,9 +123,9 @@ The repository is laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| lekvane/tech | layer map, rule table, slice frame, devices |
+| lekvane/tech | layer map, rule table, slice frame, devices, gdsfactory PDK |
 | lekvane/cells | circuit descriptions |
-| lekvane/layout | slice generator and GDS output |
+| lekvane/layout | slice and column generators, gdsfactory cells and GDS output |
 | lekvane/views | CDL, LEF, Liberty, Verilog and datasheet writers |
 | lekvane/characterise | decks, measurements, supply floor and job pool |
 | lekvane/study | unit sizing and device studies (doc/reports) |
@@ -136,7 +136,7 @@ The repository is laid out as follows.
 | signoff | sign-off configuration and the pending list |
 | block | the routed driver bank for the OpenROAD flow scripts |
 | tests | pytest |
-| doc | slice frame, design review, datasheets and reports |
+| doc | slice frame, design review, datasheets, reports and the gdsfactory example |
 
 ## 7. Cells
 
