@@ -6,6 +6,7 @@ PYTHON  ?= python3.11
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIG  := signoff/lekvane.toml
+LIBRARY ?= library
 
 .PHONY: library views block test signoff devices pseudo-load check clean
 
@@ -46,13 +47,15 @@ views: library
 # Routed block
 # ----------------------------------------------------------------------------
 
-# Select-line driver bank through the OpenROAD flow scripts, on every core
+# Select-line driver bank through the OpenROAD flow scripts, on every core.
+# The flow's rules need their order, so its make runs one job at a time even
+# under the parallel check.
 BLOCK_WORK := build/block
 
-block: library
+block: $(LIBRARY)
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
-	$(call timed,$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	$(call timed,$(MAKE) --no-print-directory -j1 -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
 		NUM_CORES=$$(nproc) > $(BLOCK_WORK)/flow.log 2>&1 \
 		|| { tail -n 40 $(BLOCK_WORK)/flow.log; false; },block)
@@ -64,7 +67,7 @@ block: library
 test: $(VENV)/ready
 	$(call timed,$(PY) -m pytest -q,test)
 
-signoff: library block
+signoff: $(LIBRARY) block
 	$(call timed,signoff run $(CONFIG),signoff)
 
 # Device study, held equal to the committed report
@@ -76,8 +79,11 @@ devices: $(VENV)/ready
 pseudo-load: $(VENV)/ready
 	$(call timed,$(PY) -m lekvane.study.pseudo,pseudo-load)
 
-# In this order, because the tests read the extracted netlists
-check: library test signoff devices
+# The library first, because the tests read its extracted netlists. The
+# rest share the cores, and the inner make drops the library from the block
+# and sign-off prerequisites so that it is not built twice.
+check: library
+	$(MAKE) --no-print-directory -j2 --output-sync=target LIBRARY= test signoff devices
 
 clean:
 	rm -rf build

@@ -222,8 +222,8 @@ signoff/pending.
      - Built. CMOS inverters at 9 and 16 tracks with unlisted drives
        (lekvane__inv_3_t9, lekvane__inv_20_t16), pseudo-NMOS inverters at 9
        and 16 tracks (lekvane__pninv_3_t9, lekvane__pninv_6_t16) and the
-       11-track column lekvane__column_t11 of lekvane__inv_3_t11,
-       lekvane__pninv_3_t11 and lekvane__buf_3_t11 are listed as row = false
+       11-track column lekvane__column_t11 of lekvane__inv_3_t11 and
+       lekvane__pninv_3_t11 are listed as row = false
        cells and pass drc, lvs, pex, lef, liberty, arcs and logic in
        ``signoff run``, each slice with Liberty at every corner its floor
        allows. The column's CDL, structural Verilog and CLASS BLOCK LEF

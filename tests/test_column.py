@@ -39,8 +39,8 @@ def signal_of(column: Column) -> int:
 
 def test_columns_of_the_library():
     assert [cell.name for cell in mixed().cells] == [cell.name for cell in library()]
-    assert [cell.name for cell in mixed_t11().cells] == [
-        "lekvane__inv_3_t11", "lekvane__pninv_3_t11", "lekvane__buf_3_t11"]
+    assert [cell.name for cell in mixed_t11().cells] == ["lekvane__inv_3_t11",
+                                                          "lekvane__pninv_3_t11"]
 
 
 def label_points(drawing, layer: str = "met1.label") -> dict[str, list[kdb.Point]]:

@@ -13,10 +13,8 @@ module lekvane__column_t11 (
 `endif
     A0,
     A1,
-    A2,
     Y0,
-    Y1,
-    Y2
+    Y1
 );
 `ifdef USE_POWER_PINS
     inout  wire VDD;
@@ -24,10 +22,8 @@ module lekvane__column_t11 (
 `endif
     input  wire A0;
     input  wire A1;
-    input  wire A2;
     output wire Y0;
     output wire Y1;
-    output wire Y2;
 
     lekvane__inv_3_t11 slice0 (
 `ifdef USE_POWER_PINS
@@ -45,15 +41,6 @@ module lekvane__column_t11 (
 `endif
         .A   (A1),
         .Y   (Y1)
-    );
-
-    lekvane__buf_3_t11 slice2 (
-`ifdef USE_POWER_PINS
-        .VDD (VDD),
-        .VSS (VSS),
-`endif
-        .A   (A2),
-        .Y   (Y2)
     );
 endmodule
 

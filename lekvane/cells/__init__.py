@@ -193,7 +193,6 @@ def column_t11() -> list[Cell]:
     return [
         make_cell("inv", 3, tracks=11),
         make_cell("inv", 3, "pseudo", tracks=11),
-        make_cell("buf", 3, tracks=11),
     ]
 
 

@@ -192,8 +192,7 @@ Generated slices that the library does not ship are signed off as blocks on ever
 | lekvane__pninv_6_t16 | 16 | pseudo-NMOS | 6 | 6.44 x 5.44 |
 | lekvane__inv_3_t11 | 11 | CMOS | 3 | 3.68 x 3.74 |
 | lekvane__pninv_3_t11 | 11 | pseudo-NMOS | 3 | 4.14 x 3.74 |
-| lekvane__buf_3_t11 | 11 | CMOS, drive 1 into 3 | 3 | 5.06 x 3.74 |
 
-The pseudo-NMOS slices among them have the sf floor of 0.425 V at 25 C of the library's own and are left out of the 0.40 V corners in the same way. The three 11-track slices make up the column lekvane__column_t11 (5.06 x 11.22 um), built and judged as the column below.
+The pseudo-NMOS slices among them have the sf floor of 0.425 V at 25 C of the library's own and are left out of the 0.40 V corners in the same way. The two 11-track slices, one of each style, make up the column lekvane__column_t11 (4.14 x 7.48 um), built and judged as the column below.
 
 The driver column lekvane__column_mixed stacks one slice of each of the ten shipped cells, in the order of the cell table from the bottom, with every second slice flipped so that neighbours share their rails and wells. It is 20.24 um wide and 27.20 um tall. Each slice's input is strapped in met1 on its signal track to the left edge (A0 to A9) and its output to the right edge (Y0 to Y9), and every rail runs across the column. The library build writes its GDS, CDL, structural Verilog and CLASS BLOCK LEF (lekvane/layout/column.py), and `signoff` judges it as a block with no Liberty. Its VDD and VSS rails are separate stripes that the level above must join, as the rails of a row of cells are.
