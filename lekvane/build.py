@@ -17,7 +17,7 @@ from lekvane.characterise.floor import FloorError
 from lekvane.characterise.gate import GateError, stage_resistance
 from lekvane.characterise.kit import KitError
 from lekvane.characterise.measure import MeasureError
-from lekvane.characterise.model import DIRECTIONS, Corner
+from lekvane.characterise.model import Corner, named
 from lekvane.characterise.run import CharacteriseError, Progress, workers
 from lekvane.spice import SpiceError
 from lekvane.layout import column
@@ -114,10 +114,6 @@ def slice_corners(vdd: float) -> tuple[Corner, ...]:
                  for model in SLICE_MODELS)
 
 
-def _named(section: str) -> str:
-    return f"{section} ({DIRECTIONS[section]})" if section in DIRECTIONS else section
-
-
 def check_floor(cell: Cell, vdd: float, work: Path, progress: Progress | None = None,
                 pdk_root=None) -> dict:
     """Chain floors of the slice at tt and both skewed sections, refusing a supply below any
@@ -130,7 +126,7 @@ def check_floor(cell: Cell, vdd: float, work: Path, progress: Progress | None = 
     floors = chain_floors(cell, schematic, temps, work / "floor", pdk_root, progress=progress)
     if above := floor.floors_above(floors, vdd, SLICE_TEMP, cell.name):
         highest = above[0][1]
-        found = ", ".join(f"{_named(section)} {floors[section, SLICE_TEMP]:.3f} V"
+        found = ", ".join(f"{named(section)} {floors[section, SLICE_TEMP]:.3f} V"
                           for section in floor.SECTIONS)
         raise ArgumentError(
             f"--supply {vdd:.3f} V lies below the supply floor of {cell.name} at "

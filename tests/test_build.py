@@ -11,6 +11,7 @@ from lekvane import spice
 from lekvane.build import (ArgumentError, build_cell, build_library, check_floor, check_slice,
                            main, parse_supply, slice_corners, supply_tag)
 from lekvane.cells import library, make_cell, pitch_checks
+from report_tables import section, sections, tables
 
 KINDS = {"gds": "gds", "cdl": "cells", "lef": "lef"}
 
@@ -210,18 +211,13 @@ def test_supply_at_the_floor_writes_every_view(at_floor):
 
 def datasheet_row(path: Path, corner: str) -> dict[str, float]:
     """Times of one corner of the timing table, in seconds."""
-    lines = path.read_text().splitlines()
-    head = next(k for k, line in enumerate(lines) if line.startswith("Corner  "))
-    names = [name.strip() for name in lines[head].split("  ") if name.strip()]
-    for line in lines[head + 2:]:
-        cells = line.split()
-        if cells and cells[0] == corner:
-            row = dict(zip(names, cells))
-            unit = {"ps": 1e-12, "ns": 1e-9}[row["Time unit"]]
-            return {name: float(row[name]) * unit for name in
-                    ("Delay rise", "Delay fall", "Transition rise", "Transition fall",
-                     "FO4 rise", "FO4 fall")}
-    raise AssertionError(f"{path} has no row for {corner}")
+    [timing] = tables(section(sections(path.read_text()), 2))
+    row = next((row for row in timing if row["Corner"] == corner), None)
+    assert row, f"{path} has no row for {corner}"
+    unit = {"ps": 1e-12, "ns": 1e-9}[row["Time unit"]]
+    return {name: float(row[name]) * unit for name in
+            ("Delay rise", "Delay fall", "Transition rise", "Transition fall",
+             "FO4 rise", "FO4 fall")}
 
 
 def datasheet_point(path: Path, corner: str) -> tuple[float, float]:

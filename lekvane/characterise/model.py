@@ -26,6 +26,11 @@ SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 DIRECTIONS = {"sf": "n-fast", "fs": "p-fast"}
 
 
+def named(section: str) -> str:
+    """A section with its direction, as "sf (n-fast)"."""
+    return f"{section} ({DIRECTIONS[section]})" if section in DIRECTIONS else section
+
+
 class ModelError(ValueError):
     pass
 

@@ -15,7 +15,7 @@ import numpy as np
 
 from lekvane import spice
 from lekvane.characterise import floor as chain
-from lekvane.characterise.model import DIRECTIONS, corners
+from lekvane.characterise.model import DIRECTIONS, corners, named
 from lekvane.characterise.run import workers
 from lekvane.study.unit import steps
 from lekvane.tech.devices import LOAD, NFET_LVT, PFET, UNIT
@@ -447,10 +447,6 @@ def _amp(value: float) -> str:
     return f"{value:.3e}"
 
 
-def _named(section: str) -> str:
-    return f"{section} ({DIRECTIONS[section]})" if section in DIRECTIONS else section
-
-
 def _listed(items) -> str:
     items = list(items)
     return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
@@ -549,7 +545,7 @@ def report(result: Result) -> str:
         f"supply runs from {LOW_SUPPLIES[0]:.2f} V to {LOW_SUPPLIES[-1]:.2f} V in {fine} mV "
         f"steps and then through {_listed([f'{value:.2f}' for value in HIGH_SUPPLIES])} V. "
         f"At every supply the input is swept from 0 V to the supply in {INPUT_STEP * 1000:g} "
-        f"mV steps. The model sections are {_listed([_named(section) for section in SECTIONS])}"
+        f"mV steps. The model sections are {_listed([named(section) for section in SECTIONS])}"
         f", with each skewed section named by the direction the device study measures, at "
         f"{temps} C.",
         "",
@@ -590,7 +586,7 @@ def report(result: Result) -> str:
         "",
     ]
     out += rst_table(["Section"] + [f"{_temp(temp)} C" for temp in TEMPS],
-                     [[_named(section)] + [_volt(result.floors[length, section, temp])
+                     [[named(section)] + [_volt(result.floors[length, section, temp])
                                            for temp in TEMPS] for section in SECTIONS])
 
     # Liberty supplies
@@ -620,7 +616,7 @@ def report(result: Result) -> str:
     ]
     out += rst_table(["Section"] + [f"I at {supply:.2f} V (A)" for supply in STATIC]
                      + [f"P at {supply:.2f} V (W)" for supply in STATIC],
-                     [[_named(section)] + [_amp(result.static[section, supply])
+                     [[named(section)] + [_amp(result.static[section, supply])
                                            for supply in STATIC]
                       + [_amp(supply * result.static[section, supply]) for supply in STATIC]
                       for section in SECTIONS])
@@ -640,7 +636,7 @@ def report(result: Result) -> str:
                 ""]
         out += rst_table(["Miss", "L (um)", "Section", "T (C)", "Supply (V)", "Floor (V)",
                           "Levels at the supply"],
-                         [[miss.kind, f"{miss.length:.3f}", _named(miss.section),
+                         [[miss.kind, f"{miss.length:.3f}", named(miss.section),
                            _temp(miss.temp), f"{miss.supply:.2f}", _volt(miss.floor),
                            _levels(miss)] for miss in found])
 
@@ -719,7 +715,7 @@ def main(argv=None) -> int:
     length = result.length
     print(f"  load L = {length:.3f} um, worst sf/fs floor {_volt(result.worst(length))} V")
     for section in SECTIONS:
-        print(f"  {_named(section)}: " + ", ".join(
+        print(f"  {named(section)}: " + ", ".join(
             f"{_temp(temp)} C {_volt(result.floors[length, section, temp])} V" for temp in TEMPS))
     for (section, supply), value in result.static.items():
         print(f"  static current {section}, {supply:.2f} V: {_amp(value)} A")

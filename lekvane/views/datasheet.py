@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lekvane.characterise.floor import SECTIONS, SHARE, STAGES, TEMPS
 from lekvane.characterise.model import (DELAY_THRESHOLD, DIRECTIONS, MIDDLE, SLEW_HIGH, SLEW_LOW,
-                                        Arc, LeftOut, Result, Table)
+                                        Arc, LeftOut, Result, Table, named)
 from lekvane.views import banner, digits, rst_heading, rst_table
 from lekvane.views import kit as kit_page
 
@@ -238,10 +238,6 @@ def _floor_columns() -> list[str]:
             else f"Floor {section} (V)" for section in SECTIONS]
 
 
-def _named(section: str) -> str:
-    return f"{section} ({DIRECTIONS[section]})" if section in DIRECTIONS else section
-
-
 def sheet(cell_results: list[Result], run: str, match_fanout: float | None = None,
           left_out: list[LeftOut] | tuple = (), gates: list | tuple = (),
           kit_pairs: list | tuple = (), origin: str = "the Lekvane library") -> str:
@@ -417,7 +413,7 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
         ]
         head = ["Corner", "Supply (V)", "Temperature (C)", "Section", "Floor (V)"]
         rows = [[item.corner.name, _volts(item.corner.vdd), f"{item.corner.temp:g}",
-                 _named(item.section), f"{item.floor:.3f}"] for item in left_out]
+                 named(item.section), f"{item.floor:.3f}"] for item in left_out]
         out += rst_table(head, rows)
 
     if match_fanout is not None:
