@@ -118,20 +118,24 @@ it. Where the covering test or run is not built yet, the row says so.
        (4.938 fA at tt and 27 C, from ``python -m lekvane.study.unit`` in
        doc/reports/unit_sizing.rst section 2) and more than a long
        pseudo-NMOS load supplies.
-     - gmin at most 1e-15 and abstol at most 1e-16 in every deck and in the
-       ``[spice]`` options of the sign-off. I_off is read in the source lead.
-     - Every deck the project writes sets gmin 1e-15 and abstol 1e-16
-       (lekvane/spice.py, tests/test_spice.py). The unit study reruns its 117
-       tt currents, I_off among them, at gmin 1e-16 S and stops with no
-       report at a relative change of 1% or more. The largest change is
+     - gmin at most 1e-15 and abstol at most 1e-16 in every deck, and gmin
+       1e-19 in the characterisation decks and the ``[spice]`` options of the
+       sign-off (finding 6 of section 3). I_off is read in the source lead,
+       and the leakage of a cell in its ground lead.
+     - Every deck the project writes sets gmin 1e-15 or lower and abstol
+       1e-16 (lekvane/spice.py, tests/test_spice.py). The unit study reruns
+       its 117 tt currents, I_off among them, at gmin 1e-16 S and stops with
+       no report at a relative change of 1% or more. The largest change is
        5.7e-07 (``python -m lekvane.study.unit``, doc/reports/unit_sizing.rst
-       section 2). tests/test_study_unit.py tests the limit. The device study
-       reruns the off current of each device at tt, 27 C and 0.30 V at
-       gmin 1e-16 S, stops at a change of 1% or more, and finds no change in
-       the seven printed digits (``make devices``, doc/reports/devices.rst section 7).
-       The leakage of lekvane__pninv_1 and lekvane__pninv_2 with the input
-       high is their static current, read in the supply lead of a deck with
-       gmin 1e-15 S, and
+       section 2). The device study reruns the off current of each device at
+       tt, 27 C and 0.30 V at gmin 1e-16 S and finds no change in the seven
+       printed digits (``make devices``, doc/reports/devices.rst section 7).
+       Both studies read source leads, where no gmin shunt flows, so they
+       do not cover the leakage of a cell, whose leads carry the shunt of
+       every off junction. That leakage was six times the devices' at
+       ss_n40C_1v60 until finding 6 of section 3 was fixed, and the cover
+       of cell leakage is given there. The leakage of lekvane__pninv_1 and
+       lekvane__pninv_2 with the input high is their static current, and
        test_pseudo_levels_and_static_current_against_a_hand_deck in
        tests/test_characterise.py holds it within 5% of a hand-written op
        deck (28.27 uA for drive 1 at tt, 1.8 V and 25 C).
@@ -261,8 +265,8 @@ signoff/pending.
 3. Findings of the project
 ==========================
 
-Layout work and the review of the slice frame landing raised the findings
-below.
+Layout work, the review of the slice frame landing and the review of the
+core landing raised the findings below.
 
 .. list-table::
    :header-rows: 1
@@ -354,3 +358,57 @@ below.
        guard for each bypass. test_guard_against_ngspice runs ngspice on a
        reverse diode, whose current is gmin times 1 V, and compares the
        value ngspice used with the guard's verdict for each form.
+   * - 6
+     - major
+     - Leakage was read in the supply lead, which also carries the gmin
+       shunt of every off junction, 1.6 fA at 1e-15 S and 1.6 V. Every
+       cell's figure at ss_n40C_1v60 scaled with its finger count, and
+       lekvane__inv_1 gave 0.006096 pW with its input low (3.81 fA), six
+       times the 0.586 fA that its ground lead carries at 1e-21 S. Read in
+       the supply lead, the current also came in steps of 6.9e-18 A and
+       stayed 1.8% above the ground lead's from 1e-18 S down to 1e-22 S
+       (an op deck of the extracted cell).
+     - The review of the core landing.
+     - The characterisation decks and the ``[spice]`` options of
+       signoff/lekvane.toml set gmin 1e-19 S. Leakage is read in the ground
+       lead, which at DC carries the supply current, and each leakage
+       operating point is run again at 1e-21 S. A leakage that moves by 1%
+       or more fails the build.
+     - tests/test_characterise.py. test_leakage_just_past_the_gmin_limit_fails
+       takes a change of 1.01% in both directions at either input state,
+       test_leakage_just_inside_the_gmin_limit_passes 0.99%, and
+       test_inv_1_leakage_at_ss_n40C_1v60_is_the_devices holds the committed
+       Liberty leakage of lekvane__inv_1 within 1% of a hand-written op deck
+       at 1e-21 S. ``make library`` runs the check on every cell, corner
+       and input state.
+   * - 7
+     - major
+     - The kit comparison bench loaded only one of the four cells on the
+       output of the cell under test, so three loads switched with no load
+       of their own and the cell's output edge was faster than in an FO4
+       chain. KITRISE The cross-check of tests/test_kit.py divided a charge
+       by the delay of the same waveform, so the delay cancelled and a wrong
+       bench passed.
+     - The review of the core landing.
+     - Each copy on the input and the output of the cell under test drives
+       four more, so the driver, the cell under test and each cell it drives
+       see a fanout of 4. Each chain runs in an ngspice start of its own on
+       the pool, with a time step that follows its own speed.
+     - tests/test_kit.py (test_every_stage_around_the_cell_under_test_sees_four,
+       and a bench with one load cut, which that check refuses).
+       tests/test_kit_chain.py builds an FO4 chain deck of the inv_1 pair
+       apart from lekvane/characterise/kit.py and holds the report's rise
+       and fall within 10% at tt_025C_1v80 and tt_025C_0v40.
+   * - 8
+     - minor
+     - The tests repeated checks that ``signoff`` makes. tests/test_example.py
+       ran its own via and met2 rules and a KLayout connectivity check on the
+       routed example, tests/test_views_models.py ran OpenSTA and Yosys on
+       the Liberty files, and tests/test_column.py compiled the column's
+       structural Verilog with the slice models.
+     - The review of the core landing.
+     - Those tests are removed. The example writes its routed column with a
+       schematic, and signoff/lekvane.toml lists it as a cell with
+       row = false.
+     - EXAMPLECOVER
+

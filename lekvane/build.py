@@ -293,11 +293,12 @@ def build_models(out: Path = BUILD, pdk_root=None) -> None:
         raise ModelsError(f"{', '.join(missing)} not characterised at {verilog.TYPICAL}, "
                           "so no Verilog model can be written")
 
-    # Kit comparison, one ngspice start a corner
+    # Kit comparison, one ngspice start a chain and corner
     start = time.monotonic()
     comparison = kit.compare_corners(out / "kit", shipped, EXTRACTED, pdk_root)
-    print(f"compared {len(comparison[kit.CORNERS[0]])} cells with the kit at "
-          f"{len(comparison)} corners: {len(comparison)} ngspice starts, "
+    compared = len(comparison[kit.CORNERS[0]])
+    print(f"compared {compared} cells with the kit at {len(comparison)} corners: "
+          f"{2 * compared * len(comparison)} ngspice starts, "
           f"{time.monotonic() - start:.0f} s", flush=True)
 
     # Nothing is written until every cell has passed its floor check and

@@ -248,7 +248,8 @@ def grid_figures(low_output: float, high_output: float, inverting: bool = True) 
     """Grid deck figures of a cell whose output sits at the given levels."""
     at_low, at_high = (high_output, low_output) if inverting else (low_output, high_output)
     return {"leakage_low": 1e-12, "leakage_high": 2.8e-5, "level_low": at_low,
-            "level_high": at_high}
+            "level_high": at_high, "leakage_low_lowgmin": 1e-12,
+            "leakage_high_lowgmin": 2.8e-5}
 
 
 # At 1.8 V the low level may reach 0.18 V and the high level may fall to 1.62 V
@@ -328,7 +329,7 @@ def test_grid_deck_runs_one_transient_an_input_edge(tmp_path):
     lines = deck.grid_deck(cell, TT, tmp_path / "cell.spice", [point]).splitlines()
     edges = [line for line in lines if line.startswith("alter @vin[pwl] = [ 0 0 ")
              or line.startswith("alter @vin[pwl] = [ 0 1.8 ")]
-    assert edges[2:] == [
+    assert edges[4:] == [
         f"alter @vin[pwl] = [ 0 0 {point.start:.9g} 0 {point.start + point.ramp:.9g} 1.8 ]",
         f"alter @vin[pwl] = [ 0 1.8 {point.start:.9g} 1.8 {point.start + point.ramp:.9g} 0 ]"]
     assert [line for line in lines if line.startswith("wrdata")] == [
@@ -360,7 +361,7 @@ def test_grid_deck_prints_both_levels(kit, tmp_path):
     for state, level in (("low", "0"), ("high", "1.8")):
         start = lines.index(f"alter @vin[pwl] = [ 0 {level} 1 {level} ]")
         assert lines[start + 1:start + 6] == [
-            "op", f"let leakage_{state} = -i(vdd)", f"let level_{state} = v(y)",
+            "op", f"let leakage_{state} = i(vss)", f"let level_{state} = v(y)",
             f"print leakage_{state}", f"print level_{state}"]
 
 
@@ -892,3 +893,89 @@ def test_pseudo_levels_and_static_current_against_a_hand_deck(tmp_path):
     assert static == pytest.approx(hand["hand_static"], rel=0.05, abs=0)
     assert 1e-3 < hand["hand_low"] < 0.18 and hand["hand_high"] > 1.62
     assert 1e-5 < hand["hand_static"] < 1e-4
+
+
+# ----------------------------------------------------------------------------
+# Leakage against a lower gmin
+# ----------------------------------------------------------------------------
+
+def lowgmin_figures(low: float, high: float, low_rerun: float, high_rerun: float) -> dict:
+    figures = grid_figures(0.05, 1.79)
+    figures.update(leakage_low=low, leakage_high=high, leakage_low_lowgmin=low_rerun,
+                   leakage_high_lowgmin=high_rerun)
+    return figures
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+@pytest.mark.parametrize("share", [0.0101, -0.0101])
+def test_leakage_just_past_the_gmin_limit_fails(state, share):
+    low, high = 1e-15, 2e-12
+    reruns = {"low": low, "high": high}
+    reruns[state] *= 1 + share
+    with pytest.raises(run.CharacteriseError, match=f"input {state} moves by 1.01%"):
+        run.input_states(PSEUDO, TT, lowgmin_figures(low, high, reruns["low"],
+                                                    reruns["high"]))
+
+
+@pytest.mark.parametrize("share", [0.0099, -0.0099])
+def test_leakage_just_inside_the_gmin_limit_passes(share):
+    figures = lowgmin_figures(1e-15, 2e-12, 1e-15 * (1 + share), 2e-12 * (1 - share))
+    assert run.input_states(PSEUDO, TT, figures)[:2] == (1e-15, 2e-12)
+
+
+@pytest.mark.parametrize("reference, rerun", [(math.nan, 1e-15), (1e-15, math.inf),
+                                              (0.0, 1e-15), (1e-15, None)])
+def test_garbled_leakage_rerun_fails(reference, rerun):
+    with pytest.raises(run.CharacteriseError, match="gives no change"):
+        run.leakage_change(reference, rerun)
+
+
+def test_grid_deck_reruns_leakage_at_a_lower_gmin(kit, tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt lekvane__inv_1 A Y VDD VSS\n.ends\n")
+    cell = make_cell("inv", 1)
+    text = deck.grid_deck(cell, TT, netlist, deck.points(cell, TT, 2.5e-11, 7e-5)[:1], kit)
+    lines = text.splitlines()
+    low = lines.index(f"option gmin={deck.GMIN * deck.LEAKAGE_CHECK:g}")
+    back = lines.index(f"option gmin={deck.GMIN:g}")
+    assert f".option gmin={deck.GMIN:g} abstol=1e-16" in lines
+    assert deck.GMIN * deck.LEAKAGE_CHECK == pytest.approx(1e-21, rel=1e-9, abs=0)
+    assert [line for line in lines[low:back] if line.startswith("let leakage")] == [
+        "let leakage_low_lowgmin = i(vss)", "let leakage_high_lowgmin = i(vss)"]
+    assert back < lines.index(next(line for line in lines if line.startswith("tran ")))
+    spice.check_deck("deck.sp", text, tmp_path)
+
+
+def inv_1_leakage_deck(netlist: Path) -> str:
+    """lekvane__inv_1 at ss, -40 C and 1.6 V with its input low, at gmin 1e-21 S."""
+    return "\n".join([
+        "* lekvane__inv_1 leakage with the input low",
+        spice.header("ss", -40, gmin=1e-21).rstrip(),
+        f".include {netlist}",
+        "vdd vdd 0 1.6",
+        "vss vss 0 0",
+        "vin a 0 0",
+        "xcell a y vdd vss lekvane__inv_1",
+        ".control", "set num_threads=1", "option numdgt=9",
+        "op", "let hand_sunk = i(vss)", "print hand_sunk",
+        ".endc", ".end"]) + "\n"
+
+
+@pytest.mark.ngspice
+def test_inv_1_leakage_at_ss_n40C_1v60_is_the_devices(tmp_path):
+    from lekvane.characterise.model import ROOT
+
+    netlist = ROOT / "build" / "extracted" / "lekvane__inv_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make library first"
+    hand = spice.run(inv_1_leakage_deck(netlist), tmp_path, ["hand_sunk"])["hand_sunk"]
+
+    # Committed Liberty, leakage with the input low in pW
+    text = (ROOT / "lib" / "lekvane__ss_n40C_1v60.lib").read_text()
+    cell = text[text.index('cell ("lekvane__inv_1")'):]
+    found = re.search(r'leakage_power \(\) \{\s*value : (\S+);\s*when : "!A";', cell)
+    assert found, "no leakage of lekvane__inv_1 with the input low"
+    liberty = float(found.group(1)) * 1e-12
+
+    # At gmin 1e-15 S the figure was six times this
+    assert liberty == pytest.approx(1.6 * hand, rel=0.01, abs=0)
+    assert 1e-16 < hand < 1e-14

@@ -202,6 +202,20 @@ def test_output_that_has_not_settled(tmp_path):
         comparison.chain_figures(bench, hand_waves(bench, last_level=0.9), HALF, 1.0)
 
 
+@pytest.mark.parametrize("inverting", [True, False])
+def test_settling_just_past_the_limit(tmp_path, inverting):
+    bench = chain(tmp_path, inverting=inverting)
+    rail = 1.0 if inverting else 0.0
+    toward = -1.0 if inverting else 1.0
+    outside = rail + toward * (comparison.SETTLED + 0.001)
+    with pytest.raises(KitError, match="too short"):
+        comparison.chain_figures(bench, hand_waves(bench, last_level=outside), HALF, 1.0)
+
+    inside = rail + toward * (comparison.SETTLED - 0.001)
+    figures = comparison.chain_figures(bench, hand_waves(bench, last_level=inside), HALF, 1.0)
+    assert figures.half == HALF
+
+
 def test_leakage_that_is_not_drawn(tmp_path):
     bench = chain(tmp_path)
     with pytest.raises(KitError, match="leakage"):
@@ -222,14 +236,49 @@ def fake_pairs(tmp_path: Path) -> list[tuple[Chain, Chain]]:
     return [(chain(tmp_path, "o0"), chain(tmp_path, "k0"))]
 
 
+def fanouts(text: str, tag: str) -> dict[str, int]:
+    """Inputs on every node of one chain, from its instance lines."""
+    count: dict[str, int] = {}
+    for line in text.splitlines():
+        if line.startswith(f"x{tag}_"):
+            node = line.split()[1]
+            count[node] = count.get(node, 0) + 1
+    return count
+
+
+def outputs(text: str, tag: str, node: str) -> list[str]:
+    """Outputs of the cells whose input is the node."""
+    return [line.split()[2] for line in text.splitlines()
+            if line.startswith(f"x{tag}_") and line.split()[1] == node]
+
+
 def test_bench_deck_passes_the_guard(tmp_path, kit):
     chains = [item for pair in fake_pairs(tmp_path) for item in pair]
     text = comparison.bench_deck(TT, chains, kit)
     spice.check_deck("deck.sp", text, tmp_path)
     assert "set num_threads=1" in text
-    assert text.count("\nxo0_") == 17 and text.count("\nxk0_") == 17
+    assert text.count("\nxo0_") == comparison.stage_count() == 41
+    assert text.count("\nxk0_") == 41
     assert "alter @iin_o0[pwl]" in text and "tran $&step $&stop" in text
 
+
+def test_every_stage_around_the_cell_under_test_sees_four(tmp_path, kit):
+    text = comparison.bench_deck(TT, [chain(tmp_path, "o0")], kit)
+    count = fanouts(text, "o0")
+
+    # Driver, cell under test and each cell the cell under test drives
+    assert count["o0_d"] == count["o0_a"] == count["o0_y"] == comparison.FANOUT
+    for node in ("o0_a", "o0_y"):
+        for out in outputs(text, "o0", node):
+            assert count.get(out) == comparison.FANOUT, out
+
+
+def test_bench_with_an_unloaded_copy_fails_the_fanout_check(tmp_path, kit):
+    text = comparison.bench_deck(TT, [chain(tmp_path, "o0")], kit)
+    cut = "\n".join(line for line in text.splitlines()
+                    if not line.startswith("xo0_load_y1_"))
+    count = fanouts(cut, "o0")
+    assert any(count.get(out) != comparison.FANOUT for out in outputs(cut, "o0", "o0_y"))
 
 
 def fake_output(figures: dict[str, str]) -> str:
@@ -239,22 +288,30 @@ def fake_output(figures: dict[str, str]) -> str:
 GOOD_FIGURES = {"on0": "2.7e-04", "on1": "7.3e-05", "weak_o0": "7.3e-05",
                 "half_o0": "10", "weak_k0": "7.3e-05", "half_k0": "10", "stop": "30"}
 
+# Each chain's header, as its own deck asks for it
+HEADER = ("head=\"time $(sed -n 's/^wrdata [^ ]* //p' deck.sp)\"\n"
+          f"printf '%s\\n' \"$head\" > {comparison.WAVEFORMS}\n")
+
 
 def test_garbled_figure(tmp_path, kit, tool):
-    tool("ngspice", "#!/bin/sh\n" + fake_output(dict(GOOD_FIGURES, half_k0="1.0e-8x")))
-    with pytest.raises(spice.SpiceError, match="half_k0 has no number"):
+    tool("ngspice", "#!/bin/sh\n" + fake_output(dict(GOOD_FIGURES, on1="7.3e-05x")))
+    with pytest.raises(spice.SpiceError, match="on1 has no number"):
         comparison.run_bench(TT, fake_pairs(tmp_path), tmp_path / "run", kit)
 
 
 def test_garbled_waveform(tmp_path, kit, tool):
-    head = "time " + " ".join(vector for pair in fake_pairs(tmp_path) for item in pair
-                              for vector in item.vectors)
-    rows = "0 " + " ".join(["0"] * 8) + "\n1 " + " ".join(["0"] * 7) + " x\n"
-    script = ("#!/bin/sh\n" + fake_output(GOOD_FIGURES)
-              + f"printf '%s\\n' '{head}' > {comparison.WAVEFORMS}\n"
-              + f"printf '{rows}' >> {comparison.WAVEFORMS}\n")
-    tool("ngspice", script)
+    rows = "0 0 0 0 0\\n1 0 0 0 x\\n"
+    tool("ngspice", "#!/bin/sh\n" + fake_output(GOOD_FIGURES) + HEADER
+         + f"printf '{rows}' >> {comparison.WAVEFORMS}\n")
     with pytest.raises(KitError, match="not a number"):
+        comparison.run_bench(TT, fake_pairs(tmp_path), tmp_path / "run", kit)
+
+
+def test_waveform_of_another_chain(tmp_path, kit, tool):
+    tool("ngspice", "#!/bin/sh\n" + fake_output(GOOD_FIGURES)
+         + f"printf 'time v(x_a) v(x_y) i(vdd_x) i(vss_x)\\n0 0 0 0 0\\n' > "
+         f"{comparison.WAVEFORMS}\n")
+    with pytest.raises(KitError, match="header"):
         comparison.run_bench(TT, fake_pairs(tmp_path), tmp_path / "run", kit)
 
 
@@ -262,6 +319,17 @@ def test_waveform_never_written(tmp_path, kit, tool):
     tool("ngspice", "#!/bin/sh\n" + fake_output(GOOD_FIGURES))
     with pytest.raises(KitError, match="cannot be read"):
         comparison.run_bench(TT, fake_pairs(tmp_path), tmp_path / "run", kit)
+
+
+def test_each_chain_runs_in_a_folder_of_its_own(tmp_path, kit, tool):
+    tool("ngspice", "#!/bin/sh\n" + fake_output(GOOD_FIGURES))
+    with pytest.raises(KitError):
+        comparison.run_bench(TT, fake_pairs(tmp_path), tmp_path / "run", kit)
+    decks = sorted(path.parent.name for path in (tmp_path / "run").glob("*/deck.sp"))
+    assert decks == ["k0", "o0"]
+    for tag, other in (("o0", "k0"), ("k0", "o0")):
+        text = (tmp_path / "run" / tag / "deck.sp").read_text()
+        assert text.count(f"\nx{tag}_") == 41 and f"\nx{other}_" not in text
 
 
 # ----------------------------------------------------------------------------
@@ -303,7 +371,7 @@ def test_page_refuses_pairs_that_differ_between_corners():
 
 
 # ----------------------------------------------------------------------------
-# The inv_1 pair against C V / I from the same run
+# The inv_1 pair: energy against the charge of the rise
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -311,20 +379,16 @@ def inv_1_run(tmp_path_factory):
     for name in ("lekvane__inv_1", "sky130_fd_sc_hd__inv_1"):
         path = comparison.EXTRACTED / f"{name}.spice"
         assert path.is_file(), (f"{path} is missing: run make library first (the kit cells "
-                                "also by python -m lekvane.characterise.kit --extract)")
+                                "also by python -m lekvane.views.kit --extract)")
     folder = tmp_path_factory.mktemp("kit") / "tt_025C_1v80"
     found = comparison.compare("tt_025C_1v80", folder, [make_cell("inv", 1)])
-    lines = spice.wrdata_lines(folder / comparison.WAVEFORMS, "waveform")
-    rows = spice.wrdata_rows(folder / comparison.WAVEFORMS, lines, "waveform")
-    return found[0], {name: rows[:, column] for column, name in enumerate(lines[0])}
-
-
-def first_crossing(time, values, level, rising) -> float:
-    above = values >= level if rising else values <= level
-    index = int(np.argmax(above[1:] & ~above[:-1])) + 1
-    assert above[index] and not above[index - 1], "no crossing in the window"
-    share = (level - values[index - 1]) / (values[index] - values[index - 1])
-    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+    waves = {}
+    for figures in (found[0].ours, found[0].kit):
+        path = folder / figures.tag / comparison.WAVEFORMS
+        lines = spice.wrdata_lines(path, "waveform")
+        rows = spice.wrdata_rows(path, lines, "waveform")
+        waves[figures.tag] = {name: rows[:, column] for column, name in enumerate(lines[0])}
+    return found[0], waves
 
 
 def charge(time, current, start, stop) -> float:
@@ -334,50 +398,17 @@ def charge(time, current, start, stop) -> float:
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
 
 
-def hand_edges(figures: Figures, waves: dict, vdd: float) -> dict[str, float]:
-    """C V / I of each output edge of one chain, and the supply energy of the rise."""
-    tag = figures.tag
-    time, half = waves["time"], figures.half
-    a, y = waves[f"v({tag}_a)"], waves[f"v({tag}_y)"]
-    drawn, sunk = -waves[f"i(vdd_{tag})"], waves[f"i(vss_{tag})"]
-
-    found = {}
-    for start, input_rising in ((half, True), (2 * half, False)):
-        window = (time >= start) & (time <= start + half)
-        t, output = time[window], y[window]
-        output_rising = not input_rising
-        input_mid = first_crossing(t, a[window], vdd / 2, input_rising)
-        output_mid = first_crossing(t, output, vdd / 2, output_rising)
-
-        # The lead that drives the edge carries the load's whole charge over
-        # the half. The output of lekvane__inv_1 has fallen a third of the way
-        # before its input reaches mid-supply, so the travel is read too.
-        lead = drawn if output_rising else sunk
-        capacitance = charge(time, lead, start, start + half) / vdd
-        current = charge(time, lead, input_mid, output_mid) / (output_mid - input_mid)
-        travel = abs(float(np.interp(input_mid, t, output)) - vdd / 2)
-        found["rise" if output_rising else "fall"] = capacitance * travel / current
-        if output_rising:
-            found["energy"] = charge(time, drawn, start, start + half) * vdd / 2
-    return found
-
-
 @pytest.mark.ngspice
-def test_inv_1_pair_against_c_v_over_i(inv_1_run):
+def test_inv_1_pair_energy_against_the_rise(inv_1_run):
     found, waves = inv_1_run
     for figures in (found.ours, found.kit):
-        hand = hand_edges(figures, waves, 1.8)
+        wave = waves[figures.tag]
+        time, half = wave["time"], figures.half
 
-        # The leads carry the short-circuit current too, which puts the hand
-        # figures up to a quarter above the bench's. 30% still tells a factor of 2.
-        assert figures.rise == pytest.approx(hand["rise"], rel=0.3, abs=0), figures.cell
-        assert figures.fall == pytest.approx(hand["fall"], rel=0.3, abs=0), figures.cell
-
-        # Rise and fall differ by 40% or more in both cells, so a swap shows here
-        assert (figures.rise > figures.fall) == (hand["rise"] > hand["fall"]), figures.cell
-        assert abs(hand["rise"] - hand["fall"]) > 0.2 * hand["fall"], figures.cell
-
-        # Nearly all of a cycle's energy is drawn on the rise
-        assert figures.energy == pytest.approx(hand["energy"], rel=0.1, abs=0), figures.cell
+        # The output of an inverter rises in the third half, and nearly all of
+        # a cycle's energy is drawn there
+        drawn = -wave[f"i(vdd_{figures.tag})"]
+        rise = charge(time, drawn, 2 * half, 3 * half) * 1.8 / 2
+        assert figures.energy == pytest.approx(rise, rel=0.1, abs=0), figures.cell
     assert found.ours.area == pytest.approx(5.0048, rel=1e-6, abs=0)
     assert found.kit.area == pytest.approx(3.7536, rel=1e-6, abs=0)

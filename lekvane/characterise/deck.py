@@ -35,7 +35,17 @@ WAVEFORM = ("v(a)", "v(y)", "i(vdd)", "i(vin)")
 # Operating points of the grid deck, each named by its input state
 LEAKAGE_FIGURES = ("leakage_low", "leakage_high")
 LEVEL_FIGURES   = ("level_low", "level_high")
-GRID_FIGURES    = LEAKAGE_FIGURES + LEVEL_FIGURES
+CHECK_FIGURES   = tuple(f"{name}_lowgmin" for name in LEAKAGE_FIGURES)
+GRID_FIGURES    = LEAKAGE_FIGURES + LEVEL_FIGURES + CHECK_FIGURES
+
+# Every off junction carries a gmin shunt, and at 1e-15 S those shunts drew
+# six times the off current of lekvane__inv_1 at ss_n40C_1v60. Its leakage
+# there moves by 0.05% from 1e-19 S to 1e-21 S. The operating points are run
+# again at LEAKAGE_CHECK times the gmin, and a leakage that moves by
+# LEAKAGE_LIMIT or more fails the cell.
+GMIN          = 1e-19
+LEAKAGE_CHECK = 0.01
+LEAKAGE_LIMIT = 0.01
 
 
 # ----------------------------------------------------------------------------
@@ -49,7 +59,7 @@ def probe_deck(corner: Corner, pdk_root=None) -> str:
     load = devices.LOAD
     return "\n".join([
         f"* unit and load on-currents at {corner.name}",
-        spice.header(corner.process, corner.temp, pdk_root).rstrip(),
+        spice.header(corner.process, corner.temp, pdk_root, GMIN).rstrip(),
         f"vdd vdd 0 {corner.vdd:g}",
         "vsn sn 0 0",
         "vsp vdd sp 0",
@@ -200,7 +210,7 @@ def grid_deck(cell: Cell, corner: Corner, netlist: Path, grid: list[Point],
     first = grid[0]
     lines = [
         f"* {cell.name} at {corner.name}",
-        spice.header(corner.process, corner.temp, pdk_root).rstrip(),
+        spice.header(corner.process, corner.temp, pdk_root, GMIN).rstrip(),
         f".include {Path(netlist).resolve()}",
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
@@ -219,16 +229,30 @@ def grid_deck(cell: Cell, corner: Corner, netlist: Path, grid: list[Point],
         "option numdgt=9",
     ]
 
-    # Supply lead and output, input low then high
+    # Leakage and output, input low then high. The leakage is read in the
+    # ground lead, which at DC carries the supply current. In the supply lead
+    # the leakage of lekvane__inv_1 at ss_n40C_1v60 came in steps of 6.9e-18 A
+    # and stayed 1.8% above the ground lead's from gmin 1e-18 S down.
     for state, level in (("low", 0.0), ("high", vdd)):
         lines += [
             f"alter @vin[pwl] = [ 0 {level:g} 1 {level:g} ]",
             "op",
-            f"let leakage_{state} = -i(vdd)",
+            f"let leakage_{state} = i(vss)",
             f"let level_{state} = v(y)",
             f"print leakage_{state}",
             f"print level_{state}",
         ]
+
+    # The same leakage at a lower gmin
+    lines.append(f"option gmin={GMIN * LEAKAGE_CHECK:g}")
+    for state, level in (("low", 0.0), ("high", vdd)):
+        lines += [
+            f"alter @vin[pwl] = [ 0 {level:g} 1 {level:g} ]",
+            "op",
+            f"let leakage_{state}_lowgmin = i(vss)",
+            f"print leakage_{state}_lowgmin",
+        ]
+    lines.append(f"option gmin={GMIN:g}")
 
     # Each input edge in a transient of its own, resolved to its own settling
     # time, because a pseudo-NMOS output falls many times faster than it rises.

@@ -2,12 +2,9 @@
 # kit.py    FO4 bench against the kit's cells of the same name
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
 import os
 import re
-import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -218,15 +215,16 @@ def instance(name: str, netlist: Netlist, input: str, output: str, supply: str,
 
 
 def chain_lines(chain: Chain, vdd: float) -> list[str]:
-    """Source, shaper, driver, cell under test and its load, each stage driving four
-    inputs of the same cell. The outputs of the side copies are left open."""
+    """Source, shaper, driver, cell under test and their loads. The driver and the cell
+    under test each drive four copies, and every copy on the input or output of the cell
+    under test drives four more, whose outputs are left open."""
     tag, netlist = chain.tag, chain.netlist
 
     # A current source into 1 ohm drives the first stage. A voltage source
     # whose lead carries no DC current, as an input source or an ammeter in the
-    # output does, stopped ngspice on a small timestep once all eight kit
-    # chains shared one transient (tt_025C_1v80). The same deck ran at abstol
-    # 1e-12, so such a branch current cannot converge to within 1e-16 A.
+    # output does, stopped ngspice on a small timestep in a bench of all eight
+    # kit chains (tt_025C_1v80). The same deck ran at abstol 1e-12, so such a
+    # branch current cannot converge to within 1e-16 A.
     lines = [
         f"* {chain.cell}",
         f"vdd_{tag} vdd_{tag} 0 {vdd:g}",
@@ -235,22 +233,31 @@ def chain_lines(chain: Chain, vdd: float) -> list[str]:
         f"rin_{tag} {tag}_s 0 1",
     ]
 
-    # Shaper, driver, the cell under test and the next stage
+    # Shaper, driver and the cell under test on its own supply
     stages = (("shaper", f"{tag}_s", f"{tag}_d", "vdd", "0"),
               ("driver", f"{tag}_d", f"{tag}_a", "vdd", "0"),
-              ("dut", f"{tag}_a", f"{tag}_y", f"vdd_{tag}", f"vss_{tag}"),
-              ("next", f"{tag}_y", f"{tag}_w", "vdd", "0"))
+              ("dut", f"{tag}_a", f"{tag}_y", f"vdd_{tag}", f"vss_{tag}"))
     for name, node, out, supply, ground in stages:
         lines.append(instance(f"{tag}_{name}", netlist, node, out, supply, ground))
 
-    # Side copies that make each stage's fanout four
-    sides = (("d", f"{tag}_d", FANOUT - 1), ("a", f"{tag}_a", FANOUT - 1),
-             ("y", f"{tag}_y", FANOUT - 1), ("w", f"{tag}_w", FANOUT))
-    for stem, node, count in sides:
+    # Copies beside the driver and the cell under test, and the four the cell
+    # under test drives, each loaded by four more on the input and output nodes
+    sides = (("d", f"{tag}_d", FANOUT - 1, False),
+             ("a", f"{tag}_a", FANOUT - 1, True),
+             ("y", f"{tag}_y", FANOUT, True))
+    for stem, node, count, loaded in sides:
         for copy in range(count):
-            lines.append(instance(f"{tag}_side_{stem}{copy}", netlist, node,
-                                  f"{tag}_open_{stem}{copy}", "vdd"))
+            out = f"{tag}_{stem}{copy}"
+            lines.append(instance(f"{tag}_side_{stem}{copy}", netlist, node, out, "vdd"))
+            for load in range(FANOUT if loaded else 0):
+                lines.append(instance(f"{tag}_load_{stem}{copy}_{load}", netlist, out,
+                                      f"{tag}_open_{stem}{copy}_{load}", "vdd"))
     return lines
+
+
+def stage_count() -> int:
+    """Cells in one chain."""
+    return 3 + (FANOUT - 1) + (FANOUT - 1) * (1 + FANOUT) + FANOUT * (1 + FANOUT)
 
 
 def device_types(chains: list[Chain]) -> list[tuple[str, float, float]]:
@@ -472,21 +479,40 @@ def chains_of(cells: list[Cell] | None = None, netlists: Path = EXTRACTED,
             for number, (cell, name) in enumerate(found)]
 
 
-def run_bench(corner: Corner, chain_pairs: list[tuple[Chain, Chain]], folder: Path,
-              pdk_root=None) -> list[Pair]:
-    """Every pair at one corner, in one ngspice start."""
-    chains = [chain for pair in chain_pairs for chain in pair]
+def run_chain(corner: Corner, chain: Chain, folder: Path, pdk_root=None) -> Figures:
+    """One chain at one corner, in one ngspice start of its own, so that its time step
+    follows its own speed."""
     folder = Path(folder)
     (folder / WAVEFORMS).unlink(missing_ok=True)
-    figures = spice.run(bench_deck(corner, chains, pdk_root), folder, figure_names(chains),
+    figures = spice.run(bench_deck(corner, [chain], pdk_root), folder, figure_names([chain]),
                         TIMEOUT)
     for name, value in figures.items():
         if name.startswith("on") and not value > 0:
             raise KitError(f"{corner.name}: {name} current {value:g} A is not above 0")
-    waves = read_waveforms(folder / WAVEFORMS, chains)
-    return [Pair(corner, *(chain_figures(chain, waves, figures[f"half_{chain.tag}"],
-                                         corner.vdd) for chain in pair))
-            for pair in chain_pairs]
+    waves = read_waveforms(folder / WAVEFORMS, [chain])
+    return chain_figures(chain, waves, figures[f"half_{chain.tag}"], corner.vdd)
+
+
+def run_bench(corner: Corner, chain_pairs: list[tuple[Chain, Chain]], folder: Path,
+              pdk_root=None, jobs: int | None = None) -> list[Pair]:
+    """Every pair at one corner, each chain in a folder and an ngspice start of its own."""
+    return run_corners([corner], chain_pairs, {corner.name: Path(folder)}, pdk_root,
+                       jobs)[corner.name]
+
+
+def run_corners(chosen: list[Corner], chain_pairs: list[tuple[Chain, Chain]],
+                folders: dict[str, Path], pdk_root=None,
+                jobs: int | None = None) -> dict[str, list[Pair]]:
+    """Every chain at every corner on a pool of one ngspice start a core."""
+    with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:
+        futures = {(item.name, chain.tag): pool.submit(run_chain, item, chain,
+                                                       folders[item.name] / chain.tag,
+                                                       pdk_root)
+                   for item in chosen for pair in chain_pairs for chain in pair}
+        found = {key: future.result() for key, future in futures.items()}
+    return {item.name: [Pair(item, found[item.name, ours.tag], found[item.name, kit.tag])
+                        for ours, kit in chain_pairs]
+            for item in chosen}
 
 
 def find_corner(name: str) -> Corner:
@@ -504,15 +530,13 @@ def compare(corner_name: str, folder: Path, cells: list[Cell] | None = None,
 
 def compare_corners(work: Path = WORK, cells: list[Cell] | None = None,
                     netlists: Path = EXTRACTED, pdk_root=None,
-                    names: tuple[str, ...] = CORNERS) -> dict[str, list[Pair]]:
-    """Every pair at every corner named, one ngspice start a corner, run side by side."""
+                    names: tuple[str, ...] = CORNERS,
+                    jobs: int | None = None) -> dict[str, list[Pair]]:
+    """Every pair at every corner named, one ngspice start a chain and corner."""
     chain_pairs = chains_of(cells, netlists, pdk_root)
     chosen = [find_corner(name) for name in names]
-    with ThreadPoolExecutor(len(chosen)) as pool:
-        futures = {item.name: pool.submit(run_bench, item, chain_pairs,
-                                          Path(work) / item.name, pdk_root)
-                   for item in chosen}
-        return {name: future.result() for name, future in futures.items()}
+    return run_corners(chosen, chain_pairs, {item.name: Path(work) / item.name
+                                             for item in chosen}, pdk_root, jobs)
 
 
 def for_cell(results: dict[str, list[Pair]], cell: str) -> list[Pair]:
@@ -526,37 +550,3 @@ def extract(cells: list[Cell] | None = None, folder: Path = EXTRACTED,
     """The kit namesakes through signoff extract, into the folder of our netlists."""
     names = [name for _, name in pairs(cells, lef_sizes(kit_lef(pdk_root)))]
     return list(signoff_extract(CONFIG, names, folder, WORK / "signoff", KitError).values())
-
-
-# ----------------------------------------------------------------------------
-# Command line
-# ----------------------------------------------------------------------------
-
-def main(argv: list[str] | None = None) -> int:
-    from lekvane.views import kit as view
-
-    parser = argparse.ArgumentParser(prog="python -m lekvane.characterise.kit")
-    parser.add_argument("--extract", action="store_true",
-                        help="extract the kit cells with signoff first")
-    parser.add_argument("--out", default=str(WORK), help="run folders and the page")
-    args = parser.parse_args(argv)
-
-    out = Path(args.out)
-    try:
-        if args.extract:
-            extract()
-        start = time.monotonic()
-        results = compare_corners(out)
-        seconds = time.monotonic() - start
-        path = view.write(results, "python -m lekvane.characterise.kit", out / view.PAGE)
-    except (KitError, spice.SpiceError, view.KitPageError) as error:
-        print(f"kit: {error}", file=sys.stderr)
-        return 1
-    print(f"compared {len(next(iter(results.values())))} pairs at {len(results)} corners: "
-          f"{len(results)} ngspice starts, {seconds:.0f} s")
-    print(path)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -2,6 +2,7 @@
 # run.py    Characterisation jobs on a process pool
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -58,6 +59,16 @@ def floor_job(cell: Cell, schematic: Path, section: str, temps: list[float], fol
     return floor.job(cell.name, schematic, logic, section, temps, folder, pdk_root)
 
 
+def leakage_change(reference: float, rerun: float) -> float:
+    """Relative change of a leakage current from its rerun at a lower gmin."""
+    numbers = all(isinstance(value, (int, float)) and math.isfinite(value)
+                  for value in (reference, rerun))
+    if not (numbers and reference > 0):
+        raise CharacteriseError(f"leakage {reference!r} A against {rerun!r} A at a lower gmin "
+                                "gives no change")
+    return abs(rerun - reference) / reference
+
+
 def input_states(cell: Cell, corner: Corner, figures: dict) -> tuple[float, float, Levels]:
     """Supply current at input low and high, and the output levels, from the operating
     points of the grid deck."""
@@ -68,6 +79,13 @@ def input_states(cell: Cell, corner: Corner, figures: dict) -> tuple[float, floa
     if leakage_low <= 0 or leakage_high <= 0:
         raise CharacteriseError(f"{cell.name} at {corner.name}: leakage {leakage_low:g} A, "
                                 f"{leakage_high:g} A is not drawn from the supply")
+    for state in ("low", "high"):
+        change = leakage_change(figures[f"leakage_{state}"], figures[f"leakage_{state}_lowgmin"])
+        if not change < deck.LEAKAGE_LIMIT:
+            raise CharacteriseError(
+                f"{cell.name} at {corner.name}: leakage with the input {state} moves by "
+                f"{change:.2%} from gmin {deck.GMIN:g} S to "
+                f"{deck.GMIN * deck.LEAKAGE_CHECK:g} S, not below {deck.LEAKAGE_LIMIT:.0%}")
     try:
         levels = measure.output_levels(figures["level_low"], figures["level_high"], corner.vdd,
                                        cell.inverting)

@@ -2,10 +2,15 @@
 # kit.py    Comparison page and datasheet section against the kit
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
+import sys
+import time
 from pathlib import Path
 
-from lekvane.characterise.kit import FANOUT, KIT, Figures, Pair
+from lekvane import spice
+from lekvane.characterise import kit as bench
+from lekvane.characterise.kit import FANOUT, KIT, Figures, KitError, Pair
 from lekvane.views import banner, digits, rst_heading, rst_table
 
 PAGE = "kit_comparison.rst"
@@ -76,9 +81,11 @@ def _ratio(ours: float, kit: float) -> str:
 
 def _bench_text() -> str:
     return (
-        "Both cells of a pair are measured on one testbench, in one ngspice transient at "
-        f"each corner. The cell under test is driven by a copy of itself and drives "
-        f"{FANOUT} copies, one of which drives {FANOUT} more, so that every stage sees a "
+        "Each cell of a pair is measured in a chain of its own copies, each chain in its "
+        "own ngspice transient. The cell under test is driven by a copy of itself, which "
+        f"drives {FANOUT} copies in all, and the cell under test drives {FANOUT} copies. "
+        f"Every copy on the input and the output of the cell under test drives {FANOUT} "
+        f"more, so that the driver, the cell under test and each cell it drives see a "
         f"fanout of {FANOUT}. Delays run from the input's mid point to the output's. The "
         "energy per transition is the supply energy of the cell under test over one full "
         "input cycle, less its leakage, halved, and it includes the charging of the load.")
@@ -182,3 +189,36 @@ def section(cell: str, cell_pairs: list[Pair], number: int) -> list[str]:
             "Energy (fJ)", "Kit energy (fJ)"]
     out += rst_table(head, [[pair.corner.name, *_delay_energy(pair)] for pair in cell_pairs])
     return out
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m lekvane.views.kit")
+    parser.add_argument("--extract", action="store_true",
+                        help="extract the kit cells with signoff first")
+    parser.add_argument("--out", default=str(bench.WORK), help="run folders and the page")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    try:
+        if args.extract:
+            bench.extract()
+        start = time.monotonic()
+        results = bench.compare_corners(out)
+        seconds = time.monotonic() - start
+        path = write(results, "python -m lekvane.views.kit", out / PAGE)
+    except (KitError, spice.SpiceError, KitPageError) as error:
+        print(f"kit: {error}", file=sys.stderr)
+        return 1
+    pairs = next(iter(results.values()))
+    print(f"compared {len(pairs)} pairs at {len(results)} corners: "
+          f"{2 * len(pairs) * len(results)} ngspice starts, {seconds:.0f} s")
+    print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -76,7 +76,7 @@ The arguments are checked before anything is written. A pitch, drive, style, fun
 
 Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
 
-The timing tables are driven by a straight ramp, and the datasheet's FO4 delay drives each edge with a ramp as slow as the cell's own output transition. A pseudo-NMOS output rises through its load in no such ramp, so at a low supply its FO4 fall is off. For lekvane__pninv_5_t9 at 0.425 V the datasheet gives an FO4 fall of 6.41 us and a chain of the extracted cell 9.97 us, and tests/test_build.py keeps this as a listed miss. Its delays and transitions at the grid point agree with a ramp deck on the same netlist within 0.1%.
+The timing tables are driven by a straight ramp, and the datasheet's FO4 delay drives each edge with a ramp as slow as the cell's own output transition. A pseudo-NMOS output rises through its load in no such ramp, so at a low supply its FO4 fall is off. For lekvane__pninv_5_t9 at 0.425 V the datasheet gives an FO4 fall of 6.41 us and a chain of the extracted cell 9.97 us, and tests/test_build.py keeps this as a listed miss. At one grid point of the same slice, tests/test_build.py holds the delays and transitions of both edges within 5% of a ramp deck on the same netlist.
 
 A pseudo-NMOS slice needs more supply than a CMOS one. The drive-5 slice at 9 tracks above has floors of 0.250 V at tt, 0.425 V at sf and 0.300 V at fs at 25 C, so `--supply 0.35` is refused. A CMOS slice goes down to 0.330 V (its fs floor).
 
@@ -88,7 +88,7 @@ The slices and columns are also gdsfactory cells of the package's own PDK (lekva
 
 ## 4. Characterisation
 
-The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets gmin to 1e-15 S and abstol to 1e-16 A. A shipped cell with a stage split by an inner tap column is also extracted with resistance, through a configuration that the build writes to build/rc and that includes signoff/lekvane.toml, into build/extracted_rc. That netlist serves only the input resistance figure of the cell's datasheet.
+The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets abstol to 1e-16 A. The characterisation decks and the `[spice]` options of signoff/lekvane.toml set gmin to 1e-19 S, because the gmin shunt of every off junction flows in the cell's leads and at 1e-15 S it drew six times the off current of lekvane__inv_1 at ss_n40C_1v60. The other decks set 1e-15 S. Leakage is read in the ground lead, and each leakage operating point is run again at 1e-21 S. A leakage that moves by 1% or more fails the build. A shipped cell with a stage split by an inner tap column is also extracted with resistance, through a configuration that the build writes to build/rc and that includes signoff/lekvane.toml, into build/extracted_rc. That netlist serves only the input resistance figure of the cell's datasheet.
 
 The corners are those of the specification, listed below. Each has one Liberty file for the shipped cells, lib/lekvane__CORNER.lib, and one for the generated blocks of section 7, lib/lekvane_checks__CORNER.lib.
 
@@ -99,7 +99,7 @@ The corners are those of the specification, listed below. Each has one Liberty f
 | tt_025C_0v40 | tt | 0.40 | 25 |
 | ss_025C_0v40 | ss | 0.40 | 25 |
 
-Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. A pseudo-NMOS cell rises through its load, which is weaker than the unit (2.6 times at tt_025C_1v80 and 76 times at 0.425 V, tt, from the probe deck), so its slew axis continues in steps of 4 (512, 2048 and so on) until it passes 128 times that ratio. Each table shape has its own Liberty template. Pin capacitance is the charge over the swing at the middle point, leakage is read in the supply lead at both input states (for a pseudo-NMOS cell with its input high, this is its static current), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
+Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. A pseudo-NMOS cell rises through its load, which is weaker than the unit (2.6 times at tt_025C_1v80 and 76 times at 0.425 V, tt, from the probe deck), so its slew axis continues in steps of 4 (512, 2048 and so on) until it passes 128 times that ratio. Each table shape has its own Liberty template. Pin capacitance is the charge over the swing at the middle point, leakage is the supply voltage times the current in the ground lead at both input states, which at DC equals the supply current (for a pseudo-NMOS cell with its input high, this is its static current), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
 
 The output level of each input state is read at the same operating points as the leakage. A level further than 10% of the supply from its rail fails the cell at that corner. Every edge must start within 2% of the supply of its old level and end within 2% of its new one, which lets the low level of a pseudo-NMOS cell lie above VSS. Each transient leaves every stage twelve times its C V / I to settle, where I is the current of the weaker unit device, and on a pseudo-NMOS output rise the weaker of that and its load, and it is stepped at no more than 1/2000 of its own length. The source drives the input through 1 ohm. A probe deck at each corner measures both unit devices and one load finger with gate and drain at 0 V.
 
