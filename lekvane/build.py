@@ -22,7 +22,7 @@ from lekvane.characterise.run import CharacteriseError, Progress, workers
 from lekvane.spice import SpiceError
 from lekvane.layout import column
 from lekvane.layout.slice import LayoutError, draw
-from lekvane.tech.frame import MET1_PITCH, MIN_TRACKS, DEFAULT_TRACKS
+from lekvane.tech.frame import DEFAULT_TRACKS, MET1_PITCH, MIN_TRACKS, FrameError, tracks_for
 from lekvane.views.datasheet import DatasheetError
 from lekvane.views.kit import KitPageError
 from lekvane.views.lef import LefError
@@ -47,24 +47,11 @@ class ModelsError(RuntimeError):
 # Argument checks
 # ----------------------------------------------------------------------------
 
-def tracks_for(pitch: float) -> int:
-    if not isinstance(pitch, (int, float)) or isinstance(pitch, bool) or not math.isfinite(pitch):
-        raise ArgumentError(f"--pitch must be a number of um, got {pitch!r}")
-    tracks = pitch / MET1_PITCH
-    whole = round(tracks)
-    if abs(tracks - whole) > 1e-6:
-        raise ArgumentError(
-            f"--pitch {pitch} is not a whole number of {MET1_PITCH} um met1 tracks; "
-            f"legal values are {MIN_TRACKS * MET1_PITCH:.2f} um and up in steps of {MET1_PITCH} um")
-    if whole < MIN_TRACKS:
-        raise ArgumentError(
-            f"--pitch {pitch} is {whole} tracks; legal values are {MIN_TRACKS} tracks "
-            f"({MIN_TRACKS * MET1_PITCH:.2f} um) or more")
-    return whole
-
-
 def check_slice(pitch: float, drive, style: str, function: str) -> Cell:
-    tracks = tracks_for(pitch)
+    try:
+        tracks = tracks_for(pitch)
+    except FrameError as error:
+        raise ArgumentError(f"--{error}") from error
     if style in KNOWN_STYLES and style not in STYLES:
         raise ArgumentError(f"--style {style} has no generator yet; legal now: {', '.join(STYLES)}")
     try:

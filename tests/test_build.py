@@ -288,25 +288,40 @@ def fo4_chain_deck(netlist: Path, vdd: float, step: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-# The tables take a straight ramp, and the load's own rise is no ramp. At the
-# floor the sheet's FO4 fall came out 36% under the chain (6.41 us against
-# 9.97 us at tt_025C_0v425) and its rise 20% over, so the fall stays a
-# listed miss.
-@pytest.mark.ngspice
-@pytest.mark.xfail(reason="FO4 fall of a pseudo-NMOS slice at its floor: the table's ramp "
-                          "input is no model of the load's rise (6.41 us against 9.97 us)")
-def test_datasheet_fo4_against_a_chain(at_floor, tmp_path):
+@pytest.fixture(scope="module")
+def fo4_chain(at_floor, tmp_path_factory):
+    """Timing row of the example's datasheet at its floor, and the chain's FO4 edges."""
     status, out, floor = at_floor
-    assert status == 0
+    assert status == 0, f"slice command ended with status {status}"
     row = datasheet_row(out / "datasheet" / f"{EXAMPLE_CELL}.rst",
                         f"tt_025C_{supply_tag(floor)}")
     netlist = out / "work" / "extracted" / f"{EXAMPLE_CELL}.spice"
-    figures = spice.run(fo4_chain_deck(netlist, floor, 2e-8), tmp_path / "fo4",
+    figures = spice.run(fo4_chain_deck(netlist, floor, 2e-8), tmp_path_factory.mktemp("fo4"),
                         ["fo4_rise", "fo4_fall"])
+    return row, figures
 
+
+@pytest.mark.ngspice
+def test_datasheet_fo4_against_a_chain(fo4_chain):
+    row, figures = fo4_chain
+
+    # The load's rise is many times the pull-down's fall, so a swap shows
     assert figures["fo4_rise"] > 1.5 * figures["fo4_fall"]
+    assert row["FO4 rise"] > 1.5 * row["FO4 fall"]
     assert row["FO4 rise"] == pytest.approx(figures["fo4_rise"], rel=0.25, abs=0)
-    assert row["FO4 fall"] == pytest.approx(figures["fo4_fall"], rel=0.25, abs=0)
+
+
+# The tables take a straight ramp, and the load's own rise is no ramp. At the
+# floor the sheet's FO4 fall came out 36% under the chain, so the fall stays a
+# listed miss. Only its own assertion may fail: the xfail takes no other error.
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, raises=pytest.RaisesExc(AssertionError, match="^FO4 fall"),
+                   reason="FO4 fall of lekvane__pninv_5_t9 at its floor, tt_025C_0v425: the "
+                          "datasheet gives 6.41 us against 9.97 us in a chain, because the "
+                          "table's ramp input is no model of the load's rise")
+def test_datasheet_fo4_fall_against_a_chain(fo4_chain):
+    row, figures = fo4_chain
+    assert row["FO4 fall"] == pytest.approx(figures["fo4_fall"], rel=0.25, abs=0), "FO4 fall"
 
 
 # ----------------------------------------------------------------------------

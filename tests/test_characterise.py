@@ -466,8 +466,11 @@ def fake(tool, monkeypatch):
     return lambda text: monkeypatch.setenv("FAKE_FIGURES", text)
 
 
-def test_probe_job_reads_the_load(kit, tmp_path, fake):
-    fake("pull_down = 7.2e-04;pull_up = 7.2e-05;load = 2.8e-05")
+# The weaker of the two unit currents sets the scale, whichever it is
+@pytest.mark.parametrize("pull_down, pull_up", [(7.2e-4, 7.2e-5), (7.2e-5, 7.2e-4)],
+                         ids=["pull_up_weaker", "pull_down_weaker"])
+def test_probe_job_reads_the_load(kit, tmp_path, fake, pull_down, pull_up):
+    fake(f"pull_down = {pull_down:.1e};pull_up = {pull_up:.1e};load = 2.8e-05")
     assert run.probe_job(TT, tmp_path, kit) == (pytest.approx(2.5e-11, rel=1e-6, abs=0), 7.2e-5, 2.8e-5)
 
 

@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from lekvane.tech.frame import (FrameError, GRID, MET1_PITCH, SITE_WIDTH, frame,
-                                width_for)
+                                tracks_for, width_for)
 from lekvane.tech.gen_layers import pdk_root
 from lekvane.tech.rules import RULES
 
@@ -162,6 +162,27 @@ def test_taller_frames(tracks):
 def test_bad_tracks_refused(tracks):
     with pytest.raises(FrameError):
         frame(tracks)
+
+
+# A pitch may lie 1e-6 of a track off the grid, 0.34 pm
+@pytest.mark.parametrize("pitch, tracks", [(2.72, 8), (3.06, 9), (8 * MET1_PITCH, 8), (5.44, 16),
+                                           (2.72 + 3e-7, 8)])
+def test_tracks_of_a_pitch(pitch, tracks):
+    assert tracks_for(pitch) == tracks
+
+
+@pytest.mark.parametrize("pitch, message", [
+    pytest.param(2.38,           "is 7 tracks",   id="7_tracks"),
+    pytest.param(2.72 + 4e-7,    "whole number",  id="just_off_track"),
+    pytest.param(2.70,           "whole number",  id="off_track"),
+    pytest.param("2.72",         "number of um",  id="text"),
+    pytest.param(True,           "number of um",  id="bool"),
+    pytest.param(float("nan"),   "number of um",  id="nan"),
+    pytest.param(float("inf"),   "number of um",  id="inf"),
+])
+def test_bad_pitch_refused(pitch, message):
+    with pytest.raises(FrameError, match=message):
+        tracks_for(pitch)
 
 
 @pytest.mark.parametrize("extent, sites", [(0.46, 1), (0.465, 2), (0.455, 1), (1.84, 4)])

@@ -2,6 +2,7 @@
 # test_gate.py    Input resistance of a stage from an RC extraction
 # ----------------------------------------------------------------------------
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,8 @@ from lekvane.cells import make_cell
 from lekvane.characterise.gate import GateError, effective, read, stage_resistance
 
 ROOT = Path(__file__).resolve().parents[1]
-RC_NETLIST = ROOT / "build" / "extracted_rc" / "lekvane__clkbuf_16.spice"
+CLOCK_BUFFER = "lekvane__clkbuf_16"
+RC_NETLIST = ROOT / "build" / "extracted_rc" / f"{CLOCK_BUFFER}.spice"
 
 
 # ----------------------------------------------------------------------------
@@ -83,32 +85,168 @@ def test_missing_netlist_fails(tmp_path):
 # The extracted clock buffer
 # ----------------------------------------------------------------------------
 
-def test_clock_buffer_16_against_ngspice(tmp_path):
-    assert RC_NETLIST.is_file(), f"{RC_NETLIST} is missing: run make library first"
-    cell = make_cell("clkbuf", 16)
-    stages = stage_resistance(RC_NETLIST, cell)
-    assert [(stage.input, stage.gates) for stage in stages] == [("A", 12), ("mid", 48)]
+# The networks below are read from the netlist here, apart from the product's
+# reader and its choice of driving node, so a resistor that the product loses
+# shows as a difference in the figures.
 
-    # The mid net alone in ngspice, drains of the first stage grounded and
-    # 1 mA driven into each gate in turn: the gate's voltage is the figure
-    resistors, devices = read(RC_NETLIST, cell.name)
-    drains = sorted({t for d in devices if d.gate.split("__")[0] == "A"
-                     for t in (d.drain, d.source) if t.split("__")[0] == "mid"})
-    gates = [d.gate for d in devices if d.gate.split("__")[0] == "mid"]
-    lines = ["* mid net of lekvane__clkbuf_16", ".option gmin=1e-15 abstol=1e-16"]
-    lines += [f"r{k} {a} {b} {value}" for k, (a, b, value) in enumerate(resistors)
-              if a.split("__")[0] == "mid"]
-    lines += [f"v{k} {node} 0 0" for k, node in enumerate(drains)]
-    values = []
-    for gate in (gates[0], gates[-1]):
-        deck = "\n".join([*lines, f"iprobe 0 {gate} 1e-3", ".control", "set num_threads=1", "op",
-                          f"let r = v({gate}) / 1e-3", "print r", ".endc", ".end", ""])
-        values.append(spice.run(deck, tmp_path / gate.replace("__", "_"), ["r"])["r"])
-    assert all(100 < value < 1e4 for value in values), values
-    figures = effective([r for r in resistors if r[0].split("__")[0] == "mid"], set(drains),
-                        [gates[0], gates[-1]])
-    assert figures == pytest.approx(values, rel=0.01, abs=0)
-    assert stages[1].nearest <= min(values) * 1.01 and stages[1].farthest >= max(values) * 0.99
+@dataclass(frozen=True)
+class Network:
+    resistors: list[tuple[str, str, str, float]]    # name, node, node, ohm
+    drivers: list[str]
+    gates: list[str]
+
+
+def subcircuit(path: Path, cell: str) -> tuple[list[str], list[list[str]]]:
+    """Ports and element lines of one subcircuit."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            assert lines, f"{path}: continuation with no line before it"
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports, elements, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1:2] == [cell]:
+            ports, inside = words[2:], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            elements.append(words)
+    assert ports is not None, f"{path} holds no subcircuit {cell}"
+    return ports, elements
+
+
+def own_network(path: Path, cell: str, net: str) -> Network:
+    """Every resistor joined to the node named after the net, and the gates on them.
+
+    A net that is a port of the cell is driven from its port node. Any other
+    net is driven from every drain or source terminal on it, all tied.
+    """
+    ports, elements = subcircuit(path, cell)
+    resistors, devices = [], []
+    for words in elements:
+        kind = words[0][0].lower()
+        if kind == "r":
+            assert len(words) >= 4, f"{path}: resistor line {' '.join(words)!r} is cut short"
+            resistors.append((words[0], words[1], words[2], float(words[3])))
+        elif kind == "x":
+            assert len(words) >= 6, f"{path}: device line {' '.join(words)!r} is cut short"
+            devices.append(words[1:4])
+
+    # Grow the net out from its named node through any resistor
+    nodes, grown = {net}, True
+    while grown:
+        reached = {node for _, a, b, _ in resistors if a in nodes or b in nodes
+                   for node in (a, b)}
+        grown = not reached <= nodes
+        nodes |= reached
+
+    kept = [resistor for resistor in resistors if resistor[1] in nodes or resistor[2] in nodes]
+    gates = [gate for _, gate, _ in devices if gate in nodes]
+    if net in ports:
+        drivers = [net]
+    else:
+        drivers = sorted({node for drain, _, source in devices for node in (drain, source)
+                          if node in nodes})
+    assert kept and gates and drivers, f"{path}: net {net} has no resistor, gate or driver"
+    return Network(kept, drivers, gates)
+
+
+def network_deck(network: Network, title: str, probed: list[str], currents=False) -> str:
+    # 1 mA into one gate at a time with every driver held at 0 V: the gate's
+    # voltage in mV is its resistance in ohm
+    lines = [f"* {title}", f".option gmin={spice.GMIN:g} abstol={spice.ABSTOL:g}"]
+    lines += [f"{name} {a} {b} {value!r}" for name, a, b, value in network.resistors]
+    lines += [f"vdrive{k} {node} 0 0" for k, node in enumerate(network.drivers)]
+    lines += [f"iprobe{k} 0 {gate} 0" for k, gate in enumerate(probed)]
+    lines += [".control", "set num_threads=1"]
+    for k, gate in enumerate(probed):
+        lines += [f"alter iprobe{k} dc=1e-3", "op", f"let ohm{k} = v({gate}) / 1e-3",
+                  f"print ohm{k}"]
+        if currents:
+            lines += [f"print @{name.lower()}[i]" for name, *_ in network.resistors]
+        lines.append(f"alter iprobe{k} dc=0")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def solve(network: Network, folder: Path, title: str) -> dict[str, float]:
+    """Resistance from the drivers to each gate, from ngspice."""
+    figures = spice.run(network_deck(network, title, network.gates), folder,
+                        [f"ohm{k}" for k in range(len(network.gates))])
+    return {gate: figures[f"ohm{k}"] for k, gate in enumerate(network.gates)}
+
+
+def agrees(stage, own: dict[str, float]) -> bool:
+    return (stage.nearest == pytest.approx(min(own.values()), rel=0.01, abs=0)
+            and stage.farthest == pytest.approx(max(own.values()), rel=0.01, abs=0))
+
+
+@pytest.fixture(scope="module")
+def clock_buffer(tmp_path_factory):
+    assert RC_NETLIST.is_file(), f"{RC_NETLIST} is missing: run make library first"
+    folder = tmp_path_factory.mktemp("clock_buffer")
+    found = {}
+    for net in ("A", "mid"):
+        network = own_network(RC_NETLIST, CLOCK_BUFFER, net)
+        found[net] = network, solve(network, folder / net, f"{net} net of {CLOCK_BUFFER}")
+    return found
+
+
+def test_clock_buffer_16_against_ngspice(clock_buffer):
+    stages = stage_resistance(RC_NETLIST, make_cell("clkbuf", 16))
+    assert [(stage.input, stage.gates) for stage in stages] == [("A", 12), ("mid", 48)]
+    for stage in stages:
+        network, own = clock_buffer[stage.input]
+        assert len(network.gates) == stage.gates, stage.input
+        assert all(100 < value < 1e4 for value in own.values()), own
+        assert agrees(stage, own), (stage, min(own.values()), max(own.values()))
+
+
+def bridges(resistors: list[tuple[str, str, str, float]]) -> set[str]:
+    """Resistors whose loss would cut their two nodes apart."""
+    found = set()
+    for name, a, b, _ in resistors:
+        others = [(x, y) for other, x, y, _ in resistors if other != name]
+        reached, grown = {a}, True
+        while grown:
+            more = {node for x, y in others if x in reached or y in reached for node in (x, y)}
+            grown = not more <= reached
+            reached |= more
+        if b not in reached:
+            found.add(name)
+    return found
+
+
+def test_a_resistor_lost_by_the_reader_is_caught(clock_buffer, tmp_path, monkeypatch):
+    from lekvane.characterise import gate
+
+    # Of the mid resistors that leave every node joined when lost, the one
+    # carrying most of the farthest gate's current
+    network, own = clock_buffer["mid"]
+    farthest = max(own, key=own.get)
+    text = network_deck(network, f"currents to {farthest}", [farthest], currents=True)
+    names = [f"@{name.lower()}[i]" for name, *_ in network.resistors]
+    currents = spice.run(text, tmp_path / "currents", names)
+    cuts = bridges(network.resistors)
+    loops = [resistor for resistor in network.resistors if resistor[0] not in cuts]
+    lost = max(loops, key=lambda resistor: abs(currents[f"@{resistor[0].lower()}[i]"]))
+
+    def loses_one(path, cell):
+        resistors, devices = read(path, cell)
+        resistors.remove(lost[1:])
+        return resistors, devices
+
+    monkeypatch.setattr(gate, "read", loses_one)
+    stages = stage_resistance(RC_NETLIST, make_cell("clkbuf", 16))
+    assert not agrees(stages[1], own), (lost, stages[1])
 
 
 # ----------------------------------------------------------------------------

@@ -5,13 +5,12 @@
 import gdsfactory as gf
 import klayout.db as kdb
 
-from lekvane.build import tracks_for
 from lekvane.cells import make_cell
 from lekvane.layout import EAST, WEST, component
 from lekvane.layout import column as stack
 from lekvane.layout.slice import NM, nm
 from lekvane.tech import xsections
-from lekvane.tech.frame import DEFAULT_TRACKS, MET1_PITCH
+from lekvane.tech.frame import DEFAULT_TRACKS, MET1_PITCH, tracks_for
 from lekvane.tech.layers import LAYERS
 from lekvane.tech.rules import RULES
 

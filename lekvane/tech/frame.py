@@ -115,6 +115,22 @@ def frame(tracks: int = DEFAULT_TRACKS) -> Frame:
     )
 
 
+def tracks_for(pitch: float) -> int:
+    """Whole number of met1 tracks in a slice height given in um."""
+    if not isinstance(pitch, (int, float)) or isinstance(pitch, bool) or not math.isfinite(pitch):
+        raise FrameError(f"pitch must be a number of um, got {pitch!r}")
+    tracks = pitch / MET1_PITCH
+    whole = round(tracks)
+    if abs(tracks - whole) > 1e-6:
+        raise FrameError(f"pitch {pitch} is not a whole number of {MET1_PITCH} um met1 tracks; "
+                         f"legal values are {MIN_TRACKS * MET1_PITCH:.2f} um and up in steps "
+                         f"of {MET1_PITCH} um")
+    if whole < MIN_TRACKS:
+        raise FrameError(f"pitch {pitch} is {whole} tracks; legal values are {MIN_TRACKS} "
+                         f"tracks ({MIN_TRACKS * MET1_PITCH:.2f} um) or more")
+    return whole
+
+
 def width_for(extent: float) -> float:
     """Smallest whole number of sites that holds a drawn extent."""
     sites = math.ceil(extent / SITE_WIDTH - 1e-9)
