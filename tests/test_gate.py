@@ -65,7 +65,7 @@ def test_nearest_and_farthest_in_both_orders(tmp_path, near, far):
     pytest.param(DEVICES + "R0 A A__1 -5\n", "ohm", id="negative"),
     pytest.param(DEVICES, "not an RC extraction", id="no_resistor"),
     pytest.param("R0 A A__1 10\n", "no transistor", id="no_device"),
-    pytest.param(DEVICES + "R0 A A__1 10\nR1 A A__2 10\n", "no resistor", id="gate_left_out"),
+    pytest.param(DEVICES + "R0 A A__1 10\nR1 A A__2 10\n", "not joined", id="gate_left_out"),
     pytest.param(DEVICES + "R0 A A__1 10\nR1 A A__2 10\nR2 A__9 A__3 10\n", "not joined",
                  id="gate_apart"),
     pytest.param(DEVICES.replace("A__3", "Y__3") + "R0 A A__1 10\nR1 A A__2 10\n", "2 gates",
@@ -74,6 +74,22 @@ def test_nearest_and_farthest_in_both_orders(tmp_path, near, far):
 def test_garbled_netlists_fail(tmp_path, body, message):
     with pytest.raises(GateError, match=message):
         stage_resistance(netlist(tmp_path, body), make_cell("inv", 1))
+
+
+def test_gate_on_a_floating_island_fails():
+    # n2 and n3 join each other but no driving node
+    resistors = [("A", "n1", 100.0), ("n2", "n3", 100.0)]
+    with pytest.raises(GateError, match="n3 is not joined"):
+        effective(resistors, {"A"}, ["n1", "n3"])
+    with pytest.raises(GateError, match="n3 is not joined"):
+        effective(list(reversed(resistors)), {"A"}, ["n3", "n1"])
+
+
+def test_resistor_named_from_an_unlabelled_node_is_kept(tmp_path):
+    # R2 reaches gate A__3 from a node that carries no net label
+    body = DEVICES + "R0 A A__1 10\nR1 A A__2 10\nR2 n7 A__3 10\nR3 A__1 n7 5\n"
+    (stage,) = stage_resistance(netlist(tmp_path, body), make_cell("inv", 1))
+    assert stage.farthest == pytest.approx(25.0, rel=1e-9, abs=0)
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -101,7 +101,20 @@ def effective(resistors: list[tuple[str, str, float]], sources: set[str],
     def name(node: str) -> str:
         return tied if node in sources else node
 
-    nodes = sorted({name(node) for a, b, _ in resistors for node in (a, b)} - {tied})
+    # Only nodes joined to a driving node enter the matrix. numpy does not
+    # always find the matrix singular when an island floats, and a gate on
+    # one was given a resistance 1e14 times too large.
+    joined = {tied}
+    edges = [(name(a), name(b)) for a, b, _ in resistors]
+    grown = True
+    while grown:
+        grown = False
+        for a, b in edges:
+            if (a in joined) != (b in joined):
+                joined |= {a, b}
+                grown = True
+    resistors = [resistor for resistor in resistors if name(resistor[0]) in joined]
+    nodes = sorted(joined - {tied})
     index = {node: k for k, node in enumerate(nodes)}
     matrix = np.zeros((len(nodes), len(nodes)))
     for a, b, value in resistors:
@@ -122,7 +135,7 @@ def effective(resistors: list[tuple[str, str, float]], sources: set[str],
             found.append(0.0)
             continue
         if target not in index:
-            raise GateError(f"gate node {target} has no resistor")
+            raise GateError(f"gate node {target} is not joined to a driving node")
         current = np.zeros(len(nodes))
         current[index[target]] = 1.0
         try:
@@ -159,7 +172,8 @@ def stage_resistance(path: Path, cell: Cell) -> list[StageResistance]:
                        if net(device.gate) == cell.stages[stage.index - 1].input
                        for terminal in (device.drain, device.source)
                        if net(terminal) == stage.input}
-        values = effective([r for r in resistors if net(r[0]) == stage.input], sources, gates)
+        values = effective([r for r in resistors if stage.input in (net(r[0]), net(r[1]))],
+                           sources, gates)
         found.append(StageResistance(stage.index, stage.input, len(gates), min(values),
                                      max(values)))
     return found
