@@ -257,18 +257,19 @@ def test_bench_deck_passes_the_guard(tmp_path, kit):
     text = comparison.bench_deck(TT, chains, kit)
     spice.check_deck("deck.sp", text, tmp_path)
     assert "set num_threads=1" in text
-    assert text.count("\nxo0_") == comparison.stage_count() == 41
-    assert text.count("\nxk0_") == 41
+    assert text.count("\nxo0_") == comparison.stage_count() == 53
+    assert text.count("\nxk0_") == 53
     assert "alter @iin_o0[pwl]" in text and "tran $&step $&stop" in text
+    assert text.index("option method=gear") < text.index("tran $&step $&stop")
 
 
 def test_every_stage_around_the_cell_under_test_sees_four(tmp_path, kit):
     text = comparison.bench_deck(TT, [chain(tmp_path, "o0")], kit)
     count = fanouts(text, "o0")
 
-    # Driver, cell under test and each cell the cell under test drives
+    # Shaper, driver, cell under test and every copy beside them
     assert count["o0_d"] == count["o0_a"] == count["o0_y"] == comparison.FANOUT
-    for node in ("o0_a", "o0_y"):
+    for node in ("o0_d", "o0_a", "o0_y"):
         for out in outputs(text, "o0", node):
             assert count.get(out) == comparison.FANOUT, out
 
@@ -329,7 +330,7 @@ def test_each_chain_runs_in_a_folder_of_its_own(tmp_path, kit, tool):
     assert decks == ["k0", "o0"]
     for tag, other in (("o0", "k0"), ("k0", "o0")):
         text = (tmp_path / "run" / tag / "deck.sp").read_text()
-        assert text.count(f"\nx{tag}_") == 41 and f"\nx{other}_" not in text
+        assert text.count(f"\nx{tag}_") == 53 and f"\nx{other}_" not in text
 
 
 # ----------------------------------------------------------------------------

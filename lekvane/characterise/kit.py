@@ -215,9 +215,9 @@ def instance(name: str, netlist: Netlist, input: str, output: str, supply: str,
 
 
 def chain_lines(chain: Chain, vdd: float) -> list[str]:
-    """Source, shaper, driver, cell under test and their loads. The driver and the cell
-    under test each drive four copies, and every copy on the input or output of the cell
-    under test drives four more, whose outputs are left open."""
+    """Source, shaper, driver, cell under test and their loads. The shaper, the driver and
+    the cell under test each drive four copies, and every copy beside them drives four
+    more, whose outputs are left open."""
     tag, netlist = chain.tag, chain.netlist
 
     # A current source into 1 ohm drives the first stage. A voltage source
@@ -241,15 +241,17 @@ def chain_lines(chain: Chain, vdd: float) -> list[str]:
         lines.append(instance(f"{tag}_{name}", netlist, node, out, supply, ground))
 
     # Copies beside the driver and the cell under test, and the four the cell
-    # under test drives, each loaded by four more on the input and output nodes
-    sides = (("d", f"{tag}_d", FANOUT - 1, False),
-             ("a", f"{tag}_a", FANOUT - 1, True),
-             ("y", f"{tag}_y", FANOUT, True))
-    for stem, node, count, loaded in sides:
+    # under test drives, each loaded by four more. With the driver's side
+    # copies unloaded, the FO4 rise of the inv_1 pair at tt_025C_0v40 came out
+    # 6% short of a longer chain whose every stage sees a fanout of 4.
+    sides = (("d", f"{tag}_d", FANOUT - 1),
+             ("a", f"{tag}_a", FANOUT - 1),
+             ("y", f"{tag}_y", FANOUT))
+    for stem, node, count in sides:
         for copy in range(count):
             out = f"{tag}_{stem}{copy}"
             lines.append(instance(f"{tag}_side_{stem}{copy}", netlist, node, out, "vdd"))
-            for load in range(FANOUT if loaded else 0):
+            for load in range(FANOUT):
                 lines.append(instance(f"{tag}_load_{stem}{copy}_{load}", netlist, out,
                                       f"{tag}_open_{stem}{copy}_{load}", "vdd"))
     return lines
@@ -257,7 +259,7 @@ def chain_lines(chain: Chain, vdd: float) -> list[str]:
 
 def stage_count() -> int:
     """Cells in one chain."""
-    return 3 + (FANOUT - 1) + (FANOUT - 1) * (1 + FANOUT) + FANOUT * (1 + FANOUT)
+    return 3 + 2 * (FANOUT - 1) * (1 + FANOUT) + FANOUT * (1 + FANOUT)
 
 
 def device_types(chains: list[Chain]) -> list[tuple[str, float, float]]:
@@ -308,8 +310,11 @@ def bench_deck(corner: Corner, chains: list[Chain], pdk_root=None) -> str:
     for chain in chains:
         lines += chain_lines(chain, vdd)
 
+    # Trapezoidal steps rang at 1.3e-7 A in the supply lead of the
+    # sky130_fd_sc_hd__inv_2 chain at tt_025C_1v80, which made its leakage
+    # negative. Gear steps do not ring there, and its FO4 delays moved by 0.02%.
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=9", f"option chgtol={CHGTOL:g}", "op"]
+              "option numdgt=9", f"option chgtol={CHGTOL:g}", "option method=gear", "op"]
     for number in index.values():
         lines += [f"let on{number} = abs(i(vprobe{number}))", f"print on{number}"]
 

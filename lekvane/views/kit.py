@@ -82,11 +82,12 @@ def _ratio(ours: float, kit: float) -> str:
 def _bench_text() -> str:
     return (
         "Each cell of a pair is measured in a chain of its own copies, each chain in its "
-        "own ngspice transient. The cell under test is driven by a copy of itself, which "
-        f"drives {FANOUT} copies in all, and the cell under test drives {FANOUT} copies. "
-        f"Every copy on the input and the output of the cell under test drives {FANOUT} "
-        f"more, so that the driver, the cell under test and each cell it drives see a "
-        f"fanout of {FANOUT}. Delays run from the input's mid point to the output's. The "
+        "own ngspice transient. A shaping copy drives the driver and "
+        f"{FANOUT - 1} more copies, the driver drives the cell under test and {FANOUT - 1} "
+        f"more, and the cell under test drives {FANOUT}. Every copy on those nodes drives "
+        f"{FANOUT} more, so the driver, the cell under test and each cell it drives see a "
+        f"fanout of {FANOUT}, with input edges shaped by the same fanout. Delays run from "
+        "the input's mid point to the output's. The "
         "energy per transition is the supply energy of the cell under test over one full "
         "input cycle, less its leakage, halved, and it includes the charging of the load.")
 
