@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import runpy
 import sys
 import tempfile
 import time
@@ -154,7 +155,7 @@ def build_cell(cell: Cell, out: Path) -> dict[str, Path]:
 def build_library(out: Path) -> None:
     cells = library() + pitch_checks()
     columns = column.columns()
-    count = len(cells) + len(columns)
+    count = len(cells) + len(columns) + 1
     for number, cell in enumerate(cells, start=1):
         build_cell(cell, out)
         print(f"[{number}/{count}] {cell.name}", flush=True)
@@ -163,6 +164,12 @@ def build_library(out: Path) -> None:
     for number, stack in enumerate(columns, start=len(cells) + 1):
         column.write(stack, out)
         print(f"[{number}/{count}] {stack.name}", flush=True)
+
+    # The gdsfactory example's routed column, which signoff judges as a block
+    # of its own so that the example is checked on every run
+    example = runpy.run_path(str(EXAMPLE))
+    paths = example["write"](column.mixed().name, out)
+    print(f"[{count}/{count}] {paths['gds'].stem}", flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -173,6 +180,7 @@ ROOT      = Path(__file__).resolve().parents[1]
 CONFIG    = "signoff/lekvane.toml"
 BUILD     = ROOT / "build"
 EXTRACTED = BUILD / "extracted"
+EXAMPLE   = ROOT / "doc" / "examples" / "column_routing.py"
 
 
 def extract(cells: list[Cell]) -> dict[str, Path]:

@@ -2,6 +2,7 @@
 # test_example.py    PDK cells, their ports and the column routing example
 # ----------------------------------------------------------------------------
 
+import re
 import runpy
 import subprocess
 import sys
@@ -23,9 +24,7 @@ NM      = 1000
 ROOT    = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "doc" / "examples" / "column_routing.py"
 MIXED   = stack.mixed()
-
-# Connected layers, lowest first
-STACK = ("li1.drawing", "mcon.drawing", "met1.drawing", "via.drawing", "met2.drawing")
+ROUTED  = f"{MIXED.name}_routed"
 
 ORIENTATION = {"A": 180, "Y": 0, "VDD": 90, "VSS": 270}
 
@@ -40,14 +39,12 @@ def active():
 
 
 @pytest.fixture(scope="module")
-def routed(tmp_path_factory):
+def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("example")
     run = subprocess.run([sys.executable, str(EXAMPLE), str(folder)], cwd=ROOT,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stderr
-    layout = kdb.Layout()
-    layout.read(str(folder / f"{MIXED.name}_routed.gds"))
-    return layout
+    return folder, run.stdout
 
 
 def region(layout: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
@@ -58,94 +55,17 @@ def texts(layout: kdb.Layout, cell: kdb.Cell, name: str) -> list[kdb.Text]:
     return list(kdb.Texts(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).each())
 
 
-def touches(shapes: kdb.Region, point: kdb.Point) -> bool:
-    probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-    return not shapes.interacting(probe).is_empty()
-
-
 # ----------------------------------------------------------------------------
-# Via rules
+# Via
 # ----------------------------------------------------------------------------
 
-def enclosure_problems(metal: kdb.Region, cuts: kdb.Region, all_round: str,
-                       two_edges: str) -> list[str]:
-    problems = []
-    for cut in cuts.each():
-        box = cut.bbox()
-        ring = nm(RULES[all_round])
-        if not (kdb.Region(box.enlarged(ring, ring)) - metal).is_empty():
-            problems.append(f"{all_round} at {box}")
-
-        # Strips of the two-edge enclosure on the west, north, east and south
-        # sides, so neighbours in the list are adjacent edges
-        side = nm(RULES[two_edges])
-        strips = [kdb.Box(box.left - side, box.bottom, box.left, box.top),
-                  kdb.Box(box.left, box.top, box.right, box.top + side),
-                  kdb.Box(box.right, box.bottom, box.right + side, box.top),
-                  kdb.Box(box.left, box.bottom - side, box.right, box.bottom)]
-        held = [(kdb.Region(strip) - metal).is_empty() for strip in strips]
-        if not any(held[k] and held[(k + 1) % 4] for k in range(4)):
-            problems.append(f"{two_edges} at {box}")
-    return problems
-
-
-def via_problems(met1: kdb.Region, cuts: kdb.Region, met2: kdb.Region) -> list[str]:
-    problems = []
-    for cut in cuts.each():
-        box = cut.bbox()
-        if not (cut.is_box() and nm(RULES["via.1a_a"]) <= min(box.width(), box.height())
-                and max(box.width(), box.height()) <= nm(RULES["via.1a_b"])):
-            problems.append(f"via.1a at {box}")
-    problems += enclosure_problems(met1, cuts, "via.4a", "via.5a")
-    problems += enclosure_problems(met2, cuts, "m2.4", "m2.5")
-    if not met2.width_check(nm(RULES["m2.1"])).is_empty():
-        problems.append("m2.1")
-    if not met2.space_check(nm(RULES["m2.2"])).is_empty():
-        problems.append("m2.2")
-    if any(piece.area() < round(RULES["m2.6"] * NM * NM) for piece in met2.each()):
-        problems.append("m2.6")
-    return problems
-
-
-def pad(cut: int, west: int, north: int, east: int, south: int) -> kdb.Region:
-    half = cut // 2
-    return kdb.Region(kdb.Box(-half - west, -half - south, half + east, half + north))
-
-
-def test_via_cell_meets_rules():
+def test_via_ports():
     via = gf.get_component("via1")
-    layout, cell = via.kcl.layout, via.kdb_cell
-    assert via_problems(region(layout, cell, "met1.drawing"), region(layout, cell, "via.drawing"),
-                        region(layout, cell, "met2.drawing")) == []
-    assert [(port.name, port.orientation, port.layer) for port in via.ports] == [
-        ("e1", 0, via.kcl.layer(*LAYERS["met1.drawing"])),
-        ("e2", 180, via.kcl.layer(*LAYERS["met2.drawing"]))]
-
-
-@pytest.mark.parametrize("cut, met1, met2, found", [
-    pytest.param(150, (85, 85, 85, 85), (85, 85, 85, 85), [],             id="clean"),
-    pytest.param(150, (85, 85, 55, 55), (55, 55, 85, 85), [],             id="two_edges_each"),
-    pytest.param(145, (90, 90, 90, 90), (90, 90, 90, 90), ["via.1a"],     id="cut_narrow"),
-    pytest.param(155, (85, 85, 85, 85), (85, 85, 85, 85), ["via.1a"],     id="cut_wide"),
-    pytest.param(150, (85, 85, 85, 50), (85, 85, 85, 85), ["via.4a"],     id="met1_ring"),
-    pytest.param(150, (85, 80, 85, 80), (85, 85, 85, 85), ["via.5a"],     id="met1_opposite"),
-    pytest.param(150, (85, 85, 85, 85), (50, 85, 85, 85), ["m2.4"],       id="met2_ring"),
-    pytest.param(150, (85, 85, 85, 85), (80, 85, 80, 85), ["m2.5"],       id="met2_opposite"),
-])
-def test_via_check_just_past_each_limit(cut, met1, met2, found):
-    half = cut // 2
-    cuts = kdb.Region(kdb.Box(-half, -half, cut - half, cut - half))
-    problems = via_problems(pad(cut, *met1), cuts, pad(cut, *met2))
-    assert [problem.split()[0] for problem in problems] == found
-
-
-@pytest.mark.parametrize("met2, found", [
-    pytest.param([kdb.Box(0, 0, 139, 600)],                            ["m2.1"], id="narrow"),
-    pytest.param([kdb.Box(0, 0, 320, 320), kdb.Box(459, 0, 779, 320)], ["m2.2"], id="close"),
-    pytest.param([kdb.Box(0, 0, 259, 260)],                            ["m2.6"], id="small"),
-])
-def test_met2_check_just_past_each_limit(met2, found):
-    assert via_problems(kdb.Region(), kdb.Region(), kdb.Region(met2)) == found
+    assert via.name == "lekvane__via1"
+    assert [(port.name, port.orientation, port.layer, nm(port.center[0]), nm(port.center[1]),
+             nm(port.width)) for port in via.ports] == [
+        ("e1", 0, via.kcl.layer(*LAYERS["met1.drawing"]), 160, 0, 320),
+        ("e2", 180, via.kcl.layer(*LAYERS["met2.drawing"]), -160, 0, 320)]
 
 
 # ----------------------------------------------------------------------------
@@ -338,51 +258,107 @@ def test_add_ports_refuses(spoil, words):
 # Routing example
 # ----------------------------------------------------------------------------
 
-def test_example_pins_reach_their_input_only(routed):
-    top = routed.top_cell()
-    [block] = [instance for instance in top.each_inst() if instance.cell.name == MIXED.name]
+def example():
+    return runpy.run_path(str(EXAMPLE))
+
+
+def reach() -> int:
+    """Offset of the column east of the pins: wire, via pad and pin."""
+    code = example()
+    return nm(code["WIRE_LENGTH"]) + nm(0.32) + nm(code["PIN_LENGTH"])
+
+
+def test_example_ports():
+    top = example()["routed"](MIXED.name)
     column = gf.get_component("column", name=MIXED.name)
-    ports = {port.name: block.trans * kdb.Point(nm(port.center[0]), nm(port.center[1]))
-             for port in column.ports}
+    assert top.name == ROUTED
+    assert [port.name for port in top.ports] == MIXED.ports
 
-    netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(routed, top, []))
-    layers = {name: netlist.make_layer(routed.layer(*LAYERS[name]), name) for name in STACK}
-    for name in STACK:
-        netlist.connect(layers[name])
-    for lower, upper in zip(STACK, STACK[1:]):
-        netlist.connect(layers[lower], layers[upper])
-    netlist.extract_netlist()
+    offset = reach()
+    met2 = top.kcl.layer(*LAYERS["met2.drawing"])
+    ports = {port.name: port for port in top.ports}
+    for port in column.ports:
+        moved = ports[port.name]
+        y = nm(port.center[1])
+        if port.name in MIXED.inputs:
+            assert (moved.layer, moved.orientation) == (met2, 180), port.name
+            assert (nm(moved.center[0]), nm(moved.center[1]), nm(moved.width)) == (0, y, 320)
+        else:
+            assert (moved.layer, moved.orientation, nm(moved.width)) == (port.layer,
+                                                                         port.orientation,
+                                                                         nm(port.width))
+            assert (nm(moved.center[0]), nm(moved.center[1])) == (nm(port.center[0]) + offset, y)
+    assert outline(top) == kdb.Box(0, 0, offset + outline(column).right, outline(column).top)
 
-    labels = texts(routed, top, "met2.label")
+
+def test_example_pin_places(written):
+    folder, _ = written
+    layout = kdb.Layout()
+    layout.read(str(folder / "gds" / f"{ROUTED}.gds"))
+    top = layout.cell(ROUTED)
+    column = gf.get_component("column", name=MIXED.name)
+    inputs = {port.name: nm(port.center[1]) for port in column.ports if port.name[0] == "A"}
+
+    # Each met2 label lies at the centre of a met2 pin, level with its input
+    pins = region(layout, top, "met2.pin")
+    labels = texts(layout, top, "met2.label")
     assert sorted(text.string for text in labels) == sorted(MIXED.inputs)
-    pins = region(routed, top, "met2.pin")
+    assert pins.count() == len(labels)
     for text in labels:
-        point = text.position()
-        assert touches(pins, point), text.string
-        net = netlist.probe_net(layers["met2.drawing"], point)
-        met1 = netlist.shapes_of_net(net, layers["met1.drawing"], True)
-        cuts = netlist.shapes_of_net(net, layers["via.drawing"], True)
-        met2 = netlist.shapes_of_net(net, layers["met2.drawing"], True)
+        [box] = [piece.bbox() for piece in pins.each() if piece.inside(text.position())]
+        y = inputs[text.string]
+        assert box == kdb.Box(0, y - 160, nm(example()["PIN_LENGTH"]), y + 160), text.string
+        assert text.position() == box.center(), text.string
 
-        # One via, and met1 all the way from it to the input
-        assert cuts.count() == 1, text.string
-        via = cuts.bbox().center()
-        target = ports[text.string]
-        assert via.y == target.y and via.x < target.x
-        wire = kdb.Region(kdb.Box(via.x, via.y - 1, target.x, via.y + 1))
-        assert (wire - met1).is_empty(), text.string
-
-        reached = {name for name, point in ports.items() if touches(met1, point)}
-        assert reached == {text.string}
-        pins_on_net = [other.string for other in labels if touches(met2, other.position())]
-        assert pins_on_net == [text.string]
+    # Outputs and rails are labelled in the top cell, the inputs only on met2
+    own = sorted(shape.text_string
+                 for shape in top.shapes(layout.layer(*LAYERS["met1.label"])).each()
+                 if shape.is_text())
+    assert own == sorted(MIXED.outputs + list(stack.draw(MIXED).rails.values()))
 
 
-def test_example_via_and_met2_meet_rules(routed):
-    top = routed.top_cell()
-    met1 = region(routed, top, "met1.drawing")
-    assert met1.width_check(nm(RULES["m1.1"])).is_empty()
-    assert met1.space_check(nm(RULES["m1.2"])).is_empty()
-    cuts = region(routed, top, "via.drawing")
-    assert cuts.count() == len(MIXED.inputs)
-    assert via_problems(met1, cuts, region(routed, top, "met2.drawing")) == []
+def test_example_schematic_and_verilog(written):
+    folder, said = written
+    assert said.split() == ["gds", str(folder / "gds" / f"{ROUTED}.gds"),
+                            "cdl", str(folder / "cells" / f"{ROUTED}.cdl"),
+                            "v", str(folder / "verilog" / f"{ROUTED}.v"),
+                            "lef", str(folder / "lef" / f"{ROUTED}.lef")]
+
+    text = (folder / "cells" / f"{ROUTED}.cdl").read_text()
+    assert text.startswith("* " + "-" * 76) and "* Generated by the column routing example" in text
+    ports = " ".join(MIXED.ports)
+    assert [line for line in text.splitlines() if not line.startswith("*")] == [
+        f".SUBCKT {ROUTED} {ports}", f"Xcolumn {ports} {MIXED.name}", f".ENDS {ROUTED}"]
+
+    text = (folder / "verilog" / f"{ROUTED}.v").read_text()
+    header = re.search(rf"^module {ROUTED} \((.*?)\);", text, re.M | re.S)[1]
+    assert re.findall(r"\w+", re.sub(r"`ifdef USE_POWER_PINS.*?`endif", "", header, flags=re.S)) \
+        == MIXED.inputs + MIXED.outputs
+    [(body)] = re.findall(rf"^    {MIXED.name} column \((.*?)\);", text, re.M | re.S)
+    assert re.findall(r"\.(\w+)\s+\((\w+)\)", body) == [(port, port) for port in
+                                                       ["VDD", "VSS", *MIXED.inputs,
+                                                        *MIXED.outputs]]
+
+
+def test_example_lef_pins(written):
+    folder, _ = written
+    text = (folder / "lef" / f"{ROUTED}.lef").read_text()
+    drawing = stack.draw(MIXED)
+    size = f"{(reach() + drawing.width) / NM:.3f} BY {drawing.height / NM:.3f}"
+    assert "  CLASS BLOCK ;" in text and f"  SIZE {size} ;" in text
+    for port in MIXED.ports:
+        block = re.search(rf"^  PIN {port}$(.*?)^  END {port}$", text, re.M | re.S)[1]
+        layers = re.findall(r"LAYER (\S+) ;", block)
+        assert layers == (["met2"] if port in MIXED.inputs else ["met1"]), port
+
+    # The input straps and wires are obstructions on met1, under no pin
+    obstruction = re.search(r"^  OBS$(.*?)^  END$", text, re.M | re.S)[1]
+    assert "LAYER met1 ;" in obstruction and "LAYER met2 ;" not in obstruction
+
+
+def test_example_again_in_one_process(tmp_path):
+    write = example()["write"]
+    first = write(MIXED.name, tmp_path / "first")
+    second = write(MIXED.name, tmp_path / "second")
+    for kind in ("cdl", "v", "lef"):
+        assert first[kind].read_text() == second[kind].read_text(), kind

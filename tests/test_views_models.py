@@ -330,81 +330,6 @@ def test_liberty_numbers(value):
 
 
 # ----------------------------------------------------------------------------
-# Liberty: OpenSTA and Yosys
-# ----------------------------------------------------------------------------
-
-COMPLAINT = re.compile(r"warning|error", re.I)
-
-
-def tool(name: str) -> str:
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH"
-    return path
-
-
-def complaints(output: str, folder) -> list[str]:
-    # The folder path is masked because pytest names it after the test
-    return [line for line in output.replace(str(folder), "DIR").splitlines() if COMPLAINT.search(line)]
-
-
-def written(corner: Corner, folder):
-    return liberty.write(folder / f"{library_name(corner)}.lib", library_name(corner), corner,
-                         library_results(corner))
-
-
-def run(command: list[str], folder) -> str:
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    return output
-
-
-@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_liberty_opensta_and_yosys_read_cleanly(corner, tmp_path):
-    path = written(corner, tmp_path)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\n")
-    said = run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
-    assert complaints(said, tmp_path) == [], said
-    assert "CELLS 2" in said
-
-    said = run([tool("yosys"), "-p", f"read_liberty -lib {path}"], tmp_path)
-    assert complaints(said, tmp_path) == [], said
-    assert "Imported 2 cell types" in said
-
-
-DCALC = re.compile(r"^A ([\^v]) -> Y ([\^v])$(.*?)(?=^A [\^v] -> Y|\Z)", re.M | re.S)
-
-
-@pytest.mark.parametrize("corner", [TYPICAL, LOW], ids=lambda corner: corner.name)
-def test_liberty_units_as_opensta_reads_them(corner, tmp_path):
-    # OpenSTA's delay at a grid point, set in ns and pF, must be the table's value in ns
-    path = written(corner, tmp_path)
-    result = library_results(corner)[1]
-    arc = result.arcs[0]
-    slew, load = arc.cell_rise.slews[2], arc.cell_rise.loads[2]
-    (tmp_path / "top.v").write_text(
-        f"module top (a, y);\n  input a;\n  output y;\n  {result.cell} u1 (.A(a), .Y(y));\nendmodule\n")
-    script = tmp_path / "dcalc.tcl"
-    script.write_text("\n".join([
-        f"read_liberty {path}", f"read_verilog {tmp_path / 'top.v'}", "link_design top",
-        f"set_input_transition {slew * 1e9!r} [get_ports a]",
-        f"set_load {load * 1e12!r} [get_ports y]",
-        "report_dcalc -from u1/A -to u1/Y -digits 9", ""]))
-    said = run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
-    assert complaints(said, tmp_path) == [], said
-    found = {}
-    for _, output, body in DCALC.findall(said):
-        edge = "rise" if output == "^" else "fall"
-        found[edge] = (float(re.search(r"^Delay = (\S+)", body, re.M)[1]),
-                       float(re.search(r"^Slew = (\S+)", body, re.M)[1]))
-    for edge in ("rise", "fall"):
-        delay = getattr(arc, f"cell_{edge}").at(2, 2) * 1e9
-        transition = getattr(arc, f"{edge}_transition").at(2, 2) * 1e9
-        assert close(found[edge][0], delay) and close(found[edge][1], transition), edge
-
-
-# ----------------------------------------------------------------------------
 # Liberty: refused
 # ----------------------------------------------------------------------------
 
@@ -474,6 +399,11 @@ REFUSED = [
 def test_liberty_refuses(results, message):
     with pytest.raises(LibertyError, match=message):
         liberty.library(library_name(TYPICAL), TYPICAL, results())
+
+
+def written(corner: Corner, folder):
+    return liberty.write(folder / f"{library_name(corner)}.lib", library_name(corner), corner,
+                         library_results(corner))
 
 
 def test_liberty_write_names_the_file(tmp_path):
@@ -594,6 +524,19 @@ endmodule
 """
 
 
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def run(command: list[str], folder) -> str:
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    return output
+
+
 def simulate(path, folder, *flags) -> str:
     bench = folder / "bench.v"
     bench.write_text(BENCH.format(cell=path.stem))
@@ -602,13 +545,14 @@ def simulate(path, folder, *flags) -> str:
     return run([tool("vvp"), "-n", str(folder / "bench.vvp")], folder)
 
 
+# signoff's logic check runs the models without USE_POWER_PINS against the
+# transistors, so only the form with power pins is simulated here.
 @pytest.mark.parametrize("function, levels", [("(!A)", ("0", "1")), ("(A)", ("1", "0"))],
                          ids=["inv", "buf"])
-@pytest.mark.parametrize("power", [False, True], ids=["plain", "power_pins"])
-def test_verilog_simulates(function, levels, power, tmp_path):
+def test_verilog_simulates_with_power_pins(function, levels, tmp_path):
     path = verilog.write(hand_result(function), tmp_path / "verilog")
     assert path == tmp_path / "verilog" / "lekvane__inv_1.v"
-    said = simulate(path, tmp_path, *(["-DUSE_POWER_PINS"] if power else []))
+    said = simulate(path, tmp_path, "-DUSE_POWER_PINS")
     assert f"A=1 Y={levels[0]}" in said and f"A=0 Y={levels[1]}" in said, said
 
 

@@ -91,25 +91,45 @@ met2 pin at the column's west side. From every A port a met1 wire as wide as
 the strap (0.29 um) runs 1.0 um west to a via1, and a met2 pin 0.5 um long and
 0.32 um wide continues west from the via. The pin is drawn on met2.drawing and
 met2.pin (69/16), with a met2.label (69/5) text of the input's name at its
-centre. The routed block has one port on each pin, facing west, and passes on
-the column's Y, VDD and VSS ports.
+centre. The column is placed 1.82 um east of the origin, so that the pins
+begin at x = 0, and the block's prBoundary runs from the origin to the
+column's east edge. The routed block has one port on each pin, facing west,
+and passes on the column's Y, VDD and VSS ports. Their met1 labels are
+repeated in the block's own top cell, where LVS and the LEF writer look for
+ports.
 
-The example is run with the folder for the GDS and, optionally, a column name.
+The example is run with an output folder and, optionally, a column name.
 
 .. code-block:: shell
 
    .venv/bin/python doc/examples/column_routing.py example --column lekvane__column_t11
 
-It writes example/lekvane__column_t11_routed.gds. An unknown column name stops
-it with exit status 2.
+It writes the views of lekvane__column_t11_routed into the folders below.
+
+=======  ==================  ====================================================
+Folder   View                Contents
+=======  ==================  ====================================================
+gds      GDS                 the column and the vias as instances, wires and pins
+cells    CDL schematic       one instance of the column
+verilog  structural Verilog  one instance of the column
+lef      CLASS BLOCK LEF     A pins on met2, Y, VDD and VSS pins on met1
+=======  ==================  ====================================================
+
+An unknown column name stops it with exit status 2, and nothing is written.
 
 5. Checks
 =========
 
-The example is run in the tests, which extract the connectivity of the routed
-GDS from li1 up to met2 with KLayout. Every met2 pin must reach, through
-exactly one via and an unbroken met1 wire, the A port of its own index and no
-other port of the column or any other pin. The met2 shapes must also meet
-m2.1 (0.14 um width), m2.2 (0.14 um spacing) and m2.6 (0.0676 um² area), and
-every via the rules of Section 3. The rule values are read from the project's
-rule table, which is compared against the kit's KLayout deck.
+The library build runs the example on lekvane__column_mixed and writes
+lekvane__column_mixed_routed under build/. Its committed CDL, LEF and Verilog
+must equal the rebuilt ones, and its outline is 22.06 x 27.20 um (the lef
+check of ``signoff``). ``signoff`` judges the block on every run as a cell
+with no Liberty. Its drc check runs the kit's KLayout deck and Magic's rules
+over the wires, vias and pins, and its lvs check matches the extracted layout
+against the schematic, so that every met2 pin must reach its own input and no
+other net. The lef and logic checks judge the abstract and the Verilog netlist
+as for the columns.
+
+The tests check the example's own code: the ports and outline of the routed
+block, the place of every pin and label, the views it writes and the refusal
+of an unknown column.

@@ -11,7 +11,8 @@ from lekvane.views import banner
 
 SIGNAL_DIRECTION = {"A": "INPUT", "Y": "OUTPUT"}
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
-ROUTING = (("li1", "li1.drawing", "li1.label"), ("met1", "met1.drawing", "met1.label"))
+ROUTING = (("li1", "li1.drawing", "li1.label"), ("met1", "met1.drawing", "met1.label"),
+           ("met2", "met2.drawing", "met2.label"))
 
 
 class LefError(ValueError):
@@ -78,11 +79,11 @@ def abstract(gds: Path, name: str, row: bool = True, site: str = "unithd",
             nets = {text for text, point in texts if _holds(polygon, point)}
             if len(nets) > 1:
                 raise LefError(f"{lef_layer} shape {polygon.bbox()} carries labels {sorted(nets)}")
-            # Pins are the met1 pads and rails alone. A router that reached a
-            # pin on li1 would drop its own mcon beside the pad's, which the
-            # abstract does not show.
+            # Pins are labelled met1 and met2 shapes alone. A router that
+            # reached a pin on li1 would drop its own mcon beside the pad's,
+            # which the abstract does not show.
             net = nets.pop() if nets else None
-            if (net in signals or net in SUPPLY_USE) and lef_layer == "met1":
+            if (net in signals or net in SUPPLY_USE) and lef_layer != "li1":
                 pins.setdefault(net, []).append((lef_layer, kdb.Region(polygon)))
             else:
                 obstructions.append((lef_layer, kdb.Region(polygon)))

@@ -28,7 +28,7 @@ The tools below are installed on the image.
 | ngspice | simulation and characterisation |
 | Magic, Netgen | extraction, DRC and LVS |
 | KLayout | layout database and DRC |
-| OpenSTA, Yosys | reading the Liberty files in the tests |
+| OpenSTA, Yosys | synthesis and timing of the routed block, and the Liberty checks of `signoff` |
 | Icarus Verilog | compiling the Verilog models in the tests |
 | OpenROAD flow scripts | the routed block |
 | `signoff` | the project's sign-off |
@@ -82,7 +82,7 @@ A pseudo-NMOS slice needs more supply than a CMOS one. The drive-5 slice at 9 tr
 
 A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. Each run of fingers between tap columns then has its own input contact, and the runs' inputs are strapped in met1 on the signal track and their outputs in met1 two tracks higher, so that no run is fed through the poly bar alone. The LEF pins of A and Y are the met1 pads, with the li1 of the cell as obstruction. A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style draws the CMOS unit's pull-down under one pfet_01v8 load finger of W 0.42 um and L 0.40 um for each unit of drive, with the load gates tied to VSS. Its load fingers sit in the p-row over the pull-down, so a pseudo-NMOS stage must fit between the left tap column and the 15 um tap reach (drive 16 at most).
 
-The slices and columns are also gdsfactory cells of the package's own PDK (lekvane.tech.pdk), with electrical met1 ports A, Y, VDD and VSS on a slice and A0 to An-1, Y0 to Yn-1, VDD and VSS on a column. doc/examples/README.rst describes them, and its example (doc/examples/column_routing.py, run in the tests) places a column and brings its inputs out to met2 pins with the package's cross-sections.
+The slices and columns are also gdsfactory cells of the package's own PDK (lekvane.tech.pdk), with electrical met1 ports A, Y, VDD and VSS on a slice and A0 to An-1, Y0 to Yn-1, VDD and VSS on a column. doc/examples/README.rst describes them, and its example (doc/examples/column_routing.py) places a column and brings its inputs out to met2 pins with the package's cross-sections. The library build runs the example on lekvane__column_mixed, and `signoff` judges the routed block, lekvane__column_mixed_routed, by DRC and LVS on every run, as it does the columns.
 
 `lekvane layout CELL` draws the GDS of one library cell only, as the planted fault of the sign-off needs.
 
