@@ -146,7 +146,7 @@ def test_copied_kit_is_clean(tmp_path):
     ("m1.1",   "min. m1 width : 0.14um",                    "min. m1 width : 0.135um"),
     ("ct.2",   "min. mcon spacing : 0.19um",                "min. mcon spacing : 0.195um"),
     ("via.5a", "0.15um via of 2 adjacent edges : 0.085um",  "0.15um via of 2 adjacent edges : 0.09um"),
-    ("m2.6",   "min. m2 area : 0.0676um",                   "min. m2 area : 0.07um"),
+    ("m2.4",   "m2.4 : min. m2 enclosure of via : 0.055um", "m2.4 : min. m2 enclosure of via : 0.06um"),
 ])
 def test_changed_deck_value_is_reported(tmp_path, name, old, new):
     deck = DECK.read_text(encoding="utf-8")

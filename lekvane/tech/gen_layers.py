@@ -25,7 +25,7 @@ DESCRIPTION    = "Generate lekvane/tech/layers.py from the SKY130 kit's KLayout 
 REQUIRED = (
     "nwell.drawing diff.drawing tap.drawing poly.drawing licon1.drawing npc.drawing "
     "nsdm.drawing psdm.drawing lvtn.drawing hvtp.drawing li1.drawing li1.pin li1.label "
-    "mcon.drawing met1.drawing met1.pin met1.label met2.drawing prBoundary.boundary"
+    "mcon.drawing met1.drawing met1.pin met1.label met2.drawing met2.label prBoundary.boundary"
 ).split()
 
 LYP_NAME   = re.compile(r"(\S+) - (\d+)/(\d+)")

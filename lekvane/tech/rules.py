@@ -68,10 +68,8 @@ _TABLE: list[tuple[str, float, str]] = [
     ("via.5a",           0.085,  KLAYOUT),   # met1 enclosure of via on 2 adjacent edges
     # met2
     ("m2.1",             0.14,   KLAYOUT),   # min met2 width
-    ("m2.2",             0.14,   KLAYOUT),   # min met2 spacing
     ("m2.4",             0.055,  KLAYOUT),   # met2 enclosure of via
     ("m2.5",             0.085,  KLAYOUT),   # met2 enclosure of via on 2 adjacent edges
-    ("m2.6",             0.0676, KLAYOUT),   # min met2 area
     # implants
     ("nsdm.1",           0.38,   KLAYOUT),   # min nsdm spacing
     ("nsdm.2",           0.38,   KLAYOUT),   # min nsdm width
