@@ -47,11 +47,13 @@ it. Where the covering test or run is not built yet, the row says so.
      - Built. block/dont_touch.tcl runs before floorplan, where the flow
        first removes buffers, joins the slices' VDD and VSS pins to the grid
        (global connections skip dont_touch instances) and sets dont_touch on
-       all six slice instances, and the Liberty writer gives every slice a
+       the ten slice instances, one of each row cell, stopping the flow if
+       it finds any other number. The Liberty writer gives every slice a
        cell_footprint of its own. ``make block`` builds the select-line
-       driver bank on sky130hd, and the ``signoff`` routed check finds every
-       row cell as now drawn in it and passes its DRC (Magic and KLayout)
-       and LVS (142 devices).
+       driver bank on sky130hd, and in ``signoff run signoff/lekvane.toml``
+       (the run made for findings 6 to 8 of section 3, 343 routed instances)
+       the routed check finds every row cell as now drawn in it and passes
+       its DRC (Magic and KLayout) and LVS (162 devices match).
    * - 3
      - blocker
      - A Monte Carlo study of 200 samples is 200 ngspice starts of about 8 s
@@ -386,19 +388,25 @@ core landing raised the findings below.
      - The kit comparison bench loaded only one of the four cells on the
        output of the cell under test, so three loads switched with no load
        of their own and the cell's output edge was faster than in an FO4
-       chain. KITRISE The cross-check of tests/test_kit.py divided a charge
+       chain. The 1.80 V rise of lekvane__inv_4 was 185.6 ps on that bench
+       and is 156.7 ps on the corrected one (doc/reports/kit_comparison.rst,
+       ``make library``). The cross-check of tests/test_kit.py divided a charge
        by the delay of the same waveform, so the delay cancelled and a wrong
        bench passed.
      - The review of the core landing.
-     - Each copy on the input and the output of the cell under test drives
-       four more, so the driver, the cell under test and each cell it drives
-       see a fanout of 4. Each chain runs in an ngspice start of its own on
-       the pool, with a time step that follows its own speed.
+     - Every copy driven by the shaper, the driver or the cell under test
+       drives four more, so the driver, the cell under test and each cell it
+       drives see a fanout of 4 and the input edges have the FO4 shape. Each
+       chain runs in an ngspice start of its own on the job pool, with a time
+       step that follows its own speed.
      - tests/test_kit.py (test_every_stage_around_the_cell_under_test_sees_four,
        and a bench with one load cut, which that check refuses).
-       tests/test_kit_chain.py builds an FO4 chain deck of the inv_1 pair
-       apart from lekvane/characterise/kit.py and holds the report's rise
-       and fall within 10% at tt_025C_1v80 and tt_025C_0v40.
+       tests/test_kit_chain.py builds a five-stage FO4 chain deck of the
+       inv_1 pair apart from lekvane/characterise/kit.py and holds the
+       report's rise and fall within 10% at tt_025C_1v80 and tt_025C_0v40.
+       At 1.80 V the rise and fall of both cells lie far enough apart that a
+       swap fails the bound. At 0.40 V they lie within 13% of each other, so
+       a swap there passes, and that case is a listed miss (strict xfail).
    * - 8
      - minor
      - The tests repeated checks that ``signoff`` makes. tests/test_example.py
@@ -410,5 +418,8 @@ core landing raised the findings below.
      - Those tests are removed. The example writes its routed column with a
        schematic, and signoff/lekvane.toml lists it as a cell with
        row = false.
-     - EXAMPLECOVER
+     - ``signoff run signoff/lekvane.toml`` judges the routed column
+       lekvane__column_mixed_routed on every run. In the run made for
+       findings 6 to 8 it passed drc, lvs (28 devices and 22 ports
+       match), lef and logic.
 

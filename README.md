@@ -157,18 +157,18 @@ The cells shipped now are listed below. The rest of the library is listed in sig
 
 The areas of the slices are the lvs figures of `signoff run signoff/lekvane.toml`, and those of the kit cells come from the SIZE lines of the kit's LEF. A slice carries its own tap column, which takes 1.25 um2 of each area, while kit cells need a separate sky130_fd_sc_hd__tapvpwrvgnd_1 (0.46 x 2.72 um) within every 15 um of a row. The slices also pay for the two 0.515 um low-Vt pull-down fingers of each unit, which balance a 0.42 um pull-up in subthreshold (doc/reports/unit_sizing.rst).
 
-Every CMOS cell is compared with its kit namesake on one FO4 testbench, both extracted by `signoff extract` and simulated in the same ngspice transient at each corner (doc/reports/kit_comparison.rst and each datasheet, from `make library`). The figures are listed below, with the FO4 delay as the mean of rise and fall and the energy per transition including the load's charge.
+Every CMOS cell is compared with its kit namesake on one FO4 testbench, both extracted by `signoff extract` (doc/reports/kit_comparison.rst and each datasheet, from `make library`). Each cell is simulated in a chain of its own copies in which the driver, the cell under test and every cell it drives see a fanout of 4, one ngspice start a chain and corner on the job pool. tests/test_kit_chain.py holds the rise and fall of the inv_1 pair within 10% of a longer FO4 chain written apart from the bench. The figures are listed below, with the FO4 delay as the mean of rise and fall and the energy per transition including the load's charge.
 
 | Cell | Area ratio | FO4 at 1.80 V, ours / kit (ps) | Energy at 1.80 V, ours / kit (fJ) | FO4 at 0.40 V, ours / kit (us) | Energy at 0.40 V, ours / kit (fJ) |
 |---|---|---|---|---|---|
-| lekvane__inv_1 | 1.33 | 121.7 / 103.1 | 18.59 / 18.75 | 0.753 / 22.17 | 0.739 / 0.705 |
-| lekvane__inv_2 | 2.00 | 116.4 / 97.1 | 35.58 / 35.18 | 0.713 / 20.31 | 1.400 / 1.288 |
-| lekvane__inv_4 | 2.00 | 114.1 / 99.2 | 69.73 / 71.95 | 0.695 / 21.01 | 2.730 / 2.658 |
-| lekvane__inv_8 | 2.00 | 113.0 / 99.2 | 138.1 / 143.9 | 0.686 / 21.05 | 5.392 / 5.321 |
-| lekvane__buf_2 | 2.25 | 124.9 / 126.1 | 30.58 / 26.99 | 0.814 / 21.21 | 1.252 / 1.075 |
-| lekvane__buf_4 | 2.17 | 137.9 / 124.7 | 42.68 / 43.34 | 0.918 / 27.45 | 1.735 / 1.700 |
-| lekvane__clkbuf_8 | 2.09 | 135.6 / 127.7 | 83.56 / 73.56 | 0.900 / 28.62 | 3.380 / 2.873 |
-| lekvane__clkbuf_16 | 2.20 | 140.7 / 126.7 | 171.8 / 145.0 | 0.945 / 28.40 | 6.975 / 5.649 |
+| lekvane__inv_1 | 1.33 | 111.2 / 97.4 | 18.53 / 18.76 | 0.718 / 21.38 | 0.7399 / 0.7054 |
+| lekvane__inv_2 | 2.00 | 106.3 / 91.1 | 35.46 / 35.20 | 0.679 / 19.50 | 1.401 / 1.289 |
+| lekvane__inv_4 | 2.00 | 104.1 / 92.6 | 69.49 / 72.01 | 0.662 / 20.11 | 2.732 / 2.661 |
+| lekvane__inv_8 | 2.00 | 103.1 / 92.3 | 137.6 / 144.1 | 0.653 / 20.12 | 5.397 / 5.326 |
+| lekvane__buf_2 | 2.25 | 125.0 / 126.2 | 30.59 / 26.99 | 0.815 / 21.21 | 1.253 / 1.075 |
+| lekvane__buf_4 | 2.17 | 137.9 / 124.7 | 42.68 / 43.33 | 0.918 / 27.45 | 1.735 / 1.700 |
+| lekvane__clkbuf_8 | 2.09 | 135.6 / 127.7 | 83.57 / 73.55 | 0.901 / 28.63 | 3.381 / 2.872 |
+| lekvane__clkbuf_16 | 2.20 | 140.8 / 126.8 | 171.8 / 145.0 | 0.946 / 28.41 | 6.975 / 5.648 |
 
 At 1.80 V the slices are 1.0 to 1.2 times the kit's FO4 delay at about twice its area. At 0.40 V they are 26 to 32 times faster. The kit's cells are built from standard-Vt nfets and high-Vt pfets (their extracted netlists), which carry far less current at 0.40 V than the slices' low-Vt pull-downs and standard-Vt pull-ups.
 
