@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_floor.py    Supply floor of the chain sweeps
+# test_floor.py    Supply floor of the chains by bisection
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -17,48 +18,87 @@ ROOT    = Path(__file__).resolve().parents[1]
 CELL    = "lekvane__inv_1"
 NETLIST = ROOT / "cells" / f"{CELL}.cdl"
 
-SUPPLIES = [0.10, 0.15, 0.20, 0.25, 0.30]
+GRID      = floor.grid()
 LOW, HIGH = floor.levels("inv")
+HEADER    = list(floor.COLUMNS) + floor.VECTORS
 
 FAKE_NGSPICE = f"""#!{sys.executable}
 import os, re, shutil, sys
 deck = open(sys.argv[-1]).read()
 temps = re.findall(r"^option temp=(\\S+)", deck, re.M)
-names = re.findall(r"^wrdata (\\S+)", deck, re.M)
+names = list(dict.fromkeys(re.findall(r"^\\s*wrdata (\\S+)", deck, re.M)))
+answer = os.environ["FAKE_PROBES"]
+count = len(open(answer).read().split("\\n")) // 2 if answer else 1
 for temp, name in zip(temps, names):
-    print(f"Doing analysis at TEMP = {{float(temp) + float(os.environ['FAKE_OFFSET']):f}} "
-          "and TNOM = 27.000000")
-    if os.environ["FAKE_SWEEP"]:
-        shutil.copy(os.environ["FAKE_SWEEP"], name)
+    for _ in range(count - int(os.environ["FAKE_SHORT"])):
+        print(f"Doing analysis at TEMP = {{float(temp) + float(os.environ['FAKE_OFFSET']):f}} "
+              "and TNOM = 27.000000")
+    if answer:
+        shutil.copy(answer, name)
 """
 
 
-def chains(supplies=SUPPLIES, through=(None, None)):
-    """Ideal rails, with both chains at mid-rail up to the given supplies."""
-    column = np.array(supplies)[:, None]
-    low = np.where(LOW, column, 0.0)
-    high = np.where(HIGH, column, 0.0)
-    for outputs, last in zip((low, high), through):
-        if last is not None:
-            rows = column[:, 0] <= last + 1e-9
-            outputs[rows] = column[rows] / 2
-    return low, high
+def chains(supply, holding=True):
+    """Both chains at their rails, or at mid-rail where they do not hold."""
+    if not holding:
+        return [supply / 2] * 31, [supply / 2] * 31
+    return ([supply if level else 0.0 for level in LOW],
+            [supply if level else 0.0 for level in HIGH])
 
 
-def floor_of(low, high, supplies=SUPPLIES):
-    return floor.floor_from_sweep(supplies, low, high, LOW, HIGH)
+def profile(*failing):
+    """Judge that fails inside the given stretches of supply, ends included."""
+    def judge(supply):
+        inside = any(first - 1e-9 <= supply <= last + 1e-9 for first, last in failing)
+        return "failing" if inside else None
+    return judge
 
 
-def write_sweep(path, header, rows):
-    lines = [" " + "".join(f"{name:<16}" for name in header)]
-    lines += [" " + "".join(f"{value:.8e}  " for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+def recorded(judge):
+    """Judge that also keeps every supply it is asked about, in order."""
+    asked = []
+
+    def record(supply):
+        asked.append(supply)
+        return judge(supply)
+    return record, asked
+
+
+def sweep_floor(judge):
+    """Lowest grid supply above which every grid supply holds, as a full sweep finds it."""
+    holding = [judge(supply) is None for supply in GRID]
+    failing = [index for index, value in enumerate(holding) if not value]
+    return GRID[failing[-1] + 1]
+
+
+def probe_rows(floor_at, supplies=GRID):
+    """Operating points in the order the bisection takes them, for chains that hold from
+    floor_at up."""
+    rows = []
+
+    def judge(supply):
+        low, high = chains(supply, supply >= floor_at - 1e-9)
+        rows.append([supply, supply, *low, *high])
+        return floor.failure(supply, low, high, LOW, HIGH)
+
+    try:
+        floor.search(judge, supplies)
+    except FloorError:
+        pass
+    return rows
+
+
+def as_probes(rows):
+    return [(row[1], row[2:33], row[33:]) for row in rows]
+
+
+def write_probes(path, rows, header=HEADER):
+    lines = []
+    for row in rows:
+        lines.append(" " + "".join(f"{name:<16}" for name in header))
+        lines.append(" " + "".join(f"{value:.8e}  " for value in row))
+    path.write_text("\n".join(lines) + "\n" if lines else "")
     return path
-
-
-def good_rows(supplies=SUPPLIES):
-    low, high = chains(supplies, (supplies[0], None))
-    return [[supply, *low[index], *high[index]] for index, supply in enumerate(supplies)]
 
 
 # ----------------------------------------------------------------------------
@@ -82,179 +122,321 @@ def test_levels_refuse_unknown_logic():
         floor.levels("nand")
 
 
+def test_grid_of_the_bracket():
+    assert len(GRID) == 111
+    assert GRID[0] == 0.05 and GRID[1] == 0.055 and GRID[-1] == 0.6
+    assert all(round(supply * 1000) % 5 == 0 for supply in GRID)
+
+
 # ----------------------------------------------------------------------------
-# Floor of a made-up sweep
+# Levels at one supply
 # ----------------------------------------------------------------------------
 
-def test_floor_of_ideal_chains():
-    assert floor_of(*chains(through=(0.10, 0.10))) == 0.15
+def test_ideal_chains_hold():
+    assert floor.failure(0.2, *chains(0.2), LOW, HIGH) is None
 
 
 # One stage of one chain at 0.20 V, just inside or just outside its 10% band
 @pytest.mark.parametrize("chain", [0, 1])
-@pytest.mark.parametrize("level, value, expected", [
-    (False, 0.0199, 0.20),
-    (False, 0.0201, 0.25),
-    (True,  0.1801, 0.20),
-    (True,  0.1799, 0.25),
+@pytest.mark.parametrize("level, value, holds", [
+    (False, 0.0199, True),
+    (False, 0.0201, False),
+    (True,  0.1801, True),
+    (True,  0.1799, False),
 ])
-def test_floor_at_the_ten_percent_line(chain, level, value, expected):
-    outputs = list(chains(through=(0.15, 0.15)))
+def test_failure_at_the_ten_percent_line(chain, level, value, holds):
+    outputs = list(chains(0.2))
     stage = [LOW, HIGH][chain].index(level)
-    outputs[chain][2, stage] = value
-    assert floor_of(*outputs) == expected
+    outputs[chain][stage] = value
+    found = floor.failure(0.2, *outputs, LOW, HIGH)
+    if holds:
+        assert found is None
+    else:
+        name = ("low", "high")[chain]
+        assert found == f"stage {stage + 1} of the {name}-input chain is outside 10% of its rail"
 
 
-def test_floor_lies_above_a_single_inner_failure():
-    low, high = chains(through=(0.10, 0.10))
-    low[3, 14] = 0.125
-    assert floor_of(low, high) == 0.30
-
-
-@pytest.mark.parametrize("through, expected", [
-    ((0.15, 0.20), 0.25),
-    ((0.20, 0.15), 0.25),
-    ((0.10, 0.25), 0.30),
-    ((0.25, 0.10), 0.30),
+@pytest.mark.parametrize("first, second, named", [
+    ((0, 14), (1, 3), "stage 15 of the low"),
+    ((1, 3), (0, 14), "stage 15 of the low"),
+    ((0, 20), (0, 6), "stage 7 of the low"),
+    ((1, 20), (1, 6), "stage 7 of the high"),
 ])
-def test_floor_takes_the_later_chain(through, expected):
-    assert floor_of(*chains(through=through)) == expected
+def test_failure_names_the_first_stage(first, second, named):
+    outputs = list(chains(0.2))
+    for chain, stage in (first, second):
+        outputs[chain][stage] = 0.1
+    assert floor.failure(0.2, *outputs, LOW, HIGH).startswith(named)
 
 
-def test_floor_of_buffer_chains():
-    supplies = [0.1, 0.2, 0.3]
-    low = np.array([[0.05] * 31, [0.0] * 31, [0.0] * 31])
-    high = np.array([[0.05] * 31, [0.2] * 31, [0.3] * 31])
-    high[1, 30] = 0.17
+def test_failure_of_buffer_chains():
     expected_low, expected_high = floor.levels("buf")
-    assert floor.floor_from_sweep(supplies, low, high, expected_low, expected_high) == 0.3
+    low, high = [0.0] * 31, [0.2] * 31
+    assert floor.failure(0.2, low, high, expected_low, expected_high) is None
+    high[30] = 0.17
+    assert floor.failure(0.2, low, high, expected_low, expected_high).startswith(
+        "stage 31 of the high")
 
 
 def test_share_sets_the_band():
-    low, high = chains(through=(0.10, 0.10))
-    low[1, 1] = 0.025
-    assert floor_of(low, high) == 0.20
-    assert floor.floor_from_sweep(SUPPLIES, low, high, LOW, HIGH, share=0.2) == 0.15
+    low, high = chains(0.2)
+    low[1] = 0.025
+    assert floor.failure(0.2, low, high, LOW, HIGH) is not None
+    assert floor.failure(0.2, low, high, LOW, HIGH, share=0.2) is None
 
 
-def test_no_floor_in_range():
-    with pytest.raises(FloorError, match="no floor up to 0.300 V"):
-        floor_of(*chains(through=(None, 0.30)))
-
-
-def test_floor_below_range_is_not_a_measurement():
-    with pytest.raises(FloorError, match="below the sweep"):
-        floor_of(*chains())
-
-
-def test_pass_at_lowest_supply_raises_despite_a_later_failure():
-    low, high = chains()
-    low[2, 5] = 0.1
-    with pytest.raises(FloorError, match="below the sweep"):
-        floor_of(low, high)
-
-
-def _garbled_cases():
-    low, high = chains(through=(0.10, 0.10))
-    nan_low = low.copy()
-    nan_low[2, 3] = math.nan
-    nan_high = high.copy()
-    nan_high[4, 30] = math.nan
+def _garbled_levels():
+    low, high = chains(0.2)
+    nan_low = list(low)
+    nan_low[3] = math.nan
     return {
-        "empty":         ([], np.zeros((0, 31)), np.zeros((0, 31)), LOW, HIGH),
-        "unsorted":      ([0.10, 0.20, 0.15, 0.25, 0.30], low, high, LOW, HIGH),
-        "falling":       (SUPPLIES[::-1], low, high, LOW, HIGH),
-        "duplicate":     ([0.10, 0.15, 0.15, 0.25, 0.30], low, high, LOW, HIGH),
-        "nan supply":    ([0.10, math.nan, 0.20, 0.25, 0.30], low, high, LOW, HIGH),
-        "zero supply":   ([0.0, 0.15, 0.20, 0.25, 0.30], low, high, LOW, HIGH),
-        "text supply":   (["0.1", "x", 0.2, 0.25, 0.3], low, high, LOW, HIGH),
-        "nan low":       (SUPPLIES, nan_low, high, LOW, HIGH),
-        "nan high":      (SUPPLIES, low, nan_high, LOW, HIGH),
-        "short low":     (SUPPLIES, low[:4], high, LOW, HIGH),
-        "short high":    (SUPPLIES, low, high[:4], LOW, HIGH),
-        "flat outputs":  (SUPPLIES, low[:, 0], high, LOW, HIGH),
-        "no stages":     (SUPPLIES, np.zeros((5, 0)), high, [], HIGH),
-        "few levels":    (SUPPLIES, low, high, LOW[:30], HIGH),
-        "many levels":   (SUPPLIES, low, high, LOW, HIGH + [True]),
-        "number levels": (SUPPLIES, low, high, [int(level) for level in LOW], HIGH),
-        "text levels":   (SUPPLIES, low, high, LOW, ["high"] * 31),
-        "text outputs":  (SUPPLIES, low.astype(str).tolist()[:4] + [["x"] * 31], high, LOW, HIGH),
+        "nan supply":    (math.nan, low, high, LOW, HIGH),
+        "zero supply":   (0.0, low, high, LOW, HIGH),
+        "below zero":    (-0.2, low, high, LOW, HIGH),
+        "text supply":   ("0.2", low, high, LOW, HIGH),
+        "flag supply":   (True, low, high, LOW, HIGH),
+        "nan low":       (0.2, nan_low, high, LOW, HIGH),
+        "infinite high": (0.2, low, high[:30] + [math.inf], LOW, HIGH),
+        "short low":     (0.2, low[:30], high, LOW, HIGH),
+        "long high":     (0.2, low, high + [0.0], LOW, HIGH),
+        "table outputs": (0.2, [low, low], high, LOW, HIGH),
+        "text outputs":  (0.2, low[:30] + ["x"], high, LOW, HIGH),
+        "no stages":     (0.2, [], high, [], HIGH),
+        "few levels":    (0.2, low, high, LOW[:30], HIGH),
+        "number levels": (0.2, low, high, [int(level) for level in LOW], HIGH),
+        "text levels":   (0.2, low, high, LOW, ["high"] * 31),
     }
 
 
-@pytest.mark.parametrize("case", list(_garbled_cases()))
-def test_floor_refuses_garbled_sweeps(case):
+@pytest.mark.parametrize("case", list(_garbled_levels()))
+def test_failure_refuses_garbled_levels(case):
     with pytest.raises(FloorError):
-        floor.floor_from_sweep(*_garbled_cases()[case])
+        floor.failure(*_garbled_levels()[case])
 
 
-@pytest.mark.parametrize("share", [0.0, 0.5, -0.1, math.nan, "0.1"])
-def test_floor_refuses_garbled_share(share):
+@pytest.mark.parametrize("share", [0.0, 0.5, -0.1, math.nan, "0.1", True])
+def test_failure_refuses_garbled_share(share):
     with pytest.raises(FloorError):
-        floor.floor_from_sweep(SUPPLIES, *chains(through=(0.1, 0.1)), LOW, HIGH, share=share)
+        floor.failure(0.2, *chains(0.2), LOW, HIGH, share=share)
 
 
 # ----------------------------------------------------------------------------
-# Sweep files
+# Bisection
 # ----------------------------------------------------------------------------
 
-HEADER = [floor.SCALE] + floor.VECTORS
+def test_bisection_finds_every_floor_of_the_bracket():
+    for index in range(1, len(GRID)):
+        judge, asked = recorded(profile((GRID[0], GRID[index - 1])))
+        assert floor.search(judge, GRID) == GRID[index]
+        assert asked[:2] == [0.6, 0.05] and len(asked) <= 9
 
 
-def test_read_sweep_by_name(tmp_path):
-    rows = good_rows()
+@pytest.mark.parametrize("failing, expected", [
+    ((0.05, 0.050), 0.055),
+    ((0.05, 0.595), 0.600),
+])
+def test_bisection_at_each_end_of_the_bracket(failing, expected):
+    assert floor.search(profile(failing), GRID) == expected
+
+
+def test_bracket_whose_top_fails():
+    judge, asked = recorded(profile((0.05, 0.6)))
+    with pytest.raises(FloorError, match=r"no floor up to 0\.600 V: failing there"):
+        floor.search(judge, GRID)
+    assert asked == [0.6]
+
+
+def test_bracket_whose_bottom_holds():
+    judge, asked = recorded(profile())
+    with pytest.raises(FloorError, match=r"floor lies below the bracket: .* 0\.050 V already"):
+        floor.search(judge, GRID)
+    assert asked == [0.6, 0.05]
+
+
+# Just past each end of the bracket, with the rest of the profile as it would be
+@pytest.mark.parametrize("failing, match", [
+    ([(0.05, 0.6)], "no floor up to"),
+    ([(0.3, 0.6)], "no floor up to"),
+    ([], "below the bracket"),
+    ([(0.3, 0.4)], "below the bracket"),
+])
+def test_bracket_just_past_each_end(failing, match):
+    with pytest.raises(FloorError, match=match):
+        floor.search(profile(*failing), GRID)
+
+
+@pytest.mark.parametrize("supplies", [[], [0.3], [0.05, 0.05], [0.05, 0.1, 0.075], GRID[::-1]])
+def test_bisection_refuses_a_bracket_that_does_not_rise(supplies):
+    with pytest.raises(FloorError, match="rising"):
+        floor.search(profile((0.05, 0.05)), supplies)
+
+
+# Pass, fail, pass, with the first probe (0.325 V) in the failing stretch
+def test_bisection_finds_the_floor_above_a_failing_stretch_it_probes():
+    judge = profile((0.05, 0.195), (0.305, 0.35))
+    assert floor.search(judge, GRID) == sweep_floor(judge) == 0.355
+
+
+def test_bisection_never_takes_a_holding_stretch_below_the_floor():
+    judge = profile((0.05, 0.095), (0.155, 0.40))
+    assert floor.search(judge, GRID) == sweep_floor(judge) == 0.405
+
+
+# A failing stretch above the floor that no probe lands in is not seen, as
+# the claim in floor.py states
+@pytest.mark.xfail(strict=True, reason="bisection probes 9 of the 111 supplies and does not "
+                   "see a failing stretch (0.400 V to 0.410 V) between its probes")
+def test_bisection_sees_a_failing_stretch_between_its_probes():
+    judge = profile((0.05, 0.195), (0.40, 0.41))
+    assert floor.search(judge, GRID) == sweep_floor(judge) == 0.415
+
+
+def test_bisection_keeps_its_claim_on_profiles_that_change_often():
+    generator = np.random.default_rng(19)
+    for _ in range(400):
+        holding = generator.random(len(GRID)) < generator.uniform(0.2, 0.95)
+        holding[0], holding[-1] = False, True
+        judge, asked = recorded(lambda supply: None if holding[GRID.index(supply)] else "no")
+        found = floor.search(judge, GRID)
+        index = GRID.index(found)
+
+        # Holds at the floor, fails one step below, and so for every probe
+        assert holding[index] and not holding[index - 1]
+        assert all(holding[GRID.index(supply)] == (supply >= found) for supply in asked)
+
+
+def test_bisection_equals_a_sweep_where_the_profile_changes_once():
+    for index in range(1, len(GRID)):
+        judge = profile((GRID[0], GRID[index - 1]))
+        assert floor.search(judge, GRID) == sweep_floor(judge)
+
+
+# ----------------------------------------------------------------------------
+# Probes read back
+# ----------------------------------------------------------------------------
+
+def test_floor_from_probes_of_each_chain():
+    for floor_at in (0.055, 0.11, 0.33, 0.6):
+        assert floor.floor_from_probes(as_probes(probe_rows(floor_at)), LOW, HIGH) == floor_at
+
+
+def test_floor_from_probes_without_a_floor_in_the_bracket():
+    with pytest.raises(FloorError, match="no floor up to 0.600 V"):
+        floor.floor_from_probes(as_probes(probe_rows(0.605)), LOW, HIGH)
+    with pytest.raises(FloorError, match="below the bracket"):
+        floor.floor_from_probes(as_probes(probe_rows(0.05)), LOW, HIGH)
+
+
+def test_floor_from_probes_refuses_a_supply_off_its_place():
+    rows = probe_rows(0.33)
+    rows[3][1] += 0.005
+    with pytest.raises(FloorError, match=r"supply 4 that ngspice probed is .* where the "
+                       r"bisection probes"):
+        floor.floor_from_probes(as_probes(rows), LOW, HIGH)
+
+
+def test_floor_from_probes_refuses_a_probe_judged_otherwise():
+    # The third probe (0.325 V) holds in ngspice's rows. A stage just outside
+    # its band there sends the bisection up, where ngspice went down.
+    rows = probe_rows(0.28)
+    assert rows[2][1] == 0.325
+    rows[2][2] = 0.9 * 0.325 - 1e-6
+    with pytest.raises(FloorError, match="supply 4 that ngspice probed is 0.1850 V, "
+                       "where the bisection probes 0.460 V"):
+        floor.floor_from_probes(as_probes(rows), LOW, HIGH)
+
+
+def test_floor_from_probes_refuses_a_probe_too_few_or_too_many():
+    rows = probe_rows(0.33)
+    with pytest.raises(FloorError, match=f"stopped after {len(rows) - 1} supplies"):
+        floor.floor_from_probes(as_probes(rows[:-1]), LOW, HIGH)
+    with pytest.raises(FloorError, match=f"probed {len(rows) + 1} supplies, the bisection "
+                       f"{len(rows)}"):
+        floor.floor_from_probes(as_probes(rows + rows[-1:]), LOW, HIGH)
+    with pytest.raises(FloorError, match="stopped after 0 supplies"):
+        floor.floor_from_probes([], LOW, HIGH)
+
+
+@pytest.mark.parametrize("column", [1, 5, 40])
+def test_floor_from_probes_refuses_a_value_that_is_not_finite(column):
+    rows = probe_rows(0.33)
+    rows[4][column] = math.nan
+    with pytest.raises(FloorError):
+        floor.floor_from_probes(as_probes(rows), LOW, HIGH)
+
+
+# ----------------------------------------------------------------------------
+# Probe files
+# ----------------------------------------------------------------------------
+
+def test_read_probes_by_name(tmp_path):
+    rows = probe_rows(0.33)
     rows[2][7] = 0.0123
-    rows[2][32 + 4] = 0.0456
-    supplies, columns = floor.read_sweep(write_sweep(tmp_path / "sweep.txt", HEADER, rows))
+    rows[2][2 + 31 + 4] = 0.0456
+    probes = floor.read_probes(write_probes(tmp_path / "probes.txt", rows))
 
-    assert supplies.tolist() == SUPPLIES
-    assert list(columns) == floor.VECTORS
-    assert columns["lo7"][2] == 0.0123
-    assert columns["hi5"][2] == 0.0456
-    assert columns["lo1"].tolist() == [0.05, 0.15, 0.20, 0.25, 0.30]
+    assert [supply for supply, _, _ in probes] == [row[1] for row in rows]
+    assert all(low.shape == high.shape == (31,) for _, low, high in probes)
+    supply, low, high = probes[2]
+    assert supply == 0.325 and low[5] == 0.0123 and high[4] == 0.0456
 
 
-def test_read_sweep_missing(tmp_path):
+def test_read_probes_missing(tmp_path):
     with pytest.raises(FloorError, match="cannot be read"):
-        floor.read_sweep(tmp_path / "none.txt")
+        floor.read_probes(tmp_path / "none.txt")
 
 
 @pytest.mark.parametrize("text", ["", "\n  \n"])
-def test_read_sweep_empty(tmp_path, text):
-    path = tmp_path / "sweep.txt"
+def test_read_probes_empty(tmp_path, text):
+    path = tmp_path / "probes.txt"
     path.write_text(text)
     with pytest.raises(FloorError, match="empty"):
-        floor.read_sweep(path)
+        floor.read_probes(path)
 
 
-def test_read_sweep_header_without_data(tmp_path):
-    with pytest.raises(FloorError, match="no data"):
-        floor.read_sweep(write_sweep(tmp_path / "sweep.txt", HEADER, []))
+def test_read_probes_header_without_a_row(tmp_path):
+    path = write_probes(tmp_path / "probes.txt", probe_rows(0.33))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(FloorError, match="not a header and a row"):
+        floor.read_probes(path)
 
 
 @pytest.mark.parametrize("header", [
-    ["time"] + floor.VECTORS,
-    HEADER[:-1],
-    HEADER + ["hi32"],
-    [floor.SCALE] + floor.VECTORS[1:] + floor.VECTORS[:1],
-    [floor.SCALE] + [f"v({name})" for name in floor.VECTORS],
-    floor.VECTORS,
+    ["v-sweep"] + HEADER[1:],
+    HEADER[1:] + ["hi31"],
+    HEADER[:2] + floor.VECTORS[1:] + floor.VECTORS[:1],
+    HEADER[:2] + [f"v({name})" for name in floor.VECTORS],
+    ["vdd", "vdd"] + floor.VECTORS,
 ])
-def test_read_sweep_wrong_header(tmp_path, header):
-    rows = [row[:len(header)] + [0.0] * (len(header) - len(row)) for row in good_rows()]
-    with pytest.raises(FloorError, match="does not name"):
-        floor.read_sweep(write_sweep(tmp_path / "sweep.txt", header, rows))
+def test_read_probes_wrong_header(tmp_path, header):
+    path = write_probes(tmp_path / "probes.txt", probe_rows(0.33), header)
+    with pytest.raises(FloorError, match="probe 1 of .* does not name"):
+        floor.read_probes(path)
+
+
+def test_read_probes_wrong_header_of_a_later_probe(tmp_path):
+    path = write_probes(tmp_path / "probes.txt", probe_rows(0.33))
+    lines = path.read_text().splitlines()
+    lines[6] = lines[6].replace("hi7 ", "hi8 ")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FloorError, match="probe 4 of .* does not name"):
+        floor.read_probes(path)
 
 
 @pytest.mark.parametrize("row, match", [
-    (lambda row: row[:-1], "holds 62 values"),
-    (lambda row: row + [0.1], "holds 64 values"),
+    (lambda row: row[:-1], "holds 63 values"),
+    (lambda row: row + [0.1], "holds 65 values"),
 ])
-def test_read_sweep_rows_of_wrong_length(tmp_path, row, match):
-    rows = good_rows()
+def test_read_probes_rows_of_wrong_length(tmp_path, row, match):
+    rows = probe_rows(0.33)
     rows[3] = row(rows[3])
+    path = write_probes(tmp_path / "probes.txt", rows)
+    lines = path.read_text().splitlines()
+    lines[6] = " " + "".join(f"{name:<16}" for name in HEADER)
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(FloorError, match=match):
-        floor.read_sweep(write_sweep(tmp_path / "sweep.txt", HEADER, rows))
+        floor.read_probes(path)
 
 
 @pytest.mark.parametrize("word, match", [
@@ -263,22 +445,38 @@ def test_read_sweep_rows_of_wrong_length(tmp_path, row, match):
     ("nan", "not finite"),
     ("inf", "not finite"),
 ])
-def test_read_sweep_garbled_value(tmp_path, word, match):
-    path = write_sweep(tmp_path / "sweep.txt", HEADER, good_rows())
+def test_read_probes_garbled_value(tmp_path, word, match):
+    path = write_probes(tmp_path / "probes.txt", probe_rows(0.33))
     lines = path.read_text().splitlines()
-    words = lines[3].split()
+    words = lines[5].split()
     words[20] = word
-    lines[3] = " ".join(words)
+    lines[5] = " ".join(words)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(FloorError, match=f"row 4 holds a value that is {match}"):
-        floor.read_sweep(path)
+    with pytest.raises(FloorError, match=f"probe 3 of .* holds a value that is {match}"):
+        floor.read_probes(path)
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def test_deck_chains_and_sweeps(kit, tmp_path):
+def _control(deck):
+    lines = [line.strip() for line in deck.splitlines()]
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
+
+
+def _terms(lines):
+    """Nodes and tests of the fails count that follows the first operating point."""
+    start = lines.index("op") + 2
+    text = ""
+    for line in lines[start:]:
+        if not line.startswith("let fails ="):
+            break
+        text += line
+    return re.findall(r"\((\w+) (lt|gt) ([\d.]+) \* v\(vdd\)\)", text)
+
+
+def test_deck_chains_and_searches(kit, tmp_path):
     deck, names = floor.chain_deck(CELL, NETLIST, "inv", "sf", [25, -40], kit)
     spice.check_deck(spice.DECK, deck, tmp_path)
     lines = deck.splitlines()
@@ -302,18 +500,37 @@ def test_deck_chains_and_sweeps(kit, tmp_path):
             outputs.append(node)
         assert outputs == floor.nodes(chain) == [f"{chain}{stage}" for stage in range(1, 32)]
     assert not driven
-
-    # One sweep and one file per temperature
-    assert names == ["floor_sf_25C.txt", "floor_sf_-40C.txt"]
-    control = lines[lines.index(".control") + 1:lines.index(".endc")]
-    assert control[:3] == ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    vectors = " ".join(floor.VECTORS)
-    assert control[3:] == [
-        "option temp=25", "dc vdd 0.05 0.6 0.005", f"wrdata floor_sf_25C.txt {vectors}",
-        "option temp=-40", "dc vdd 0.05 0.6 0.005", f"wrdata floor_sf_-40C.txt {vectors}",
-    ]
-    assert len(set(floor.VECTORS)) == 62
     assert lines[-1] == ".end"
+
+    # One search and one probe file per temperature
+    assert names == ["floor_sf_25C.txt", "floor_sf_-40C.txt"]
+    control = _control(deck)
+    assert control[:4] == ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                           "set appendwrite"]
+    assert [line for line in control if line.startswith("option")] == \
+        ["option temp=25", "option temp=-40"]
+    second = control.index("option temp=-40")
+    vectors = " ".join(floor.VECTORS)
+    for part, name in ((control[:second], names[0]), (control[second:], names[1])):
+        assert [line for line in part if line.startswith("alter")] == \
+            ["alter vdd dc 0.6", "alter vdd dc 0.05", "alter vdd dc $&supply"]
+        assert [line for line in part if line.startswith("wrdata")] == \
+            [f"wrdata {name} v(vdd) {vectors}"] * 3
+        assert part.count("op") == 3
+        assert "set holding = 110" in part and "set failing = 0" in part
+        assert "let supply = 0.05 + 0.005 * $middle" in part
+        assert "while $holding - $failing gt 1" in part
+    assert len(set(floor.VECTORS)) == 62
+
+
+@pytest.mark.parametrize("logic", ["inv", "buf"])
+def test_deck_counts_each_stage_against_its_level(kit, logic):
+    deck, _ = floor.chain_deck(CELL, NETLIST, logic, "tt", [25.0], kit)
+    terms = _terms(_control(deck))
+    levels = sum(floor.levels(logic), [])
+    assert [node for node, _, _ in terms] == floor.VECTORS
+    assert [(test, share) for _, test, share in terms] == \
+        [("lt", "0.9") if high else ("gt", "0.1") for high in levels]
 
 
 def test_deck_takes_a_continued_subckt_line(kit, tmp_path):
@@ -362,34 +579,28 @@ def test_deck_refuses_bad_arguments(kit, arguments):
 def fake(tmp_path, monkeypatch, tool):
     tool("ngspice", FAKE_NGSPICE)
 
-    def answer(rows=None, offset=0.0):
+    def answer(rows=None, offset=0.0, short=0):
         path = ""
         if rows is not None:
-            path = str(write_sweep(tmp_path / "answer.txt", HEADER, rows))
-        monkeypatch.setenv("FAKE_SWEEP", path)
+            path = str(write_probes(tmp_path / "answer.txt", rows))
+        monkeypatch.setenv("FAKE_PROBES", path)
         monkeypatch.setenv("FAKE_OFFSET", str(offset))
+        monkeypatch.setenv("FAKE_SHORT", str(short))
 
     return answer
 
 
-def sweep_rows(through_low, through_high):
-    supplies = floor.sweep_points().tolist()
-    low, high = chains(supplies, (through_low, through_high))
-    return [[supply, *low[index], *high[index]] for index, supply in enumerate(supplies)]
-
-
-def test_job_reads_each_chain(kit, tmp_path, fake):
-    fake(sweep_rows(0.2, 0.3))
+def test_job_reads_each_temperature(kit, tmp_path, fake):
+    fake(probe_rows(0.305))
     floors = floor.job(CELL, NETLIST, "inv", "tt", [25.0, 125.0], tmp_path / "run", kit)
-    assert floors == {25.0: pytest.approx(0.305, rel=1e-6, abs=0), 125.0: pytest.approx(0.305, rel=1e-6, abs=0)}
+    assert floors == {25.0: 0.305, 125.0: 0.305}
 
-    fake(sweep_rows(0.3, 0.2))
-    assert floor.job(CELL, NETLIST, "inv", "tt", [25.0], tmp_path / "run", kit) \
-        == {25.0: pytest.approx(0.305, rel=1e-6, abs=0)}
+    fake(probe_rows(0.11))
+    assert floor.job(CELL, NETLIST, "inv", "tt", [25.0], tmp_path / "run", kit) == {25.0: 0.11}
 
 
-def test_job_never_reads_an_earlier_sweep(kit, tmp_path, fake):
-    fake(sweep_rows(0.2, 0.2))
+def test_job_never_reads_an_earlier_probe_file(kit, tmp_path, fake):
+    fake(probe_rows(0.2))
     folder = tmp_path / "run"
     floor.job(CELL, NETLIST, "inv", "tt", [25.0], folder, kit)
     assert (folder / "floor_tt_25C.txt").is_file()
@@ -399,20 +610,28 @@ def test_job_never_reads_an_earlier_sweep(kit, tmp_path, fake):
         floor.job(CELL, NETLIST, "inv", "tt", [25.0], folder, kit)
 
 
-def test_job_refuses_a_sweep_off_the_grid(kit, tmp_path, fake):
-    fake(sweep_rows(0.2, 0.2)[:-1])
-    with pytest.raises(FloorError, match="does not sweep"):
+def test_job_refuses_a_probe_off_the_grid(kit, tmp_path, fake):
+    rows = probe_rows(0.2)
+    rows[5][1] += 0.002
+    fake(rows)
+    with pytest.raises(FloorError, match="supply 6 that ngspice probed"):
         floor.job(CELL, NETLIST, "inv", "tt", [25.0], tmp_path / "run", kit)
 
 
 def test_job_refuses_an_analysis_at_another_temperature(kit, tmp_path, fake):
-    fake(sweep_rows(0.2, 0.2), offset=2.0)
+    fake(probe_rows(0.2), offset=2.0)
     with pytest.raises(FloorError, match="27.0"):
         floor.job(CELL, NETLIST, "inv", "tt", [25.0], tmp_path / "run", kit)
 
 
+def test_job_refuses_a_probe_without_its_analysis(kit, tmp_path, fake):
+    fake(probe_rows(0.2), short=1)
+    with pytest.raises(FloorError, match="ran its analyses at"):
+        floor.job(CELL, NETLIST, "inv", "tt", [25.0, 125.0], tmp_path / "run", kit)
+
+
 def test_job_names_the_cell_without_a_floor(kit, tmp_path, fake):
-    fake(sweep_rows(0.6, 0.2))
+    fake(probe_rows(0.65))
     with pytest.raises(FloorError, match=f"{CELL} at tt, 25 C: no floor"):
         floor.job(CELL, NETLIST, "inv", "tt", [25.0], tmp_path / "run", kit)
 
@@ -497,40 +716,38 @@ def test_supply_check_refuses_garbled_values(vdd, value):
 
 
 # ----------------------------------------------------------------------------
-# lekvane__inv_1 against operating points of its own deck
+# lekvane__inv_1 against a sweep of its own deck
 # ----------------------------------------------------------------------------
 
 @pytest.mark.ngspice
-def test_inv_1_floor_against_operating_points(tmp_path):
-    found = floor.job(CELL, NETLIST, "inv", "tt", [25.0], tmp_path / "job")[25.0]
+def test_inv_1_floor_against_a_sweep(tmp_path):
+    found = floor.job(CELL, NETLIST, "inv", "fs", [25.0], tmp_path / "job")[25.0]
     assert 0.05 < found < 0.6
     assert round(found * 1000) % 5 == 0
 
-    # Four chains of 31 stages, both input states 10 mV above and below the floor
-    supplies = {"above": found + 0.010, "below": found - 0.010}
-    lines = ["* lekvane__inv_1 chains at the floor", spice.header("tt", 25).rstrip(),
-             f".include {NETLIST}"]
+    # Both chains of 31 stages, swept over the whole grid in one DC run
+    lines = ["* lekvane__inv_1 chains swept", spice.header("fs", 25).rstrip(),
+             f".include {NETLIST}", "vrail rail 0 0.6"]
     expected = {}
-    for rail, supply in supplies.items():
-        lines.append(f"v{rail} {rail} 0 {supply:.4f}")
-        for state, tie in (("l", "0"), ("h", rail)):
-            previous = tie
-            for stage in range(1, 32):
-                node = f"{rail}_{state}{stage}"
-                lines.append(f"x{node} {previous} {node} {rail} 0 {CELL}")
-                expected[node] = (rail, (stage % 2 == 1) == (state == "l"))
-                previous = node
+    for state, tie in (("l", "0"), ("h", "rail")):
+        previous = tie
+        for stage in range(1, 32):
+            node = f"{state}{stage}"
+            lines.append(f"x{node} {previous} {node} rail 0 {CELL}")
+            expected[node] = (stage % 2 == 1) == (state == "l")
+            previous = node
     names = list(expected)
-    lines += [".control", "set num_threads=1", "op"]
-    lines += ["print " + " ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
-    lines += [".endc", ".end"]
-    voltages = spice.run("\n".join(lines) + "\n", tmp_path / "op", names)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "dc vrail 0.05 0.6 0.005", f"wrdata sweep.txt {' '.join(names)}", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", tmp_path / "sweep")
 
-    def outside(node):
-        rail, high = expected[node]
-        supply = supplies[rail]
-        level = voltages[node]
-        return level < 0.9 * supply if high else level > 0.1 * supply
+    table = np.loadtxt(tmp_path / "sweep" / "sweep.txt", skiprows=1)
+    supplies, outputs = table[:, 0], table[:, 1:]
+    assert supplies.size == 111
+    high = np.array([expected[node] for node in names])
+    holding = np.where(high, outputs >= 0.9 * supplies[:, None],
+                       outputs <= 0.1 * supplies[:, None]).all(axis=1)
 
-    assert not [node for node in names if node.startswith("above") and outside(node)]
-    assert [node for node in names if node.startswith("below") and outside(node)]
+    # One change from failing to holding, at the floor of the bisection
+    assert np.count_nonzero(holding[1:] != holding[:-1]) == 1
+    assert supplies[np.argmax(holding)] == pytest.approx(found, abs=1e-6)

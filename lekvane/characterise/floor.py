@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# floor.py    Supply floor of a slice from chain sweeps
+# floor.py    Supply floor of a slice by bisection on chains
 # ----------------------------------------------------------------------------
 
 import math
@@ -14,16 +14,19 @@ STAGES   = 31
 SECTIONS = ("tt", "sf", "fs")
 SHARE    = 0.10
 
-# Temperatures of the load study (C), swept beside those of the corners
+# Temperatures of the load study (C), searched beside those of the corners
 TEMPS = (-40.0, 27.0, 125.0)
 
-# Supply sweep (V)
-START = 0.050
-STOP  = 0.600
-STEP  = 0.005
+# Bracket and grid of the supply search (V)
+BOTTOM = 0.050
+TOP    = 0.600
+STEP   = 0.005
 
 SUPPLY = "vdd"
-SCALE  = "v-sweep"
+
+# Columns of a probe file. wrdata writes the scale of an operating point, the
+# supply node, ahead of the vectors it is given.
+COLUMNS = ("vdd", f"v({SUPPLY})")
 
 # Chains by the level of their first input
 LOW_CHAIN  = "lo"
@@ -34,6 +37,9 @@ LOGIC = {"inv": True, "buf": False}
 
 PORTS      = ("a", "y", "vdd", "vss")
 PLAIN_NAME = re.compile(r"[A-Za-z_][\w]*")
+
+# A probe's supply read back must lie this close to its grid supply (V)
+ON_GRID = 1e-6
 
 
 class FloorError(ValueError):
@@ -47,9 +53,9 @@ def nodes(chain: str) -> list[str]:
 VECTORS = nodes(LOW_CHAIN) + nodes(HIGH_CHAIN)
 
 
-def sweep_points() -> np.ndarray:
-    count = round((STOP - START) / STEP) + 1
-    return START + STEP * np.arange(count)
+def grid() -> list[float]:
+    count = round((TOP - BOTTOM) / STEP) + 1
+    return [round(BOTTOM + STEP * index, 6) for index in range(count)]
 
 
 def levels(logic: str) -> tuple[list[bool], list[bool]]:
@@ -61,6 +67,118 @@ def levels(logic: str) -> tuple[list[bool], list[bool]]:
         return [first != (LOGIC[logic] and stage % 2 == 1) for stage in range(1, STAGES + 1)]
 
     return chain(False), chain(True)
+
+
+# ----------------------------------------------------------------------------
+# Levels at one supply
+# ----------------------------------------------------------------------------
+
+def _outputs(values, name: str, stages: int) -> np.ndarray:
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FloorError(f"{name} are not numbers") from None
+    if array.shape != (stages,) or stages == 0:
+        raise FloorError(f"{name} have shape {array.shape}, not {stages} stages")
+    if not np.all(np.isfinite(array)):
+        raise FloorError(f"{name} hold a value that is not finite")
+    return array
+
+
+def _expected(values, name: str) -> np.ndarray:
+    values = list(values)
+    if not values or not all(isinstance(value, (bool, np.bool_)) for value in values):
+        raise FloorError(f"{name} must be levels of True (VDD) or False (VSS)")
+    return np.array(values, dtype=bool)
+
+
+def failure(supply, outputs_low, outputs_high, expected_low, expected_high,
+            share: float = SHARE) -> str | None:
+    """The first stage outside its share of the rail at one supply, or None if the
+    chains hold every level there."""
+    if isinstance(supply, bool) or not (isinstance(supply, (int, float, np.floating))
+                                        and math.isfinite(supply) and supply > 0):
+        raise FloorError(f"supply {supply!r} is not a finite voltage above 0")
+    if isinstance(share, bool) or not (isinstance(share, (int, float)) and 0 < share < 0.5):
+        raise FloorError(f"share {share!r} must lie between 0 and 0.5")
+
+    expected_low = _expected(expected_low, "expected levels of the low-input chain")
+    expected_high = _expected(expected_high, "expected levels of the high-input chain")
+    low = _outputs(outputs_low, "outputs of the low-input chain", expected_low.size)
+    high = _outputs(outputs_high, "outputs of the high-input chain", expected_high.size)
+
+    for chain, outputs, expected in (("low", low, expected_low), ("high", high, expected_high)):
+        holds = np.where(expected, outputs >= (1 - share) * supply, outputs <= share * supply)
+        if not holds.all():
+            stage = int(np.flatnonzero(~holds)[0]) + 1
+            return (f"stage {stage} of the {chain}-input chain is outside {share:.0%} of its "
+                    "rail")
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Bisection
+# ----------------------------------------------------------------------------
+
+# The search checks its bracket, then halves the gap between a supply at
+# which the chains fail and one at which they hold down to one grid step.
+# What it can claim is that the floor holds, the grid supply below it fails,
+# and every supply it probed holds above the floor and fails below it. That
+# is the lowest supply above which every grid supply holds, as a sweep of the
+# whole grid would find it, when the chains change from failing to holding
+# once in the bracket. A failing stretch above the floor that falls between
+# the probes is not seen, and the floor is then too low.
+
+def search(judge, supplies) -> float:
+    """Floor on a rising grid of supplies, where judge(supply) is None when the chains
+    hold at that supply and otherwise says why not."""
+    supplies = list(supplies)
+    if len(supplies) < 2 or any(later <= earlier
+                                for earlier, later in zip(supplies, supplies[1:])):
+        raise FloorError("the bracket must hold two or more supplies, rising strictly")
+
+    reason = judge(supplies[-1])
+    if reason is not None:
+        raise FloorError(f"no floor up to {supplies[-1]:.3f} V: {reason} there")
+    if judge(supplies[0]) is None:
+        raise FloorError(f"floor lies below the bracket: the chains hold their levels at "
+                         f"{supplies[0]:.3f} V already")
+
+    failing, holding = 0, len(supplies) - 1
+    while holding - failing > 1:
+        middle = (failing + holding) // 2
+        if judge(supplies[middle]) is None:
+            holding = middle
+        else:
+            failing = middle
+    return supplies[holding]
+
+
+def floor_from_probes(probes, expected_low, expected_high, share: float = SHARE) -> float:
+    """Floor from the operating points that ngspice probed, in order, each a supply and
+    the outputs of both chains. The search is run again on them, so every probe must be
+    the supply it would take next."""
+    probes = list(probes)
+    taken = 0
+
+    def judge(supply: float) -> str | None:
+        nonlocal taken
+        if taken == len(probes):
+            raise FloorError(f"ngspice stopped after {taken} supplies, where the bisection "
+                             f"probes {supply:.3f} V next")
+        found, low, high = probes[taken]
+        taken += 1
+        number = isinstance(found, (int, float)) and not isinstance(found, bool)
+        if not (number and abs(found - supply) <= ON_GRID):
+            text = f"{found:.4f}" if number else repr(found)
+            raise FloorError(f"supply {taken} that ngspice probed is {text} V, where the "
+                             f"bisection probes {supply:.3f} V")
+        return failure(found, low, high, expected_low, expected_high, share)
+
+    floor = search(judge, grid())
+    if taken != len(probes):
+        raise FloorError(f"ngspice probed {len(probes)} supplies, the bisection {taken}")
+    return floor
 
 
 # ----------------------------------------------------------------------------
@@ -102,6 +220,53 @@ def _check_netlist(cell: str, netlist: Path) -> None:
     raise FloorError(f"{netlist} holds no .subckt {cell}")
 
 
+def _probe(name: str, supply: str, logic: str, indent: str) -> list[str]:
+    """Control lines that take the operating point at a supply, append it to the probe
+    file and count the stages outside their band in the vector fails."""
+    low, high = levels(logic)
+    rail = COLUMNS[1]
+
+    # A control line takes < and > as redirection, so the tests are lt and gt
+    terms = [f"({node} lt {1 - SHARE!r} * {rail})" if level else f"({node} gt {SHARE!r} * {rail})"
+             for node, level in zip(VECTORS, low + high)]
+
+    lines = [f"alter {SUPPLY} dc {supply}", "op", f"wrdata {name} {rail} {' '.join(VECTORS)}"]
+    for start in range(0, len(terms), 8):
+        head = "fails + " if start else ""
+        lines.append(f"let fails = {head}{' + '.join(terms[start:start + 8])}")
+    return [indent + line for line in lines]
+
+
+def _search_lines(name: str, logic: str) -> list[str]:
+    """Bracket check and bisection in the .control block, probing the supplies in the
+    order that search() takes them."""
+    top = len(grid()) - 1
+    lines = _probe(name, f"{TOP:g}", logic, "")
+    lines += ["if fails eq 0"]
+    lines += _probe(name, f"{BOTTOM:g}", logic, "  ")
+    lines += [
+        "  if fails gt 0",
+        "    set failing = 0",
+        f"    set holding = {top}",
+        "    while $holding - $failing gt 1",
+        "      let middle = floor(($failing + $holding) / 2)",
+        '      set middle = "$&middle"',
+        f"      let supply = {BOTTOM:g} + {STEP:g} * $middle",
+    ]
+    lines += _probe(name, "$&supply", logic, "      ")
+    lines += [
+        "      if fails eq 0",
+        '        set holding = "$middle"',
+        "      else",
+        '        set failing = "$middle"',
+        "      end",
+        "    end",
+        "  end",
+        "end",
+    ]
+    return lines
+
+
 def chain_deck(cell: str, netlist: Path, logic: str, section: str, temps: list[float],
                pdk_root=None) -> tuple[str, list[str]]:
     if not PLAIN_NAME.fullmatch(cell or ""):
@@ -124,7 +289,7 @@ def chain_deck(cell: str, netlist: Path, logic: str, section: str, temps: list[f
         spice.header(section, temps[0], pdk_root).rstrip(),
         f".include {netlist}",
         "",
-        f"{SUPPLY} vdd 0 {STOP:g}",
+        f"{SUPPLY} vdd 0 {TOP:g}",
     ]
 
     # Chains
@@ -134,108 +299,41 @@ def chain_deck(cell: str, netlist: Path, logic: str, section: str, temps: list[f
             lines.append(f"x{node} {driver} {node} vdd 0 {cell}")
             driver = node
 
-    # Sweeps
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # Searches, each probe appended to the file of its temperature
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set appendwrite"]
     for temp, name in zip(temps, names):
-        lines += [f"option temp={temp:g}",
-                  f"dc {SUPPLY} {START:g} {STOP:g} {STEP:g}",
-                  f"wrdata {name} {' '.join(VECTORS)}"]
+        lines += [f"option temp={temp:g}"] + _search_lines(name, logic)
     lines += [".endc", ".end"]
 
     return "\n".join(lines) + "\n", names
 
 
 # ----------------------------------------------------------------------------
-# Sweep files
+# Probe files
 # ----------------------------------------------------------------------------
 
-def read_sweep(path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+def read_probes(path) -> list[tuple[float, np.ndarray, np.ndarray]]:
+    """Operating points of a probe file in the order taken, each a header line and a row."""
     path = Path(path)
-    lines = spice.wrdata_lines(path, "sweep", FloorError)
-    header = [name.lower() for name in lines[0]]
-    if header[:1] != [SCALE] or header[1:] != VECTORS:
-        missing = [name for name in VECTORS if name not in header]
-        raise FloorError(f"sweep {path} does not name {SCALE} and the {len(VECTORS)} stage "
-                         f"outputs in order (header {' '.join(lines[0][:4])} ..., "
-                         f"{len(missing)} outputs missing)")
-    if len(lines) < 2:
-        raise FloorError(f"sweep {path} has a header and no data")
+    lines = spice.wrdata_lines(path, "probe file", FloorError)
+    header = [COLUMNS[0], COLUMNS[1]] + VECTORS
+    if len(lines) % 2:
+        raise FloorError(f"probe file {path} holds {len(lines)} lines, not a header and a row "
+                         "for each probe")
 
-    table = spice.wrdata_rows(path, lines, "sweep", FloorError)
-    columns = {name: table[:, index + 1] for index, name in enumerate(VECTORS)}
-    return table[:, 0], columns
-
-
-# ----------------------------------------------------------------------------
-# Floor
-# ----------------------------------------------------------------------------
-
-def _outputs(values, name: str, points: int) -> np.ndarray:
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise FloorError(f"{name} are not numbers") from None
-    if array.ndim != 2 or array.shape[0] != points or array.shape[1] == 0:
-        raise FloorError(f"{name} have shape {array.shape}, not {points} supplies by stages")
-    if not np.all(np.isfinite(array)):
-        raise FloorError(f"{name} hold a value that is not finite")
-    return array
-
-
-def _expected(values, name: str, stages: int) -> np.ndarray:
-    values = list(values)
-    if len(values) != stages or not all(isinstance(value, (bool, np.bool_)) for value in values):
-        raise FloorError(f"{name} must be {stages} levels of True (VDD) or False (VSS)")
-    return np.array(values, dtype=bool)
-
-
-def _holds(outputs: np.ndarray, expected: np.ndarray, supplies: np.ndarray,
-           share: float) -> np.ndarray:
-    """Per supply and stage, whether the output lies within the share of its rail."""
-    column = supplies[:, None]
-    return np.where(expected, outputs >= (1 - share) * column, outputs <= share * column)
-
-
-def floor_from_sweep(supplies, outputs_low, outputs_high, expected_low, expected_high,
-                     share: float = SHARE) -> float:
-    try:
-        supplies = np.asarray(supplies, dtype=float)
-    except (TypeError, ValueError):
-        raise FloorError("supplies are not numbers") from None
-    if supplies.ndim != 1 or supplies.size == 0:
-        raise FloorError("the sweep holds no supplies")
-    if not np.all(np.isfinite(supplies)) or np.any(supplies <= 0):
-        raise FloorError("supplies must be finite and above 0 V")
-    if np.any(np.diff(supplies) <= 0):
-        raise FloorError("supplies must rise strictly, without repeats")
-    if not (isinstance(share, (int, float)) and 0 < share < 0.5):
-        raise FloorError(f"share {share!r} must lie between 0 and 0.5")
-
-    points = supplies.size
-    low = _outputs(outputs_low, "outputs of the low-input chain", points)
-    high = _outputs(outputs_high, "outputs of the high-input chain", points)
-    expected_low = _expected(expected_low, "expected levels of the low-input chain", low.shape[1])
-    expected_high = _expected(expected_high, "expected levels of the high-input chain",
-                              high.shape[1])
-
-    holds = np.concatenate([_holds(low, expected_low, supplies, share),
-                            _holds(high, expected_high, supplies, share)], axis=1)
-    passes = holds.all(axis=1)
-
-    if not passes[-1]:
-        stage = int(np.flatnonzero(~holds[-1])[0])
-        chain, index = ("low", stage) if stage < low.shape[1] else ("high", stage - low.shape[1])
-        raise FloorError(f"no floor up to {supplies[-1]:.3f} V: stage {index + 1} of the "
-                         f"{chain}-input chain is outside {share:.0%} of its rail there")
-
-    # A chain that already holds at the lowest supply means the sweep does not
-    # reach the floor, and that supply must not be reported as measured.
-    if passes[0]:
-        raise FloorError(f"floor lies below the sweep: the chains hold their levels at "
-                         f"{supplies[0]:.3f} V already")
-
-    last_failure = int(np.flatnonzero(~passes)[-1])
-    return float(supplies[last_failure + 1])
+    probes = []
+    for index in range(0, len(lines), 2):
+        number = index // 2 + 1
+        names = [name.lower() for name in lines[index]]
+        if names != header:
+            raise FloorError(f"probe {number} of {path} does not name {' '.join(COLUMNS)} and "
+                             f"the {len(VECTORS)} stage outputs in order (header "
+                             f"{' '.join(lines[index][:4])} ...)")
+        row = spice.wrdata_rows(path, [lines[index], lines[index + 1]], f"probe {number} of",
+                                FloorError)[0]
+        probes.append((float(row[1]), row[2:2 + STAGES], row[2 + STAGES:]))
+    return probes
 
 
 # ----------------------------------------------------------------------------
@@ -255,27 +353,21 @@ def job(cell: str, netlist: Path, logic: str, section: str, temps: list[float], 
     folder = Path(folder)
     expected_low, expected_high = levels(logic)
 
-    # Sweeps left by an earlier run would be read as this run's if ngspice
-    # stopped before writing them, so they are removed first.
+    # Probe files are appended to, and one left by an earlier run would also
+    # be read as this run's if ngspice stopped before writing, so they are
+    # removed first.
     for name in names:
         (folder / name).unlink(missing_ok=True)
 
     spice.run(deck, folder)
-    _check_temperatures((folder / spice.OUTPUT).read_text(errors="replace"), temps, folder)
+    probes = {temp: read_probes(folder / name) for temp, name in zip(temps, names)}
+    _check_temperatures((folder / spice.OUTPUT).read_text(errors="replace"),
+                        [temp for temp in temps for _ in probes[temp]], folder)
 
-    grid = sweep_points()
     floors = {}
-    for temp, name in zip(temps, names):
-        supplies, columns = read_sweep(folder / name)
-        if supplies.shape != grid.shape or not np.allclose(supplies, grid, rtol=0, atol=1e-6):
-            raise FloorError(f"{folder / name} does not sweep {START:g} to {STOP:g} V "
-                             f"in {STEP * 1000:g} mV steps")
+    for temp in temps:
         try:
-            floors[temp] = floor_from_sweep(
-                supplies,
-                np.column_stack([columns[node] for node in nodes(LOW_CHAIN)]),
-                np.column_stack([columns[node] for node in nodes(HIGH_CHAIN)]),
-                expected_low, expected_high)
+            floors[temp] = floor_from_probes(probes[temp], expected_low, expected_high)
         except FloorError as error:
             raise FloorError(f"{cell} at {section}, {temp:g} C: {error}") from None
     return floors

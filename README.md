@@ -72,7 +72,7 @@ The folder receives the views below, all of the one slice, and a work/ folder wi
 | verilog/ | Verilog model with the specify delays of the tt Liberty |
 | datasheet/ | one-page datasheet |
 
-The arguments are checked before anything is written. A pitch, drive, style, function or supply outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the three floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 3 ngspice starts and the characterisation 4 more. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
+The arguments are checked before anything is written. A pitch, drive, style, function or supply outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the three floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 3 ngspice starts, one for each section, and the characterisation 4 more. Refusing `--supply 0.30` for the CMOS drive-1 slice pinned to 2 cores (`taskset -c 6,7 .venv/bin/lekvane slice --supply 0.30`) took 21 s to 36 s in six runs while the machine's load average lay below 4, and up to 77 s while other builds shared the machine. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
 
 Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
 
@@ -103,7 +103,11 @@ Tables are 5 by 5, input slew by load, with delays at 50% of the supply and tran
 
 The output level of each input state is read at the same operating points as the leakage. A level further than 10% of the supply from its rail fails the cell at that corner. Every edge must start within 2% of the supply of its old level and end within 2% of its new one, which lets the low level of a pseudo-NMOS cell lie above VSS. Each transient leaves every stage twelve times its C V / I to settle, where I is the current of the weaker unit device, and on a pseudo-NMOS output rise the weaker of that and its load, and it is stepped at no more than 1/2000 of its own length. The source drives the input through 1 ohm. A probe deck at each corner measures both unit devices and one load finger with gate and drain at 0 V.
 
-Before any cell is characterised, a DC sweep of a 31-stage chain of its schematic at the tt, sf and fs sections finds its supply floor at each corner's temperature and at -40, 27 and 125 C, the temperatures of the load study. A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. The pseudo-NMOS cells are left out of tt_025C_0v40 and ss_025C_0v40 so, because their sf (n-fast) floor at 25 C is 0.425 V (`make library`, their datasheets), as the load study found at 27 C (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
+Before any cell is characterised, its supply floor is found at the tt, sf and fs sections, at each corner's temperature and at -40, 27 and 125 C, the temperatures of the load study. The floor is the lowest supply on a 5 mV grid from 0.050 V to 0.600 V at which every output of two 31-stage chains of the cell's schematic, one with its first input low and one with it high, lies within 10% of its rail. One ngspice start for each cell and section runs all temperatures. At each temperature the chains must hold at 0.600 V and fail at 0.050 V, or the build fails with the floor reported as lying outside that bracket. A bisection on DC operating points then narrows the gap between a failing and a holding supply to one grid step, in 8 or 9 operating points in all.
+
+The bisection claims only what it probed. The chains hold at the floor and at every supply probed above it, and they fail 5 mV below it and at every supply probed below it. This is the floor that a sweep of the whole grid gives (the lowest supply above which every grid supply holds) when the chains change from failing to holding once in the bracket. A failing stretch above the floor that falls between the probes is not seen, and tests/test_floor.py keeps that case as a listed miss. For the 16 cells of the library and the pitch checks, at the three sections and four temperatures, a DC sweep of the whole grid changed once in all 192 cases and gave the same floor as the bisection in all 192 (both methods on the same schematics, 3 cores of a shared machine). Its ngspice runs took 697 core-seconds against 1,829 for the sweeps, and about 7.5 s of each start is spent reading the model library.
+
+A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. The pseudo-NMOS cells are left out of tt_025C_0v40 and ss_025C_0v40 so, because their sf (n-fast) floor at 25 C is 0.425 V (`make library`, their datasheets), as the load study found at 27 C (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
 
 The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1v80 tables at the middle grid point, and each datasheet (doc/datasheets/CELL.rst) gives the figures of every corner and the floors.
 
