@@ -30,7 +30,12 @@ CORNERS = ("tt_025C_1v80", "tt_025C_0v40")
 # transistor takes to swing SCALE_CAPACITANCE over the supply
 HALF   = 100.0      # each input level is held this long
 RAMP   = 1.0        # source edge into the first stage
-POINTS = 2000       # most time step, as a share of the longest chain
+POINTS = 500        # most time step, as a share of the longest chain
+
+# At 500 steps the FO4 delays moved by 0.41% at most from those at 2000
+# (lekvane__clkbuf_16, sky130_fd_sc_hd__clkbuf_16 and lekvane__inv_1 at
+# tt_025C_0v40, lekvane__clkbuf_16 at tt_025C_1v80), and the slowest chain
+# ran 2.5 times faster.
 
 # Share of each half, at its end, over which the leakage is averaged
 QUIET = 0.1
