@@ -389,7 +389,7 @@ core landing raised the findings below.
        output of the cell under test, so three loads switched with no load
        of their own and the cell's output edge was faster than in an FO4
        chain. The 1.80 V rise of lekvane__inv_4 was 185.6 ps on that bench
-       and is 156.7 ps on the corrected one (doc/reports/kit_comparison.rst,
+       and is 156.9 ps on the corrected one (doc/reports/kit_comparison.rst,
        ``make library``). The cross-check of tests/test_kit.py divided a charge
        by the delay of the same waveform, so the delay cancelled and a wrong
        bench passed.

@@ -105,7 +105,7 @@ The output level of each input state is read at the same operating points as the
 
 Before any cell is characterised, its supply floor is found at the tt, sf and fs sections, at each corner's temperature and at -40, 27 and 125 C, the temperatures of the load study. The floor is the lowest supply on a 5 mV grid from 0.050 V to 0.600 V at which every output of two 31-stage chains of the cell's schematic, one with its first input low and one with it high, lies within 10% of its rail. One ngspice start for each cell and section runs all temperatures. At each temperature the chains must hold at 0.600 V and fail at 0.050 V, or the build fails with the floor reported as lying outside that bracket. A bisection on DC operating points then narrows the gap between a failing and a holding supply to one grid step, in 8 or 9 operating points in all.
 
-The bisection claims only what it probed. The chains hold at the floor and at every supply probed above it, and they fail 5 mV below it and at every supply probed below it. This is the floor that a sweep of the whole grid gives (the lowest supply above which every grid supply holds) when the chains change from failing to holding once in the bracket. A failing stretch above the floor that falls between the probes is not seen, and tests/test_floor.py keeps that case as a listed miss. For the 16 cells of the library and the pitch checks, at the three sections and four temperatures, a DC sweep of the whole grid changed once in all 192 cases and gave the same floor as the bisection in all 192 (both methods on the same schematics, 3 cores of a shared machine). Its ngspice runs took 697 core-seconds against 1,829 for the sweeps, and about 7.5 s of each start is spent reading the model library.
+The bisection claims only what it probed. The chains hold at the floor and at every supply probed above it, and they fail 5 mV below it and at every supply probed below it. This is the floor that a sweep of the whole grid gives (the lowest supply above which every grid supply holds) when the chains change from failing to holding once in the bracket. A failing stretch above the floor that falls between the probes is not seen, and tests/test_floor.py keeps that case as a listed miss. The bisection was compared once with the sweep of commit 7b881bc before the sweep was removed, on the same schematics. For the 16 cells of the library and the pitch checks, at the three sections and four temperatures, the sweep changed once in all 192 cases and gave the same floor as the bisection in all 192. The bisection's ngspice runs took 697 core-seconds against 1,829 for the sweeps, and about 7.5 s of each start is spent reading the model library.
 
 A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. The pseudo-NMOS cells are left out of tt_025C_0v40 and ss_025C_0v40 so, because their sf (n-fast) floor at 25 C is 0.425 V (`make library`, their datasheets), as the load study found at 27 C (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
 
@@ -165,14 +165,14 @@ Every CMOS cell is compared with its kit namesake on one FO4 testbench, both ext
 
 | Cell | Area ratio | FO4 at 1.80 V, ours / kit (ps) | Energy at 1.80 V, ours / kit (fJ) | FO4 at 0.40 V, ours / kit (us) | Energy at 0.40 V, ours / kit (fJ) |
 |---|---|---|---|---|---|
-| lekvane__inv_1 | 1.33 | 111.2 / 97.4 | 18.53 / 18.76 | 0.718 / 21.38 | 0.7399 / 0.7054 |
-| lekvane__inv_2 | 2.00 | 106.3 / 91.1 | 35.46 / 35.20 | 0.679 / 19.50 | 1.401 / 1.289 |
-| lekvane__inv_4 | 2.00 | 104.1 / 92.6 | 69.49 / 72.01 | 0.662 / 20.11 | 2.732 / 2.661 |
-| lekvane__inv_8 | 2.00 | 103.1 / 92.3 | 137.6 / 144.1 | 0.653 / 20.12 | 5.397 / 5.326 |
-| lekvane__buf_2 | 2.25 | 125.0 / 126.2 | 30.59 / 26.99 | 0.815 / 21.21 | 1.253 / 1.075 |
-| lekvane__buf_4 | 2.17 | 137.9 / 124.7 | 42.68 / 43.33 | 0.918 / 27.45 | 1.735 / 1.700 |
-| lekvane__clkbuf_8 | 2.09 | 135.6 / 127.7 | 83.57 / 73.55 | 0.901 / 28.63 | 3.381 / 2.872 |
-| lekvane__clkbuf_16 | 2.20 | 140.8 / 126.8 | 171.8 / 145.0 | 0.946 / 28.41 | 6.975 / 5.648 |
+| lekvane__inv_1 | 1.33 | 111.3 / 97.5 | 18.53 / 18.77 | 0.719 / 21.38 | 0.7400 / 0.7046 |
+| lekvane__inv_2 | 2.00 | 106.3 / 91.2 | 35.47 / 35.20 | 0.680 / 19.51 | 1.401 / 1.287 |
+| lekvane__inv_4 | 2.00 | 104.1 / 92.7 | 69.52 / 72.05 | 0.663 / 20.09 | 2.733 / 2.657 |
+| lekvane__inv_8 | 2.00 | 103.1 / 92.3 | 137.7 / 144.1 | 0.654 / 20.11 | 5.399 / 5.319 |
+| lekvane__buf_2 | 2.25 | 124.9 / 126.2 | 30.60 / 27.00 | 0.816 / 21.21 | 1.253 / 1.074 |
+| lekvane__buf_4 | 2.17 | 138.0 / 124.9 | 42.71 / 43.34 | 0.920 / 27.43 | 1.737 / 1.698 |
+| lekvane__clkbuf_8 | 2.09 | 135.7 / 127.9 | 83.61 / 73.59 | 0.902 / 28.62 | 3.382 / 2.868 |
+| lekvane__clkbuf_16 | 2.20 | 140.9 / 127.0 | 172.0 / 145.1 | 0.948 / 28.40 | 6.987 / 5.643 |
 
 At 1.80 V the slices are 1.0 to 1.2 times the kit's FO4 delay at about twice its area. At 0.40 V they are 26 to 32 times faster. The kit's cells are built from standard-Vt nfets and high-Vt pfets (their extracted netlists), which carry far less current at 0.40 V than the slices' low-Vt pull-downs and standard-Vt pull-ups.
 
