@@ -17,7 +17,23 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 | `make library` | creates the Python environment in .venv, draws every cell into build/, extracts it with `signoff extract` and characterises it at every corner |
 | `make check` | runs the library build, the tests, the routed block, `signoff run signoff/lekvane.toml` and the device study |
 
-The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` copies the rebuilt views over the committed ones (section 4).
+The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` runs the library build and copies its views over the committed ones (section 4).
+
+CI runs .ci/run on a clean clone, which installs the environment and runs `make check`, and it prints the time of each stage. The whole run must end within 60 minutes on 2 cores. The stage times of clean-clone runs are listed below, on 2 cores before and after the chain floors moved to bisection and the kit bench to 500 steps a chain, and on 8 cores after. The tests, the block, the sign-off and the device study run side by side once the library is built, so the check stage is shorter than their sum.
+
+| Stage | 2 cores, 9cccfd3 (s) | 2 cores, 89dcef3 (s) | 8 cores, 89dcef3 (s) |
+|---|---|---|---|
+| install | 136 | 137 | 144 |
+| library | 2709 | 1785 | 670 |
+| characterisation in the library, 106 ngspice starts | 1495 | 1188 | 388 |
+| kit comparison in the library, 32 ngspice starts | 1186 | 573 | 266 |
+| test | 1058 | 827 | 559 |
+| block | 141 | 126 | 93 |
+| signoff | 775 | 632 | 207 |
+| devices | 164 | 168 | 28 |
+| whole run | 3925 | 2848 | 1374 |
+
+The run of 89dcef3 leaves 12 minutes of the 60 on 2 cores. The budget of "Lekvane architecture" (section 8) gives the library 16 minutes and the check 12, and both still take longer. The library stage makes 138 ngspice starts: 48 for the floors, 4 for the corner probes, 54 for the grid and 32 for the kit comparison.
 
 ## 2. Tools and packages
 
