@@ -2,6 +2,7 @@
 # spice.py    ngspice decks and runs
 # ----------------------------------------------------------------------------
 
+import functools
 import math
 import os
 import re
@@ -28,6 +29,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR_LINE = re.compile(r"\bError\b|(?i:error:)")
 ANALYSIS   = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 TIMESTEP   = "Timestep too small"
+QUOTES     = "\"'"
 
 
 class SpiceError(RuntimeError):
@@ -50,6 +52,38 @@ def models_lib(pdk_root=None) -> Path:
     return path
 
 
+# ngspice reads every section of a .lib file, with all its includes, to take
+# one of them, which cost 11 s a start against 0.6 s for the section alone.
+# Decks therefore get the section's own lines, with its includes made absolute.
+@functools.lru_cache(maxsize=None)
+def _section(path: Path, corner: str) -> tuple[str, ...]:
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise SpiceError(f"{path} cannot be read ({error})") from None
+    try:
+        lines = _lib_section(logical_lines(text), corner, str(path))
+    except ValueError as error:
+        raise SpiceError(str(error)) from None
+
+    section = [f"* section {corner} of {path}"]
+    for number, line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".param":
+            section.append(line)
+        elif keyword in (".include", ".inc") and len(words) == 2:
+            section.append(f".include {(path.parent / words[1].strip(QUOTES)).resolve()}")
+        else:
+            raise SpiceError(f"{path} line {number}: section {corner} holds {words[0]}, "
+                             "which is neither .param nor .include")
+    return tuple(section)
+
+
+def models_section(corner: str, pdk_root=None) -> list[str]:
+    return list(_section(models_lib(pdk_root).resolve(), corner))
+
+
 def header(corner: str, temp: float, pdk_root=None, gmin: float = GMIN) -> str:
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
@@ -58,8 +92,7 @@ def header(corner: str, temp: float, pdk_root=None, gmin: float = GMIN) -> str:
     if not 0 < gmin <= GMIN:
         raise ValueError(f"gmin {gmin!r} must be above 0 and at most {GMIN:g}")
 
-    return (
-        f".lib {models_lib(pdk_root)} {corner}\n"
+    return "".join(line + "\n" for line in models_section(corner, pdk_root)) + (
         f".temp {temp:g}\n"
         f".option gmin={gmin:g} abstol={ABSTOL:g}\n"
     )

@@ -10,7 +10,7 @@ import pytest
 from lekvane import spice
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "ngspice: starts ngspice with the kit's models (about 10 s a start)")
+    config.addinivalue_line("markers", "ngspice: starts ngspice with the kit's models (about 1 s a start)")
 
 
 @pytest.fixture

@@ -109,13 +109,42 @@ def test_figures_from_empty_output():
 def test_header_lines(kit):
     text = spice.header("sf", -40, kit)
     models = kit / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert text.splitlines() == [f".lib {models} sf", ".temp -40",
+    assert text.splitlines() == [f"* section sf of {models}", ".temp -40",
                                  ".option gmin=1e-15 abstol=1e-16"]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs", "tt_mm"])
 def test_header_corners(kit, corner):
-    assert re.match(rf"\.lib \S+ {corner}\n", spice.header(corner, 27, kit))
+    assert re.match(rf"\* section {corner} of \S+\n\.temp 27\n", spice.header(corner, 27, kit))
+
+
+def own_models(kit, section):
+    models = kit / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models.write_text(f"* models\n.lib tt\n{section}\n.endl tt\n.lib ss\n.include ss.spice\n.endl ss\n")
+    return models
+
+
+def test_header_takes_only_its_section(kit):
+    models = own_models(kit, ".param corner_factor=1\n.include 'continuous/a.spice'\n"
+                             ".include ../b.spice")
+    assert spice.header("tt", 27, kit).splitlines()[:4] == [
+        f"* section tt of {models}", ".param corner_factor=1",
+        f".include {models.parent / 'continuous' / 'a.spice'}",
+        f".include {models.parent.parent / 'b.spice'}"]
+
+
+@pytest.mark.parametrize("line", [".lib other.spice tt", ".option gmin=1e-9", "r1 a 0 1k",
+                                  ".include"])
+def test_header_refuses_a_section_it_cannot_copy(kit, line):
+    own_models(kit, ".param corner_factor=1\n" + line)
+    with pytest.raises(SpiceError, match="line 4"):
+        spice.header("tt", 27, kit)
+
+
+def test_header_refuses_a_missing_section(kit):
+    own_models(kit, ".param corner_factor=1")
+    with pytest.raises(SpiceError, match="no .lib section sf"):
+        spice.header("sf", 27, kit)
 
 
 @pytest.mark.parametrize("corner", ["TT", "typical", "ll", "ss_mm", ""])
@@ -416,6 +445,25 @@ def test_guard_against_ngspice(tmp_path, options, control, outcome):
 # ----------------------------------------------------------------------------
 # One real run
 # ----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_section_against_the_library_statement(tmp_path):
+    models = spice.models_lib()
+    circuit = [
+        "vdd hi 0 0.3",
+        "vsn sn 0 0",
+        "xn hi hi sn 0 sky130_fd_pr__nfet_01v8_lvt w=0.515 l=0.15",
+        "xp 0 0 hi hi sky130_fd_pr__pfet_01v8 w=0.42 l=0.155",
+        ".control", "set num_threads=1", "op", "print i(vsn) i(vdd)", ".endc", ".end"]
+    header = spice.header("sf", -40).splitlines()
+    by_section = spice.run("\n".join(["* by section"] + header + circuit) + "\n",
+                           tmp_path / "section", ["i(vsn)", "i(vdd)"])
+    by_statement = spice.run("\n".join(["* by statement", f".lib {models} sf"] + header[-2:]
+                                        + circuit) + "\n",
+                             tmp_path / "statement", ["i(vsn)", "i(vdd)"])
+    assert by_section == by_statement
+    assert by_section["i(vsn)"] > 1e-12
+
 
 @pytest.mark.ngspice
 def test_unit_currents_against_lower_gmin(tmp_path):
