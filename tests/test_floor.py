@@ -482,7 +482,7 @@ def test_deck_chains_and_searches(kit, tmp_path):
     lines = deck.splitlines()
 
     assert lines[0].startswith("*")
-    assert f".lib {kit / 'sky130A' / spice.MODELS} sf" in lines
+    assert f"* section sf of {kit / 'sky130A' / spice.MODELS}" in lines
     assert f".include {NETLIST}" in lines
     assert [line.split()[:3] for line in lines if line[:1].lower() == "v"] == [["vdd", "vdd", "0"]]
 

@@ -293,14 +293,6 @@ def test_direction_both_orders():
 # Probes and decks
 # ----------------------------------------------------------------------------
 
-@pytest.fixture
-def kit(tmp_path):
-    models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    models.parent.mkdir(parents=True)
-    models.write_text("* models\n")
-    return tmp_path / "pdk"
-
-
 def test_off_probe_only_at_typical_corner():
     assert unit.OFF in unit.probes(typical=True)
     assert unit.OFF not in unit.probes(typical=False)
