@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import functools
 import json
 import math
 import runpy
+import shutil
 import sys
 import tempfile
 import time
@@ -48,13 +50,57 @@ class ModelsError(RuntimeError):
 # Argument checks
 # ----------------------------------------------------------------------------
 
+# Tallest slice: the frame is signed off on every run up to 16 tracks, by the
+# pitch checks lekvane__inv_20_t16 and lekvane__pninv_6_t16, and no higher
+MAX_TRACKS = 16
+PITCH_REASON = (f"{MAX_TRACKS} tracks is the tallest frame that the library's pitch checks "
+                "sign off")
+
+# Largest CMOS drive, set by run time. The slowest characterisation job of a
+# clock buffer at 1.80 V took 209 s at drive 32 and 455 s at drive 64, on 2
+# cores, against the 600 s at which ngspice is stopped.
+CMOS_DRIVE_MAX = 32
+CMOS_REASON = (f"beyond drive {CMOS_DRIVE_MAX} a characterisation job would take over a third "
+               "of the 600 s ngspice limit")
+PSEUDO_REASON = "a pseudo-NMOS stage with its load must lie within the 15 um tap reach"
+
+
+@functools.cache
+def drive_max(style: str) -> int:
+    """Largest drive of a style. A pseudo-NMOS stage has no inner tap column, so
+    its largest drive is the largest that the layout draws within tap reach."""
+    if style != "pseudo":
+        return CMOS_DRIVE_MAX
+    drive = 1
+    while drive < CMOS_DRIVE_MAX:
+        try:
+            draw(make_cell("inv", drive + 1, "pseudo", DEFAULT_TRACKS))
+        except LayoutError:
+            break
+        drive += 1
+    return drive
+
+
+def drive_reason(style: str) -> str:
+    return PSEUDO_REASON if style == "pseudo" else CMOS_REASON
+
+
 def check_slice(pitch: float, drive, style: str, function: str) -> Cell:
     try:
         tracks = tracks_for(pitch)
     except FrameError as error:
         raise ArgumentError(f"--{error}") from error
+    if tracks > MAX_TRACKS:
+        raise ArgumentError(
+            f"--pitch {pitch} is {tracks} tracks; legal values run from {MIN_TRACKS} tracks "
+            f"({MIN_TRACKS * MET1_PITCH:.2f} um) to {MAX_TRACKS} tracks "
+            f"({MAX_TRACKS * MET1_PITCH:.2f} um), because {PITCH_REASON}")
     if style in KNOWN_STYLES and style not in STYLES:
         raise ArgumentError(f"--style {style} has no generator yet; legal now: {', '.join(STYLES)}")
+    if style in STYLES and isinstance(drive, int) and drive > drive_max(style):
+        raise ArgumentError(
+            f"--drive {drive} exceeds the maximum of {drive_max(style)} for the {style} style; "
+            f"legal values run from 1 to {drive_max(style)}, because {drive_reason(style)}")
     try:
         cell = make_cell(function, drive, style, tracks)
     except CellError as error:
@@ -216,15 +262,39 @@ def extract_slice(cell: Cell, paths: dict[str, Path], work: Path) -> Path:
                            work / "signoff", ModelsError)[cell.name]
 
 
+# Folders of a slice's views, all replaced by each run
+VIEW_FOLDERS = ("gds", "cells", "lef", "lib", "verilog", "datasheet", "work")
+STAGING      = ".lekvane-slice-"
+
+
 def build_slice(cell: Cell, vdd: float, out: Path, command: str, pdk_root=None) -> dict:
     """Every view of one slice at one supply. The supply is checked against the slice's
-    floors before anything is written into the out folder."""
-    from lekvane.characterise.run import characterise
-    from lekvane.views import datasheet, liberty, verilog
-
+    floors first, and the views are written to a staging folder and put into the out
+    folder only once all of them are written."""
     start = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="lekvane-floor-") as scratch:
         floors = check_floor(cell, vdd, Path(scratch), pdk_root=pdk_root)
+
+    # The staging folder lies on the file system of the out folder, so that
+    # the views move into place by renaming
+    nearest = next(path for path in (out, *out.parents) if path.exists())
+    staging = Path(tempfile.mkdtemp(prefix=STAGING, dir=nearest))
+    try:
+        written = write_slice_views(cell, vdd, staging / "new", command, floors, pdk_root)
+        install_views(staging, out)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+
+    starts = len(floor.SECTIONS) + written.pop("starts")
+    print(f"characterised {cell.name} at {len(slice_corners(vdd))} corners: {starts} ngspice "
+          f"starts on {workers()} cores, {time.monotonic() - start:.0f} s", flush=True)
+    return {kind: out / path.relative_to(staging / "new") for kind, path in written.items()}
+
+
+def write_slice_views(cell: Cell, vdd: float, out: Path, command: str, floors: dict,
+                      pdk_root=None) -> dict:
+    from lekvane.characterise.run import characterise
+    from lekvane.views import datasheet, liberty, verilog
 
     paths = build_cell(cell, out)
     work = out / "work"
@@ -245,10 +315,22 @@ def build_slice(cell: Cell, vdd: float, out: Path, command: str, pdk_root=None) 
     paths["v"] = verilog.write(cell_results[0], out / "verilog", typical=corners[0].name)
     paths["rst"] = datasheet.write(cell_results, command, out / "datasheet",
                                    match_fanout(cell), origin="the Lekvane slice command")
-    starts = len(floor.SECTIONS) + progress.done
-    print(f"characterised {cell.name} at {len(corners)} corners: {starts} ngspice starts on "
-          f"{workers()} cores, {time.monotonic() - start:.0f} s", flush=True)
-    return paths
+    return {**paths, "starts": progress.done}
+
+
+def install_views(staging: Path, out: Path) -> None:
+    """Puts every view folder of staging/new in place of the one in out. Files of
+    out outside the view folders are left as they were."""
+    new, old = staging / "new", staging / "old"
+    if missing := [name for name in VIEW_FOLDERS if not (new / name).is_dir()]:
+        raise ModelsError(f"the run wrote no {', '.join(missing)} folder, so {out} is left "
+                          "as it was")
+    old.mkdir()
+    out.mkdir(parents=True, exist_ok=True)
+    for name in VIEW_FOLDERS:
+        if (out / name).exists():
+            (out / name).rename(old / name)
+        (new / name).rename(out / name)
 
 
 def match_fanout(cell: Cell) -> float | None:
@@ -355,13 +437,14 @@ def slice_parser(commands) -> argparse.ArgumentParser:
     one.add_argument(
         "--pitch", default=f"{DEFAULT_TRACKS * MET1_PITCH:.2f}", metavar="UM",
         help=f"slice height, the array's row pitch, in um (default %(default)s, {DEFAULT_TRACKS} "
-             f"tracks); a whole number of {MET1_PITCH} um met1 tracks, {MIN_TRACKS} tracks "
-             f"({MIN_TRACKS * MET1_PITCH:.2f} um) or more")
+             f"tracks); a whole number of {MET1_PITCH} um met1 tracks from {MIN_TRACKS} "
+             f"({MIN_TRACKS * MET1_PITCH:.2f} um) to {MAX_TRACKS} ({MAX_TRACKS * MET1_PITCH:.2f} "
+             f"um), because {PITCH_REASON}")
     one.add_argument(
         "--drive", default="1", metavar="N",
-        help="output drive in units of the CMOS unit inverter (default %(default)s); a whole "
-             "number of 1 or more, at most 16 for the pseudo style, whose load must lie "
-             "within the 15 um tap reach")
+        help=f"output drive in units of the CMOS unit inverter (default %(default)s); a whole "
+             f"number from 1 to {CMOS_DRIVE_MAX} for the cmos style, because {CMOS_REASON}, and "
+             f"from 1 to {drive_max('pseudo')} for the pseudo style, because {PSEUDO_REASON}")
     one.add_argument(
         "--style", default="cmos", metavar="STYLE",
         help=f"circuit style, one of {', '.join(STYLES)} (default %(default)s); pseudo is "
@@ -382,16 +465,37 @@ def slice_parser(commands) -> argparse.ArgumentParser:
     return one
 
 
+def check_out(text: str) -> Path:
+    """The out folder, refused unless its views can be written and moved into it."""
+    legal = "legal values are a new or existing folder in a writable place, with no space in its path"
+    out = Path(text).expanduser().resolve()
+
+    # ngspice cannot include a netlist from a path with a space in it
+    if any(character.isspace() for character in str(out)):
+        raise ArgumentError(f"--out {text!r} holds a space, which the decks' .include "
+                            f"lines cannot take; {legal}")
+    if out.exists() and not out.is_dir():
+        raise ArgumentError(f"--out {text} is a file, not a folder; {legal}")
+    nearest = next(path for path in (out, *out.parents) if path.exists())
+    if not nearest.is_dir():
+        raise ArgumentError(f"--out {text} lies under the file {nearest}; {legal}")
+
+    # A folder made and removed again is the only test of writing that also
+    # holds for root and for file systems such as /proc
+    try:
+        Path(tempfile.mkdtemp(prefix=STAGING, dir=nearest)).rmdir()
+    except OSError as error:
+        raise ArgumentError(f"--out {text} cannot be written, because no folder can be made "
+                            f"in {nearest} ({error.strerror}); {legal}") from None
+    return out
+
+
 def slice_command(args) -> None:
     pitch, drive, supply = parse_pitch(args.pitch), parse_drive(args.drive), \
         parse_supply(args.supply)
     cell = check_slice(pitch, drive, args.style, args.function)
 
-    # ngspice cannot include a netlist from a path with a space in it
-    out = Path(args.out)
-    if any(character.isspace() for character in str(out.resolve())):
-        raise ArgumentError(f"--out {args.out!r} holds a space, which the decks' .include "
-                            "lines cannot take; legal values are paths without spaces")
+    out = check_out(args.out)
     command = (f"lekvane slice --pitch {pitch:.2f} --drive {drive} --style {args.style} "
                f"--function {args.function} --supply {supply:.3f}")
     print(f"{cell.name} at {supply:.3f} V", flush=True)

@@ -75,8 +75,14 @@ REFUSED = [
     pytest.param({"drive": "0"},         "--drive",    "1 or more", id="drive_0"),
     pytest.param({"drive": "1.5"},       "--drive",    "1 or more", id="drive_fraction"),
     pytest.param({"drive": "x"},         "--drive",    "1 or more", id="drive_garbled"),
-    pytest.param({"style": "pseudo", "drive": "17"}, "--drive", "tap reach",
+    pytest.param({"style": "pseudo", "drive": "17"}, "--drive", "maximum of 16",
                  id="pseudo_drive_17"),
+    pytest.param({"drive": "33"},        "--drive",    "1 to 32",   id="cmos_drive_33"),
+    pytest.param({"drive": "33", "function": "clkbuf"}, "--drive", "1 to 32",
+                 id="clkbuf_drive_33"),
+    pytest.param({"drive": "400"},       "--drive",    "600 s",     id="cmos_drive_400"),
+    pytest.param({"pitch": "5.78"},      "--pitch",    "16 tracks", id="pitch_17_tracks"),
+    pytest.param({"pitch": "102.00"},    "--pitch",    "5.44 um",   id="pitch_300_tracks"),
     pytest.param({"style": "nmos"},      "--style",    "cmos",      id="style_unknown"),
     pytest.param({"style": "pseudo", "function": "buf"}, "--function", "inv",
                  id="pseudo_buffer"),
@@ -103,6 +109,109 @@ def test_out_with_a_space_is_refused(tmp_path, capsys):
     out = tmp_path / "my slices"
     assert main(slice_command(out)) == 2
     assert "--out" in capsys.readouterr().err and not out.exists()
+
+
+@pytest.mark.parametrize("pitch, drive, style", [("5.44", "1", "cmos"), ("2.72", "32", "cmos"),
+                                                 ("2.72", "16", "pseudo")])
+def test_largest_pitch_and_drives_are_drawn(pitch, drive, style):
+    cell = check_slice(float(pitch), int(drive), style, "inv")
+    assert cell.tracks == round(float(pitch) / 0.34) and cell.stages[-1].drive == int(drive)
+
+
+def no_simulation(monkeypatch):
+    """Any floor run or extraction fails the test, since a refusal must come first."""
+    from lekvane import build
+    from lekvane.characterise import run
+
+    def started(*args, **kwargs):
+        raise AssertionError("a simulation started before the arguments were checked")
+
+    monkeypatch.setattr(run, "chain_floors", started)
+    monkeypatch.setattr(build, "extract_slice", started)
+
+
+def test_out_that_is_a_file_is_refused_first(tmp_path, monkeypatch, capsys):
+    no_simulation(monkeypatch)
+    out = tmp_path / "out"
+    out.write_text("a file\n")
+    assert main(slice_command(out, supply="0.45")) == 2
+    assert "is a file, not a folder" in capsys.readouterr().err
+    assert out.read_text() == "a file\n" and sorted(tmp_path.iterdir()) == [out]
+
+
+@pytest.mark.parametrize("out", ["/proc/nokit/out", "/proc/nokit"])
+def test_out_that_cannot_be_written_is_refused_first(monkeypatch, capsys, out):
+    no_simulation(monkeypatch)
+    assert main(slice_command(out, supply="0.45")) == 2
+    assert "cannot be written" in capsys.readouterr().err
+    assert not Path(out).exists()
+
+
+def test_out_under_a_file_is_refused_first(tmp_path, monkeypatch, capsys):
+    no_simulation(monkeypatch)
+    (tmp_path / "file").write_text("")
+    assert main(slice_command(tmp_path / "file" / "out", supply="0.45")) == 2
+    assert "lies under the file" in capsys.readouterr().err
+
+
+def tree(folder: Path) -> dict[str, str]:
+    return {str(path.relative_to(folder)): path.read_text() if path.is_file() else "/"
+            for path in sorted(folder.rglob("*"))}
+
+
+def stand_in_views(monkeypatch, fail: bool = False):
+    """Views of one run as small files named by the run's supply, or a run that
+    fails once its layout is written."""
+    from lekvane import build
+    from lekvane.characterise import run
+
+    monkeypatch.setattr(run, "chain_floors", stand_in_floors(0.2, 0.2, 0.2))
+
+    def write(cell, vdd, out, command, floors, pdk_root=None):
+        paths = build_cell(cell, out)
+        if fail:
+            raise build.ModelsError("extraction stands in as failed")
+        tag = supply_tag(vdd)
+        paths["lib tt"] = out / "lib" / f"{cell.name}__tt_025C_{tag}.lib"
+        for folder in ("lib", "verilog", "datasheet", "work"):
+            (out / folder).mkdir(parents=True, exist_ok=True)
+        paths["lib tt"].write_text(tag)
+        (out / "verilog" / f"{cell.name}.v").write_text(tag)
+        (out / "datasheet" / f"{cell.name}.rst").write_text(tag)
+        return {**paths, "starts": 0}
+
+    monkeypatch.setattr(build, "write_slice_views", write)
+
+
+def test_failed_run_leaves_out_as_it_was(tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    (out / "lib").mkdir(parents=True)
+    (out / "lib" / "lekvane__inv_1__tt_025C_0v45.lib").write_text("earlier run\n")
+    (out / "notes.txt").write_text("the user's own file\n")
+    before = tree(tmp_path)
+    stand_in_views(monkeypatch, fail=True)
+    assert main(slice_command(out, supply="0.46")) == 1
+    assert tree(tmp_path) == before
+
+
+def test_failed_run_into_a_new_folder_leaves_nothing(tmp_path, monkeypatch):
+    stand_in_views(monkeypatch, fail=True)
+    assert main(slice_command(tmp_path / "new" / "out", supply="0.46")) == 1
+    assert not any(tmp_path.iterdir())
+
+
+def test_second_run_leaves_only_its_own_views(tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    stand_in_views(monkeypatch)
+    assert main(slice_command(out, supply="0.45")) == 0
+    (out / "notes.txt").write_text("the user's own file\n")
+    assert main(slice_command(out, supply="0.46")) == 0
+    assert sorted(path.name for path in (out / "lib").iterdir()) == [
+        "lekvane__inv_1__tt_025C_0v46.lib"]
+    assert (out / "verilog" / "lekvane__inv_1.v").read_text() == "0v46"
+    assert (out / "notes.txt").read_text() == "the user's own file\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["out"]
+    assert not [path for path in out.iterdir() if path.name.startswith(".lekvane")]
 
 
 @pytest.mark.parametrize("text, value", [("1.95", 1.95), ("0.425", 0.425), ("0.35", 0.35),

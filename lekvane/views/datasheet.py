@@ -456,14 +456,18 @@ def edge_match(result: Result, fanout: float) -> tuple[float, float, float]:
 
 def _match_section(cell: str, cell_results: list[Result], fanout: float,
                    number: int = 4) -> list[str]:
+    # The match is stated only at those of its corners that this sheet ran
+    held = [name for name in MATCH_CORNERS
+            if name in {result.corner.name for result in cell_results}]
+    stated = (f"At {_listed(held)} they match within {_percent(MATCH_TOLERANCE)} of their "
+              "mean, and the figures of every corner are listed below." if held else
+              "The figures of every corner of this sheet are listed below.")
     out = rst_heading(f"{number}. Clock edge match")
     out += [
         f"The rise and fall delays of {cell} match where both of its stages drive the same "
         f"fanout, which is a load of {fanout:g} times its input capacitance. They are read from "
         "the tables at that load, driven by an input edge as slow as the cell's own output "
-        f"transition into it, as a chain of {cell} would drive itself. At "
-        f"{_listed(list(MATCH_CORNERS))} they match within {_percent(MATCH_TOLERANCE)} of "
-        "their mean, and the figures of every corner are listed below.",
+        f"transition into it, as a chain of {cell} would drive itself. {stated}",
         "",
     ]
     head = ["Corner", "Load (fF)", "Time unit", "Delay rise", "Delay fall", "Difference (%)"]

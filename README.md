@@ -70,12 +70,20 @@ The command is installed in .venv/bin by `make library`, and `lekvane slice --he
 
 | Argument | Meaning | Unit | Default | Legal values |
 |---|---|---|---|---|
-| --pitch | slice height, the array's row pitch | um | 2.72 (8 tracks) | a whole number of 0.34 um met1 tracks, 8 tracks or more |
-| --drive | output drive in CMOS unit inverters | | 1 | a whole number of 1 or more, at most 16 for the pseudo style |
+| --pitch | slice height, the array's row pitch | um | 2.72 (8 tracks) | a whole number of 0.34 um met1 tracks, from 8 tracks to 16 tracks (5.44 um) |
+| --drive | output drive in CMOS unit inverters | | 1 | a whole number from 1 to 32 for the cmos style and from 1 to 16 for the pseudo style |
 | --style | cmos, or pseudo (pseudo-NMOS) | | cmos | pseudo draws inverters only |
 | --function | inv (Y = !A), buf (Y = A) or clkbuf (Y = A, matched edges) | | inv | |
 | --supply | supply of the Liberty corners and the datasheet | V | 1.80 | the slice's floor up to 1.95 V, in 1 mV steps |
-| --out | folder of the views | | build/slice | |
+| --out | folder of the views | | build/slice | a new or existing folder in a writable place, with no space in its path |
+
+Each maximum has the reason given below.
+
+| Maximum | Reason |
+|---|---|
+| pitch, 16 tracks | the tallest frame that `signoff` judges on every run, in the pitch checks lekvane__inv_20_t16 and lekvane__pninv_6_t16 |
+| cmos drive, 32 | run time: the slowest characterisation job of a clock buffer at 1.80 V took 209 s at drive 32 and 455 s at drive 64, pinned to 2 cores of a shared machine, and ngspice is stopped at 600 s |
+| pseudo drive, 16 | a pseudo-NMOS stage has no inner tap column, so it and its load must lie within the 15 um tap reach of the left tap column |
 
 The folder receives the views below, all of the one slice, and a work/ folder with the extracted netlist and the characterisation runs.
 
@@ -88,7 +96,7 @@ The folder receives the views below, all of the one slice, and a work/ folder wi
 | verilog/ | Verilog model with the specify delays of the tt Liberty |
 | datasheet/ | one-page datasheet |
 
-The arguments are checked before anything is written. A pitch, drive, style, function or supply outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the three floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 3 ngspice starts, one for each section, and the characterisation 4 more. Refusing `--supply 0.30` for the CMOS drive-1 slice pinned to 2 cores (`taskset -c 6,7 .venv/bin/lekvane slice --supply 0.30`) took 21 s to 36 s in six runs while the machine's load average lay below 4, and up to 77 s while other builds shared the machine. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
+The arguments are checked before anything is simulated or written. A pitch, drive, style, function, supply or folder outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The views are written to a staging folder (.lekvane-slice- and a random suffix, in --out or in its nearest existing parent) and moved into --out only once every one of them is written. The folders gds/, cells/, lef/, lib/, verilog/, datasheet/ and work/ of an earlier run are then replaced whole, so that every view in them is of the last run, and any other file in --out is left alone. A run that fails leaves --out as it was. The decks and configuration in work/ name the staging folder, in which they were run. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the three floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 3 ngspice starts, one for each section, and the characterisation 4 more. Refusing `--supply 0.30` for the CMOS drive-1 slice pinned to 2 cores (`taskset -c 6,7 .venv/bin/lekvane slice --supply 0.30`) took 21 s to 36 s in six runs while the machine's load average lay below 4, and up to 77 s while other builds shared the machine. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
 
 Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
 
@@ -104,7 +112,7 @@ The slices and columns are also gdsfactory cells of the package's own PDK (lekva
 
 ## 4. Characterisation
 
-The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets abstol to 1e-16 A. The characterisation decks and the `[spice]` options of signoff/lekvane.toml set gmin to 1e-19 S, because the gmin shunt of every off junction flows in the cell's leads and at 1e-15 S it drew six times the off current of lekvane__inv_1 at ss_n40C_1v60. The other decks set 1e-15 S. Leakage is read in the ground lead, and each leakage operating point is run again at 1e-21 S. A leakage that moves by 1% or more fails the build. A shipped cell with a stage split by an inner tap column is also extracted with resistance, through a configuration that the build writes to build/rc and that includes signoff/lekvane.toml, into build/extracted_rc. That netlist serves only the input resistance figure of the cell's datasheet.
+The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. Every deck of the project takes the model section it needs (tt, ss, ff, sf, fs or tt_mm of libs.tech/combined/sky130.lib.spice) as that section's own .param and .include lines, with the includes made absolute, in place of a .lib line. Given a .lib line, ngspice reads every section of the library with all its includes to take one, which took 11 s a start on this machine against 0.6 s for the section's lines alone, and tests/test_spice.py holds the operating point of one deck equal both ways. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets abstol to 1e-16 A. The characterisation decks and the `[spice]` options of signoff/lekvane.toml set gmin to 1e-19 S, because the gmin shunt of every off junction flows in the cell's leads and at 1e-15 S it drew six times the off current of lekvane__inv_1 at ss_n40C_1v60. The other decks set 1e-15 S. Leakage is read in the ground lead, and each leakage operating point is run again at 1e-21 S. A leakage that moves by 1% or more fails the build. A shipped cell with a stage split by an inner tap column is also extracted with resistance, through a configuration that the build writes to build/rc and that includes signoff/lekvane.toml, into build/extracted_rc. That netlist serves only the input resistance figure of the cell's datasheet.
 
 The corners are those of the specification, listed below. Each has one Liberty file for the shipped cells, lib/lekvane__CORNER.lib, and one for the generated blocks of section 7, lib/lekvane_checks__CORNER.lib.
 
@@ -121,7 +129,7 @@ The output level of each input state is read at the same operating points as the
 
 Before any cell is characterised, its supply floor is found at the tt, sf and fs sections, at each corner's temperature and at -40, 27 and 125 C, the temperatures of the load study. The floor is the lowest supply on a 5 mV grid from 0.050 V to 0.600 V at which every output of two 31-stage chains of the cell's schematic, one with its first input low and one with it high, lies within 10% of its rail. One ngspice start for each cell and section runs all temperatures. At each temperature the chains must hold at 0.600 V and fail at 0.050 V, or the build fails with the floor reported as lying outside that bracket. A bisection on DC operating points then narrows the gap between a failing and a holding supply to one grid step, in 8 or 9 operating points in all.
 
-The bisection claims only what it probed. The chains hold at the floor and at every supply probed above it, and they fail 5 mV below it and at every supply probed below it. This is the floor that a sweep of the whole grid gives (the lowest supply above which every grid supply holds) when the chains change from failing to holding once in the bracket. A failing stretch above the floor that falls between the probes is not seen, and tests/test_floor.py keeps that case as a listed miss. The bisection was compared once with the sweep of commit 7b881bc before the sweep was removed, on the same schematics. For the 16 cells of the library and the pitch checks, at the three sections and four temperatures, the sweep changed once in all 192 cases and gave the same floor as the bisection in all 192. The bisection's ngspice runs took 697 core-seconds against 1,829 for the sweeps, and about 7.5 s of each start is spent reading the model library.
+The bisection claims only what it probed. The chains hold at the floor and at every supply probed above it, and they fail 5 mV below it and at every supply probed below it. This is the floor that a sweep of the whole grid gives (the lowest supply above which every grid supply holds) when the chains change from failing to holding once in the bracket. A failing stretch above the floor that falls between the probes is not seen, and tests/test_floor.py keeps that case as a listed miss. The bisection was compared once with the sweep of commit 7b881bc before the sweep was removed, on the same schematics. For the 16 cells of the library and the pitch checks, at the three sections and four temperatures, the sweep changed once in all 192 cases and gave the same floor as the bisection in all 192. The bisection's ngspice runs took 697 core-seconds against 1,829 for the sweeps, of which about 7.5 s a start was then spent reading the model library.
 
 A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. The pseudo-NMOS cells are left out of tt_025C_0v40 and ss_025C_0v40 so, because their sf (n-fast) floor at 25 C is 0.425 V (`make library`, their datasheets), as the load study found at 27 C (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
 
