@@ -154,6 +154,19 @@ def test_out_under_a_file_is_refused_first(tmp_path, monkeypatch, capsys):
     assert "lies under the file" in capsys.readouterr().err
 
 
+def test_slice_datasheet_states_only_its_own_corners():
+    from dataclasses import replace
+    from lekvane.views import datasheet
+    from test_views_models import matched
+
+    tt, ss = slice_corners(0.45)
+    results = [replace(result, corner=corner) for result, corner in zip(matched(0.30), (tt, ss))]
+    text = "\n".join(datasheet._match_section("lekvane__clkbuf_10_t12", results, 4.0))
+    assert "tt_025C_1v80" not in text and "tt_025C_0v40" not in text
+    assert "match within" not in text
+    assert "tt_025C_0v45" in text and "ss_025C_0v45" in text and "+30.0" in text
+
+
 def tree(folder: Path) -> dict[str, str]:
     return {str(path.relative_to(folder)): path.read_text() if path.is_file() else "/"
             for path in sorted(folder.rglob("*"))}

@@ -1072,13 +1072,3 @@ def test_match_just_past_tolerance_is_refused(difference):
     with pytest.raises(DatasheetError, match="beyond the stated 15 %"):
         datasheet._match_section("lekvane__clkbuf_8", matched(difference), 4.0)
 
-
-def test_match_of_a_slice_names_only_its_own_corners():
-    from lekvane.build import slice_corners
-
-    tt, ss = slice_corners(0.45)
-    results = [replace(result, corner=corner) for result, corner in zip(matched(0.30), (tt, ss))]
-    text = "\n".join(datasheet._match_section("lekvane__clkbuf_10_t12", results, 4.0))
-    assert "tt_025C_1v80" not in text and "tt_025C_0v40" not in text
-    assert "match within" not in text
-    assert "tt_025C_0v45" in text and "ss_025C_0v45" in text and "+30.0" in text
