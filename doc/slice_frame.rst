@@ -61,9 +61,10 @@ Top hvtp strip      hvtp   0 to W        2.34 to 2.72     hvtp.1, hvtp.4
 Tap column hvtp     hvtp   0 to 0.46     1.25 to 2.72     as the kit's tap cell
 ==================  =====  ============  ===============  =========================
 
-The pull-downs are nfet_01v8_lvt devices. One lvtn rectangle covers each run
-of pull-down fingers with 0.18 um enclosure of the gates and stays at least
-0.19 um (half of lvtn.2) inside every edge. An lvtn drawn flush with the VSS edge would meet a
+The CMOS pull-downs are nfet_01v8_lvt devices, and a pseudo-NMOS pull-down may
+be. One lvtn rectangle covers each run of lvt pull-down fingers, and a
+pull-down of nfet_01v8 has none. The rectangle encloses the gates by 0.18 um
+and stays at least 0.19 um (half of lvtn.2) inside every edge. An lvtn drawn flush with the VSS edge would meet a
 flipped neighbour's lvtn across the shared rail. Wherever a kit cell, which has
 no lvtn, then sits beside one of the two, the merged shape has a width neck or
 a corner-to-corner touch that fails lvtn.1a and lvtn.2.
@@ -179,23 +180,45 @@ a poly bar between the rows, and the input poly contact is placed in the first
 column with 0.10 um of npc around it. The drains are joined by an li1 bar on
 the signal track.
 
-A pseudo-NMOS stage has the same pull-down, so its column pitch is set by the
-pull-down gate alone (0.43 um). Its load fingers (pfet_01v8, W 0.42 um, L 0.40
-um, one a unit of drive) lie at the top of the p-row over the pull-down, with
-their output columns and VDD columns alternating leftwards from the last
-pull-down column, which is an output column. The output columns drop to the
-output bar in li1. Placing the load diffusion at the top of the row keeps the
-load gates 0.21 um (poly.2) or more above the input's poly bar.
+A pseudo-NMOS stage takes its sizes from the description in
+lekvane/tech/devices.py, which gives one pull-down and one load stack for each
+unit of drive. The pull-down is nfet_01v8 or nfet_01v8_lvt with its own length
+and finger count, so its column pitch is set by its gate alone (0.43 um for the
+committed 0.15 um gate). A load stack is one or more pfet_01v8 fingers in
+series, gates on VSS, between an output column and a VDD column. The inner
+nodes of a stack take no contact, so its gates are placed 0.21 um (poly.2)
+apart, and a stack of s fingers of length L spans 0.28 + s L + 0.21 (s - 1) um
+between its two contacted columns. The stacks lie at the top of the p-row over
+the pull-down and alternate in direction leftwards from the last pull-down
+column, which is always an output column of the load. The output columns drop
+to the output bar in li1. Placing the load diffusion at the top of the row
+keeps the load gates 0.21 um (poly.2) or more above the input's poly bar.
+
+The input contact is placed in the first column of the stage, and the stage is
+as wide as the wider of its pull-down and its load. A load of an even number of
+stacks ends on an output column at the left, which needs a further 0.34 um so
+that its li1 clears the input pad by 0.17 um (li.3). Where the load is the
+wider, the pull-down is placed under the right end of the load and the input's
+poly bar runs from the contact to the first pull-down gate.
 
 The load gates are joined by a poly bar 0.075 um (poly.4) above their
 diffusion. A poly strip at the right end carries them down to a poly contact on
-the signal track, 0.34 um right of the last column so that its li1 clears the
-output bar by 0.17 um (li.3), and li1 ties that contact down to the VSS rail.
-The npc around this contact runs to the right edge of the slice. The kit's
-cells run their npc band to both side edges, and an npc that stopped short of
-the edge would lie closer than 0.27 um (npc.2) to theirs. A pseudo-NMOS stage
-is drawn between the left tap column and the 15 um tap reach, which allows
-drive 16 at most.
+the signal track. This contact is placed 0.34 um right of the last column, or
+0.42 um where that column is a drain with its li1 widened at the sides, so that
+its li1 clears the output bar by 0.17 um (li.3). li1 ties the contact down to
+the VSS rail. The npc around this contact runs to the right edge of the slice.
+The kit's cells run their npc band to both side edges, and an npc that stopped
+short of the edge would lie closer than 0.27 um (npc.2) to theirs. A
+pseudo-NMOS stage must therefore be the last stage of its slice.
+
+A pseudo-NMOS stage that would reach beyond the 15 um tap reach is split at
+inner tap columns into runs of whole units of drive, as a CMOS stage is. Every
+run has its own input contact, load and load gate contact, and the inner tap
+column is placed with its li1 0.17 um (li.3) right of that contact's li1. The
+inputs and outputs of the runs are joined in met1 as in a split CMOS stage, but
+not by a poly bar, which would cross the load gate contact. A description is
+refused when one unit of drive does not fit within tap reach, which at 8
+tracks allows at most 22 load fingers of 0.40 um in series.
 
 8. Pins and signal track
 ========================
@@ -236,7 +259,7 @@ psdm.1            0.38   p-row implant to the kit tap cell's p-tap implant
 hvtp.1            0.38   height of the top hvtp strip
 hvtp.4            0.36   pull-up gates 0.18 below the top hvtp strip
 licon.14          0.19   input contact to both rows
-lvtn.4b           0.18   lvtn around the pull-down gates
+lvtn.4b           0.18   lvtn around the lvt pull-down gates
 lvtn.1a           0.38   lvtn width across a junction
 lvtn.2            0.38   lvtn inset of 0.19 from every edge
 licon.3           0.17   contact width in the contacted pitch

@@ -24,7 +24,7 @@ from lekvane.characterise.model import Corner, named
 from lekvane.characterise.run import CharacteriseError, Progress, workers
 from lekvane.spice import SpiceError
 from lekvane.layout import column
-from lekvane.layout.slice import LayoutError, draw
+from lekvane.layout.slice import LayoutError, draw, place
 from lekvane.tech.frame import DEFAULT_TRACKS, MET1_PITCH, MIN_TRACKS, FrameError, tracks_for
 from lekvane.views.datasheet import DatasheetError
 from lekvane.views.kit import KitPageError
@@ -62,20 +62,27 @@ PITCH_REASON = (f"{MAX_TRACKS} tracks is the tallest frame that the library's pi
 CMOS_DRIVE_MAX = 32
 CMOS_REASON = (f"beyond drive {CMOS_DRIVE_MAX} a characterisation job would take over a third "
                "of the 600 s ngspice limit")
-PSEUDO_REASON = "a pseudo-NMOS stage with its load must lie within the 15 um tap reach"
+
+# Largest pseudo-NMOS drive, set by sign-off. The generator splits a longer
+# pseudo-NMOS stage at inner tap columns, but no cell that signoff judges on
+# every run has such a split, so the slice command stops short of it.
+PSEUDO_REASON = ("a longer pseudo-NMOS stage is split at an inner tap column, and no cell "
+                 "that signoff judges on every run has such a split")
 
 
 @functools.cache
 def drive_max(style: str) -> int:
-    """Largest drive of a style. A pseudo-NMOS stage has no inner tap column, so
-    its largest drive is the largest that the layout draws within tap reach."""
+    """Largest drive of a style. The largest pseudo-NMOS drive is the largest whose
+    stage and load the layout places within tap reach of the left tap column."""
     if style != "pseudo":
         return CMOS_DRIVE_MAX
     drive = 1
     while drive < CMOS_DRIVE_MAX:
         try:
-            draw(make_cell("inv", drive + 1, "pseudo", DEFAULT_TRACKS))
+            _, taps = place(make_cell("inv", drive + 1, "pseudo", DEFAULT_TRACKS))
         except LayoutError:
+            break
+        if len(taps) > 1:
             break
         drive += 1
     return drive

@@ -348,11 +348,24 @@ def test_decks_pass_the_guard(tmp_path):
 
 def test_probe_deck_measures_one_load_finger(kit):
     lines = deck.probe_deck(TT, kit).splitlines()
-    load = devices.LOAD
-    assert f"xl 0 0 sl vdd {devices.PFET} w={load['width']:g} l={load['length']:g} m=1" in lines
+    stage = devices.PSEUDO
+    assert stage["load_series"] == 1
+    assert (f"xl 0 0 sl vdd {devices.PFET} w={stage['load_width']:g} "
+            f"l={stage['load_length']:g} m=1") in lines
     assert "vsl vdd sl 0" in lines
     assert lines.index("let load = abs(i(vsl))") < lines.index("print load")
     assert deck.PROBE_FIGURES == ("pull_down", "pull_up", "load")
+
+
+def test_probe_deck_measures_one_load_stack(kit, monkeypatch):
+    monkeypatch.setitem(devices.PSEUDO, "load_series", 3)
+    monkeypatch.setitem(devices.PSEUDO, "load_length", 0.3)
+    lines = deck.probe_deck(TT, kit).splitlines()
+    stack = [line.split() for line in lines if line.startswith("xl")]
+    assert [words[:5] for words in stack] == [["xl0", "0", "0", "sl1", "vdd"],
+                                              ["xl1", "sl1", "0", "sl2", "vdd"],
+                                              ["xl2", "sl2", "0", "sl", "vdd"]]
+    assert all(words[5:] == [devices.PFET, "w=0.42", "l=0.3", "m=1"] for words in stack)
 
 
 def test_grid_deck_prints_both_levels(kit, tmp_path):
@@ -860,13 +873,16 @@ def test_clock_edge_match_against_a_chain(tmp_path, corner, vdd, period):
 # ----------------------------------------------------------------------------
 
 def pseudo_op_deck() -> str:
-    unit, load = devices.UNIT, devices.LOAD
-    lines = ["* pseudo-NMOS stage of drive 1 from the unit and load sizes",
+    stage = devices.PSEUDO
+    series = stage["load_series"]
+    nodes = ["y", *(f"l{k}" for k in range(1, series)), "vdd"]
+    lines = ["* pseudo-NMOS stage of drive 1 from its description",
              spice.header("tt", 25).rstrip(), "vdd vdd 0 1.8", "vin a 0 0"]
-    lines += [f"xn{finger} y a 0 0 {devices.NFET_LVT} w={unit['n_width']:g} "
-              f"l={unit['n_length']:g}" for finger in range(unit["n_fingers"])]
-    lines += [f"xl y 0 vdd vdd {devices.PFET} w={load['width']:g} l={load['length']:g}",
-              ".control", "set num_threads=1",
+    lines += [f"xn{finger} y a 0 0 {stage['down_model']} w={stage['down_width']:g} "
+              f"l={stage['down_length']:g}" for finger in range(stage["down_fingers"])]
+    lines += [f"xl{k} {nodes[k]} 0 {nodes[k + 1]} vdd {devices.PFET} w={stage['load_width']:g} "
+              f"l={stage['load_length']:g}" for k in range(series)]
+    lines += [".control", "set num_threads=1",
               "op", "let hand_high = v(y)", "print hand_high",
               "alter vin dc=1.8",
               "op", "let hand_low = v(y)", "let hand_static = -i(vdd)",

@@ -187,8 +187,6 @@ def test_ports_add_no_shapes(tmp_path):
     pytest.param({"style": "nmos"},       CellError,  "style",        id="style"),
     pytest.param({"function": "buf",
                   "style": "pseudo"},     CellError,  "pseudo",       id="pseudo_buf"),
-    pytest.param({"drive": 17,
-                  "style": "pseudo"},     LayoutError, "tap reach",   id="pseudo_17"),
 ])
 def test_bad_slice_raises(settings, error, words):
     with pytest.raises(error, match=words):

@@ -91,7 +91,8 @@ def test_gates_match_description(cell):
     for row, devices in (("n", [stage.pull_down for stage in cell.stages]),
                          ("p", [stage.pull_up for stage in cell.stages])):
         found = gates(regions, f, row)
-        assert len(found) == sum(device.fingers for device in devices)
+        series = [1] * len(devices) if row == "n" else [stage.series for stage in cell.stages]
+        assert len(found) == sum(device.fingers * count for device, count in zip(devices, series))
         assert {box.height() for box in found} == {nm(device.width) for device in devices}
         assert {box.width() for box in found} == {nm(device.length) for device in devices}
 
@@ -336,15 +337,25 @@ def test_load_gate_tied_to_vss(cell):
     assert not li.inside(labels["Y"]) and not li.inside(labels["A"])
 
 
-@pytest.mark.parametrize("drive, fails", [(16, False), (17, True)])
-def test_pseudo_stage_within_one_run(drive, fails):
+# Drive 16 fits one run within tap reach, drive 17 is split by an inner tap
+@pytest.mark.parametrize("drive, runs", [(16, 1), (17, 2)])
+def test_pseudo_stage_split_at_tap_reach(drive, runs):
     cell = make_cell("inv", drive, "pseudo")
-    if fails:
-        with pytest.raises(LayoutError, match="inner tap column"):
-            draw(cell)
-    else:
-        count, farthest = tap_distances(cell)
-        assert count == 1 and farthest <= TAP_REACH
+    count, farthest = tap_distances(cell)
+    assert count == runs and farthest <= TAP_REACH
+
+    # Every run has its own input contact and load gate contact, in met1
+    # and li1 respectively, and the inputs meet in met1
+    regions, _, width, f = drawn(cell)
+    contacts = signal_contacts(regions, f)
+    assert len(contacts) == 2 * runs
+    inputs = [box.center() for box in contacts[0::2]]
+    mcons = regions["mcon.drawing"]
+    assert all(any(m.inside(point) for m in mcons.each()) for point in inputs)
+    assert joined(regions["met1.drawing"], inputs)
+    for box in contacts[1::2]:
+        tie = polygon_at(regions["li1.drawing"], box.center().x, box.center().y)
+        assert tie.inside(kdb.Point(width // 2, 0))
 
 
 @pytest.mark.parametrize("width, fails", [(0.495, False), (0.5, True)])
@@ -357,11 +368,22 @@ def test_load_width_against_input_bar(width, fails):
         draw(cell)
 
 
-@pytest.mark.parametrize("length, fails", [(0.41, False), (0.42, True)])
-def test_load_output_column_against_input_pad(length, fails):
+# The load of drive 2 is as wide as its pull-down at 0.41 um and the wider
+# from 0.415 um. The stage then takes the load's width, the pull-down moves
+# right and exactly li.3 is left from the input pad to the load's output.
+@pytest.mark.parametrize("length, gap, moved", [
+    (0.40, 0.19, False), (0.41, 0.17, False), (0.415, 0.17, True), (0.42, 0.17, True),
+])
+def test_load_output_column_against_input_pad(length, gap, moved):
     cell = with_stage(make_cell("inv", 2, "pseudo"), pull_up={"length": length})
-    if fails:
-        with pytest.raises(LayoutError, match="input pad"):
-            draw(cell)
-    else:
-        draw(cell)
+    regions, texts, width, f = drawn(cell)
+    signal_y = nm(f.signal_y)
+    labels = {label: x for layer, label, x, y in texts if layer == "li1.label"}
+    track = regions["li1.drawing"] & kdb.Region(kdb.Box(0, signal_y - 1, width, signal_y + 1))
+    pad, output = (polygon_at(track, labels[net], signal_y).bbox() for net in ("A", "Y"))
+    assert output.left - pad.right == nm(gap)
+
+    n_row = kdb.Region(kdb.Box(0, 0, width, nm(f.well_bottom)))
+    columns = sorted({polygon.bbox().center().x for polygon in
+                      (regions["licon1.drawing"] & regions["diff.drawing"] & n_row).each()})
+    assert (columns[0] > labels["A"]) is moved

@@ -2,10 +2,12 @@
 # cells/__init__.py    Circuit descriptions of the slices
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+import math
+from dataclasses import dataclass, field, replace
 
 from lekvane.tech import devices
 from lekvane.tech.frame import DEFAULT_TRACKS
+from lekvane.tech.rules import RULES
 
 STYLES = ("cmos", "pseudo")
 FUNCTIONS = ("inv", "buf", "clkbuf")
@@ -38,7 +40,9 @@ class Stage:
     """One inverting stage: a pull-down and a pull-up sharing the output.
 
     In a CMOS stage both gates take the input. In a pseudo-NMOS stage the
-    pull-up is a load that is always on, its gate on VSS.
+    pull-up is a load that is always on, its gate on VSS. Its pull_up is then
+    one load finger, and pull_up.fingers stacks of `series` such fingers lie
+    in parallel between the output and VDD.
     """
 
     index: int
@@ -48,10 +52,25 @@ class Stage:
     style: str
     pull_down: Transistor
     pull_up: Transistor
+    series: int = 1
 
     @property
-    def transistors(self) -> tuple[Transistor, Transistor]:
-        return (self.pull_down, self.pull_up)
+    def pull_ups(self) -> tuple[Transistor, ...]:
+        """Pull-up devices as the netlist holds them, each stack with inner nodes of its own."""
+        if self.series == 1:
+            return (self.pull_up,)
+        found = []
+        for stack in range(self.pull_up.fingers):
+            inner = [f"s{self.index}_{stack}_{k}" for k in range(1, self.series)]
+            nodes = [self.output, *inner, self.pull_up.source]
+            for k in range(self.series):
+                found.append(replace(self.pull_up, name=f"{self.pull_up.name}_{stack}_{k}",
+                                     drain=nodes[k], source=nodes[k + 1], fingers=1))
+        return tuple(found)
+
+    @property
+    def transistors(self) -> tuple[Transistor, ...]:
+        return (self.pull_down, *self.pull_ups)
 
 
 def cmos_stage(index: int, input: str, output: str, drive: int) -> Stage:
@@ -81,10 +100,62 @@ def cmos_stage(index: int, input: str, output: str, drive: int) -> Stage:
     return Stage(index, input, output, drive, "cmos", pull_down, pull_up)
 
 
-def pseudo_stage(index: int, input: str, output: str, drive: int) -> Stage:
-    """The CMOS unit's pull-down under the load of the pseudo-NMOS load study."""
-    pull_down = cmos_stage(index, input, output, drive).pull_down
-    load = devices.LOAD
+# ----------------------------------------------------------------------------
+# Pseudo-NMOS stage
+# ----------------------------------------------------------------------------
+
+PULL_DOWN_MODELS = (devices.NFET, devices.NFET_LVT)
+PSEUDO_COUNTS    = ("down_fingers", "load_series")
+PSEUDO_WIDTHS    = ("down_width", "load_width")
+PSEUDO_LENGTHS   = ("down_length", "load_length")
+PSEUDO_KEYS      = ("down_model", *PSEUDO_COUNTS, *PSEUDO_WIDTHS, *PSEUDO_LENGTHS)
+
+
+def check_pseudo(description: dict) -> None:
+    """Refuse a pseudo-NMOS description with a missing, unknown or garbled entry."""
+    if not isinstance(description, dict):
+        raise CellError(f"a pseudo-NMOS description must be a dict, got {description!r}")
+    missing = [key for key in PSEUDO_KEYS if key not in description]
+    unknown = [key for key in description if key not in PSEUDO_KEYS]
+    if missing or unknown:
+        raise CellError(f"pseudo-NMOS description: missing {missing or 'nothing'}, "
+                        f"unknown {unknown or 'nothing'}")
+
+    model = description["down_model"]
+    if model not in PULL_DOWN_MODELS:
+        raise CellError(f"pseudo-NMOS pull-down model must be one of "
+                        f"{', '.join(PULL_DOWN_MODELS)}, got {model!r}")
+    for key in PSEUDO_COUNTS:
+        value = description[key]
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise CellError(f"pseudo-NMOS {key} must be a whole number of 1 or more, "
+                            f"got {value!r}")
+    least = {**dict.fromkeys(PSEUDO_WIDTHS, RULES["diff/tap.2"]),
+             **dict.fromkeys(PSEUDO_LENGTHS, RULES["poly.1a"])}
+    for key, limit in least.items():
+        value = description[key]
+        number = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not (number and math.isfinite(value) and value >= limit - 1e-9):
+            raise CellError(f"pseudo-NMOS {key} must be a number of at least {limit} um, "
+                            f"got {value!r}")
+
+
+def pseudo_stage(index: int, input: str, output: str, drive: int,
+                 description: dict | None = None) -> Stage:
+    """Pull-down and stacked load of devices.PSEUDO, or of the description given."""
+    description = devices.PSEUDO if description is None else description
+    check_pseudo(description)
+    pull_down = Transistor(
+        name=f"MN{index}",
+        model=description["down_model"],
+        drain=output,
+        gate=input,
+        source="VSS",
+        body="VSS",
+        width=description["down_width"],
+        length=description["down_length"],
+        fingers=description["down_fingers"] * drive,
+    )
     pull_up = Transistor(
         name=f"MP{index}",
         model=devices.PFET,
@@ -92,11 +163,12 @@ def pseudo_stage(index: int, input: str, output: str, drive: int) -> Stage:
         gate="VSS",
         source="VDD",
         body="VDD",
-        width=load["width"],
-        length=load["length"],
+        width=description["load_width"],
+        length=description["load_length"],
         fingers=drive,
     )
-    return Stage(index, input, output, drive, "pseudo", pull_down, pull_up)
+    return Stage(index, input, output, drive, "pseudo", pull_down, pull_up,
+                 description["load_series"])
 
 
 STAGE = {"cmos": cmos_stage, "pseudo": pseudo_stage}

@@ -52,11 +52,20 @@ LEAKAGE_LIMIT = 0.01
 # Unit probe
 # ----------------------------------------------------------------------------
 
+def load_stack(series: int, width: float, length: float) -> list[str]:
+    """One pseudo-NMOS load stack from drain 0 to the lead sl, every gate at 0 V."""
+    if series == 1:
+        return [f"xl 0 0 sl vdd {devices.PFET} w={width:g} l={length:g} m=1"]
+    nodes = ["0", *(f"sl{k}" for k in range(1, series)), "sl"]
+    return [f"xl{k} {nodes[k]} 0 {nodes[k + 1]} vdd {devices.PFET} w={width:g} l={length:g} m=1"
+            for k in range(series)]
+
+
 def probe_deck(corner: Corner, pdk_root=None) -> str:
-    """Unit pull-down and pull-up with gate and drain at full supply, and one load finger
+    """Unit pull-down and pull-up with gate and drain at full supply, and one load stack
     with gate and drain at 0 V."""
     unit = devices.UNIT
-    load = devices.LOAD
+    pseudo = devices.PSEUDO
     return "\n".join([
         f"* unit and load on-currents at {corner.name}",
         spice.header(corner.process, corner.temp, pdk_root, GMIN).rstrip(),
@@ -68,7 +77,7 @@ def probe_deck(corner: Corner, pdk_root=None) -> str:
         f"m={unit['n_fingers']}",
         f"xp 0 0 sp vdd {devices.PFET} w={unit['p_width']:g} l={unit['p_length']:g} "
         f"m={unit['p_fingers']}",
-        f"xl 0 0 sl vdd {devices.PFET} w={load['width']:g} l={load['length']:g} m=1",
+        *load_stack(pseudo["load_series"], pseudo["load_width"], pseudo["load_length"]),
         ".control",
         "set num_threads=1",
         "op",

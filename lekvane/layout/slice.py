@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from lekvane.cells import Cell, Stage
+from lekvane.tech.devices import NFET_LVT
 from lekvane.tech.frame import (Frame, frame as make_frame, width_for, GRID, MET1_PITCH,
                                  SITE_WIDTH, TAP_REACH)
 from lekvane.tech.layers import LAYERS
@@ -99,10 +100,8 @@ class StagePlan:
     gates: list[int]        # left edges
     p_gates: list[int]
     has_input: bool
-
-    @property
-    def input_x(self) -> int:
-        return self.columns[0]
+    input_x: int            # input contact, on the first column unless a wider load moves it
+    load: "LoadPlan | None" = None
 
     @property
     def last_x(self) -> int:
@@ -128,9 +127,9 @@ def column_pitch(stage: Stage) -> int:
     A pseudo-NMOS load sits in the p-row on gates of its own, so only the
     pull-down sets the pitch of its stage.
     """
-    if stage.pull_down.fingers != 2 * stage.pull_up.fingers:
+    if stage.style == "cmos" and stage.pull_down.fingers != 2 * stage.pull_up.fingers:
         raise LayoutError(
-            f"stage {stage.index}: the slice draws two pull-down fingers a pull-up finger")
+            f"stage {stage.index}: a CMOS stage draws two pull-down fingers a pull-up finger")
     gate = nm(stage.pull_down.length)
     if stage.style == "cmos":
         gate = max(gate, nm(stage.pull_up.length))
@@ -142,20 +141,20 @@ def plan_stage(stage: Stage, first_x: int, units: int, has_input: bool) -> Stage
     n_gates = 2 * units
     columns = [first_x + k * pitch for k in range(n_gates + 1)]
     gates = [columns[k] + CONTACT // 2 + CONTACT_TO_GATE for k in range(n_gates)]
-    p_gates = p_finger_gates(n_gates, units) if stage.style == "cmos" else []
-    return StagePlan(stage, columns, gates, p_gates, has_input)
+    p_gates = p_finger_gates(n_gates, units)
+    return StagePlan(stage, columns, gates, p_gates, has_input, first_x)
 
 
 # ----------------------------------------------------------------------------
-# Placement of a pseudo-NMOS load
+# Placement of a pseudo-NMOS stage
 # ----------------------------------------------------------------------------
 
 @dataclass
 class LoadPlan:
-    """Load fingers in the p-row over their pull-down, output column at the right."""
+    """Load stacks in the p-row over their pull-down, output column at the right."""
 
     stage: Stage
-    columns: list[int]       # right to left
+    columns: list[int]       # contacted, right to left
     gates: list[int]         # left edges, right to left
     contact_x: int           # gate contact in the gap between the rows
 
@@ -172,8 +171,49 @@ class LoadPlan:
         return self.contact_x + CONTACT // 2 + POLY_ENCLOSE + POLY_SPACE // 2
 
 
-def plan_load(plan: StagePlan) -> LoadPlan:
-    """Columns of the load, the rightmost on the pull-down's last column.
+def stack_pitch(stage: Stage) -> int:
+    """Distance between the contacted columns at the two ends of one load stack.
+
+    The inner nodes of a stack take no contact, so its gates lie at the poly
+    spacing.
+    """
+    series = stage.series
+    return (CONTACT + 2 * CONTACT_TO_GATE + series * nm(stage.pull_up.length)
+            + (series - 1) * POLY_SPACE)
+
+
+def unit_fingers(stage: Stage) -> int:
+    """Pull-down fingers under one load stack."""
+    fingers, stacks = stage.pull_down.fingers, stage.pull_up.fingers
+    if fingers % stacks:
+        raise LayoutError(f"stage {stage.index}: {fingers} pull-down fingers do not share "
+                          f"evenly among {stacks} load stacks")
+    return fingers // stacks
+
+
+def plan_pseudo(stage: Stage, first_x: int, units: int) -> StagePlan:
+    """Pull-down and load of a run of a pseudo-NMOS stage, right ends on one column.
+
+    The input contact stays on the first column. Where the load is the wider
+    of the two, the pull-down moves right under the load's right end, so the
+    run takes the load's width. A load that ends on an output column on the
+    left keeps that column's li1 clear of the input pad.
+    """
+    pitch = column_pitch(stage)
+    n_gates = unit_fingers(stage) * units
+    load_span = units * stack_pitch(stage)
+    if units % 2 == 0:
+        load_span += CONTACT + LI_SPACE
+    right = first_x + max(n_gates * pitch, load_span)
+    columns = [right - (n_gates - k) * pitch for k in range(n_gates + 1)]
+    gates = [columns[k] + CONTACT // 2 + CONTACT_TO_GATE for k in range(n_gates)]
+    plan = StagePlan(stage, columns, gates, [], True, first_x)
+    plan.load = plan_load(plan, units)
+    return plan
+
+
+def plan_load(plan: StagePlan, units: int) -> LoadPlan:
+    """Columns and gates of the load, the rightmost column on the pull-down's last.
 
     The load's gates meet in a poly bar above its diffusion, and a poly strip
     beyond its right end carries them down to a contact in the gap, clear of
@@ -182,14 +222,35 @@ def plan_load(plan: StagePlan) -> LoadPlan:
     stage = plan.stage
     half_contact = CONTACT // 2
     length = nm(stage.pull_up.length)
-    pitch = CONTACT + 2 * CONTACT_TO_GATE + length
     right = plan.last_x
-    columns = [right - k * pitch for k in range(stage.pull_up.fingers + 1)]
-    gates = [x - half_contact - CONTACT_TO_GATE - length for x in columns[:-1]]
-    contact_x = right + 2 * half_contact + LI_SPACE
-    if columns[-1] < plan.input_x:
-        raise LayoutError(f"stage {stage.index}: the load is wider than its pull-down")
+    columns = [right - k * stack_pitch(stage) for k in range(units + 1)]
+    gates = []
+    for x in columns[:-1]:
+        first = x - half_contact - CONTACT_TO_GATE - length
+        gates += [first - k * (length + POLY_SPACE) for k in range(stage.series)]
+
+    # A drain in the last pull-down column has li1 widened at its sides
+    drain_side = LI_ENCLOSE_END if (len(plan.columns) - 1) % 2 else 0
+    contact_x = right + 2 * half_contact + drain_side + LI_SPACE
     return LoadPlan(stage, columns, gates, contact_x)
+
+
+def pseudo_units(stage: Stage, first_x: int, remaining: int, reach_end: int) -> int:
+    """Most units of drive of a pseudo-NMOS run that end within tap reach."""
+    margin = CONTACT // 2 + DIFF_ENCLOSE_SIDE
+    for units in range(remaining, 0, -1):
+        plan = plan_pseudo(stage, first_x, units)
+        if max(plan.last_x + margin, plan.load.right) <= reach_end:
+            return units
+    return 0
+
+
+def pseudo_misfit(cell: Cell, stage: Stage, first_x: int, reach_end: int) -> str:
+    pull_down = column_pitch(stage) * unit_fingers(stage)
+    return (f"{cell.name}: one unit of the pseudo-NMOS stage, {pull_down / NM:g} um of "
+            f"pull-down under a load stack of {stage.series} fingers in series "
+            f"{stack_pitch(stage) / NM:g} um long, does not fit the "
+            f"{(reach_end - first_x) / NM:g} um within tap reach")
 
 
 def contact_rows(bottom: int, top: int, enclose: int) -> list[int]:
@@ -207,6 +268,58 @@ def contact_rows(bottom: int, top: int, enclose: int) -> list[int]:
 # Slice
 # ----------------------------------------------------------------------------
 
+def place(cell: Cell, frame: Frame | None = None) -> tuple[list[StagePlan], list[int]]:
+    """Runs of every stage and the left edges of the tap columns."""
+    frame = frame or make_frame(cell.tracks)
+    half_contact = CONTACT // 2
+    diff_margin = half_contact + DIFF_ENCLOSE_SIDE
+
+    # Stage placement, with a tap column inserted wherever the next
+    # diffusion would lie beyond the latch-up reach of the last one
+    tap_lefts = [nm(frame.tap_x[0])]
+    reach_end = nm(frame.tap_x[1]) + nm(TAP_REACH)
+    first_x = nm(frame.tap_x[1]) + DIFF_SPACE + diff_margin
+    plans: list[StagePlan] = []
+    for stage in cell.stages:
+        if stage.style == "pseudo" and stage is not cell.stages[-1]:
+            raise LayoutError(f"{cell.name}: the load's gate contact and npc lie right of "
+                              "its stage, so a pseudo-NMOS stage must be the last")
+        pitch_x = column_pitch(stage)
+        remaining = stage.pull_up.fingers
+        has_input = True
+        while remaining:
+            fresh = not plans or plans[-1].last_x < tap_lefts[-1]
+
+            # The load's gate contact lies right of its run, so every run of a
+            # pseudo-NMOS stage after the first starts past a tap column.
+            if stage.style == "pseudo":
+                after_load = not fresh and plans[-1].load is not None
+                units = 0 if after_load else pseudo_units(stage, first_x, remaining, reach_end)
+            else:
+                units = min(remaining, (reach_end - first_x - diff_margin) // (2 * pitch_x))
+            if units < 1:
+                if fresh and stage.style == "pseudo":
+                    raise LayoutError(pseudo_misfit(cell, stage, first_x, reach_end))
+                if fresh:
+                    raise LayoutError(f"{cell.name}: one unit does not fit within tap reach")
+                tap_left = plans[-1].last_x + diff_margin + DIFF_SPACE
+                if plans[-1].load is not None:
+                    tap_left = max(tap_left, plans[-1].load.contact_x + half_contact + LI_SPACE)
+                tap_lefts.append(tap_left)
+                reach_end = tap_left + CONTACT + nm(TAP_REACH)
+                first_x = tap_left + CONTACT + DIFF_SPACE + diff_margin
+                continue
+            if stage.style == "pseudo":
+                plan = plan_pseudo(stage, first_x, units)
+            else:
+                plan = plan_stage(stage, first_x, units, has_input)
+            plans.append(plan)
+            remaining -= units
+            first_x = plan.last_x + STAGE_GAP
+
+    return plans, tap_lefts
+
+
 def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
     """Shapes of a slice and its width in nm."""
     frame = frame or make_frame(cell.tracks)
@@ -217,42 +330,13 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
     p_bottom = nm(frame.p_row[0])
     half_contact = CONTACT // 2
     signal_y = nm(frame.signal_y)
-
-    # Stage placement, with a tap column inserted wherever the next
-    # diffusion would lie beyond the latch-up reach of the last one
     diff_margin = half_contact + DIFF_ENCLOSE_SIDE
-    tap_lefts = [nm(frame.tap_x[0])]
-    reach_end = nm(frame.tap_x[1]) + nm(TAP_REACH)
-    first_x = nm(frame.tap_x[1]) + DIFF_SPACE + diff_margin
-    plans: list[StagePlan] = []
-    for stage in cell.stages:
-        pitch_x = column_pitch(stage)
-        remaining = stage.pull_up.fingers
-        has_input = True
-        while remaining:
-            units = min(remaining, (reach_end - first_x - diff_margin) // (2 * pitch_x))
-            if units < 1:
-                if not plans or plans[-1].last_x < tap_lefts[-1]:
-                    raise LayoutError(f"{cell.name}: one unit does not fit within tap reach")
-                tap_left = plans[-1].last_x + diff_margin + DIFF_SPACE
-                tap_lefts.append(tap_left)
-                reach_end = tap_left + CONTACT + nm(TAP_REACH)
-                first_x = tap_left + CONTACT + DIFF_SPACE + diff_margin
-                continue
-            if stage.style == "pseudo" and units < remaining:
-                raise LayoutError(f"{cell.name}: a pseudo-NMOS stage beyond tap reach "
-                                  "would need an inner tap column, which is not drawn")
-            plan = plan_stage(stage, first_x, units, has_input)
-            plans.append(plan)
-            remaining -= units
-            first_x = plan.last_x + STAGE_GAP
+    plans, tap_lefts = place(cell, frame)
 
-    loads = {plan.stage.index: plan_load(plan) for plan in plans if plan.stage.style == "pseudo"}
     extent = plans[-1].last_x + diff_margin + EDGE_CLEARANCE
-    for load in loads.values():
-        if load.right > reach_end:
-            raise LayoutError(f"{cell.name}: the load reaches beyond tap reach")
-        extent = max(extent, load.right)
+    for plan in plans:
+        if plan.load is not None:
+            extent = max(extent, plan.load.right)
     width = nm(width_for(extent / NM))
 
     # Device rows
@@ -264,12 +348,13 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
         if p_width > nm(frame.p_finger_max):
             raise LayoutError(f"pull-up finger {p_width} nm exceeds the p-row")
         draw_stage(shapes, frame, plan, n_bottom, n_bottom + n_width, p_bottom, p_bottom + p_width)
-        if plan.stage.index in loads:
-            draw_load(shapes, frame, loads[plan.stage.index], width)
+        if plan.load is not None:
+            draw_load(shapes, frame, plan.load, width)
 
-    # Gates of one stage joined across tap columns
+    # Gates of one CMOS stage joined across tap columns. A pseudo-NMOS run
+    # has its load's gate contact on that track, so its runs meet in met1 only.
     for left, right in zip(plans, plans[1:]):
-        if right.stage is left.stage:
+        if right.stage is left.stage and left.load is None:
             bar_bottom = signal_y - half_contact - POLY_ENCLOSE
             shapes.box("poly.drawing", left.gates[-1], bar_bottom,
                        right.gates[0] + nm(right.stage.pull_down.length),
@@ -278,13 +363,6 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
     # Inner nodes and output
     for index, stage in enumerate(cell.stages):
         runs = [plan for plan in plans if plan.stage is stage]
-        output_left = runs[0].columns[1] - half_contact
-        if stage.index in loads:
-            output_left = min(output_left, loads[stage.index].output_columns[-1] - half_contact)
-            pad_right = runs[0].input_x + half_contact
-            if output_left - pad_right < LI_SPACE:
-                raise LayoutError(f"stage {stage.index}: the load's output column comes "
-                                  f"{output_left - pad_right} nm from the input pad in li1")
         if index + 1 < len(cell.stages):
             following = next(plan for plan in plans if plan.stage is cell.stages[index + 1])
             output_right = following.input_x + half_contact
@@ -297,7 +375,7 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
         # its outputs one track above the p-row drains, so no run hangs on the
         # poly bar alone.
         for k, run in enumerate(runs):
-            left = output_left if k == 0 else run.columns[1] - half_contact
+            left = output_left(run)
             right = output_right if k + 1 == len(runs) else run.last_x + half_contact
             shapes.box("li1.drawing", left, signal_y - half_contact, right, signal_y + half_contact)
         if len(runs) > 1:
@@ -313,8 +391,23 @@ def draw(cell: Cell, frame: Frame | None = None) -> tuple[Shapes, int]:
     return shapes, width
 
 
+def output_left(run: StagePlan) -> int:
+    """Left end of a run's output bar, at its first drain or its load's leftmost output."""
+    half_contact = CONTACT // 2
+    left = run.columns[1] - half_contact
+    if run.load is not None:
+        left = min(left, run.load.output_columns[-1] - half_contact)
+        pad_right = run.input_x + half_contact
+        if left - pad_right < LI_SPACE:
+            raise LayoutError(f"stage {run.stage.index}: the load's output column comes "
+                              f"{left - pad_right} nm from the input pad in li1")
+    return left
+
+
 def p_drains(plan: StagePlan) -> list[int]:
-    """Columns of a CMOS run that take a pull-up drain."""
+    """Columns of a run whose li1 rises from the output bar into the p-row."""
+    if plan.load is not None:
+        return sorted(plan.load.output_columns)
     found = set()
     for k in plan.p_gates:
         for column in (k - 1, k):
@@ -503,6 +596,9 @@ def draw_load(shapes: Shapes, frame: Frame, load: LoadPlan, width: int) -> None:
 
 
 def draw_lvtn(shapes: Shapes, plan: StagePlan, n_bottom: int, n_top: int) -> None:
+    # Low-Vt pull-downs only
+    if plan.stage.pull_down.model != NFET_LVT:
+        return
     gate_length = nm(plan.stage.pull_down.length)
     shapes.box("lvtn.drawing", plan.gates[0] - LVTN_ENCLOSE, n_bottom - LVTN_ENCLOSE,
                plan.gates[-1] + gate_length + LVTN_ENCLOSE, n_top + LVTN_ENCLOSE)

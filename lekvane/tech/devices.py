@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# devices.py    SKY130 device names, the CMOS unit and the pseudo-NMOS load
+# devices.py    SKY130 device names, the CMOS unit and the pseudo-NMOS stage
 # ----------------------------------------------------------------------------
 
 NFET     = "sky130_fd_pr__nfet_01v8"
@@ -16,9 +16,22 @@ UNIT = dict(
     p_length  = 0.155,
 )
 
-# Pseudo-NMOS load finger (um), one a unit of drive, its gate on VSS; the
-# length is the pick of the load study (doc/reports/pseudo_load.rst)
+# Pseudo-NMOS stage for one unit of drive (um). The pull-down is NFET or
+# NFET_LVT. The load is a stack of load_series pfet fingers between the output
+# and VDD, gates on VSS, one stack a unit of drive. The load length is the pick
+# of the load study (doc/reports/pseudo_load.rst).
+PSEUDO = dict(
+    down_model   = NFET_LVT,
+    down_width   = 0.515,
+    down_length  = 0.15,
+    down_fingers = 2,
+    load_width   = 0.42,
+    load_length  = 0.40,
+    load_series  = 1,
+)
+
+# One load finger, as the load study reads it
 LOAD = dict(
-    width  = 0.42,
-    length = 0.40,
+    width  = PSEUDO["load_width"],
+    length = PSEUDO["load_length"],
 )

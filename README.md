@@ -83,7 +83,7 @@ Each maximum has the reason given below.
 |---|---|
 | pitch, 16 tracks | the tallest frame that `signoff` judges on every run, in the pitch checks lekvane__inv_20_t16 and lekvane__pninv_6_t16 |
 | cmos drive, 32 | run time: the slowest characterisation job of a clock buffer at 1.80 V took 209 s at drive 32 and 455 s at drive 64, pinned to 2 cores of a shared machine, and ngspice is stopped at 600 s |
-| pseudo drive, 16 | a pseudo-NMOS stage has no inner tap column, so it and its load must lie within the 15 um tap reach of the left tap column |
+| pseudo drive, 16 | the largest drive whose pseudo-NMOS stage and load lie within the 15 um tap reach of the left tap column at 8 tracks. The generator splits a longer stage at inner tap columns, but no such slice is among the cells that `signoff` judges on every run |
 
 The folder receives the views below, all of the one slice, and a work/ folder with the extracted netlist and the characterisation runs.
 
@@ -104,7 +104,7 @@ The timing tables are driven by a straight ramp, and the datasheet's FO4 delay d
 
 A pseudo-NMOS slice needs more supply than a CMOS one. The drive-5 slice at 9 tracks above has floors of 0.250 V at tt, 0.425 V at sf and 0.300 V at fs at 25 C, so `--supply 0.35` is refused. A CMOS slice goes down to 0.330 V (its fs floor).
 
-A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. Each run of fingers between tap columns then has its own input contact, and the runs' inputs are strapped in met1 on the signal track and their outputs in met1 two tracks higher, so that no run is fed through the poly bar alone. The LEF pins of A and Y are the met1 pads, with the li1 of the cell as obstruction. A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style draws the CMOS unit's pull-down under one pfet_01v8 load finger of W 0.42 um and L 0.40 um for each unit of drive, with the load gates tied to VSS. Its load fingers sit in the p-row over the pull-down, so a pseudo-NMOS stage must fit between the left tap column and the 15 um tap reach (drive 16 at most).
+A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. Each run of fingers between tap columns then has its own input contact, and the runs' inputs are strapped in met1 on the signal track and their outputs in met1 two tracks higher, so that no run is fed through the poly bar alone. The LEF pins of A and Y are the met1 pads, with the li1 of the cell as obstruction. A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style draws, for each unit of drive, the pull-down and the load stack of its description in lekvane/tech/devices.py, with the load gates tied to VSS. The committed description is two nfet_01v8_lvt fingers of W 0.515 um and L 0.15 um under one pfet_01v8 load finger of W 0.42 um and L 0.40 um. The load sits in the p-row over the pull-down, and the stage is as wide as the wider of the two. A pseudo-NMOS stage beyond the 15 um tap reach is split at inner tap columns as a CMOS stage is, with a load gate contact in every run.
 
 The slices and columns are also gdsfactory cells of the package's own PDK (lekvane.tech.pdk), with electrical met1 ports A, Y, VDD and VSS on a slice and A0 to An-1, Y0 to Yn-1, VDD and VSS on a column. doc/examples/README.rst describes them, and its example (doc/examples/column_routing.py) places a column and brings its inputs out to met2 pins with the package's cross-sections. The library build runs the example on lekvane__column_mixed, and `signoff` judges the routed block, lekvane__column_mixed_routed, by DRC and LVS on every run, as it does the columns.
 
@@ -125,7 +125,7 @@ The corners are those of the specification, listed below. Each has one Liberty f
 
 Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. A pseudo-NMOS cell rises through its load, which is weaker than the unit (2.6 times at tt_025C_1v80 and 76 times at 0.425 V, tt, from the probe deck), so its slew axis continues in steps of 4 (512, 2048 and so on) until it passes 128 times that ratio. Each table shape has its own Liberty template. Pin capacitance is the charge over the swing at the middle point, leakage is the supply voltage times the current in the ground lead at both input states, which at DC equals the supply current (for a pseudo-NMOS cell with its input high, this is its static current), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
 
-The output level of each input state is read at the same operating points as the leakage. A level further than 10% of the supply from its rail fails the cell at that corner. Every edge must start within 2% of the supply of its old level and end within 2% of its new one, which lets the low level of a pseudo-NMOS cell lie above VSS. Each transient leaves every stage twelve times its C V / I to settle, where I is the current of the weaker unit device, and on a pseudo-NMOS output rise the weaker of that and its load, and it is stepped at no more than 1/2000 of its own length. The source drives the input through 1 ohm. A probe deck at each corner measures both unit devices and one load finger with gate and drain at 0 V.
+The output level of each input state is read at the same operating points as the leakage. A level further than 10% of the supply from its rail fails the cell at that corner. Every edge must start within 2% of the supply of its old level and end within 2% of its new one, which lets the low level of a pseudo-NMOS cell lie above VSS. Each transient leaves every stage twelve times its C V / I to settle, where I is the current of the weaker unit device, and on a pseudo-NMOS output rise the weaker of that and its load, and it is stepped at no more than 1/2000 of its own length. The source drives the input through 1 ohm. A probe deck at each corner measures both unit devices and one load stack with gate and drain at 0 V.
 
 Before any cell is characterised, its supply floor is found at the tt, sf and fs sections, at each corner's temperature and at -40, 27 and 125 C, the temperatures of the load study. The floor is the lowest supply on a 5 mV grid from 0.050 V to 0.600 V at which every output of two 31-stage chains of the cell's schematic, one with its first input low and one with it high, lies within 10% of its rail. One ngspice start for each cell and section runs all temperatures. At each temperature the chains must hold at 0.600 V and fail at 0.050 V, or the build fails with the floor reported as lying outside that bracket. A bisection on DC operating points then narrows the gap between a failing and a holding supply to one grid step, in 8 or 9 operating points in all.
 
