@@ -9,6 +9,7 @@ import pytest
 
 from lekvane.cells import Cell, library, make_cell
 from lekvane.layout.slice import LayoutError, draw
+from lekvane.tech.devices import NFET_LVT
 from lekvane.tech.frame import SITE_WIDTH, TAP_REACH, frame
 from lekvane.tech.rules import RULES
 
@@ -124,7 +125,12 @@ def test_clear_of_side_edges(cell):
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)
 def test_lvtn(cell):
     regions, _, width, f = drawn(cell)
-    lvtn = regions["lvtn.drawing"]
+    lvtn = regions.get("lvtn.drawing", kdb.Region())
+    models = {stage.pull_down.model for stage in cell.stages}
+    assert len(models) == 1
+    if models != {NFET_LVT}:
+        assert lvtn.is_empty()
+        return
     inset = nm(0.19)
     assert lvtn.bbox().enlarged(inset, inset).inside(kdb.Box(0, 0, width, nm(f.pitch)))
     enclose = nm(0.18)
@@ -152,16 +158,18 @@ def test_pins(cell):
     contacts = regions["licon1.drawing"] & regions["diff.drawing"] & n_row
     columns = sorted({polygon.bbox().center().x for polygon in contacts.each()})
     signal_y = nm(f.signal_y)
+    input_x = signal_contacts(regions, f)[0].center().x
+    assert input_x <= columns[0]
     mcons = {polygon.bbox().center().x for polygon in regions["mcon.drawing"].each()
              if polygon.bbox().center().y == signal_y}
     # Split stages add the mcons of their input strap
     if tap_distances(cell)[0] == 1:
-        assert mcons == {columns[0], columns[-1]}
+        assert mcons == {input_x, columns[-1]}
     else:
-        assert {columns[0], columns[-1]} < mcons
+        assert {input_x, columns[-1]} < mcons
 
     labels = {label: (x, y) for layer, label, x, y in texts if layer == "met1.label"}
-    assert labels["A"] == (columns[0], signal_y)
+    assert labels["A"] == (input_x, signal_y)
     assert labels["Y"] == (columns[-1], signal_y)
 
 
@@ -337,27 +345,6 @@ def test_load_gate_tied_to_vss(cell):
     assert not li.inside(labels["Y"]) and not li.inside(labels["A"])
 
 
-# Drive 16 fits one run within tap reach, drive 17 is split by an inner tap
-@pytest.mark.parametrize("drive, runs", [(16, 1), (17, 2)])
-def test_pseudo_stage_split_at_tap_reach(drive, runs):
-    cell = make_cell("inv", drive, "pseudo")
-    count, farthest = tap_distances(cell)
-    assert count == runs and farthest <= TAP_REACH
-
-    # Every run has its own input contact and load gate contact, in met1
-    # and li1 respectively, and the inputs meet in met1
-    regions, _, width, f = drawn(cell)
-    contacts = signal_contacts(regions, f)
-    assert len(contacts) == 2 * runs
-    inputs = [box.center() for box in contacts[0::2]]
-    mcons = regions["mcon.drawing"]
-    assert all(any(m.inside(point) for m in mcons.each()) for point in inputs)
-    assert joined(regions["met1.drawing"], inputs)
-    for box in contacts[1::2]:
-        tie = polygon_at(regions["li1.drawing"], box.center().x, box.center().y)
-        assert tie.inside(kdb.Point(width // 2, 0))
-
-
 @pytest.mark.parametrize("width, fails", [(0.495, False), (0.5, True)])
 def test_load_width_against_input_bar(width, fails):
     cell = with_stage(make_cell("inv", 1, "pseudo"), pull_up={"width": width})
@@ -366,24 +353,3 @@ def test_load_width_against_input_bar(width, fails):
             draw(cell)
     else:
         draw(cell)
-
-
-# The load of drive 2 is as wide as its pull-down at 0.41 um and the wider
-# from 0.415 um. The stage then takes the load's width, the pull-down moves
-# right and exactly li.3 is left from the input pad to the load's output.
-@pytest.mark.parametrize("length, gap, moved", [
-    (0.40, 0.19, False), (0.41, 0.17, False), (0.415, 0.17, True), (0.42, 0.17, True),
-])
-def test_load_output_column_against_input_pad(length, gap, moved):
-    cell = with_stage(make_cell("inv", 2, "pseudo"), pull_up={"length": length})
-    regions, texts, width, f = drawn(cell)
-    signal_y = nm(f.signal_y)
-    labels = {label: x for layer, label, x, y in texts if layer == "li1.label"}
-    track = regions["li1.drawing"] & kdb.Region(kdb.Box(0, signal_y - 1, width, signal_y + 1))
-    pad, output = (polygon_at(track, labels[net], signal_y).bbox() for net in ("A", "Y"))
-    assert output.left - pad.right == nm(gap)
-
-    n_row = kdb.Region(kdb.Box(0, 0, width, nm(f.well_bottom)))
-    columns = sorted({polygon.bbox().center().x for polygon in
-                      (regions["licon1.drawing"] & regions["diff.drawing"] & n_row).each()})
-    assert (columns[0] > labels["A"]) is moved

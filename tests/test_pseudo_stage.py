@@ -16,8 +16,10 @@ from lekvane.views import cdl
 
 NM = 1000
 
-# Candidates of the pull-down and stacked load, per unit of drive
-LVT_SINGLE = dict(devices.PSEUDO)
+# Descriptions of one unit of drive: the committed one, and candidates with
+# a longer load and with a longer pull-down
+SINGLE_LOAD = dict(down_model=devices.NFET_LVT, down_width=0.515, down_length=0.15,
+                   down_fingers=2, load_width=0.42, load_length=0.40, load_series=1)
 LONG_LOAD = dict(down_model=devices.NFET, down_width=0.515, down_length=0.35, down_fingers=1,
                  load_width=0.42, load_length=0.40, load_series=3)
 LONG_DOWN = dict(down_model=devices.NFET, down_width=0.515, down_length=0.50, down_fingers=4,
@@ -51,12 +53,36 @@ def polygon_at(region: kdb.Region, x: int, y: int) -> kdb.Polygon | None:
     return next((polygon for polygon in region.each() if polygon.inside(point)), None)
 
 
+def tap_columns(regions) -> list[tuple[int, int]]:
+    return sorted({(box.left, box.right) for box in
+                   (polygon.bbox() for polygon in regions["tap.drawing"].each())})
+
+
+def farthest_from_tap(regions) -> int:
+    """Largest distance in nm from any diffusion to its nearest tap column."""
+    taps = tap_columns(regions)
+    farthest = 0
+    for island in regions["diff.drawing"].each():
+        box = island.bbox()
+        for x in range(box.left, box.right + 1, 50):
+            farthest = max(farthest, min(max(left - x, x - right, 0) for left, right in taps))
+    return farthest
+
+
+def signal_contacts(regions, f) -> list[kdb.Box]:
+    """Poly contacts on the signal track, left to right."""
+    signal_y = nm(f.signal_y)
+    contacts = regions["licon1.drawing"] - regions["diff.drawing"] - regions["tap.drawing"]
+    return sorted((polygon.bbox() for polygon in contacts.each()
+                   if polygon.bbox().center().y == signal_y), key=lambda box: box.left)
+
+
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
 
 def test_committed_load_is_one_device_a_stage():
-    cell = pseudo_cell(LVT_SINGLE, 2)
+    cell = pseudo_cell(SINGLE_LOAD, 2)
     lines = device_lines(cell)
     assert [words[:5] for words in lines] == [["XMN0", "Y", "A", "VSS", "VSS"],
                                               ["XMP0", "Y", "VSS", "VDD", "VDD"]]
@@ -95,7 +121,7 @@ def test_series_load_netlist(drive):
 
 @pytest.mark.parametrize("model, drawn", [(devices.NFET_LVT, True), (devices.NFET, False)])
 def test_lvtn_only_over_an_lvt_pull_down(model, drawn):
-    cell = pseudo_cell({**LVT_SINGLE, "down_model": model}, 2)
+    cell = pseudo_cell({**SINGLE_LOAD, "down_model": model}, 2)
     shapes, _ = draw(cell)
     regions = shapes.merged()
     lvtn = regions.get("lvtn.drawing", kdb.Region())
@@ -122,9 +148,9 @@ def test_wider_load_drawn_apart(drive):
     signal_y = nm(f.signal_y)
     labels = {label: (x, y) for layer, label, x, y in shapes.texts if layer == "li1.label"}
 
-    # The stage takes the load's width, wider than the committed slice
-    _, committed = draw(make_cell("inv", drive, "pseudo"))
-    assert width > committed
+    # The stage takes the load's width, wider than with a single load finger
+    _, single = draw(pseudo_cell(SINGLE_LOAD, drive))
+    assert width > single
 
     # Gates as described, the stacked ones at the poly spacing
     n_gates, p_gates = gates(regions, f, "n"), gates(regions, f, "p")
@@ -158,19 +184,62 @@ def test_wider_load_drawn_apart(drive):
     assert pieces[1].left - pieces[0].right >= nm(RULES["li.3"])
 
 
+# The committed stage fits one run at drive 16 and is split at drive 17
+@pytest.mark.parametrize("drive, runs", [(16, 1), (17, 2)])
+def test_stage_split_at_tap_reach(drive, runs):
+    cell = pseudo_cell(SINGLE_LOAD, drive)
+    shapes, width = draw(cell)
+    regions = shapes.merged()
+    f = frame(cell.tracks)
+    assert len(tap_columns(regions)) == runs
+    assert farthest_from_tap(regions) <= nm(TAP_REACH)
+
+    # Every run has its own input contact, on one met1 shape with the others,
+    # and its own load gate contact tied to VSS in li1
+    contacts = signal_contacts(regions, f)
+    assert len(contacts) == 2 * runs
+    inputs = [box.center() for box in contacts[0::2]]
+    mcons = regions["mcon.drawing"]
+    assert all(any(m.inside(point) for m in mcons.each()) for point in inputs)
+    assert any(all(polygon.inside(point) for point in inputs)
+               for polygon in regions["met1.drawing"].each())
+    for box in contacts[1::2]:
+        tie = polygon_at(regions["li1.drawing"], box.center().x, box.center().y)
+        assert tie.inside(kdb.Point(width // 2, 0))
+        assert not tie.inside(kdb.Point(width // 2, nm(f.pitch)))
+
+
 def test_longer_pull_down_split_at_tap_reach():
     cell = pseudo_cell(LONG_DOWN, 6, tracks=16)
     shapes, _ = draw(cell)
     regions = shapes.merged()
-    taps = sorted({(box.left, box.right) for box in
-                   (polygon.bbox() for polygon in regions["tap.drawing"].each())})
-    assert len(taps) == 2
-    for island in regions["diff.drawing"].each():
-        box = island.bbox()
-        for x in (box.left, box.right):
-            assert min(max(left - x, x - right, 0) for left, right in taps) <= nm(TAP_REACH)
     f = frame(16)
+    assert len(tap_columns(regions)) == 2
+    assert farthest_from_tap(regions) <= nm(TAP_REACH)
     assert len(gates(regions, f, "n")) == 24 and len(gates(regions, f, "p")) == 18
+
+
+# The load of drive 2 is as wide as its pull-down at 0.41 um and the wider
+# from 0.415 um. The stage then takes the load's width, the pull-down moves
+# right and exactly li.3 is left from the input pad to the load's output.
+@pytest.mark.parametrize("length, gap, moved", [
+    (0.40, 0.19, False), (0.41, 0.17, False), (0.415, 0.17, True), (0.42, 0.17, True),
+])
+def test_load_output_column_against_input_pad(length, gap, moved):
+    cell = pseudo_cell({**SINGLE_LOAD, "load_length": length}, 2)
+    shapes, width = draw(cell)
+    regions = shapes.merged()
+    f = frame(cell.tracks)
+    signal_y = nm(f.signal_y)
+    labels = {label: x for layer, label, x, y in shapes.texts if layer == "li1.label"}
+    track = regions["li1.drawing"] & kdb.Region(kdb.Box(0, signal_y - 1, width, signal_y + 1))
+    pad, output = (polygon_at(track, labels[net], signal_y).bbox() for net in ("A", "Y"))
+    assert output.left - pad.right == nm(gap)
+
+    n_row = kdb.Region(kdb.Box(0, 0, width, nm(f.well_bottom)))
+    columns = sorted({polygon.bbox().center().x for polygon in
+                      (regions["licon1.drawing"] & regions["diff.drawing"] & n_row).each()})
+    assert (columns[0] > labels["A"]) is moved
 
 
 # ----------------------------------------------------------------------------
