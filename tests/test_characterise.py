@@ -354,7 +354,17 @@ def test_probe_deck_measures_one_load_finger(kit):
             f"l={stage['load_length']:g} m=1") in lines
     assert "vsl vdd sl 0" in lines
     assert lines.index("let load = abs(i(vsl))") < lines.index("print load")
-    assert deck.PROBE_FIGURES == ("pull_down", "pull_up", "load")
+    assert deck.PROBE_FIGURES == ("pull_down", "pull_up", "load", "pseudo_down")
+
+
+def test_probe_deck_measures_the_pseudo_pull_down(kit, monkeypatch):
+    monkeypatch.setitem(devices.PSEUDO, "down_model", devices.NFET)
+    monkeypatch.setitem(devices.PSEUDO, "down_length", 0.35)
+    monkeypatch.setitem(devices.PSEUDO, "down_fingers", 1)
+    lines = deck.probe_deck(TT, kit).splitlines()
+    assert f"xd vdd vdd sd 0 {devices.NFET} w=0.515 l=0.35 m=1" in lines
+    assert "vsd sd 0 0" in lines
+    assert lines.index("let pseudo_down = abs(i(vsd))") < lines.index("print pseudo_down")
 
 
 def test_probe_deck_measures_one_load_stack(kit, monkeypatch):
@@ -369,7 +379,7 @@ def test_probe_deck_measures_one_load_stack(kit, monkeypatch):
 
 
 def test_grid_deck_prints_both_levels(kit, tmp_path):
-    grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5)
+    grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5, 7e-5)
     lines = deck.grid_deck(PSEUDO, TT, tmp_path / "cell.spice", grid, kit).splitlines()
     for state, level in (("low", "0"), ("high", "1.8")):
         start = lines.index(f"alter @vin[pwl] = [ 0 {level} 1 {level} ]")
@@ -383,8 +393,8 @@ def test_grid_deck_prints_both_levels(kit, tmp_path):
 @pytest.mark.parametrize("load_current, weaker", [(2.8e-5, 2.8e-5), (1e-4, 7e-5)])
 def test_pseudo_stage_settles_on_the_weaker_current(load_current, weaker):
     cmos = make_cell("inv", 1)
-    rise = deck.settle_time(PSEUDO, 8e-15, 1.8, False, 7e-5, load_current)
-    fall = deck.settle_time(PSEUDO, 8e-15, 1.8, True, 7e-5, load_current)
+    rise = deck.settle_time(PSEUDO, 8e-15, 1.8, False, 7e-5, load_current, 1e-4)
+    fall = deck.settle_time(PSEUDO, 8e-15, 1.8, True, 7e-5, load_current, 1e-4)
     assert rise == pytest.approx(deck.settle_time(cmos, 8e-15, 1.8, False, weaker), rel=1e-6,
                                  abs=0)
     assert fall == deck.settle_time(cmos, 8e-15, 1.8, True, 7e-5)
@@ -400,12 +410,32 @@ def test_pseudo_stage_settles_on_the_weaker_current(load_current, weaker):
 @pytest.mark.parametrize("load_current", [None, 0.0, -2.8e-5, math.nan, math.inf])
 def test_pseudo_stage_needs_a_load_current(load_current):
     with pytest.raises(ValueError, match="load current"):
-        deck.settle_time(PSEUDO, 8e-15, 1.8, False, 7e-5, load_current)
+        deck.settle_time(PSEUDO, 8e-15, 1.8, False, 7e-5, load_current, 7e-5)
+
+
+# A pull-down of 5 uA, weaker than the unit, sets the fall, and one of 1 mA
+# leaves it to the unit current
+@pytest.mark.parametrize("down_current, weaker", [(5e-6, 5e-6), (1e-3, 7e-5)])
+def test_pseudo_fall_settles_on_the_weaker_pull_down(down_current, weaker):
+    fall = deck.settle_time(PSEUDO, 8e-15, 1.8, True, 7e-5, 2.8e-5, down_current)
+    assert fall == pytest.approx(12 * 12e-15 * 1.8 / weaker, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("down_current", [None, 0.0, -5e-6, math.nan, math.inf])
+def test_pseudo_fall_needs_a_pull_down_current(down_current):
+    with pytest.raises(ValueError, match="pull-down current"):
+        deck.settle_time(PSEUDO, 8e-15, 1.8, True, 7e-5, 2.8e-5, down_current)
+
+
+# The slew axis stretches to the weaker of the load and the pull-down
+@pytest.mark.parametrize("load_current, down_current", [(7e-7, 7e-6), (7e-6, 7e-7)])
+def test_pseudo_slews_stretch_to_the_weaker_edge(load_current, down_current):
+    assert deck.stretch(PSEUDO, 7e-5, load_current, down_current) == 100.0
 
 
 def test_pseudo_points_fit_their_edges():
-    grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5)
-    slower = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 1.4e-5)
+    grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5, 7e-5)
+    slower = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 1.4e-5, 7e-5)
     for point, late in zip(grid, slower):
         assert 0 < point.start < point.start + point.ramp < point.rise_stop < point.fall_stop
         edge, late_edge = point.start + point.ramp, late.start + late.ramp
@@ -436,8 +466,8 @@ def test_cmos_slews_are_the_steps_of_the_time_scale():
     (7e-5, 7e-5, 1.0, 5),
 ])
 def test_pseudo_slews_grow_with_the_weaker_load(unit, load, expected, count):
-    assert deck.stretch(PSEUDO, unit, load) == expected
-    axis = deck.slews(1e-9, deck.stretch(PSEUDO, unit, load))
+    assert deck.stretch(PSEUDO, unit, load, unit) == expected
+    axis = deck.slews(1e-9, deck.stretch(PSEUDO, unit, load, unit))
     assert len(axis) == count and axis[0] == pytest.approx(0.5e-9, rel=1e-12, abs=0)
     assert axis[-1] >= 128e-9 * expected
     ratios = [later / earlier for earlier, later in zip(axis, axis[1:])]
@@ -445,7 +475,7 @@ def test_pseudo_slews_grow_with_the_weaker_load(unit, load, expected, count):
 
 
 def test_pseudo_points_take_the_longer_axis():
-    grid = deck.points(PSEUDO, TT, 7.8e-8, 5.425e-9, 7.139e-11)
+    grid = deck.points(PSEUDO, TT, 7.8e-8, 5.425e-9, 7.139e-11, 5.425e-9)
     assert len(grid) == 9 * 5
     assert max(point.slew for point in grid) == pytest.approx(128 * 4 ** 4 * 7.8e-8,
                                                               rel=1e-12, abs=0)
@@ -484,15 +514,25 @@ def fake(tool, monkeypatch):
 @pytest.mark.parametrize("pull_down, pull_up", [(7.2e-4, 7.2e-5), (7.2e-5, 7.2e-4)],
                          ids=["pull_up_weaker", "pull_down_weaker"])
 def test_probe_job_reads_the_load(kit, tmp_path, fake, pull_down, pull_up):
-    fake(f"pull_down = {pull_down:.1e};pull_up = {pull_up:.1e};load = 2.8e-05")
-    assert run.probe_job(TT, tmp_path, kit) == (pytest.approx(2.5e-11, rel=1e-6, abs=0), 7.2e-5, 2.8e-5)
+    fake(f"pull_down = {pull_down:.1e};pull_up = {pull_up:.1e};load = 2.8e-05;"
+         "pseudo_down = 3.0e-05")
+    assert run.probe_job(TT, tmp_path, kit) == (pytest.approx(2.5e-11, rel=1e-6, abs=0), 7.2e-5,
+                                                2.8e-5, 3e-5)
 
 
 @pytest.mark.parametrize("text, error, message", [
-    ("pull_down = 7.2e-04;pull_up = 7.2e-05", spice.SpiceError, "load is missing"),
-    ("pull_down = 7.2e-04;pull_up = 7.2e-05;load = x", spice.SpiceError, "no number"),
-    ("pull_down = 7.2e-04;pull_up = 7.2e-05;load = nan", spice.SpiceError, "no number"),
-    ("pull_down = 7.2e-04;pull_up = 7.2e-05;load = 0", run.CharacteriseError, "load current"),
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05;pseudo_down = 1e-5", spice.SpiceError,
+     "load is missing"),
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05;pseudo_down = 1e-5;load = x", spice.SpiceError,
+     "no number"),
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05;pseudo_down = 1e-5;load = nan", spice.SpiceError,
+     "no number"),
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05;pseudo_down = 1e-5;load = 0", run.CharacteriseError,
+     "load current"),
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05;load = 1e-5", spice.SpiceError,
+     "pseudo_down is missing"),
+    ("pull_down = 7.2e-04;pull_up = 7.2e-05;load = 1e-5;pseudo_down = 0", run.CharacteriseError,
+     "pull-down current"),
 ])
 def test_probe_job_refuses_a_garbled_load(kit, tmp_path, fake, text, error, message):
     fake(text)
@@ -505,7 +545,8 @@ def test_grid_job_refuses_a_missing_level(kit, tmp_path, fake):
     netlist.write_text(".subckt lekvane__pninv_1 A Y VDD VSS\n.ends\n")
     fake("leakage_low = 1e-12;leakage_high = 2.8e-05;level_low = 1.8")
     with pytest.raises(spice.SpiceError, match="level_high is missing"):
-        run.grid_job(PSEUDO, TT, netlist, 2.5e-11, 7e-5, 2.8e-5, {}, tmp_path / "run", kit)
+        run.grid_job(PSEUDO, TT, netlist, 2.5e-11, 7e-5, 2.8e-5, {}, tmp_path / "run", kit,
+                     down_current=7e-5)
 
 # ----------------------------------------------------------------------------
 # Tables from edges
@@ -659,7 +700,7 @@ def fake_floor(cell, schematic, section, temps, folder, pdk_root=None):
 
 
 def fake_probe(corner, folder, pdk_root=None):
-    return 1e-9, 1e-6, 1e-7
+    return 1e-9, 1e-6, 1e-7, 1e-6
 
 
 def no_grid(*arguments):
@@ -739,7 +780,7 @@ def pseudo_chain(cell, schematic, section, temps, folder, pdk_root=None):
 
 
 def stand_in_grid(cell, corner, netlist, scale, unit_current, load_current, floors, folder,
-                  pdk_root=None):
+                  pdk_root=None, down_current=None):
     return SimpleNamespace(cell=cell.name, corner=corner.name, load_current=load_current,
                            temps=sorted({temp for _, temp in floors}))
 
@@ -897,7 +938,7 @@ def test_pseudo_levels_and_static_current_against_a_hand_deck(tmp_path):
 
     # The grid deck of the schematic at one point, read as the grid job reads it
     netlist = cdl.write(PSEUDO, tmp_path / "cells")
-    grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5)[:1]
+    grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5, 7e-5)[:1]
     figures = spice.run(deck.grid_deck(PSEUDO, TT, netlist, grid), tmp_path / "grid",
                         deck.GRID_FIGURES)
     _, static, levels = run.input_states(PSEUDO, TT, figures)

@@ -27,7 +27,7 @@ SETTLE_FACTOR  = 12.0
 UNIT_PARASITIC = 4e-15
 POINTS         = 2000
 
-PROBE_FIGURES = ("pull_down", "pull_up", "load")
+PROBE_FIGURES = ("pull_down", "pull_up", "load", "pseudo_down")
 
 # Vectors of every grid waveform, in the order measure.read takes them
 WAVEFORM = ("v(a)", "v(y)", "i(vdd)", "i(vin)")
@@ -62,8 +62,8 @@ def load_stack(series: int, width: float, length: float) -> list[str]:
 
 
 def probe_deck(corner: Corner, pdk_root=None) -> str:
-    """Unit pull-down and pull-up with gate and drain at full supply, and one load stack
-    with gate and drain at 0 V."""
+    """Unit pull-down and pull-up and one unit of the pseudo-NMOS pull-down with gate and
+    drain at full supply, and one load stack with gate and drain at 0 V."""
     unit = devices.UNIT
     pseudo = devices.PSEUDO
     return "\n".join([
@@ -73,10 +73,13 @@ def probe_deck(corner: Corner, pdk_root=None) -> str:
         "vsn sn 0 0",
         "vsp vdd sp 0",
         "vsl vdd sl 0",
+        "vsd sd 0 0",
         f"xn vdd vdd sn 0 {devices.NFET_LVT} w={unit['n_width']:g} l={unit['n_length']:g} "
         f"m={unit['n_fingers']}",
         f"xp 0 0 sp vdd {devices.PFET} w={unit['p_width']:g} l={unit['p_length']:g} "
         f"m={unit['p_fingers']}",
+        f"xd vdd vdd sd 0 {pseudo['down_model']} w={pseudo['down_width']:g} "
+        f"l={pseudo['down_length']:g} m={pseudo['down_fingers']}",
         *load_stack(pseudo["load_series"], pseudo["load_width"], pseudo["load_length"]),
         ".control",
         "set num_threads=1",
@@ -84,9 +87,11 @@ def probe_deck(corner: Corner, pdk_root=None) -> str:
         "let pull_down = abs(i(vsn))",
         "let pull_up = abs(i(vsp))",
         "let load = abs(i(vsl))",
+        "let pseudo_down = abs(i(vsd))",
         "print pull_down",
         "print pull_up",
         "print load",
+        "print pseudo_down",
         ".endc",
         ".end",
     ]) + "\n"
@@ -137,7 +142,8 @@ def slews(scale: float, stretch: float = 1.0) -> tuple[float, ...]:
     return tuple(scale * step for step in steps)
 
 
-def stretch(cell: Cell, unit_current: float, load_current: float | None) -> float:
+def stretch(cell: Cell, unit_current: float, load_current: float | None,
+            down_current: float | None = None) -> float:
     """How much slower a pseudo-NMOS load pulls up than the unit, to two significant digits,
     and 1 for a CMOS cell or a load as strong as the unit.
 
@@ -153,7 +159,9 @@ def stretch(cell: Cell, unit_current: float, load_current: float | None) -> floa
         return 1.0
     if not (math.isfinite(unit_current) and unit_current > 0):
         raise ValueError(f"unit current {unit_current!r} is not above 0")
-    ratio = unit_current / stage_current("pseudo", True, unit_current, load_current)
+    weaker = min(stage_current("pseudo", rising, unit_current, load_current, down_current)
+                 for rising in (True, False))
+    ratio = unit_current / weaker
     return max(1.0, float(f"{ratio:.2g}"))
 
 
@@ -162,9 +170,10 @@ def loads(cell: Cell) -> tuple[float, ...]:
 
 
 def stage_current(style: str, output_rising: bool, unit_current: float,
-                  load_current: float | None) -> float:
+                  load_current: float | None, down_current: float | None = None) -> float:
     """Current a unit of drive settles its output with. A pseudo-NMOS load alone pulls
-    the output up, so its current sets a rise."""
+    the output up, so its current sets a rise, and the stage's own pull-down, which need
+    not be the unit's, sets a fall."""
     if style == "cmos":
         return unit_current
     if style != "pseudo":
@@ -173,11 +182,17 @@ def stage_current(style: str, output_rising: bool, unit_current: float,
         raise ValueError("a pseudo-NMOS stage needs the load current of the probe")
     if not (math.isfinite(load_current) and load_current > 0):
         raise ValueError(f"load current {load_current!r} is not a finite current above 0")
-    return min(unit_current, load_current) if output_rising else unit_current
+    if output_rising:
+        return min(unit_current, load_current)
+    if down_current is None:
+        raise ValueError("a pseudo-NMOS stage needs the pull-down current of the probe")
+    if not (math.isfinite(down_current) and down_current > 0):
+        raise ValueError(f"pull-down current {down_current!r} is not a finite current above 0")
+    return min(unit_current, down_current)
 
 
 def settle_time(cell: Cell, load: float, vdd: float, input_rising: bool, unit_current: float,
-                load_current: float | None = None) -> float:
+                load_current: float | None = None, down_current: float | None = None) -> float:
     total = 0.0
     rising = input_rising
     for index, stage in enumerate(cell.stages):
@@ -185,21 +200,22 @@ def settle_time(cell: Cell, load: float, vdd: float, input_rising: bool, unit_cu
         following = (cell.stages[index + 1].drive * UNIT_PARASITIC
                      if index + 1 < len(cell.stages) else load)
         node = following + stage.drive * UNIT_PARASITIC
-        current = stage_current(stage.style, rising, unit_current, load_current)
+        current = stage_current(stage.style, rising, unit_current, load_current, down_current)
         total += SETTLE_FACTOR * node * vdd / (stage.drive * current)
     return total
 
 
 def points(cell: Cell, corner: Corner, scale: float, unit_current: float,
-           load_current: float | None = None) -> list[Point]:
+           load_current: float | None = None, down_current: float | None = None) -> list[Point]:
     found = []
-    for i, slew in enumerate(slews(scale, stretch(cell, unit_current, load_current))):
+    for i, slew in enumerate(slews(scale, stretch(cell, unit_current, load_current,
+                                                  down_current))):
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
         start = 0.1 * ramp
         for j, load in enumerate(loads(cell)):
             rise_stop, fall_stop = (
                 start + ramp + settle_time(cell, load, corner.vdd, input_rising, unit_current,
-                                           load_current)
+                                           load_current, down_current)
                 for input_rising in (True, False))
             found.append(Point(i, j, slew, load, ramp, start, rise_stop, fall_stop))
     return found

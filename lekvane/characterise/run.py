@@ -42,15 +42,19 @@ def function(cell: Cell) -> str:
 # Jobs, each one ngspice start in its own folder
 # ----------------------------------------------------------------------------
 
-def probe_job(corner: Corner, folder: Path, pdk_root=None) -> tuple[float, float, float]:
-    """Time scale, unit current and load current of a corner."""
+def probe_job(corner: Corner, folder: Path,
+              pdk_root=None) -> tuple[float, float, float, float]:
+    """Time scale, unit current, load current and pseudo-NMOS pull-down current of a
+    corner."""
     figures = spice.run(deck.probe_deck(corner, pdk_root), folder, deck.PROBE_FIGURES)
     current = min(figures["pull_down"], figures["pull_up"])
-    load = figures["load"]
-    if not load > 0:
-        raise CharacteriseError(f"probe at {corner.name}: load current {load:g} A is not "
-                                "above 0")
-    return deck.time_scale(figures["pull_down"], figures["pull_up"], corner.vdd), current, load
+    load, down = figures["load"], figures["pseudo_down"]
+    for name, value in (("load", load), ("pseudo-NMOS pull-down", down)):
+        if not value > 0:
+            raise CharacteriseError(f"probe at {corner.name}: {name} current {value:g} A is "
+                                    "not above 0")
+    scale = deck.time_scale(figures["pull_down"], figures["pull_up"], corner.vdd)
+    return scale, current, load, down
 
 
 def floor_job(cell: Cell, schematic: Path, section: str, temps: list[float], folder: Path,
@@ -95,8 +99,9 @@ def input_states(cell: Cell, corner: Corner, figures: dict) -> tuple[float, floa
 
 
 def grid_job(cell: Cell, corner: Corner, netlist: Path, scale: float, unit_current: float,
-             load_current: float, floors: dict, folder: Path, pdk_root=None) -> Result:
-    grid = deck.points(cell, corner, scale, unit_current, load_current)
+             load_current: float, floors: dict, folder: Path, pdk_root=None,
+             down_current: float | None = None) -> Result:
+    grid = deck.points(cell, corner, scale, unit_current, load_current, down_current)
     text = deck.grid_deck(cell, corner, netlist, grid, pdk_root)
 
     # A waveform left by an earlier run is never measured
@@ -232,9 +237,9 @@ class Progress:
         print(f"[{self.done}/{self.total}] {what} ({seconds:.0f} s)", flush=True)
 
 
-def _timed(function_, *args):
+def _timed(function_, *args, **keywords):
     start = time.monotonic()
-    return function_(*args), time.monotonic() - start
+    return function_(*args, **keywords), time.monotonic() - start
 
 
 def chain_floors(cell: Cell, schematic: Path, temps: list[float], work: Path, pdk_root=None,
@@ -318,11 +323,11 @@ def characterise(cells: list[Cell], netlists: dict[str, Path], schematics: dict[
             for corner in corners:
                 if (cell.name, corner.name) in skipped:
                     continue
-                scale, current, load_current = scales[corner.name]
+                scale, current, load_current, down_current = scales[corner.name]
                 folder = work / "grid" / f"{cell.name}_{corner.name}"
                 future = pool.submit(_timed, grid_job, cell, corner, netlists[cell.name],
                                      scale, current, load_current, floors[cell.name], folder,
-                                     pdk_root)
+                                     pdk_root, down_current=down_current)
                 pending[future] = (cell.name, corner.name)
 
         results: dict[str, list[Result]] = {corner.name: [] for corner in corners}
