@@ -6,6 +6,7 @@ import itertools
 import math
 from pathlib import Path
 
+from lekvane.tech import devices
 from lekvane.characterise.floor import SECTIONS, SHARE, STAGES, TEMPS
 from lekvane.characterise.model import (DELAY_THRESHOLD, DIRECTIONS, MIDDLE, SLEW_HIGH, SLEW_LOW,
                                         Arc, LeftOut, Result, Table, named)
@@ -238,6 +239,20 @@ def _floor_columns() -> list[str]:
             else f"Floor {section} (V)" for section in SECTIONS]
 
 
+def pseudo_devices() -> str:
+    """The devices of a pseudo-NMOS stage for one unit of drive, in a sentence."""
+    stage = devices.PSEUDO
+    down = stage["down_model"].removeprefix("sky130_fd_pr__")
+    fingers = stage["down_fingers"]
+    series = stage["load_series"]
+    size = f"W {stage['load_width']:g} um and L {stage['load_length']:g} um"
+    load = (f"one pfet_01v8 finger of {size}, its gate tied to VSS" if series == 1 else
+            f"{series} pfet_01v8 fingers in series, each of {size}, their gates tied to VSS")
+    return (f"For each unit of drive it pulls down with {fingers} {down} "
+            f"finger{'s' if fingers > 1 else ''} of W {stage['down_width']:g} um and "
+            f"L {stage['down_length']:g} um, and it pulls up with a load of {load}.")
+
+
 def sheet(cell_results: list[Result], run: str, match_fanout: float | None = None,
           left_out: list[LeftOut] | tuple = (), gates: list | tuple = (),
           kit_pairs: list | tuple = (), origin: str = "the Lekvane library") -> str:
@@ -272,8 +287,7 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
         out += [
             f"{cell} is a pseudo-NMOS {_describe(first.function).removeprefix('an ')} from "
             f"{origin}. It is placed as one pitch-matched row of a driver column beside "
-            "a custom array. It pulls down with the pull-down of the CMOS unit and pulls up "
-            "with a pfet_01v8 load whose gate is tied to VSS. The load is always on, so a "
+            f"a custom array. {pseudo_devices()} The load is always on, so a "
             "static current flows from the supply while the input is high and the low level "
             "lies above VSS. The cell works from 1.8 V down to its supply floor.",
             "",
