@@ -449,7 +449,7 @@ def slice_parser(commands) -> argparse.ArgumentParser:
              f"um), because {PITCH_REASON}")
     one.add_argument(
         "--drive", default="1", metavar="N",
-        help=f"output drive in units of the CMOS unit inverter (default %(default)s); a whole "
+        help=f"output drive in units of the style's unit stage (default %(default)s); a whole "
              f"number from 1 to {CMOS_DRIVE_MAX} for the cmos style, because {CMOS_REASON}, and "
              f"from 1 to {drive_max('pseudo')} for the pseudo style, because {PSEUDO_REASON}")
     one.add_argument(

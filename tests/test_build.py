@@ -75,8 +75,8 @@ REFUSED = [
     pytest.param({"drive": "0"},         "--drive",    "1 or more", id="drive_0"),
     pytest.param({"drive": "1.5"},       "--drive",    "1 or more", id="drive_fraction"),
     pytest.param({"drive": "x"},         "--drive",    "1 or more", id="drive_garbled"),
-    pytest.param({"style": "pseudo", "drive": "17"}, "--drive", "maximum of 16",
-                 id="pseudo_drive_17"),
+    pytest.param({"style": "pseudo", "drive": "14"}, "--drive", "maximum of 13",
+                 id="pseudo_drive_14"),
     pytest.param({"drive": "33"},        "--drive",    "1 to 32",   id="cmos_drive_33"),
     pytest.param({"drive": "33", "function": "clkbuf"}, "--drive", "1 to 32",
                  id="clkbuf_drive_33"),
@@ -112,7 +112,7 @@ def test_out_with_a_space_is_refused(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("pitch, drive, style", [("5.44", "1", "cmos"), ("2.72", "32", "cmos"),
-                                                 ("2.72", "16", "pseudo")])
+                                                 ("2.72", "13", "pseudo")])
 def test_largest_pitch_and_drives_are_drawn(pitch, drive, style):
     cell = check_slice(float(pitch), int(drive), style, "inv")
     assert cell.tracks == round(float(pitch) / 0.34) and cell.stages[-1].drive == int(drive)

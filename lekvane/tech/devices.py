@@ -23,11 +23,11 @@ UNIT = dict(
 PSEUDO = dict(
     down_model   = NFET_LVT,
     down_width   = 0.515,
-    down_length  = 0.15,
-    down_fingers = 2,
+    down_length  = 0.35,
+    down_fingers = 1,
     load_width   = 0.42,
-    load_length  = 0.40,
-    load_series  = 1,
+    load_length  = 0.25,
+    load_series  = 2,
 )
 
 # One load finger, as the load study reads it

@@ -71,7 +71,7 @@ The command is installed in .venv/bin by `make library`, and `lekvane slice --he
 | Argument | Meaning | Unit | Default | Legal values |
 |---|---|---|---|---|
 | --pitch | slice height, the array's row pitch | um | 2.72 (8 tracks) | a whole number of 0.34 um met1 tracks, from 8 tracks to 16 tracks (5.44 um) |
-| --drive | output drive in CMOS unit inverters | | 1 | a whole number from 1 to 32 for the cmos style and from 1 to 16 for the pseudo style |
+| --drive | output drive, in CMOS unit inverters or in pseudo-NMOS unit stages | | 1 | a whole number from 1 to 32 for the cmos style and from 1 to 13 for the pseudo style |
 | --style | cmos, or pseudo (pseudo-NMOS) | | cmos | pseudo draws inverters only |
 | --function | inv (Y = !A), buf (Y = A) or clkbuf (Y = A, matched edges) | | inv | |
 | --supply | supply of the Liberty corners and the datasheet | V | 1.80 | the slice's floor up to 1.95 V, in 1 mV steps |
@@ -83,7 +83,7 @@ Each maximum has the reason given below.
 |---|---|
 | pitch, 16 tracks | the tallest frame that `signoff` judges on every run, in the pitch checks lekvane__inv_20_t16 and lekvane__pninv_6_t16 |
 | cmos drive, 32 | run time: the slowest characterisation job of a clock buffer at 1.80 V took 209 s at drive 32 and 455 s at drive 64, pinned to 2 cores of a shared machine, and ngspice is stopped at 600 s |
-| pseudo drive, 16 | the largest drive whose pseudo-NMOS stage and load lie within the 15 um tap reach of the left tap column at 8 tracks. The generator splits a longer stage at inner tap columns, but no such slice is among the cells that `signoff` judges on every run |
+| pseudo drive, 13 | the largest drive whose pseudo-NMOS stage and load lie within the 15 um tap reach of the left tap column at 8 tracks. The generator splits a longer stage at inner tap columns, but no such slice is among the cells that `signoff` judges on every run |
 
 The folder receives the views below, all of the one slice, and a work/ folder with the extracted netlist and the characterisation runs.
 
