@@ -241,16 +241,18 @@ def test_bisection_at_each_end_of_the_bracket(failing, expected):
 
 def test_bracket_whose_top_fails():
     judge, asked = recorded(profile((0.05, 0.6)))
-    with pytest.raises(FloorError, match=r"no floor up to 0\.600 V: failing there"):
+    with pytest.raises(floor.NoFloor, match=r"no floor up to 0\.600 V: failing there"):
         floor.search(judge, GRID)
     assert asked == [0.6]
 
 
 def test_bracket_whose_bottom_holds():
     judge, asked = recorded(profile())
-    with pytest.raises(FloorError, match=r"floor lies below the bracket: .* 0\.050 V already"):
+    with pytest.raises(FloorError, match=r"floor lies below the bracket: .* 0\.050 V already") \
+            as error:
         floor.search(judge, GRID)
     assert asked == [0.6, 0.05]
+    assert not isinstance(error.value, floor.NoFloor)
 
 
 # Just past each end of the bracket, with the rest of the profile as it would be
@@ -632,8 +634,15 @@ def test_job_refuses_a_probe_without_its_analysis(kit, tmp_path, fake):
 
 def test_job_names_the_cell_without_a_floor(kit, tmp_path, fake):
     fake(probe_rows(0.65))
-    with pytest.raises(FloorError, match=f"{CELL} at tt, 25 C: no floor"):
+    with pytest.raises(floor.NoFloor, match=f"{CELL} at tt, 25 C: no floor"):
         floor.job(CELL, NETLIST, "inv", "tt", [25.0], tmp_path / "run", kit)
+
+
+def test_job_below_the_bracket_is_no_missing_floor(kit, tmp_path, fake):
+    fake(probe_rows(0.05))
+    with pytest.raises(FloorError, match=f"{CELL} at tt, 25 C: floor lies below") as error:
+        floor.job(CELL, NETLIST, "inv", "tt", [25.0], tmp_path / "run", kit)
+    assert not isinstance(error.value, floor.NoFloor)
 
 
 # ----------------------------------------------------------------------------

@@ -46,6 +46,10 @@ class FloorError(ValueError):
     pass
 
 
+class NoFloor(FloorError):
+    """The chains fail at the top of the bracket."""
+
+
 def nodes(chain: str) -> list[str]:
     return [f"{chain}{stage}" for stage in range(1, STAGES + 1)]
 
@@ -139,7 +143,7 @@ def search(judge, supplies) -> float:
 
     reason = judge(supplies[-1])
     if reason is not None:
-        raise FloorError(f"no floor up to {supplies[-1]:.3f} V: {reason} there")
+        raise NoFloor(f"no floor up to {supplies[-1]:.3f} V: {reason} there")
     if judge(supplies[0]) is None:
         raise FloorError(f"floor lies below the bracket: the chains hold their levels at "
                          f"{supplies[0]:.3f} V already")
@@ -369,7 +373,7 @@ def job(cell: str, netlist: Path, logic: str, section: str, temps: list[float], 
         try:
             floors[temp] = floor_from_probes(probes[temp], expected_low, expected_high)
         except FloorError as error:
-            raise FloorError(f"{cell} at {section}, {temp:g} C: {error}") from None
+            raise type(error)(f"{cell} at {section}, {temp:g} C: {error}") from None
     return floors
 
 

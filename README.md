@@ -123,7 +123,7 @@ Before any cell is characterised, its supply floor is found at the tt, sf and fs
 
 The bisection claims only what it probed. The chains hold at the floor and at every supply probed above it, and they fail 5 mV below it and at every supply probed below it. This is the floor that a sweep of the whole grid gives (the lowest supply above which every grid supply holds) when the chains change from failing to holding once in the bracket. A failing stretch above the floor that falls between the probes is not seen, and tests/test_floor.py keeps that case as a listed miss. The bisection was compared once with the sweep of commit 7b881bc before the sweep was removed, on the same schematics. For the 16 cells of the library and the pitch checks, at the three sections and four temperatures, the sweep changed once in all 192 cases and gave the same floor as the bisection in all 192. The bisection's ngspice runs took 697 core-seconds against 1,829 for the sweeps, and about 7.5 s of each start is spent reading the model library.
 
-A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. The pseudo-NMOS cells are left out of tt_025C_0v40 and ss_025C_0v40 so, because their sf (n-fast) floor at 25 C is 0.425 V (`make library`, their datasheets), as the load study found at 27 C (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
+A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. The pseudo-NMOS cells are left out of tt_025C_0v40 and ss_025C_0v40 so, because their sf (n-fast) floor at 25 C is 0.425 V (`make library`, their datasheets), as the stage study also finds for the stage built before it (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
 
 The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1v80 tables at the middle grid point, and each datasheet (doc/datasheets/CELL.rst) gives the figures of every corner and the floors.
 
@@ -133,7 +133,7 @@ The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1
 
 The unit sizing study (`python -m lekvane.study.unit`, doc/reports/unit_sizing.rst) sets the CMOS unit. The device study (`make devices`, doc/reports/devices.rst) gives the off current, subthreshold slope, DIBL and on current of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the tt, ss, ff, sf and fs sections and at -40, 27 and 125 C, the balance of the unit at each of those points, and the measured direction of each skewed section. It runs in `make check` after the sign-off, writes its figures to build/study/devices.csv for later studies, and fails when a sweep crashes, a figure cannot be read, the off current moves by 1% or more at ten times lower gmin, or its report differs from the committed one.
 
-The pseudo-NMOS load study (`make pseudo-load`, doc/reports/pseudo_load.rst, outside CI) sizes the grounded-gate pfet_01v8 load of the pseudo-NMOS slices, which the generator takes from lekvane/tech/devices.py. It picks L = 0.40 um at W = 0.42 um, whose worst floor over sf and fs at -40, 27 and 125 C is 0.480 V (fs, 125 C), and it lists the 0.40 V corners as a miss, because the sf floor at 27 C is 0.430 V.
+The pseudo-NMOS stage study (`make pseudo-load`, doc/reports/pseudo_load.rst, outside CI) sizes the pull-down and the grounded-gate pfet_01v8 load of the pseudo-NMOS slices, which the generator takes from lekvane/tech/devices.py. It searches 288 stages, with pull-downs of 1, 2 or 4 fingers of nfet_01v8 or nfet_01v8_lvt and loads of one to three fingers in series, at lengths from 0.15 um to 0.50 um. Of the stages whose sf and fs chain floors at 25 C are at or under 0.375 V and whose levels hold at the Liberty supplies above 0.60 V, it picks the one with the lowest FO1 delay at tt, 25 C, 0.40 V. That is one nfet_01v8_lvt finger of 0.515/0.35 um under two pfet_01v8 fingers of 0.42/0.25 um in series, with floors of 0.280 V (sf) and 0.350 V (fs) at 25 C and an FO1 delay of 1.12 us against 10.05 us for the stage built before the study. Its fs floor at 125 C is 0.470 V, which the study lists as a miss. The slices still carry the stage built before the study, two nfet_01v8_lvt fingers of 0.515/0.15 um under one load finger of 0.42/0.40 um.
 
 The measured directions name the skewed sections everywhere in the project: sf is n-fast and fs is p-fast at all three temperatures. The unit as built is skewed most by sf at -40 and 27 C and by fs at 125 C (doc/reports/devices.rst, section 6).
 
