@@ -78,18 +78,21 @@ it. Where the covering test or run is not built yet, the row says so.
      - Built. The device study (``make devices``, doc/reports/devices.rst
        section 6) measures sf as n-fast and fs as p-fast at -40, 27 and
        125 C, and test_report_skew_directions_of_sf_and_fs in
-       tests/test_study_devices.py fails if either ever changes. The load
-       study (``make pseudo-load``, doc/reports/pseudo_load.rst) bounds the
-       low level at fs and the high level at sf at -40, 27 and 125 C and
-       picks L = 0.40 um, and tests/test_study_pseudo.py checks its sf and
-       fs floors with a hand-written 31-stage chain deck. lekvane__pninv_1
-       and lekvane__pninv_2 carry that load, their ``levels`` entry in
+       tests/test_study_devices.py fails if either ever changes. The
+       pseudo-NMOS stage study (``make pseudo-load``,
+       doc/reports/pseudo_load.rst) takes the floors of both levels from the
+       build's chain code at sf and fs, and picks one nfet_01v8_lvt finger of
+       0.515/0.35 um under two pfet_01v8 load fingers of 0.42/0.25 um in
+       series, whose sf and fs floors at 25 C are 0.280 V and 0.350 V.
+       tests/test_study_pseudo.py checks its sf floor at 25 C with a
+       hand-written 31-stage chain deck. lekvane__pninv_1 and
+       lekvane__pninv_2 carry that stage, their ``levels`` entry in
        signoff/lekvane.toml states the 10% to 90% swing, and ``signoff run``
        passes drc, abutment, lvs, lef, logic, liberty and arcs on both at
-       tt_025C_1v80 and ss_n40C_1v60. Their datasheets give the chain floors
-       at tt, sf and fs at -40, 27 and 125 C (``make library``). The 0.40 V
-       corners lie below the sf floor of 0.425 V at 25 C and stand in
-       signoff/pending with that figure. In tests/test_characterise.py,
+       all four corners. Their datasheets give the chain floors at tt, sf
+       and fs at -40, 27 and 125 C (``make library``). The stage built
+       before that study had an sf floor of 0.425 V at 25 C and was left out
+       of the 0.40 V corners. In tests/test_characterise.py,
        test_levels_at_the_swing_line takes a level just inside and just
        outside 10% of its rail, test_pseudo_cell_just_below_its_floor_is_left_out
        and test_highest_floor_refuses_the_corner judge the left-out corners,
@@ -123,7 +126,8 @@ it. Where the covering test or run is not built yet, the row says so.
      - gmin at most 1e-15 and abstol at most 1e-16 in every deck, and gmin
        1e-19 in the characterisation decks and the ``[spice]`` options of the
        sign-off (finding 6 of section 3). I_off is read in the source lead,
-       and the leakage of a cell in its ground lead.
+       and the leakage of a cell as the power drawn from its supply and
+       input (finding 9 of section 3).
      - Every deck the project writes sets gmin 1e-15 or lower and abstol
        1e-16 (lekvane/spice.py, tests/test_spice.py). The unit study reruns
        its 117 tt currents, I_off among them, at gmin 1e-16 S and stops with
@@ -267,8 +271,8 @@ signoff/pending.
 3. Findings of the project
 ==========================
 
-Layout work, the review of the slice frame landing and the review of the
-core landing raised the findings below.
+Layout work, the review of the slice frame landing, the review of the
+core landing and the sign-off runs raised the findings below.
 
 .. list-table::
    :header-rows: 1
@@ -372,10 +376,10 @@ core landing raised the findings below.
        (an op deck of the extracted cell).
      - The review of the core landing.
      - The characterisation decks and the ``[spice]`` options of
-       signoff/lekvane.toml set gmin 1e-19 S. Leakage is read in the ground
-       lead, which at DC carries the supply current, and each leakage
-       operating point is run again at 1e-21 S. A leakage that moves by 1%
-       or more fails the build.
+       signoff/lekvane.toml set gmin 1e-19 S. Leakage was then read in the
+       ground lead, which finding 9 moved back to the supply, and each
+       leakage operating point is run again at 1e-21 S. A leakage that moves
+       by 1% or more fails the build.
      - tests/test_characterise.py. test_leakage_just_past_the_gmin_limit_fails
        takes a change of 1.01% in both directions at either input state,
        test_leakage_just_inside_the_gmin_limit_passes 0.99%, and
@@ -422,4 +426,24 @@ core landing raised the findings below.
        lekvane__column_mixed_routed on every run. In the run made for
        findings 6 to 8 it passed drc, lvs (28 devices and 22 ports
        match), lef and logic.
+   * - 9
+     - major
+     - Leakage read in the ground lead missed the well junction current of
+       the kit's pfet model, which the model returns to node 0, not to the
+       cell's VSS. With the input low at ss_n40C_1v60 the Liberty leakage of
+       lekvane__pninv_3_t9 was 0.001258 pW, 29% under the 0.001765 pW drawn
+       from the supply, and ``signoff run`` failed arcs on it and on
+       lekvane__pninv_3_t11. One pfet_01v8 finger with drain, source and
+       body at 1.6 V and its gate at 0 V draws 4.2e-17 A from its body
+       source that no other source returns (an op deck at ss, -40 C).
+     - The sign-off run after the second pseudo-NMOS stage went in.
+     - Leakage is the power drawn from the supply and the input source over
+       the supply voltage, from operating points run at abstol 1e-20 A,
+       because at 1e-16 A the supply current of lekvane__inv_1 at
+       ss_n40C_1v60 came in steps of 6.9e-18 A. Finding 6 stands for gmin.
+     - tests/test_characterise.py (the grid deck's leakage lines and their
+       abstol, and a hand-written op deck of lekvane__inv_1 at
+       ss_n40C_1v60 that reads the supply lead and holds the Liberty
+       leakage within 1%). ``signoff run`` compares every leakage state of
+       every cell with its own ngspice runs.
 

@@ -346,10 +346,10 @@ def test_decks_pass_the_guard(tmp_path):
     spice.check_deck("deck.sp", deck.probe_deck(TT), tmp_path)
 
 
-def test_probe_deck_measures_one_load_finger(kit):
+def test_probe_deck_measures_one_load_finger(kit, monkeypatch):
+    monkeypatch.setitem(devices.PSEUDO, "load_series", 1)
     lines = deck.probe_deck(TT, kit).splitlines()
     stage = devices.PSEUDO
-    assert stage["load_series"] == 1
     assert (f"xl 0 0 sl vdd {devices.PFET} w={stage['load_width']:g} "
             f"l={stage['load_length']:g} m=1") in lines
     assert "vsl vdd sl 0" in lines
@@ -381,11 +381,12 @@ def test_probe_deck_measures_one_load_stack(kit, monkeypatch):
 def test_grid_deck_prints_both_levels(kit, tmp_path):
     grid = deck.points(PSEUDO, TT, 2.5e-11, 7e-5, 2.8e-5, 7e-5)
     lines = deck.grid_deck(PSEUDO, TT, tmp_path / "cell.spice", grid, kit).splitlines()
-    for state, level in (("low", "0"), ("high", "1.8")):
+    assert lines.index("option abstol=1e-20") < lines.index("alter @vin[pwl] = [ 0 0 1 0 ]")
+    for state, level, share in (("low", "0", "0"), ("high", "1.8", "1")):
         start = lines.index(f"alter @vin[pwl] = [ 0 {level} 1 {level} ]")
         assert lines[start + 1:start + 6] == [
-            "op", f"let leakage_{state} = i(vss)", f"let level_{state} = v(y)",
-            f"print leakage_{state}", f"print level_{state}"]
+            "op", f"let leakage_{state} = -i(vdd) - i(vin) * {share}",
+            f"let level_{state} = v(y)", f"print leakage_{state}", f"print level_{state}"]
 
 
 # Unit current 70 uA against a load of 28 uA or of 100 uA. The load alone
@@ -997,11 +998,12 @@ def test_grid_deck_reruns_leakage_at_a_lower_gmin(kit, tmp_path):
     text = deck.grid_deck(cell, TT, netlist, deck.points(cell, TT, 2.5e-11, 7e-5)[:1], kit)
     lines = text.splitlines()
     low = lines.index(f"option gmin={deck.GMIN * deck.LEAKAGE_CHECK:g}")
-    back = lines.index(f"option gmin={deck.GMIN:g}")
+    back = lines.index(f"option gmin={deck.GMIN:g} abstol=1e-16")
     assert f".option gmin={deck.GMIN:g} abstol=1e-16" in lines
     assert deck.GMIN * deck.LEAKAGE_CHECK == pytest.approx(1e-21, rel=1e-9, abs=0)
     assert [line for line in lines[low:back] if line.startswith("let leakage")] == [
-        "let leakage_low_lowgmin = i(vss)", "let leakage_high_lowgmin = i(vss)"]
+        "let leakage_low_lowgmin = -i(vdd) - i(vin) * 0",
+        "let leakage_high_lowgmin = -i(vdd) - i(vin) * 1"]
     assert back < lines.index(next(line for line in lines if line.startswith("tran ")))
     spice.check_deck("deck.sp", text, tmp_path)
 
@@ -1016,8 +1018,8 @@ def inv_1_leakage_deck(netlist: Path) -> str:
         "vss vss 0 0",
         "vin a 0 0",
         "xcell a y vdd vss lekvane__inv_1",
-        ".control", "set num_threads=1", "option numdgt=9",
-        "op", "let hand_sunk = i(vss)", "print hand_sunk",
+        ".control", "set num_threads=1", "option numdgt=9 abstol=1e-20",
+        "op", "let hand_drawn = -i(vdd)", "print hand_drawn",
         ".endc", ".end"]) + "\n"
 
 
@@ -1027,7 +1029,7 @@ def test_inv_1_leakage_at_ss_n40C_1v60_is_the_devices(tmp_path):
 
     netlist = ROOT / "build" / "extracted" / "lekvane__inv_1.spice"
     assert netlist.is_file(), f"{netlist} is missing: run make library first"
-    hand = spice.run(inv_1_leakage_deck(netlist), tmp_path, ["hand_sunk"])["hand_sunk"]
+    hand = spice.run(inv_1_leakage_deck(netlist), tmp_path, ["hand_drawn"])["hand_drawn"]
 
     # Committed Liberty, leakage with the input low in pW
     text = (ROOT / "lib" / "lekvane__ss_n40C_1v60.lib").read_text()

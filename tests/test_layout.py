@@ -78,7 +78,7 @@ def test_unit_fits_finger_limits(cell):
 # Drawn slices
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell, sites", list(zip(CELLS, [4, 10, 9, 23, 5, 7, 6, 18, 13, 44], strict=True)),
+@pytest.mark.parametrize("cell, sites", list(zip(CELLS, [4, 10, 9, 23, 6, 8, 6, 18, 13, 44], strict=True)),
                          ids=IDS)
 def test_width_in_sites(cell, sites):
     regions, _, width, f = drawn(cell)

@@ -799,8 +799,6 @@ def test_report_says_what_was_run(report):
     assert int(match.group(2)) >= len(pseudo.space())
 
 
-@pytest.mark.xfail(strict=True, reason="lekvane/tech/devices.py and the cells still hold the "
-                   "stage built before the search, until the pick is put in")
 def test_cells_carry_the_pick(report):
     from lekvane.cells import library
 
@@ -811,8 +809,8 @@ def test_cells_carry_the_pick(report):
         assert (stage.pull_down.model, stage.pull_down.length,
                 stage.pull_down.fingers // stage.drive) == (pick.device, pick.down_length,
                                                             pick.fingers)
-        assert (stage.pull_up.length, stage.pull_up.fingers // stage.drive) == (
-            pick.load_length, pick.series)
+        assert (stage.pull_up.length, stage.pull_up.fingers // stage.drive,
+                stage.series) == (pick.load_length, 1, pick.series)
 
 
 # ----------------------------------------------------------------------------

@@ -26,7 +26,7 @@ module lekvane__pninv_1 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.008000 pF, tt_025C_1v80
-        (A => Y) = (0.3162, 0.05445);
+        (A => Y) = (0.4316, 0.1365);
     endspecify
 endmodule
 `endcelldefine

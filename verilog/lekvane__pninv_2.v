@@ -26,7 +26,7 @@ module lekvane__pninv_2 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.01600 pF, tt_025C_1v80
-        (A => Y) = (0.3141, 0.05416);
+        (A => Y) = (0.4291, 0.1361);
     endspecify
 endmodule
 `endcelldefine

@@ -26,7 +26,7 @@ module lekvane__pninv_3_t11 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.02400 pF, tt_025C_1v80
-        (A => Y) = (0.3128, 0.05394);
+        (A => Y) = (0.4265, 0.1356);
     endspecify
 endmodule
 `endcelldefine

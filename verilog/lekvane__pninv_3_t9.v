@@ -26,7 +26,7 @@ module lekvane__pninv_3_t9 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.02400 pF, tt_025C_1v80
-        (A => Y) = (0.3112, 0.05373);
+        (A => Y) = (0.4242, 0.1352);
     endspecify
 endmodule
 `endcelldefine

@@ -26,7 +26,7 @@ module lekvane__pninv_6_t16 (
 
     specify
         // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.04800 pF, tt_025C_1v80
-        (A => Y) = (0.3161, 0.05437);
+        (A => Y) = (0.4302, 0.1363);
     endspecify
 endmodule
 `endcelldefine

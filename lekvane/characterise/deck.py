@@ -47,6 +47,11 @@ GMIN          = 1e-19
 LEAKAGE_CHECK = 0.01
 LEAKAGE_LIMIT = 0.01
 
+# At abstol 1e-16 A the supply current of lekvane__inv_1 at ss_n40C_1v60 came
+# in steps of 6.9e-18 A, 1.1% of it. The leakage operating points run at this
+# abstol (A), and the transients at the deck's own.
+LEAKAGE_ABSTOL = 1e-20
+
 
 # ----------------------------------------------------------------------------
 # Unit probe
@@ -227,6 +232,11 @@ def _pwl(point: Point, vdd: float, input_rising: bool) -> str:
     return " ".join(f"{time:.9g} {value:.9g}" for time, value in corners)
 
 
+def _supply_current(level: float, vdd: float) -> str:
+    """Power drawn from the supply and the input source, as a current at the supply."""
+    return f"-i(vdd) - i(vin) * {level / vdd:g}"
+
+
 def grid_deck(cell: Cell, corner: Corner, netlist: Path, grid: list[Point],
               pdk_root=None) -> str:
     """Supply current and output level at both input states, then every grid point, in
@@ -254,15 +264,18 @@ def grid_deck(cell: Cell, corner: Corner, netlist: Path, grid: list[Point],
         "option numdgt=9",
     ]
 
-    # Leakage and output, input low then high. The leakage is read in the
-    # ground lead, which at DC carries the supply current. In the supply lead
-    # the leakage of lekvane__inv_1 at ss_n40C_1v60 came in steps of 6.9e-18 A
-    # and stayed 1.8% above the ground lead's from gmin 1e-18 S down.
+    # Leakage and output, input low then high. The leakage is the power drawn
+    # from the supply and the input source, over the supply voltage. It is not
+    # read in the ground lead, because the kit's pfet model returns its well
+    # junction current to node 0 (4.2e-17 A from one load finger's body at
+    # ss_n40C_1v60), and the ground lead missed 29% of the supply current of
+    # lekvane__pninv_3_t9 there.
+    lines.append(f"option abstol={LEAKAGE_ABSTOL:g}")
     for state, level in (("low", 0.0), ("high", vdd)):
         lines += [
             f"alter @vin[pwl] = [ 0 {level:g} 1 {level:g} ]",
             "op",
-            f"let leakage_{state} = i(vss)",
+            f"let leakage_{state} = {_supply_current(level, vdd)}",
             f"let level_{state} = v(y)",
             f"print leakage_{state}",
             f"print level_{state}",
@@ -274,10 +287,10 @@ def grid_deck(cell: Cell, corner: Corner, netlist: Path, grid: list[Point],
         lines += [
             f"alter @vin[pwl] = [ 0 {level:g} 1 {level:g} ]",
             "op",
-            f"let leakage_{state}_lowgmin = i(vss)",
+            f"let leakage_{state}_lowgmin = {_supply_current(level, vdd)}",
             f"print leakage_{state}_lowgmin",
         ]
-    lines.append(f"option gmin={GMIN:g}")
+    lines.append(f"option gmin={GMIN:g} abstol={spice.ABSTOL:g}")
 
     # Each input edge in a transient of its own, resolved to its own settling
     # time, because a pseudo-NMOS output falls many times faster than it rises.

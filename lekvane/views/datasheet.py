@@ -325,9 +325,9 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
         supply_text = (
             "Leakage is given with the input low. With the input high the load and the "
             "pull-down are both on, and the current drawn from the supply in that state is "
-            "given as the static current. Both are read in the ground lead, which at DC "
-            "carries the supply current, and the Liberty leakage when A holds the static "
-            "current times the supply.")
+            "given as the static current. Both are the power drawn from the supply and the "
+            "input source over the supply voltage, and the Liberty leakage when A holds the "
+            "static current times the supply.")
         supply_head = ["Leakage !A (pW)", "Static current A (uA)"]
     else:
         supply_text = ("Leakage is given for each input state, named by its Liberty when "

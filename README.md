@@ -100,11 +100,11 @@ The arguments are checked before anything is simulated or written. A pitch, driv
 
 Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
 
-The timing tables are driven by a straight ramp, and the datasheet's FO4 delay drives each edge with a ramp as slow as the cell's own output transition. A pseudo-NMOS output rises through its load in no such ramp, so at a low supply its FO4 fall is off. For lekvane__pninv_5_t9 at 0.425 V the datasheet gives an FO4 fall of 6.41 us and a chain of the extracted cell 9.97 us, and tests/test_build.py keeps this as a listed miss. At one grid point of the same slice, tests/test_build.py holds the delays and transitions of both edges within 5% of a ramp deck on the same netlist.
+The timing tables are driven by a straight ramp, and the datasheet's FO4 delay drives each edge with a ramp as slow as the cell's own output transition. A pseudo-NMOS output rises through its load in no such ramp, so at a low supply its FO4 rise is off. For lekvane__pninv_5_t9 at 0.350 V the datasheet gives an FO4 rise of 9.64 us and a chain of the extracted cell 7.37 us, and tests/test_build.py keeps this as a listed miss. At one grid point of the same slice, tests/test_build.py holds the delays and transitions of both edges within 5% of a ramp deck on the same netlist.
 
-A pseudo-NMOS slice needs more supply than a CMOS one. The drive-5 slice at 9 tracks above has floors of 0.250 V at tt, 0.425 V at sf and 0.300 V at fs at 25 C, so `--supply 0.35` is refused. A CMOS slice goes down to 0.330 V (its fs floor).
+A pseudo-NMOS slice needs a little more supply than a CMOS one. The drive-5 slice at 9 tracks above has floors of 0.130 V at tt, 0.280 V at sf and 0.350 V at fs at 25 C, so `--supply 0.34` is refused. A CMOS slice goes down to 0.330 V (its fs floor).
 
-A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. Each run of fingers between tap columns then has its own input contact, and the runs' inputs are strapped in met1 on the signal track and their outputs in met1 two tracks higher, so that no run is fed through the poly bar alone. The LEF pins of A and Y are the met1 pads, with the li1 of the cell as obstruction. A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style draws, for each unit of drive, the pull-down and the load stack of its description in lekvane/tech/devices.py, with the load gates tied to VSS. The committed description is two nfet_01v8_lvt fingers of W 0.515 um and L 0.15 um under one pfet_01v8 load finger of W 0.42 um and L 0.40 um. The load sits in the p-row over the pull-down, and the stage is as wide as the wider of the two. A pseudo-NMOS stage beyond the 15 um tap reach is split at inner tap columns as a CMOS stage is, with a load gate contact in every run.
+A slice of high drive gets further tap columns among its fingers, so that no diffusion lies more than 15 um from a tap. Each run of fingers between tap columns then has its own input contact, and the runs' inputs are strapped in met1 on the signal track and their outputs in met1 two tracks higher, so that no run is fed through the poly bar alone. The LEF pins of A and Y are the met1 pads, with the li1 of the cell as obstruction. A buffer of drive D has a first stage of a quarter of D, at least 1, and a clock buffer has the same two stages, whose rise and fall delays match where both stages drive the same fanout. The pseudo style draws, for each unit of drive, the pull-down and the load stack of its description in lekvane/tech/devices.py, with the load gates tied to VSS. The committed description, the pick of the pseudo-NMOS stage study (section 5), is one nfet_01v8_lvt finger of W 0.515 um and L 0.35 um under two pfet_01v8 load fingers in series, each of W 0.42 um and L 0.25 um. The load sits in the p-row over the pull-down, and the stage is as wide as the wider of the two. A pseudo-NMOS stage beyond the 15 um tap reach is split at inner tap columns as a CMOS stage is, with a load gate contact in every run.
 
 The slices and columns are also gdsfactory cells of the package's own PDK (lekvane.tech.pdk), with electrical met1 ports A, Y, VDD and VSS on a slice and A0 to An-1, Y0 to Yn-1, VDD and VSS on a column. doc/examples/README.rst describes them, and its example (doc/examples/column_routing.py) places a column and brings its inputs out to met2 pins with the package's cross-sections. The library build runs the example on lekvane__column_mixed, and `signoff` judges the routed block, lekvane__column_mixed_routed, by DRC and LVS on every run, as it does the columns.
 
@@ -112,7 +112,7 @@ The slices and columns are also gdsfactory cells of the package's own PDK (lekva
 
 ## 4. Characterisation
 
-The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. Every deck of the project takes the model section it needs (tt, ss, ff, sf, fs or tt_mm of libs.tech/combined/sky130.lib.spice) as that section's own .param and .include lines, with the includes made absolute, in place of a .lib line. Given a .lib line, ngspice reads every section of the library with all its includes to take one, which took 11 s a start on this machine against 0.6 s for the section's lines alone, and tests/test_spice.py holds the operating point of one deck equal both ways. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets abstol to 1e-16 A. The characterisation decks and the `[spice]` options of signoff/lekvane.toml set gmin to 1e-19 S, because the gmin shunt of every off junction flows in the cell's leads and at 1e-15 S it drew six times the off current of lekvane__inv_1 at ss_n40C_1v60. The other decks set 1e-15 S. Leakage is read in the ground lead, and each leakage operating point is run again at 1e-21 S. A leakage that moves by 1% or more fails the build. A shipped cell with a stage split by an inner tap column is also extracted with resistance, through a configuration that the build writes to build/rc and that includes signoff/lekvane.toml, into build/extracted_rc. That netlist serves only the input resistance figure of the cell's datasheet.
+The library build characterises the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice) with the kit's models from libs.tech/combined. Every deck of the project takes the model section it needs (tt, ss, ff, sf, fs or tt_mm of libs.tech/combined/sky130.lib.spice) as that section's own .param and .include lines, with the includes made absolute, in place of a .lib line. Given a .lib line, ngspice reads every section of the library with all its includes to take one, which took 11 s a start on this machine against 0.6 s for the section's lines alone, and tests/test_spice.py holds the operating point of one deck equal both ways. One ngspice process runs all points of one cell at one corner in its own folder under build/characterise, with one thread, and a process pool runs one such job on every core. Every deck sets abstol to 1e-16 A. The characterisation decks and the `[spice]` options of signoff/lekvane.toml set gmin to 1e-19 S, because the gmin shunt of every off junction flows in the cell's leads and at 1e-15 S it drew six times the off current of lekvane__inv_1 at ss_n40C_1v60. The other decks set 1e-15 S. Leakage is the power drawn from the supply and the input source, from operating points run at an abstol of 1e-20 A, and each is run again at 1e-21 S. It is not read in the ground lead, because the kit's pfet model returns its well junction current to node 0, and the ground lead missed 29% of the supply current of lekvane__pninv_3_t9 at ss_n40C_1v60. A leakage that moves by 1% or more fails the build. A shipped cell with a stage split by an inner tap column is also extracted with resistance, through a configuration that the build writes to build/rc and that includes signoff/lekvane.toml, into build/extracted_rc. That netlist serves only the input resistance figure of the cell's datasheet.
 
 The corners are those of the specification, listed below. Each has one Liberty file for the shipped cells, lib/lekvane__CORNER.lib, and one for the generated blocks of section 7, lib/lekvane_checks__CORNER.lib.
 
@@ -123,7 +123,7 @@ The corners are those of the specification, listed below. Each has one Liberty f
 | tt_025C_0v40 | tt | 0.40 | 25 |
 | ss_025C_0v40 | ss | 0.40 | 25 |
 
-Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. A pseudo-NMOS cell rises through its load, which is weaker than the unit (2.6 times at tt_025C_1v80 and 76 times at 0.425 V, tt, from the probe deck of the stage before the second load study), so its slew axis continues in steps of 4 (512, 2048 and so on) until it passes 128 times that ratio. Each table shape has its own Liberty template. Pin capacitance is the charge over the swing at the middle point, leakage is the supply voltage times the current in the ground lead at both input states, which at DC equals the supply current (for a pseudo-NMOS cell with its input high, this is its static current), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
+Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. A pseudo-NMOS cell rises through its load, which is weaker than the unit (2.6 times at tt_025C_1v80 and 76 times at 0.425 V, tt, from the probe deck of the stage before the second load study), so its slew axis continues in steps of 4 (512, 2048 and so on) until it passes 128 times that ratio. Each table shape has its own Liberty template. Pin capacitance is the charge over the swing at the middle point, leakage is the power drawn from the supply and the input source at both input states (for a pseudo-NMOS cell with its input high, this is its static current times the supply), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
 
 The output level of each input state is read at the same operating points as the leakage. A level further than 10% of the supply from its rail fails the cell at that corner. Every edge must start within 2% of the supply of its old level and end within 2% of its new one, which lets the low level of a pseudo-NMOS cell lie above VSS. Each transient leaves every stage twelve times its C V / I to settle, where I is the current of the weaker unit device, on a pseudo-NMOS output rise the weaker of that and its load, and on a pseudo-NMOS output fall the weaker of that and the stage's own pull-down. It is stepped at no more than 1/2000 of its own length. The source drives the input through 1 ohm. A probe deck at each corner measures both unit devices and one unit of the pseudo-NMOS pull-down with gate and drain at the supply, and one load stack with gate and drain at 0 V. The slew axis of a pseudo-NMOS cell stretches to the weaker of its load and its pull-down.
 
@@ -131,7 +131,7 @@ Before any cell is characterised, its supply floor is found at the tt, sf and fs
 
 The bisection claims only what it probed. The chains hold at the floor and at every supply probed above it, and they fail 5 mV below it and at every supply probed below it. This is the floor that a sweep of the whole grid gives (the lowest supply above which every grid supply holds) when the chains change from failing to holding once in the bracket. A failing stretch above the floor that falls between the probes is not seen, and tests/test_floor.py keeps that case as a listed miss. The bisection was compared once with the sweep of commit 7b881bc before the sweep was removed, on the same schematics. For the 16 cells of the library and the pitch checks, at the three sections and four temperatures, the sweep changed once in all 192 cases and gave the same floor as the bisection in all 192. The bisection's ngspice runs took 697 core-seconds against 1,829 for the sweeps, of which about 7.5 s a start was then spent reading the model library.
 
-A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. The pseudo-NMOS cells are left out of tt_025C_0v40 and ss_025C_0v40 so, because their sf (n-fast) floor at 25 C is 0.425 V (`make library`, their datasheets), as the stage study also finds for the stage built before it (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
+A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. No cell of the library or the pitch checks lies below a floor at any corner now. The highest floor of the pseudo-NMOS cells at 25 C is 0.350 V (fs), as the stage study found for its pick (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
 
 The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1v80 tables at the middle grid point, and each datasheet (doc/datasheets/CELL.rst) gives the figures of every corner and the floors.
 
@@ -141,7 +141,7 @@ The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1
 
 The unit sizing study (`python -m lekvane.study.unit`, doc/reports/unit_sizing.rst) sets the CMOS unit. The device study (`make devices`, doc/reports/devices.rst) gives the off current, subthreshold slope, DIBL and on current of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the tt, ss, ff, sf and fs sections and at -40, 27 and 125 C, the balance of the unit at each of those points, and the measured direction of each skewed section. It runs in `make check` after the sign-off, writes its figures to build/study/devices.csv for later studies, and fails when a sweep crashes, a figure cannot be read, the off current moves by 1% or more at ten times lower gmin, or its report differs from the committed one.
 
-The pseudo-NMOS stage study (`make pseudo-load`, doc/reports/pseudo_load.rst, outside CI) sizes the pull-down and the grounded-gate pfet_01v8 load of the pseudo-NMOS slices, which the generator takes from lekvane/tech/devices.py. It searches 288 stages, with pull-downs of 1, 2 or 4 fingers of nfet_01v8 or nfet_01v8_lvt and loads of one to three fingers in series, at lengths from 0.15 um to 0.50 um. Of the stages whose sf and fs chain floors at 25 C are at or under 0.375 V and whose levels hold at the Liberty supplies above 0.60 V, it picks the one with the lowest FO1 delay at tt, 25 C, 0.40 V. That is one nfet_01v8_lvt finger of 0.515/0.35 um under two pfet_01v8 fingers of 0.42/0.25 um in series, with floors of 0.280 V (sf) and 0.350 V (fs) at 25 C and an FO1 delay of 1.12 us against 10.05 us for the stage built before the study. Its fs floor at 125 C is 0.470 V, which the study lists as a miss. The slices still carry the stage built before the study, two nfet_01v8_lvt fingers of 0.515/0.15 um under one load finger of 0.42/0.40 um.
+The pseudo-NMOS stage study (`make pseudo-load`, doc/reports/pseudo_load.rst, outside CI) sizes the pull-down and the grounded-gate pfet_01v8 load of the pseudo-NMOS slices, which the generator takes from lekvane/tech/devices.py. It searches 288 stages, with pull-downs of 1, 2 or 4 fingers of nfet_01v8 or nfet_01v8_lvt and loads of one to three fingers in series, at lengths from 0.15 um to 0.50 um. Of the stages whose sf and fs chain floors at 25 C are at or under 0.375 V and whose levels hold at the Liberty supplies above 0.60 V, it picks the one with the lowest FO1 delay at tt, 25 C, 0.40 V. That is one nfet_01v8_lvt finger of 0.515/0.35 um under two pfet_01v8 fingers of 0.42/0.25 um in series, with floors of 0.280 V (sf) and 0.350 V (fs) at 25 C and an FO1 delay of 1.12 us against 10.05 us for the stage built before the study. Its fs floor at 125 C is 0.470 V, which the study lists as a miss. The slices carry the pick. The stage built before the study, two nfet_01v8_lvt fingers of 0.515/0.15 um under one load finger of 0.42/0.40 um, had an sf floor of 0.425 V at 25 C and was left out of the 0.40 V corners.
 
 The measured directions name the skewed sections everywhere in the project: sf is n-fast and fs is p-fast at all three temperatures. The unit as built is skewed most by sf at -40 and 27 C and by fs at 125 C (doc/reports/devices.rst, section 6).
 
@@ -176,8 +176,8 @@ The cells shipped now are listed below. The rest of the library is listed in sig
 | lekvane__inv_4 | Y = !A | 4.60 x 2.72 | 12.51 | sky130_fd_sc_hd__inv_4, 2.30 x 2.72 | 6.26 |
 | lekvane__buf_2 | Y = A | 4.14 x 2.72 | 11.26 | sky130_fd_sc_hd__buf_2, 1.84 x 2.72 | 5.00 |
 | lekvane__clkbuf_8 | Y = A | 10.58 x 2.72 | 28.78 | sky130_fd_sc_hd__clkbuf_8, 5.06 x 2.72 | 13.76 |
-| lekvane__pninv_1 | Y = !A | 2.30 x 2.72 | 6.26 | sky130_fd_sc_hd__inv_1, 1.38 x 2.72 | 3.75 |
-| lekvane__pninv_2 | Y = !A | 3.22 x 2.72 | 8.76 | sky130_fd_sc_hd__inv_2, 1.38 x 2.72 | 3.75 |
+| lekvane__pninv_1 | Y = !A | 2.76 x 2.72 | 7.51 | sky130_fd_sc_hd__inv_1, 1.38 x 2.72 | 3.75 |
+| lekvane__pninv_2 | Y = !A | 3.68 x 2.72 | 10.01 | sky130_fd_sc_hd__inv_2, 1.38 x 2.72 | 3.75 |
 | lekvane__inv_2 | Y = !A | 2.76 x 2.72 | 7.51 | sky130_fd_sc_hd__inv_2, 1.38 x 2.72 | 3.75 |
 | lekvane__inv_8 | Y = !A | 8.28 x 2.72 | 22.52 | sky130_fd_sc_hd__inv_8, 4.14 x 2.72 | 11.26 |
 | lekvane__buf_4 | Y = A | 5.98 x 2.72 | 16.27 | sky130_fd_sc_hd__buf_4, 2.76 x 2.72 | 7.51 |
@@ -204,7 +204,7 @@ Timing, energy, leakage and supply floors of each shipped cell are given in its 
 
 lekvane__buf_2 is drive 1 into drive 2 with the inner node mid, and lekvane__clkbuf_8 is drive 2 into drive 8. The rise and fall delays of lekvane__clkbuf_8 at 16 times its input capacitance differ by 5.6% at tt_025C_1v80 and 0.6% at tt_025C_0v40 (its datasheet, section 4), within the 15% it states. lekvane__inv_2 and lekvane__inv_8 are single stages, lekvane__buf_4 is drive 1 into drive 4, and lekvane__clkbuf_16 is drive 4 into drive 16, whose rise and fall delays at 16 times its input capacitance differ by 2.5% at tt_025C_1v80 and 2.9% at tt_025C_0v40 (its datasheet, section 4). Its output stage spans an inner tap column, and its datasheet gives the extracted resistance from each stage's driving point to its nearest and farthest gate (465 and 1035 ohm for the output stage, `make library`).
 
-The pseudo-NMOS cells lekvane__pninv_1 and lekvane__pninv_2 hold both output levels within 10% of their rails down to 0.250 V at tt, 0.425 V at sf and 0.300 V at fs, at 25 C (`make library`, their datasheets). They are therefore characterised at tt_025C_1v80 and ss_n40C_1v60 only, and their 0.40 V corners stand in signoff/pending with that floor. With the input high they draw a static current of 28.3 uA per unit of drive at tt_025C_1v80, which their Liberty leakage holds, and their low level is then 23 mV. Their rise is set by the always-on load (314 ps against 54 ps for the fall of lekvane__pninv_2 at 8 fF per unit of drive, tt_025C_1v80), and their `levels` entry in signoff/lekvane.toml states the 10% to 90% swing to `signoff`.
+The pseudo-NMOS cells lekvane__pninv_1 and lekvane__pninv_2 hold both output levels within 10% of their rails down to 0.130 V at tt, 0.280 V at sf and 0.350 V at fs, at 25 C (`make library`, their datasheets), so they are characterised at all four corners. At 125 C their fs floor is 0.470 V, above 0.40 V, and no Liberty corner lies at that temperature. With the input high they draw a static current of 18.9 uA per unit of drive at tt_025C_1v80 and 0.23 nA at tt_025C_0v40, which their Liberty leakage holds, and their low level is then 59 mV and 0.5 mV. Their rise is set by the always-on load (429 ps against 136 ps for the fall of lekvane__pninv_2 at 8 fF per unit of drive, tt_025C_1v80, and 7.8 us against 0.71 us at tt_025C_0v40), and their `levels` entry in signoff/lekvane.toml states the 10% to 90% swing to `signoff`.
 
 The sign-off plants two faults on every run, each a patch of the generator after which `signoff` must fail lvs: tests/faults/buf2_cut_mid.patch cuts the inner node mid of lekvane__buf_2, and tests/faults/pninv1_float_load.patch cuts the load gates of lekvane__pninv_1 from VSS.
 
@@ -216,11 +216,11 @@ Generated slices that the library does not ship are signed off as blocks on ever
 |---|---|---|---|---|
 | lekvane__inv_3_t9 | 9 | CMOS | 3 | 3.68 x 3.06 |
 | lekvane__inv_20_t16 | 16 | CMOS, with an inner tap column | 20 | 19.32 x 5.44 |
-| lekvane__pninv_3_t9 | 9 | pseudo-NMOS | 3 | 4.14 x 3.06 |
-| lekvane__pninv_6_t16 | 16 | pseudo-NMOS | 6 | 6.44 x 5.44 |
+| lekvane__pninv_3_t9 | 9 | pseudo-NMOS | 3 | 4.60 x 3.06 |
+| lekvane__pninv_6_t16 | 16 | pseudo-NMOS | 6 | 7.82 x 5.44 |
 | lekvane__inv_3_t11 | 11 | CMOS | 3 | 3.68 x 3.74 |
-| lekvane__pninv_3_t11 | 11 | pseudo-NMOS | 3 | 4.14 x 3.74 |
+| lekvane__pninv_3_t11 | 11 | pseudo-NMOS | 3 | 4.60 x 3.74 |
 
-The pseudo-NMOS slices among them have the sf floor of 0.425 V at 25 C of the library's own and are left out of the 0.40 V corners in the same way. The two 11-track slices, one of each style, make up the column lekvane__column_t11 (4.14 x 7.48 um), built and judged as the column below.
+The pseudo-NMOS slices among them have the floors of the library's own and are characterised at all four corners. The two 11-track slices, one of each style, make up the column lekvane__column_t11 (4.60 x 7.48 um), built and judged as the column below.
 
 The driver column lekvane__column_mixed stacks one slice of each of the ten shipped cells, in the order of the cell table from the bottom, with every second slice flipped so that neighbours share their rails and wells. It is 20.24 um wide and 27.20 um tall. Each slice's input is strapped in met1 on its signal track to the left edge (A0 to A9) and its output to the right edge (Y0 to Y9), and every rail runs across the column. The library build writes its GDS, CDL, structural Verilog and CLASS BLOCK LEF (lekvane/layout/column.py), and `signoff` judges it as a block with no Liberty. Its VDD and VSS rails are separate stripes that the level above must join, as the rails of a row of cells are.
