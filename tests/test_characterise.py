@@ -1041,3 +1041,49 @@ def test_inv_1_leakage_at_ss_n40C_1v60_is_the_devices(tmp_path):
     # At gmin 1e-15 S the figure was six times this
     assert liberty == pytest.approx(1.6 * hand, rel=0.01, abs=0)
     assert 1e-16 < hand < 1e-14
+
+
+# ----------------------------------------------------------------------------
+# Fast end of a pseudo-NMOS slew axis
+# ----------------------------------------------------------------------------
+
+# The pull-down at 1.55e-4 A against a weaker unit device of 7.3e-5 A
+# (tt_025C_1v80) takes one quicker slew, and 1.8e-8 A against 3.7e-9 A
+# (tt_025C_0v40) two.
+@pytest.mark.parametrize("unit, down, expected, count", [
+    (7.3e-5, 1.55e-4, 2.1, 6),
+    (3.7e-9, 1.8e-8, 4.9, 7),
+    (4e-5, 1.6e-4, 4.0, 6),
+    (7e-5, 7e-5, 1.0, 5),
+    (7e-5, 1e-5, 1.0, 5),
+])
+def test_pseudo_slews_reach_the_quicker_pull_down(unit, down, expected, count):
+    assert deck.quickening(PSEUDO, unit, down) == expected
+    axis = deck.slews(1e-9, 1.0, expected)
+    assert len(axis) == count and axis[-1] == pytest.approx(128e-9, rel=1e-12, abs=0)
+    assert axis[0] <= 0.5e-9 / expected
+    ratios = [later / earlier for earlier, later in zip(axis, axis[1:])]
+    assert ratios == pytest.approx([4.0] * (count - 1), rel=1e-9, abs=0)
+
+
+def test_cmos_slews_take_no_quickening():
+    assert deck.quickening(make_cell("inv", 1), 7e-5, 1e-3) == 1.0
+
+
+def test_stretch_and_quickening_extend_both_ends():
+    axis = deck.slews(1e-9, 5.0, 5.0)
+    assert axis[0] == pytest.approx(0.5e-9 / 16, rel=1e-12, abs=0)
+    assert axis[-1] == pytest.approx(128e-9 * 16, rel=1e-12, abs=0)
+    assert len(axis) == 9
+
+
+@pytest.mark.parametrize("down", [None, 0.0, -1e-5, math.nan, math.inf])
+def test_quickening_needs_a_pull_down_current(down):
+    with pytest.raises(ValueError, match="pull-down current"):
+        deck.quickening(PSEUDO, 7e-5, down)
+
+
+@pytest.mark.parametrize("value", [0.5, math.nan, math.inf])
+def test_slews_refuse_a_bad_quickening(value):
+    with pytest.raises(ValueError, match="quickening"):
+        deck.slews(1e-9, 1.0, value)

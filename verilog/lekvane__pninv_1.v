@@ -25,8 +25,8 @@ module lekvane__pninv_1 (
     not gate (Y, A);
 
     specify
-        // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.008000 pF, tt_025C_1v80
-        (A => Y) = (0.4316, 0.1365);
+        // cell_rise and cell_fall at grid point (2, 2): input slew 0.05000 ns, load 0.008000 pF, tt_025C_1v80
+        (A => Y) = (0.4450, 0.08305);
     endspecify
 endmodule
 `endcelldefine

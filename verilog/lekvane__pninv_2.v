@@ -25,8 +25,8 @@ module lekvane__pninv_2 (
     not gate (Y, A);
 
     specify
-        // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.01600 pF, tt_025C_1v80
-        (A => Y) = (0.4291, 0.1361);
+        // cell_rise and cell_fall at grid point (2, 2): input slew 0.05000 ns, load 0.01600 pF, tt_025C_1v80
+        (A => Y) = (0.4427, 0.08281);
     endspecify
 endmodule
 `endcelldefine

@@ -25,8 +25,8 @@ module lekvane__pninv_3_t11 (
     not gate (Y, A);
 
     specify
-        // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.02400 pF, tt_025C_1v80
-        (A => Y) = (0.4265, 0.1356);
+        // cell_rise and cell_fall at grid point (2, 2): input slew 0.05000 ns, load 0.02400 pF, tt_025C_1v80
+        (A => Y) = (0.4399, 0.08235);
     endspecify
 endmodule
 `endcelldefine

@@ -25,8 +25,8 @@ module lekvane__pninv_3_t9 (
     not gate (Y, A);
 
     specify
-        // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.02400 pF, tt_025C_1v80
-        (A => Y) = (0.4242, 0.1352);
+        // cell_rise and cell_fall at grid point (2, 2): input slew 0.05000 ns, load 0.02400 pF, tt_025C_1v80
+        (A => Y) = (0.4374, 0.08199);
     endspecify
 endmodule
 `endcelldefine

@@ -25,8 +25,8 @@ module lekvane__pninv_6_t16 (
     not gate (Y, A);
 
     specify
-        // cell_rise and cell_fall at grid point (2, 2): input slew 0.2000 ns, load 0.04800 pF, tt_025C_1v80
-        (A => Y) = (0.4302, 0.1363);
+        // cell_rise and cell_fall at grid point (2, 2): input slew 0.05000 ns, load 0.04800 pF, tt_025C_1v80
+        (A => Y) = (0.4443, 0.08298);
     endspecify
 endmodule
 `endcelldefine

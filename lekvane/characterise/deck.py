@@ -136,15 +136,37 @@ class Point:
         return f"{stem}_rise.txt", f"{stem}_fall.txt"
 
 
-def slews(scale: float, stretch: float = 1.0) -> tuple[float, ...]:
+def slews(scale: float, stretch: float = 1.0, quicken: float = 1.0) -> tuple[float, ...]:
     """Input slews, with one more at the slow end, four times the last, for every factor
-    of 4 (or part of one) by which the stretch exceeds 1."""
-    if not (math.isfinite(stretch) and stretch >= 1):
-        raise ValueError(f"slew stretch {stretch!r} is not 1 or more")
-    extra = math.ceil(math.log(stretch, SLEW_RATIO) - 1e-9)
-    steps = SLEW_STEPS + tuple(SLEW_STEPS[-1] * SLEW_RATIO ** count
-                               for count in range(1, extra + 1))
+    of 4 (or part of one) by which the stretch exceeds 1, and one more at the fast end,
+    a quarter of the first, for every such factor of the quickening."""
+    for name, value in (("stretch", stretch), ("quickening", quicken)):
+        if not (math.isfinite(value) and value >= 1):
+            raise ValueError(f"slew {name} {value!r} is not 1 or more")
+    slow = math.ceil(math.log(stretch, SLEW_RATIO) - 1e-9)
+    fast = math.ceil(math.log(quicken, SLEW_RATIO) - 1e-9)
+    steps = (tuple(SLEW_STEPS[0] / SLEW_RATIO ** count for count in range(fast, 0, -1))
+             + SLEW_STEPS
+             + tuple(SLEW_STEPS[-1] * SLEW_RATIO ** count for count in range(1, slow + 1)))
     return tuple(scale * step for step in steps)
+
+
+def quickening(cell: Cell, unit_current: float, down_current: float | None) -> float:
+    """How much faster a pseudo-NMOS pull-down is than the weaker unit device, to two
+    significant digits, and 1 for a CMOS cell or a pull-down no stronger.
+
+    A pseudo-NMOS cell's input is its pull-down gate alone, so four of its inputs
+    load it lightly, and its FO4 fall can be quicker than the unit's time scale.
+    At 0.50 V the fall of lekvane__pninv_2 into four inputs took 10 ns against a
+    first slew of 15.5 ns, and its FO4 point lay outside the table.
+    """
+    if all(stage.style == "cmos" for stage in cell.stages):
+        return 1.0
+    if down_current is None or not (math.isfinite(down_current) and down_current > 0):
+        raise ValueError(f"pull-down current {down_current!r} is not a finite current above 0")
+    if not (math.isfinite(unit_current) and unit_current > 0):
+        raise ValueError(f"unit current {unit_current!r} is not above 0")
+    return max(1.0, float(f"{down_current / unit_current:.2g}"))
 
 
 def stretch(cell: Cell, unit_current: float, load_current: float | None,
@@ -153,12 +175,12 @@ def stretch(cell: Cell, unit_current: float, load_current: float | None,
     and 1 for a CMOS cell or a load as strong as the unit.
 
     A pseudo-NMOS cell needs slews from the unit's fast edges up to its load's
-    slow rise, which at tt_025C_0v425 is 76 times slower (71 pA from the load
-    finger against 5.4 nA from the unit pfet). Five slews spread over that
-    range, 11.8 times apart, put the FO4 fall of lekvane__pninv_5_t9 45% short
-    of a chain of the cell at 0.425 V. The axis keeps its factor of 4 and grows
-    instead, which leaves it 36% short, the part that a straight ramp input
-    does not model.
+    slow rise. For the stage built before the second load study that rise was
+    76 times slower than the unit pfet at tt_025C_0v425, and five slews spread
+    over that range, 11.8 times apart, put the FO4 fall of lekvane__pninv_5_t9
+    45% short of a chain of the cell. The axis keeps its factor of 4 and grows
+    instead, which left it 36% short, the part that a straight ramp input does
+    not model.
     """
     if all(stage.style == "cmos" for stage in cell.stages):
         return 1.0
@@ -213,8 +235,9 @@ def settle_time(cell: Cell, load: float, vdd: float, input_rising: bool, unit_cu
 def points(cell: Cell, corner: Corner, scale: float, unit_current: float,
            load_current: float | None = None, down_current: float | None = None) -> list[Point]:
     found = []
-    for i, slew in enumerate(slews(scale, stretch(cell, unit_current, load_current,
-                                                  down_current))):
+    axis = slews(scale, stretch(cell, unit_current, load_current, down_current),
+                 quickening(cell, unit_current, down_current))
+    for i, slew in enumerate(axis):
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
         start = 0.1 * ramp
         for j, load in enumerate(loads(cell)):

@@ -123,7 +123,7 @@ The corners are those of the specification, listed below. Each has one Liberty f
 | tt_025C_0v40 | tt | 0.40 | 25 |
 | ss_025C_0v40 | ss | 0.40 | 25 |
 
-Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. A pseudo-NMOS cell rises through its load, which is weaker than the unit (2.6 times at tt_025C_1v80 and 76 times at 0.425 V, tt, from the probe deck of the stage before the second load study), so its slew axis continues in steps of 4 (512, 2048 and so on) until it passes 128 times that ratio. Each table shape has its own Liberty template. Pin capacitance is the charge over the swing at the middle point, leakage is the power drawn from the supply and the input source at both input states (for a pseudo-NMOS cell with its input high, this is its static current times the supply), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
+Tables are 5 by 5, input slew by load, with delays at 50% of the supply and transitions from 20% to 80%, driven by a straight ramp. The slew axis is a set of multiples (0.5, 2, 8, 32, 128) of the corner's time scale, which is the time that the weaker device of the unit takes to swing 1 fF over the supply, so the axes follow the supply. The load axis is 0.5, 2, 8, 32 and 128 fF per unit of output drive at every corner. A pseudo-NMOS cell rises through its load, which is weaker than the unit (3.9 times at tt_025C_1v80 and 16 times at tt_025C_0v40, from the probe deck), so its slew axis continues in steps of 4 (512, 2048 and so on) until it passes 128 times that ratio. Its input is its pull-down gate alone, so four of its inputs load it lightly, and its pull-down is stronger than the weaker unit device (2.1 times at tt_025C_1v80 and 4.8 times at tt_025C_0v40). Its slew axis therefore also continues below 0.5 in steps of 4 until it lies under 0.5 over that ratio, so that its FO4 point lies within the tables. Each table shape has its own Liberty template. Pin capacitance is the charge over the swing at the middle point, leakage is the power drawn from the supply and the input source at both input states (for a pseudo-NMOS cell with its input high, this is its static current times the supply), and internal energy is the supply energy of each output edge less the load's C V^2 on a rise and less leakage, which is taken as that of the old input state up to the input's mid point and of the new one after it, as Liberty keys leakage by the input. Each input edge is a transient of its own that starts from the DC state of the other input level. Some table entries are negative. A slow input edge can carry the output past its mid point before the input reaches its own (lekvane__inv_1 cell_fall down to -0.48 ns at a 3.2 ns slew, tt_025C_1v80), and an output fall can return a little energy to the supply (lekvane__inv_1 fall_power about -0.4 fJ against +5 fJ for a rise at the same corner).
 
 The output level of each input state is read at the same operating points as the leakage. A level further than 10% of the supply from its rail fails the cell at that corner. Every edge must start within 2% of the supply of its old level and end within 2% of its new one, which lets the low level of a pseudo-NMOS cell lie above VSS. Each transient leaves every stage twelve times its C V / I to settle, where I is the current of the weaker unit device, on a pseudo-NMOS output rise the weaker of that and its load, and on a pseudo-NMOS output fall the weaker of that and the stage's own pull-down. It is stepped at no more than 1/2000 of its own length. The source drives the input through 1 ohm. A probe deck at each corner measures both unit devices and one unit of the pseudo-NMOS pull-down with gate and drain at the supply, and one load stack with gate and drain at 0 V. The slew axis of a pseudo-NMOS cell stretches to the weaker of its load and its pull-down.
 
