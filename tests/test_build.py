@@ -443,7 +443,7 @@ def fo4_chain(at_floor, tmp_path_factory):
 @pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, raises=pytest.RaisesExc(AssertionError, match="^FO4 rise"),
                    reason="FO4 rise of lekvane__pninv_5_t9 at its floor, tt_025C_0v35: the "
-                          "datasheet gives 9.64 us against 7.37 us in a chain, because the "
+                          "datasheet gives 9.69 us against 7.37 us in a chain, because the "
                           "table's ramp input is no model of the load's rise")
 def test_datasheet_fo4_against_a_chain(fo4_chain):
     row, figures = fo4_chain

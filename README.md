@@ -100,7 +100,7 @@ The arguments are checked before anything is simulated or written. A pitch, driv
 
 Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
 
-The timing tables are driven by a straight ramp, and the datasheet's FO4 delay drives each edge with a ramp as slow as the cell's own output transition. A pseudo-NMOS output rises through its load in no such ramp, so at a low supply its FO4 rise is off. For lekvane__pninv_5_t9 at 0.350 V the datasheet gives an FO4 rise of 9.64 us and a chain of the extracted cell 7.37 us, and tests/test_build.py keeps this as a listed miss. At one grid point of the same slice, tests/test_build.py holds the delays and transitions of both edges within 5% of a ramp deck on the same netlist.
+The timing tables are driven by a straight ramp, and the datasheet's FO4 delay drives each edge with a ramp as slow as the cell's own output transition. A pseudo-NMOS output rises through its load in no such ramp, so at a low supply its FO4 rise is off. For lekvane__pninv_5_t9 at 0.350 V the datasheet gives an FO4 rise of 9.69 us and a chain of the extracted cell 7.37 us, and tests/test_build.py keeps this as a listed miss. At one grid point of the same slice, tests/test_build.py holds the delays and transitions of both edges within 5% of a ramp deck on the same netlist.
 
 A pseudo-NMOS slice needs a little more supply than a CMOS one. The drive-5 slice at 9 tracks above has floors of 0.130 V at tt, 0.280 V at sf and 0.350 V at fs at 25 C, so `--supply 0.34` is refused. A CMOS slice goes down to 0.330 V (its fs floor).
 
