@@ -13,6 +13,7 @@ from lekvane.tech import devices
 from lekvane.tech.frame import TAP_REACH, frame
 from lekvane.tech.rules import RULES
 from lekvane.views import cdl
+from test_layout import gates
 
 NM = 1000
 
@@ -38,14 +39,6 @@ def pseudo_cell(description: dict, drive: int, tracks: int = 8) -> Cell:
 
 def device_lines(cell: Cell) -> list[list[str]]:
     return [line.split() for line in cdl.netlist(cell).splitlines() if line.startswith("X")]
-
-
-def gates(regions, f, row: str) -> list[kdb.Box]:
-    well = nm(f.well_bottom)
-    bottom, top = (-NM, well) if row == "n" else (well, 10 * NM)
-    channel = regions["poly.drawing"] & regions["diff.drawing"]
-    channel &= kdb.Region(kdb.Box(-NM, bottom, 100 * NM, top))
-    return sorted((polygon.bbox() for polygon in channel.each()), key=lambda box: box.left)
 
 
 def polygon_at(region: kdb.Region, x: int, y: int) -> kdb.Polygon | None:
