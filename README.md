@@ -19,21 +19,21 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 
 The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` runs the library build and copies its views over the committed ones (section 4).
 
-CI runs .ci/run on a clean clone, which installs the environment and runs `make check`, and it prints the time of each stage. The whole run must end within 60 minutes on 2 cores. The stage times of clean-clone runs are listed below, on 2 cores before and after the chain floors moved to bisection and the kit bench to 500 steps a chain, and on 8 cores after. The tests, the block, the sign-off and the device study run side by side once the library is built, so the check stage is shorter than their sum.
+CI runs .ci/run on a clean clone, which installs the environment and runs `make check`, and it prints the time of each stage. The whole run must end within 60 minutes on 2 cores. The stage times of clean-clone runs are listed below. The runs of 9cccfd3 and 89dcef3 came before and after the chain floors moved to bisection and the kit bench to 500 steps a chain. f17a82b reads the model section's own lines in place of a .lib line in every deck (section 4) and characterises the pseudo-NMOS cells at the 0.40 V corners too. Every run had the machine to itself except 9cccfd3, which shared it with other builds for part of its run. The tests, the block, the sign-off and the device study run side by side once the library is built, so the check stage is shorter than their sum.
 
-| Stage | 2 cores, 9cccfd3 (s) | 2 cores, 89dcef3 (s) | 8 cores, 89dcef3 (s) |
-|---|---|---|---|
-| install | 136 | 137 | 144 |
-| library | 2709 | 1785 | 670 |
-| characterisation in the library, 106 ngspice starts | 1495 | 1188 | 388 |
-| kit comparison in the library, 32 ngspice starts | 1186 | 573 | 266 |
-| test | 1058 | 827 | 559 |
-| block | 141 | 126 | 93 |
-| signoff | 775 | 632 | 207 |
-| devices | 164 | 168 | 28 |
-| whole run | 3925 | 2848 | 1374 |
+| Stage | 2 cores, 9cccfd3 (s) | 2 cores, 89dcef3 (s) | 8 cores, 89dcef3 (s) | 2 cores, f17a82b (s) |
+|---|---|---|---|---|
+| install | 136 | 137 | 144 | 129 |
+| library | 2709 | 1785 | 670 | 1443 |
+| characterisation in the library | 1495 (106 starts) | 1188 (106 starts) | 388 (106 starts) | 1052 (116 starts) |
+| kit comparison in the library, 32 ngspice starts | 1186 | 573 | 266 | 368 |
+| test | 1058 | 827 | 559 | 620 |
+| block | 141 | 126 | 93 | 103 |
+| signoff | 775 | 632 | 207 | 537 |
+| devices | 164 | 168 | 28 | 15 |
+| whole run | 3925 | 2848 | 1374 | 2227 |
 
-The run of 89dcef3 leaves 12 minutes of the 60 on 2 cores. The budget of "Lekvane architecture" (section 8) gives the library 16 minutes and the check 12, and both still take longer. The library stage makes 138 ngspice starts: 48 for the floors, 4 for the corner probes, 54 for the grid and 32 for the kit comparison.
+The run of f17a82b leaves 22 minutes of the 60 on 2 cores. The budget of "Lekvane architecture" (section 8) gives the library 16 minutes and the check 12. The check fits at 11 minutes, and the library, at 24, does not. The library stage makes 148 ngspice starts: 48 for the floors, 4 for the corner probes, 64 for the grid and 32 for the kit comparison. The 15 floor jobs of the pseudo-NMOS cells took 449 s in all in the run of f17a82b, against 139 s in a 2-core run of 319de36 with the stage built before the second load study, because the new stage's chains need gmin stepping at nearly every operating point.
 
 ## 2. Tools and packages
 
