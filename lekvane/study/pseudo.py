@@ -21,7 +21,7 @@ from lekvane import spice
 from lekvane.characterise import floor as chain
 from lekvane.characterise.model import DIRECTIONS, corners, named
 from lekvane.characterise.run import workers
-from lekvane.tech.devices import LOAD, NFET, NFET_LVT, PFET, UNIT
+from lekvane.tech.devices import NFET, NFET_LVT, PFET, PSEUDO, UNIT
 from lekvane.views import banner, rst_heading, rst_table
 
 # ----------------------------------------------------------------------------
@@ -54,7 +54,7 @@ DOWN_DEVICES = (NFET, NFET_LVT)
 DOWN_WIDTH   = UNIT["n_width"]
 DOWN_LENGTHS = (0.15, 0.25, 0.35, 0.50)
 DOWN_FINGERS = (1, 2, 4)
-LOAD_WIDTH   = LOAD["width"]
+LOAD_WIDTH   = PSEUDO["load_width"]
 LOAD_SERIES  = (1, 2, 3)
 LOAD_LENGTHS = (0.15, 0.25, 0.35, 0.50)
 

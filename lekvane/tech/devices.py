@@ -29,9 +29,3 @@ PSEUDO = dict(
     load_length  = 0.25,
     load_series  = 2,
 )
-
-# One load finger, as the load study reads it
-LOAD = dict(
-    width  = PSEUDO["load_width"],
-    length = PSEUDO["load_length"],
-)
