@@ -20,9 +20,11 @@ endef
 # Environment
 # ----------------------------------------------------------------------------
 
+# Python compiles each module when it is first imported, so pip does not
+# compile all of them ahead: that took about 55 s of a 140 s install.
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PY) -m pip install --quiet --disable-pip-version-check --no-compile -e '.[test]'
 	touch $@
 
 # ----------------------------------------------------------------------------

@@ -155,6 +155,14 @@ def slice_corners(vdd: float) -> tuple[Corner, ...]:
                  for model in SLICE_MODELS)
 
 
+def floor_runs() -> list[list[float]]:
+    """Temperatures of the floor runs of a slice: the Liberty temperature first, in starts
+    of its own so that a refused supply waits for no other, then the rest of the
+    datasheet's."""
+    others = sorted(set(floor.TEMPS) - {SLICE_TEMP})
+    return [[SLICE_TEMP], others] if others else [[SLICE_TEMP]]
+
+
 def check_floor(cell: Cell, vdd: float, work: Path, progress: Progress | None = None,
                 pdk_root=None) -> dict:
     """Chain floors of the slice at tt and both skewed sections, refusing a supply below any
@@ -162,17 +170,23 @@ def check_floor(cell: Cell, vdd: float, work: Path, progress: Progress | None = 
     from lekvane.characterise.run import chain_floors
     from lekvane.views import cdl
 
-    temps = sorted({SLICE_TEMP, *floor.TEMPS})
+    runs = floor_runs()
+    progress = progress or Progress(len(floor.SECTIONS) * len(runs))
     schematic = cdl.write(cell, work / "cells")
-    floors = chain_floors(cell, schematic, temps, work / "floor", pdk_root, progress=progress)
-    if above := floor.floors_above(floors, vdd, SLICE_TEMP, cell.name):
-        highest = above[0][1]
-        found = ", ".join(f"{named(section)} {floors[section, SLICE_TEMP]:.3f} V"
-                          for section in floor.SECTIONS)
-        raise ArgumentError(
-            f"--supply {vdd:.3f} V lies below the supply floor of {cell.name} at "
-            f"{SLICE_TEMP:g} C ({found}); legal values for this slice run from "
-            f"{highest:.3f} V to {SUPPLY_MAX:.2f} V")
+    floors = {}
+    for number, temps in enumerate(runs):
+        floors |= chain_floors(cell, schematic, temps, work / f"floor_{number}", pdk_root,
+                               progress=progress)
+        if number:
+            continue
+        if above := floor.floors_above(floors, vdd, SLICE_TEMP, cell.name):
+            highest = above[0][1]
+            found = ", ".join(f"{named(section)} {floors[section, SLICE_TEMP]:.3f} V"
+                              for section in floor.SECTIONS)
+            raise ArgumentError(
+                f"--supply {vdd:.3f} V lies below the supply floor of {cell.name} at "
+                f"{SLICE_TEMP:g} C ({found}); legal values for this slice run from "
+                f"{highest:.3f} V to {SUPPLY_MAX:.2f} V")
     return floors
 
 
@@ -292,7 +306,7 @@ def build_slice(cell: Cell, vdd: float, out: Path, command: str, pdk_root=None) 
     finally:
         shutil.rmtree(staging, ignore_errors=True)
 
-    starts = len(floor.SECTIONS) + written.pop("starts")
+    starts = len(floor.SECTIONS) * len(floor_runs()) + written.pop("starts")
     print(f"characterised {cell.name} at {len(slice_corners(vdd))} corners: {starts} ngspice "
           f"starts on {workers()} cores, {time.monotonic() - start:.0f} s", flush=True)
     return {kind: out / path.relative_to(staging / "new") for kind, path in written.items()}

@@ -296,6 +296,31 @@ def test_floor_check_takes_the_highest_floor(tmp_path, monkeypatch, floors, name
     assert named in message and "from 0.425 V to 1.95 V" in message
 
 
+# A supply below the floor at the Liberty temperature is refused before the
+# chains run at any other temperature; one above it runs them all
+@pytest.mark.parametrize("supply, runs", [(0.299, [[25.0]]),
+                                          (0.300, [[25.0], [-40.0, 27.0, 125.0]])])
+def test_floor_check_runs_the_liberty_temperature_first(tmp_path, monkeypatch, supply, runs):
+    from lekvane.characterise import run
+
+    taken = []
+
+    def chain_floors(cell, schematic, temps, work, pdk_root=None, jobs=None, progress=None):
+        taken.append(list(temps))
+        return stand_in_floors(0.2, 0.3, 0.25)(cell, schematic, temps, work)
+
+    monkeypatch.setattr(run, "chain_floors", chain_floors)
+    cell = make_cell("inv", 5, "pseudo", tracks=9)
+    if supply < 0.3:
+        with pytest.raises(ArgumentError, match="from 0.300 V to 1.95 V"):
+            check_floor(cell, supply, tmp_path)
+    else:
+        floors = check_floor(cell, supply, tmp_path)
+        assert sorted(floors) == sorted((section, temp) for section in ("tt", "sf", "fs")
+                                        for temp in (-40.0, 25.0, 27.0, 125.0))
+    assert taken == runs
+
+
 def floor_key(floors) -> tuple[str, float]:
     return ("tt", "sf", "fs")[floors.index(max(floors))], 25.0
 
@@ -427,7 +452,9 @@ def fo4_chain(at_floor, tmp_path_factory):
     row = datasheet_row(out / "datasheet" / f"{EXAMPLE_CELL}.rst",
                         f"tt_025C_{supply_tag(floor)}")
     netlist = out / "work" / "extracted" / f"{EXAMPLE_CELL}.spice"
-    figures = spice.run(fo4_chain_deck(netlist, floor, 2e-8), tmp_path_factory.mktemp("fo4"),
+    # At a time step of 100 ns both FO4 edges came out within 0.03% of those at
+    # 20 ns (7.367 and 7.372 us at 0.350 V), in a fifth of the time
+    figures = spice.run(fo4_chain_deck(netlist, floor, 1e-7), tmp_path_factory.mktemp("fo4"),
                         ["fo4_rise", "fo4_fall"])
     return row, figures
 

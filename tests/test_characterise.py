@@ -882,7 +882,10 @@ def clock_chain_deck(vdd: float, capacitance: float, period: float) -> str:
         if stage < 3:
             lines.append(f"c{stage} {out} 0 {extra:.6g}")
     middle = vdd / 2
-    lines += [".control", "set num_threads=1", f"tran {period / 20000:.6g} {period:.6g}",
+    # At a step of a 2000th of the period both edges came out within 0.01% of
+    # those at a 20000th, and their difference within 0.01 of a percentage
+    # point, at both supplies, in a quarter of the time
+    lines += [".control", "set num_threads=1", f"tran {period / 2000:.6g} {period:.6g}",
               f"meas tran clock_rise trig v(n1) val={middle:g} rise=1 targ v(n2) val={middle:g} rise=1",
               f"meas tran clock_fall trig v(n1) val={middle:g} fall=1 targ v(n2) val={middle:g} fall=1",
               ".endc", ".end"]

@@ -507,8 +507,8 @@ def test_deck_chains_and_searches(kit, tmp_path):
     # One search and one probe file per temperature
     assert names == ["floor_sf_25C.txt", "floor_sf_-40C.txt"]
     control = _control(deck)
-    assert control[:4] == ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                           "set appendwrite"]
+    assert control[:5] == ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                           "set appendwrite", "save vdd " + " ".join(floor.VECTORS)]
     assert [line for line in control if line.startswith("option")] == \
         ["option temp=25", "option temp=-40"]
     second = control.index("option temp=-40")
@@ -533,6 +533,21 @@ def test_deck_counts_each_stage_against_its_level(kit, logic):
     assert [node for node, _, _ in terms] == floor.VECTORS
     assert [(test, share) for _, test, share in terms] == \
         [("lt", "0.9") if high else ("gt", "0.1") for high in levels]
+
+
+# Newton starts every stage output at its expected rail, the upper one at the
+# middle of the bracket
+@pytest.mark.parametrize("logic", ["inv", "buf"])
+def test_deck_starts_each_stage_at_its_level(kit, logic):
+    deck, _ = floor.chain_deck(CELL, NETLIST, logic, "tt", [25.0], kit)
+    starts = {}
+    for line in deck.splitlines():
+        if line.startswith(".nodeset "):
+            starts.update(re.findall(r"v\((\w+)\)=(\S+)", line))
+    assert floor.GUESS == 0.325
+    assert list(starts) == floor.VECTORS
+    assert [starts[node] for node in floor.VECTORS] == \
+        ["0.325" if high else "0" for high in sum(floor.levels(logic), [])]
 
 
 def test_deck_takes_a_continued_subckt_line(kit, tmp_path):

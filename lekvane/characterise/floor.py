@@ -41,6 +41,13 @@ PLAIN_NAME = re.compile(r"[A-Za-z_][\w]*")
 # A probe's supply read back must lie this close to its grid supply (V)
 ON_GRID = 1e-6
 
+# Newton starts each operating point from every stage output at its expected
+# rail, with the upper rail at the middle of the bracket. A stage draws no DC
+# input current, so the chain has one operating point at each supply and the
+# start moves none. Started from 0 V, a pseudo-NMOS chain needed gmin
+# stepping at most supplies, and its floor jobs took half as long again.
+GUESS = round((BOTTOM + TOP) / 2, 6)
+
 
 class FloorError(ValueError):
     pass
@@ -303,9 +310,17 @@ def chain_deck(cell: str, netlist: Path, logic: str, section: str, temps: list[f
             lines.append(f"x{node} {driver} {node} vdd 0 {cell}")
             driver = node
 
-    # Searches, each probe appended to the file of its temperature
+    low, high = levels(logic)
+    guesses = [f"v({node})={GUESS if level else 0:g}" for node, level in zip(VECTORS, low + high)]
+    for start in range(0, len(guesses), 8):
+        lines.append(".nodeset " + " ".join(guesses[start:start + 8]))
+
+    # Searches, each probe appended to the file of its temperature. Only the
+    # probed nodes are kept: with every node of the chain in the plot, the
+    # tests of one probe took about 0.35 s, for a 31-stage lekvane__pninv_6_t16
+    # chain.
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "set appendwrite"]
+              "set appendwrite", f"save {SUPPLY} {' '.join(VECTORS)}"]
     for temp, name in zip(temps, names):
         lines += [f"option temp={temp:g}"] + _search_lines(name, logic)
     lines += [".endc", ".end"]
