@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CONFIG  := signoff/lekvane.toml
 LIBRARY ?= library
 
-.PHONY: library views block test signoff devices pseudo-load check clean
+.PHONY: library views block test signoff devices delay-integral pseudo-load check clean
 
 # Runs a recipe line and prints how long it took
 define timed
@@ -74,6 +74,12 @@ signoff: $(LIBRARY) block
 devices: $(VENV)/ready
 	$(call timed,$(PY) -m lekvane.study.devices --out build/study/devices.rst,devices)
 	diff -u doc/reports/devices.rst build/study/devices.rst
+
+# Delay integral study, held equal to the committed report. It reads the
+# extracted netlists of the library build.
+delay-integral: $(VENV)/ready
+	$(call timed,$(PY) -m lekvane.study.delay --out build/study/delay_integral.rst,delay-integral)
+	diff -u doc/reports/delay_integral.rst build/study/delay_integral.rst
 
 # Load study of the pseudo-NMOS slices, doc/reports/pseudo_load.rst (outside CI)
 pseudo-load: $(VENV)/ready
