@@ -91,7 +91,8 @@ pseudo-load: $(VENV)/ready
 # rest share the cores, and the inner make drops the library from the block
 # and sign-off prerequisites so that it is not built twice.
 check: library
-	$(MAKE) --no-print-directory -j2 --output-sync=target LIBRARY= test signoff devices
+	$(MAKE) --no-print-directory -j2 --output-sync=target LIBRARY= test signoff devices \
+		delay-integral
 
 clean:
 	rm -rf build

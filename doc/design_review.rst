@@ -112,10 +112,17 @@ it. Where the covering test or run is not built yet, the row says so.
        fails although the inverter switches. The extracted capacitors alone do
        not give C_L.
      - The equations are used as printed for lekvane__pninv_1. For
-       lekvane__inv_1 the pull-up gate follows the input. C_L is taken from
-       the devices' operating-point capacitances plus the wiring.
-     - Not built yet. A delay-integral test against each cell's extracted FO1
-       pair will cover it.
+       lekvane__inv_1 the pull-up gate follows the input. C_L is taken at
+       each output level from a charge run of the extracted driver and load,
+       wiring included.
+     - The delay integral study (``make delay-integral``,
+       doc/reports/delay_integral.rst), which CI rebuilds and holds equal to
+       the committed report. Both edges of both cells lie within 25% of an
+       ngspice transient of the extracted FO1 pair at every supply from 0.15
+       to 0.40 V, the largest errors being -23.6% (lekvane__inv_1) and -20.2%
+       (lekvane__pninv_1). With the pull-up held on, the study's own tables
+       give lekvane__inv_1 no crossing up to 0.30 V, where its output stays
+       at 0.19 V, one step higher than the review found.
    * - 6
      - major
      - The default gmin of ngspice (1e-12 S) adds 0.3 pA to a drain current at
@@ -447,3 +454,74 @@ core landing and the sign-off runs raised the findings below.
        leakage within 1%). ``signoff run`` compares every leakage state of
        every cell with its own ngspice runs.
 
+4. Findings of the review of the studies
+========================================
+
+The review of the studies and the CI budget raised the five findings below
+against the architecture, numbered on from the first review. Each open part
+is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Status and cover
+   * - 11
+     - blocker
+     - One Monte Carlo deck holding ten copies of every cell's chain is too
+       large to run. One copy of the eleven chains is about 5,270
+       transistors and took 2.95 GB, and ten copies would need about 29 GB
+       and 97 minutes for 30 samples on 2 cores.
+     - One bench deck a cell in signoff/spread.toml. A larger cell's chain
+       may be composed from its stages' transfer curves, checked against a
+       direct operating point. The locked yield rows cover lekvane__inv_1,
+       lekvane__buf_2 and lekvane__pninv_1, with sky130_fd_sc_hd__inv_1
+       beside them as a stretch row.
+     - Not built yet (study:spread in signoff/pending). The spread
+       configuration's run time will be printed in every .ci/run log.
+   * - 12
+     - blocker
+     - The CI budget did not fit on 2 cores. The library stage alone was
+       over 18 minutes, and the studies were still to come.
+     - Cost counted in core-seconds of one-thread ngspice. The library
+       stage is cut first: floors by bisection, the kit comparison in the
+       process pool, decks that take the model section's own lines in place
+       of a .lib line, and floor chains started from their expected levels.
+     - Built. STAGE_TIMES
+   * - 13
+     - major
+     - The pseudo-NMOS cells were left out of the 0.40 V corners, because
+       their n-fast floor at 25 C was 0.425 V.
+     - The pseudo-NMOS stage study chooses the pull-down device, its length
+       and fingers, and the series load fingers. The pick is one
+       nfet_01v8_lvt finger of 0.515/0.35 um under two pfet_01v8 fingers of
+       0.42/0.25 um in series (doc/reports/pseudo_load.rst).
+     - Built. The floors of lekvane__pninv_1 at 25 C are 0.280 V (sf) and
+       0.350 V (fs), and at -40 C its sf floor is 0.335 V (datasheet).
+       ``signoff run`` passes liberty and arcs on lekvane__pninv_1 and
+       lekvane__pninv_2 at both 0.40 V corners. The fs floor of 0.470 V at
+       125 C is a listed miss of the stage study.
+   * - 14
+     - major
+     - The rule that adds tt_025C_0v25 asked for floors with mismatch at
+       tt, sf and fs at 25 C, which no part of the plan produces.
+     - The corner is added once the build's own floors at 25 C lie below
+       0.25 V for every CMOS cell and the yield row at 0.25 V passes.
+     - Open. The fs floor at 25 C is 0.330 V for every CMOS cell, so the
+       build's floor check refuses the corner (corner:tt_025C_0v25 in
+       signoff/pending).
+   * - 15
+     - major
+     - Leakage read in the supply lead carries the gmin shunt of every off
+       junction. At ss, -40 C and 1.6 V about 84% of the published leakage
+       of lekvane__inv_1 with its input low was the 1e-15 S shunt.
+     - Leakage points run at a gmin low enough that a hundred times lower
+       moves no figure by 1%, and the sign-off's ``[spice]`` gmin follows.
+     - Built. The characterisation decks and ``[spice]`` set gmin to
+       1e-19 S, and every leakage point is run again at 1e-21 S in each
+       library build, which fails if a figure moves by 1% or more
+       (finding 6 of section 3).

@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 | Command | Effect |
 |---|---|
 | `make library` | creates the Python environment in .venv, draws every cell into build/, extracts it with `signoff extract` and characterises it at every corner |
-| `make check` | runs the library build, the tests, the routed block, `signoff run signoff/lekvane.toml` and the device study |
+| `make check` | runs the library build, the tests, the routed block, `signoff run signoff/lekvane.toml`, the device study and the delay integral study |
 
 The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` runs the library build and copies its views over the committed ones (section 4).
 
@@ -140,6 +140,8 @@ The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1
 ## 5. Studies
 
 The unit sizing study (`python -m lekvane.study.unit`, doc/reports/unit_sizing.rst) sets the CMOS unit. The device study (`make devices`, doc/reports/devices.rst) gives the off current, subthreshold slope, DIBL and on current of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the tt, ss, ff, sf and fs sections and at -40, 27 and 125 C, the balance of the unit at each of those points, and the measured direction of each skewed section. It runs in `make check` after the sign-off, writes its figures to build/study/devices.csv for later studies, and fails when a sweep crashes, a figure cannot be read, the off current moves by 1% or more at ten times lower gmin, or its report differs from the committed one.
+
+The delay integral study (`make delay-integral`, doc/reports/delay_integral.rst) predicts the subthreshold delay of lekvane__inv_1 and lekvane__pninv_1 from device currents and capacitances alone, with equations 12 to 14 of "Computing With Subthreshold Leakage" (Section III-B), and holds it against an ngspice transient of each cell's extracted FO1 pair at tt, 27 C, from 0.15 V to 0.40 V in 50 mV steps. The device currents are tabulated from DC sweeps of the cell's own extracted devices, and the load capacitance at each output level comes from a charge run of the extracted driver and load. The estimator must lie within 25% of ngspice on both edges at every supply where ngspice finds a crossing. An edge past that is a listed miss of the study's own module, and the study fails on a miss that is not listed, on a listed miss that passes, and where ngspice finds a crossing that the estimator does not. Every edge now lies within 25%. The largest errors are -23.6% (lekvane__inv_1, rise at 0.30 V) and -20.2% (lekvane__pninv_1, rise at 0.40 V), and the report splits each error into the part that the straight input ramp costs, the part that the input's coupling through the gate-drain and wiring capacitance costs (equation 14 leaves it out) and the rest, which stays within 4% on every edge. The study makes 26 ngspice starts and runs in `make check` beside the tests, and CI holds its report equal to the committed one.
 
 The pseudo-NMOS stage study (`make pseudo-load`, doc/reports/pseudo_load.rst, outside CI) sizes the pull-down and the grounded-gate pfet_01v8 load of the pseudo-NMOS slices, which the generator takes from lekvane/tech/devices.py. It searches 288 stages, with pull-downs of 1, 2 or 4 fingers of nfet_01v8 or nfet_01v8_lvt and loads of one to three fingers in series, at lengths from 0.15 um to 0.50 um. Of the stages whose sf and fs chain floors at 25 C are at or under 0.375 V and whose levels hold at the Liberty supplies above 0.60 V, it picks the one with the lowest FO1 delay at tt, 25 C, 0.40 V. That is one nfet_01v8_lvt finger of 0.515/0.35 um under two pfet_01v8 fingers of 0.42/0.25 um in series, with floors of 0.280 V (sf) and 0.350 V (fs) at 25 C and an FO1 delay of 1.12 us against 10.05 us for the stage built before the study. Its fs floor at 125 C is 0.470 V, which the study lists as a miss. The slices carry the pick. The stage built before the study, two nfet_01v8_lvt fingers of 0.515/0.15 um under one load finger of 0.42/0.40 um, had an sf floor of 0.425 V at 25 C and was left out of the 0.40 V corners.
 
