@@ -491,7 +491,10 @@ is listed in signoff/pending.
        stage is cut first: floors by bisection, the kit comparison in the
        process pool, decks that take the model section's own lines in place
        of a .lib line, and floor chains started from their expected levels.
-     - Built. STAGE_TIMES
+     - Built. A clean-clone run of 1a820e6 pinned to 2 cores ended in
+       30.5 minutes: install 60 s, library 1103 s, then the tests, block,
+       sign-off and device study side by side in 669 s (README, section 1).
+       The studies still to come must fit in the rest.
    * - 13
      - major
      - The pseudo-NMOS cells were left out of the 0.40 V corners, because

@@ -19,21 +19,21 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 
 The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` runs the library build and copies its views over the committed ones (section 4).
 
-CI runs .ci/run on a clean clone, which installs the environment and runs `make check`, and it prints the time of each stage. The whole run must end within 60 minutes on 2 cores. The stage times of clean-clone runs are listed below. The runs of 9cccfd3 and 89dcef3 came before and after the chain floors moved to bisection and the kit bench to 500 steps a chain. f17a82b reads the model section's own lines in place of a .lib line in every deck (section 4) and characterises the pseudo-NMOS cells at the 0.40 V corners too. Every run had the machine to itself except 9cccfd3, which shared it with other builds for part of its run. The tests, the block, the sign-off and the device study run side by side once the library is built, so the check stage is shorter than their sum.
+CI runs .ci/run on a clean clone, which installs the environment and runs `make check`, and it prints the time of each stage. The whole run must end within 60 minutes on 2 cores. The stage times of clean-clone runs are listed below, each with the machine to itself. The runs of 89dcef3 came after the chain floors moved to bisection and the kit bench to 500 steps a chain. f17a82b reads the model section's own lines in place of a .lib line in every deck (section 4) and characterises the pseudo-NMOS cells at the 0.40 V corners too. 1a820e6 starts each floor chain from its expected levels, keeps only the probed nodes (section 4), and leaves pip to compile each module on its first import. The tests, the block, the sign-off and the studies run side by side once the library is built, so the check stage is shorter than their sum.
 
-| Stage | 2 cores, 9cccfd3 (s) | 2 cores, 89dcef3 (s) | 8 cores, 89dcef3 (s) | 2 cores, f17a82b (s) |
+| Stage | 2 cores, 89dcef3 (s) | 8 cores, 89dcef3 (s) | 2 cores, f17a82b (s) | 2 cores, 1a820e6 (s) |
 |---|---|---|---|---|
-| install | 136 | 137 | 144 | 129 |
-| library | 2709 | 1785 | 670 | 1443 |
-| characterisation in the library | 1495 (106 starts) | 1188 (106 starts) | 388 (106 starts) | 1052 (116 starts) |
-| kit comparison in the library, 32 ngspice starts | 1186 | 573 | 266 | 368 |
-| test | 1058 | 827 | 559 | 620 |
-| block | 141 | 126 | 93 | 103 |
-| signoff | 775 | 632 | 207 | 537 |
-| devices | 164 | 168 | 28 | 15 |
-| whole run | 3925 | 2848 | 1374 | 2227 |
+| install | 137 | 144 | 129 | 60 |
+| library | 1785 | 670 | 1443 | 1103 |
+| characterisation in the library | 1188 (106 starts) | 388 (106 starts) | 1052 (116 starts) | 710 (116 starts) |
+| kit comparison in the library, 32 ngspice starts | 573 | 266 | 368 | 366 |
+| test | 827 | 559 | 620 | 366 |
+| block | 126 | 93 | 103 | 119 |
+| signoff | 632 | 207 | 537 | 531 |
+| devices | 168 | 28 | 15 | 19 |
+| whole run | 2848 | 1374 | 2227 | 1832 |
 
-The run of f17a82b leaves 22 minutes of the 60 on 2 cores. The budget of "Lekvane architecture" (section 8) gives the library 16 minutes and the check 12. The check fits at 11 minutes, and the library, at 24, does not. The library stage makes 148 ngspice starts: 48 for the floors, 4 for the corner probes, 64 for the grid and 32 for the kit comparison. The 15 floor jobs of the pseudo-NMOS cells took 449 s in all in the run of f17a82b, against 139 s in a 2-core run of 319de36 with the stage built before the second load study, because the new stage's chains need gmin stepping at nearly every operating point.
+The run of 1a820e6 took 30.5 minutes and leaves 29.5 of the 60 on 2 cores. The budget of "Lekvane architecture" (section 8) gives the library 16 minutes and the check 12. The check fits at 11.1 minutes, with the sign-off now its longest part, and the library, at 18.4, does not. The library stage makes 148 ngspice starts: 48 for the floors, 4 for the corner probes, 64 for the grid and 32 for the kit comparison. Its 48 floor jobs took 245 s in all in the run of 1a820e6, against 736 s in that of f17a82b, whose 15 pseudo-NMOS floor jobs alone took 449 s because their chains needed gmin stepping at nearly every operating point. The delay integral study came after 1a820e6; `make delay-integral` alone took 44 s to 54 s on 2 cores of a shared machine.
 
 ## 2. Tools and packages
 
@@ -96,7 +96,7 @@ The folder receives the views below, all of the one slice, and a work/ folder wi
 | verilog/ | Verilog model with the specify delays of the tt Liberty |
 | datasheet/ | one-page datasheet |
 
-The arguments are checked before anything is simulated or written. A pitch, drive, style, function, supply or folder outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The views are written to a staging folder (.lekvane-slice- and a random suffix, in --out or in its nearest existing parent) and moved into --out only once every one of them is written. The folders gds/, cells/, lef/, lib/, verilog/, datasheet/ and work/ of an earlier run are then replaced whole, so that every view in them is of the last run, and any other file in --out is left alone. A run that fails leaves --out as it was. The decks and configuration in work/ name the staging folder, in which they were run. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the three floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 3 ngspice starts, one for each section, and the characterisation 4 more. Refusing `--supply 0.30` for the CMOS drive-1 slice pinned to 2 cores (`taskset -c 6,7 .venv/bin/lekvane slice --supply 0.30`) took 21 s to 36 s in six runs while the machine's load average lay below 4, and up to 77 s while other builds shared the machine. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
+The arguments are checked before anything is simulated or written. A pitch, drive, style, function, supply or folder outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The views are written to a staging folder (.lekvane-slice- and a random suffix, in --out or in its nearest existing parent) and moved into --out only once every one of them is written. The folders gds/, cells/, lef/, lib/, verilog/, datasheet/ and work/ of an earlier run are then replaced whole, so that every view in them is of the last run, and any other file in --out is left alone. A run that fails leaves --out as it was. The decks and configuration in work/ name the staging folder, in which they were run. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the three floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 6 ngspice starts. The three at 25 C, one for each section, run first and alone decide a refusal, and three more then find the floors at the datasheet's other temperatures. The characterisation takes 4 more. Pinned to 2 cores (`taskset -c 6,7 .venv/bin/lekvane slice ...`) on a machine shared with other work, refusing `--supply 0.30` for the CMOS drive-1 slice took 7.2 s to 9.5 s in three runs, and refusing `--supply 0.349` for the pseudo-NMOS slice lekvane__pninv_5_t9 took 18 s. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
 
 Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
 
