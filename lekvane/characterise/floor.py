@@ -14,7 +14,8 @@ STAGES   = 31
 SECTIONS = ("tt", "sf", "fs")
 SHARE    = 0.10
 
-# Temperatures of the load study (C), searched beside those of the corners
+# Temperatures of the datasheet's floor table (C), the spread study's, searched
+# beside those of the corners
 TEMPS = (-40.0, 27.0, 125.0)
 
 # Bracket and grid of the supply search (V)
