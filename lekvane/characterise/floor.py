@@ -317,9 +317,9 @@ def chain_deck(cell: str, netlist: Path, logic: str, section: str, temps: list[f
         lines.append(".nodeset " + " ".join(guesses[start:start + 8]))
 
     # Searches, each probe appended to the file of its temperature. Only the
-    # probed nodes are kept: with every node of the chain in the plot, the
-    # tests of one probe took about 0.35 s, for a 31-stage lekvane__pninv_6_t16
-    # chain.
+    # probed nodes are kept, because with every node of the chain in the plot
+    # the level tests and the write of one probe took about 0.35 s (chains of
+    # lekvane__pninv_6_t16).
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set appendwrite", f"save {SUPPLY} {' '.join(VECTORS)}"]
     for temp, name in zip(temps, names):
