@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CONFIG  := signoff/lekvane.toml
 LIBRARY ?= library
 
-.PHONY: library views block test signoff devices delay-integral pseudo-load check clean
+.PHONY: library views block test signoff devices delay-integral styles pseudo-load check clean
 
 # Runs a recipe line and prints how long it took
 define timed
@@ -82,6 +82,13 @@ devices: $(VENV)/ready
 delay-integral: $(VENV)/ready
 	$(call timed,$(PY) -m lekvane.study.delay --out build/study/delay_integral.rst,delay-integral)
 	diff -u doc/reports/delay_integral.rst build/study/delay_integral.rst
+
+# CMOS and pseudo-NMOS study, held equal to the committed report and its
+# pictures. It reads the extracted netlists of the library build.
+styles: $(VENV)/ready
+	$(call timed,$(PY) -m lekvane.study.styles --out build/study/styles.rst,styles)
+	diff -u doc/reports/styles.rst build/study/styles.rst
+	diff -u doc/reports/styles_transfer.svg build/study/styles_transfer.svg
 
 # Load study of the pseudo-NMOS slices, doc/reports/pseudo_load.rst (outside CI)
 pseudo-load: $(VENV)/ready
