@@ -89,6 +89,7 @@ styles: $(VENV)/ready
 	$(call timed,$(PY) -m lekvane.study.styles --out build/study/styles.rst,styles)
 	diff -u doc/reports/styles.rst build/study/styles.rst
 	diff -u doc/reports/styles_transfer.svg build/study/styles_transfer.svg
+	diff -u doc/reports/styles_power.svg build/study/styles_power.svg
 
 # Load study of the pseudo-NMOS slices, doc/reports/pseudo_load.rst (outside CI)
 pseudo-load: $(VENV)/ready

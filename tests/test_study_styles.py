@@ -376,8 +376,8 @@ def test_unknown_cell_is_refused():
 def test_svg_of_one_panel_is_well_formed_and_fixed():
     series = styles.Series("a & b", "#000000", True, np.array([0.0, 0.1]),
                            np.array([0.2, 0.0]), [(0.05, 0.1)])
-    panel = styles.Panel("t", "x", "y", (0.0, 0.2), (0.0, 0.2), [0.0, 0.2], [0.0, 0.2],
-                         False, [series])
+    ticks = [(0.0, "0.00"), (0.2, "0.20")]
+    panel = styles.Panel("t", "x", "y", (0.0, 0.2), (0.0, 0.2), ticks, ticks, False, [series])
     text = styles.svg([panel], [series])
     root = ElementTree.fromstring(text)
     assert root.tag.endswith("svg")
@@ -567,3 +567,231 @@ def test_fo4_pdp_against_a_separate_deck(tmp_path, report):
     assert float(row["Fall (us)"]) * 1e-6 == pytest.approx(figures["down"], rel=0.01)
     assert float(row["E_sw (fJ)"]) * 1e-15 == pytest.approx(energy, rel=0.01)
     assert float(row["PDP (fJ us)"]) * 1e-21 == pytest.approx(energy * delay, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Power against activity
+# ----------------------------------------------------------------------------
+
+Power = styles.Power
+
+
+def test_crossover_of_known_lines():
+    # 1e4 Hz (2e-15 - 1e-15) J a = 2e-13 - 1e-13 W at a = 1 %
+    cmos, pseudo = Power(2e-15, 1e-13, 1e-6), Power(1e-15, 2e-13, 2e-6)
+    found = styles.crossover(cmos, pseudo, 1e4)
+    assert found == pytest.approx(0.01, rel=1e-12)
+    assert cmos.at(found, 1e4) == pytest.approx(pseudo.at(found, 1e4), rel=1e-12)
+    assert styles.lower_side(cmos, pseudo, 1e4, 1.0) == styles.PSEUDO
+    assert styles.lower_side(cmos, pseudo, 1e4, 0.001) == styles.CMOS
+
+
+@pytest.mark.parametrize("frequency, inside", [(10 / 0.999, True), (10 / 1.001, False),
+                                               (1e4 / 1.001, True), (1e4 / 0.999, False)])
+def test_crossover_just_either_side_of_the_activity_range(frequency, inside):
+    # The lines meet at an activity of 10 Hz over the clock
+    cmos, pseudo = Power(2e-15, 1e-13, 1e-6), Power(1e-15, 1.1e-13, 2e-6)
+    found = styles.crossover(cmos, pseudo, frequency)
+    assert (found is not None) == inside
+
+
+@pytest.mark.parametrize("cmos, pseudo", [
+    (Power(2e-15, 1e-13, 1e-6), Power(3e-15, 2e-13, 1e-6)),
+    (Power(2e-15, 1e-13, 1e-6), Power(2e-15, 2e-13, 1e-6)),
+    (Power(2e-15, 1e-13, 1e-6), Power(1e-15, 1e-10, 1e-6)),
+])
+def test_lines_that_never_cross(cmos, pseudo):
+    assert styles.crossover(cmos, pseudo, 1e4) is None
+
+
+def test_crossover_with_cmos_lower_above():
+    cmos, pseudo = Power(1e-15, 3e-13, 1e-6), Power(2e-15, 2e-13, 1e-6)
+    assert styles.crossover(cmos, pseudo, 1e4) == pytest.approx(0.01, rel=1e-12)
+    assert styles.lower_side(cmos, pseudo, 1e4, 1.0) == styles.CMOS
+
+
+def report_point(cycle=1e-15, statics=(1e-12, 3e-12), timing=None, supply=0.30):
+    timing = timing or Timing(1, 1e-6, 2e-6, 15e-6, cycle, (1e-6, 2e-6))
+    return styles.Point("lekvane__inv_1", supply, None, None, None, {1: statics, 4: statics},
+                        {1: timing, 4: timing})
+
+
+def test_power_of_a_bench():
+    found = styles.power(report_point())
+    assert found.static == pytest.approx(0.30 * 2e-12)
+    assert found.dynamic == pytest.approx(1e-15 - 0.30 * 2e-12 * 30e-6)
+    assert found.delay == pytest.approx(1.5e-6)
+
+
+@pytest.mark.parametrize("point", [
+    report_point(cycle=1e-17),
+    report_point(statics=(math.nan, 1e-12)),
+    report_point(statics=(-5e-12, 1e-12)),
+])
+def test_missing_or_garbled_power_fails(point):
+    with pytest.raises(ValueError):
+        styles.power(point)
+
+
+@pytest.mark.parametrize("dynamic, static", [(None, 1e-13), (math.nan, 1e-13), (0.0, 1e-13),
+                                             (1e-15, None), (1e-15, math.inf), (1e-15, 0.0)])
+def test_crossover_refuses_missing_or_garbled_figures(dynamic, static):
+    with pytest.raises(ValueError):
+        styles.crossover(Power(dynamic, static, 1e-6), Power(1e-15, 2e-13, 1e-6), 1e4)
+
+
+def test_bench_without_swing_has_no_power():
+    found = styles.power(report_point(timing=NoSwing("reason")))
+    assert isinstance(found, NoSwing)
+
+
+@pytest.mark.parametrize("first_delay, second_delay, expected", [
+    (1e-6, 2e-6, "b"), (2e-6, 1e-6, "a")])
+def test_slower_cell_of_a_pair_in_both_orders(first_delay, second_delay, expected):
+    first, second = Power(1e-15, 1e-13, first_delay), Power(1e-15, 1e-13, second_delay)
+    assert styles.slower("a", first, "b", second) == expected
+    assert styles.clock(first, second) == pytest.approx(1 / (20 * 2e-6))
+    assert styles.clock(second, first) == pytest.approx(1 / (20 * 2e-6))
+
+
+def test_pair_without_swing_has_no_crossover():
+    silent = report_point(timing=NoSwing("reason"))
+    points = {(INV, 0.30): silent, (PNINV, 0.30): report_point()}
+    result = styles.Result(points, {})
+    found = styles.pair_crossing(result, INV, PNINV, 0.30)
+    assert found.activity is None and found.frequency is None and INV in found.text
+
+
+def power_tables(report):
+    _, own, pairs = numbered(report, 8)
+    figures = {(row["Cell"], row["Supply (V)"]): row for row in own}
+    return figures, pairs
+
+
+def test_report_crossovers_follow_from_its_own_figures(report):
+    figures, pairs = power_tables(report)
+    assert {(row["CMOS"], float(row["Supply (V)"])) for row in pairs} == {
+        (cmos, supply) for cmos, _ in styles.PAIRS for supply in styles.SUPPLIES}
+    for row in pairs:
+        first, second = (figures[cell, row["Supply (V)"]] for cell in (row["CMOS"],
+                                                                       row["Pseudo-NMOS"]))
+        cmos, pseudo = (Power(float(item["E_dyn (fJ)"]) * 1e-15,
+                              float(item["P_static (pW)"]) * 1e-12,
+                              float(item["FO1 delay (us)"]) * 1e-6) for item in (first, second))
+        frequency = float(row["f (kHz)"]) * 1e3
+        assert frequency == pytest.approx(1 / (20 * max(cmos.delay, pseudo.delay)), rel=1e-3)
+        assert row["Slower"] == (row["CMOS"] if cmos.delay >= pseudo.delay
+                                 else row["Pseudo-NMOS"])
+        assert float(row["Ratio at 100 %"]) == pytest.approx(
+            pseudo.at(1.0, frequency) / cmos.at(1.0, frequency), rel=5e-3)
+        found = styles.crossover(cmos, pseudo, frequency)
+        if found is None:
+            assert row["Crossover"].startswith("no crossing")
+        else:
+            assert row["Crossover"].startswith(f"{found * 100:.2f} %")
+
+
+ACTIVITY_DECK = """* lekvane__inv_1 and lekvane__pninv_1 at 0.30 V, one input cycle in ten clocks
+{header}
+.include {inv}
+.include {pninv}
+vdd vdd 0 0.3
+vcmos cmos 0 0.3
+vpseudo pseudo 0 0.3
+vin in 0 pulse(0 0.3 {lead:.6g} 1n 1n {width:.6g} {period:.6g})
+xshape1 in a1 vdd 0 lekvane__inv_1
+xcell1 a1 y1 cmos 0 lekvane__inv_1
+xload1 y1 z1 vdd 0 lekvane__inv_1
+xshape2 in a2 vdd 0 lekvane__pninv_1
+xcell2 a2 y2 pseudo 0 lekvane__pninv_1
+xload2 y2 z2 vdd 0 lekvane__pninv_1
+.control
+set num_threads=1
+set numdgt=10
+tran {step:.6g} {stop:.6g}
+meas tran charge_cmos integ i(vcmos) from={lead:.6g} to={end:.6g}
+meas tran charge_pseudo integ i(vpseudo) from={lead:.6g} to={end:.6g}
+.endc
+.end
+"""
+
+
+@pytest.mark.ngspice
+def test_power_at_ten_percent_against_a_transient_of_the_pair(tmp_path, report):
+    # An activity of 10 % is one output rise and one fall every ten clock periods
+    figures, pairs = power_tables(report)
+    row = next(row for row in pairs if row["CMOS"] == INV and row["Supply (V)"] == "0.30")
+    frequency = float(row["f (kHz)"]) * 1e3
+    period = 10 / frequency
+    lead = period / 20
+    text = ACTIVITY_DECK.format(header=spice.header("tt", 27).rstrip(),
+                                inv=EXTRACTED / f"{INV}.spice",
+                                pninv=EXTRACTED / f"{PNINV}.spice", lead=lead,
+                                width=period / 2 - 1e-9, period=period, step=period / 20000,
+                                stop=period + 2 * lead, end=lead + period)
+    found = spice.run(text, tmp_path / "activity", ["charge_cmos", "charge_pseudo"])
+
+    for cell, charge in ((INV, found["charge_cmos"]), (PNINV, found["charge_pseudo"])):
+        item = figures[cell, "0.30"]
+        expected = (0.1 * float(item["E_dyn (fJ)"]) * 1e-15 * frequency
+                    + float(item["P_static (pW)"]) * 1e-12)
+        assert -charge * 0.3 / period == pytest.approx(expected, rel=0.03), cell
+
+
+# ----------------------------------------------------------------------------
+# Synthetic study
+# ----------------------------------------------------------------------------
+
+SILENT = (PNINV, 0.15)
+
+
+def synthetic_result():
+    points = {}
+    for number, item in enumerate(styles.SUBJECTS):
+        for supply in styles.SUPPLIES:
+            vin, vout, _ = tanh_curve(supply, 40.0 + number, item.inverting)
+            delay = 1e-7 * (number + 1) / supply
+            timings = {fanout: Timing(fanout, delay * fanout, 1.2 * delay * fanout,
+                                      20 * 1.1 * delay * fanout, 2e-15 * fanout,
+                                      (delay * fanout, 1.2 * delay * fanout))
+                       for fanout in styles.FANOUTS}
+            margins = styles.margins(vin, vout, supply, item.inverting)
+            if (item.name, supply) == SILENT:
+                margins = NoSwing("the gain peaks at 0.800, so no input has unity gain")
+                timings = {fanout: NoSwing("the transfer curve does not cross half the supply")
+                           for fanout in styles.FANOUTS}
+            points[item.name, supply] = styles.Point(
+                item.name, supply, vin, vout, margins,
+                {fanout: (1e-12 * (number + 1), 2e-12) for fanout in styles.FANOUTS}, timings)
+    devices = {item.name: (("sky130_fd_pr__nfet_01v8", 0.42, 0.15),) for item in styles.SUBJECTS}
+    return styles.Result(points, devices, len(points), 1.0)
+
+
+def test_report_of_a_cell_without_swing_names_the_reason():
+    result = synthetic_result()
+    text = styles.report(result)
+    assert text == styles.report(result)
+    rows = [row for row in numbered(text, 3)[1] if row["Cell"] == SILENT[0]]
+    assert rows == [{"Cell": SILENT[0], "Supply (V)": "0.15",
+                     "Reason": "the gain peaks at 0.800, so no input has unity gain"}]
+    delays = [row for row in numbered(text, 6)[0]
+              if (row["Cell"], row["Supply (V)"]) == (SILENT[0], "0.15")]
+    assert [row["Rise (us)"] for row in delays] == ["no swing", "no swing"]
+    crossings = [row for row in numbered(text, 8)[2] if row["Supply (V)"] == "0.15"]
+    assert all(row["Crossover"].startswith("no figure") for row in crossings)
+
+
+def test_pictures_of_a_synthetic_study_are_well_formed():
+    drawn = styles.pictures(synthetic_result())
+    assert set(drawn) == {styles.TRANSFER_PICTURE, styles.POWER_PICTURE}
+    for text in drawn.values():
+        root = ElementTree.fromstring(text)
+        lines = [item for item in root.iter() if item.tag.endswith("polyline")]
+        assert lines and all("nan" not in item.get("points") for item in lines)
+
+
+def test_report_without_a_run_fails():
+    result = synthetic_result()
+    del result.points[INV, 0.30]
+    with pytest.raises(ValueError, match="no run of lekvane__inv_1 at 0.30 V"):
+        styles.report(result)

@@ -171,7 +171,7 @@ def bench_circuit(netlist: kit.Netlist, supply: float, fanout: int, pdk_root=Non
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def _both(name: str, vector: str, middle: float) -> str:
+def _both(vector: str, middle: float) -> str:
     return f"(vecmin({vector}) lt {middle:g}) and (vecmax({vector}) gt {middle:g})"
 
 
@@ -197,7 +197,7 @@ def bench_control(fanout: int, supply: float, inverting: bool) -> list[str]:
              f"let step = $first_half / {FIRST_STEPS:g}",
              "let stop = $first_lead + 2 * $first_half",
              "tran $&step $&stop",
-             f"let cross = {_both('s', 'v(s)', middle)} and {_both('y', 'v(y)', middle)}",
+             f"let cross = {_both('v(s)', middle)} and {_both('v(y)', middle)}",
              f"set cross_{tag} = \"$&cross\"",
              "end",
              f"echo cross_{tag} = $cross_{tag}",
@@ -260,7 +260,7 @@ def deck(netlist: kit.Netlist, item: Subject, supply: float,
     # Transfer curve
     lines += [f"dc vin 0 {supply:g} {SWEEP_STEP:g}",
               f"wrdata {CURVE_FILE} v(y) i(vdd_dut)",
-              f"let swing = {_both('y', 'v(y)', middle)}",
+              f"let swing = {_both('v(y)', middle)}",
               "set swing = \"$&swing\"",
               "echo swing = $swing"]
 
@@ -644,20 +644,14 @@ class Panel:
     y_label: str
     x_range: tuple[float, float]
     y_range: tuple[float, float]
-    x_ticks: list[float]
-    y_ticks: list[float]
+    x_ticks: list[tuple[float, str]]
+    y_ticks: list[tuple[float, str]]
     logarithmic: bool
     series: list[Series]
 
 
 def _number(value: float) -> str:
     return f"{value:.1f}"
-
-
-def _tick_text(value: float, logarithmic: bool) -> str:
-    if logarithmic:
-        return f"1e{round(math.log10(value))}"
-    return f"{value:.2f}"
 
 
 def _axis(value: float, low: float, high: float, logarithmic: bool) -> float:
@@ -691,18 +685,18 @@ def svg(panels: list[Panel], legend: list[Series]) -> str:
         # Frame, grid and ticks
         out.append(f'<text x="{_number(left + PANEL_WIDTH / 2)}" y="{top - 10}" '
                    f'text-anchor="middle" font-size="12">{_escape(panel.title)}</text>')
-        for tick in panel.x_ticks:
+        for tick, text in panel.x_ticks:
             x, _ = place(tick, panel.y_range[0])
             out.append(f'<line x1="{_number(x)}" y1="{top}" x2="{_number(x)}" y2="{bottom}" '
                        'stroke="#dddddd"/>')
             out.append(f'<text x="{_number(x)}" y="{bottom + 15}" text-anchor="middle">'
-                       f'{_tick_text(tick, panel.logarithmic)}</text>')
-        for tick in panel.y_ticks:
+                       f'{_escape(text)}</text>')
+        for tick, text in panel.y_ticks:
             _, y = place(panel.x_range[0], tick)
             out.append(f'<line x1="{left}" y1="{_number(y)}" x2="{right}" y2="{_number(y)}" '
                        'stroke="#dddddd"/>')
             out.append(f'<text x="{left - 5}" y="{_number(y + 4)}" text-anchor="end">'
-                       f'{_tick_text(tick, panel.logarithmic)}</text>')
+                       f'{_escape(text)}</text>')
         out.append(f'<rect x="{left}" y="{top}" width="{PANEL_WIDTH}" height="{PANEL_HEIGHT}" '
                    'fill="none" stroke="black"/>')
         out.append(f'<text x="{_number(left + PANEL_WIDTH / 2)}" y="{bottom + 32}" '
@@ -736,9 +730,10 @@ def svg(panels: list[Panel], legend: list[Series]) -> str:
     return "\n".join(out) + "\n"
 
 
-def _volt_ticks(supply: float) -> list[float]:
+def _volt_ticks(supply: float) -> list[tuple[float, str]]:
     step = 0.05 if supply <= 0.25 else 0.1
-    return [round(index * step, 4) for index in range(round(supply / step) + 1)]
+    return [(round(index * step, 4), f"{index * step:.2f}")
+            for index in range(round(supply / step) + 1)]
 
 
 def transfer_picture(points: dict) -> str:
@@ -752,6 +747,43 @@ def transfer_picture(points: dict) -> str:
         ticks = _volt_ticks(supply)
         panels.append(Panel(f"Transfer curves at {supply:.2f} V", "V_in (V)", "V_out (V)",
                             (0.0, supply), (0.0, supply), ticks, ticks, False, series))
+        legend = series
+    return svg(panels, legend)
+
+
+def activity_points(count: int = 61) -> np.ndarray:
+    low, high = (math.log10(value) for value in ACTIVITIES)
+    return 10 ** np.linspace(low, high, count)
+
+
+def power_picture(result: "Result") -> str:
+    activities = activity_points()
+    panels, legend = [], []
+    for supply in PLOTTED:
+        series = []
+        for cmos, pseudo in PAIRS:
+            crossing = pair_crossing(result, cmos, pseudo, supply)
+            if crossing.frequency is None:
+                continue
+            dashed = subject(cmos).library == "kit"
+            for cell in (cmos, pseudo):
+                figures = power(result.point(cell, supply))
+                label = cell if cell == cmos else f"{cell} beside {cmos}"
+                values = figures.at(activities, crossing.frequency)
+                marks = [] if crossing.activity is None else \
+                    [(crossing.activity, figures.at(crossing.activity, crossing.frequency))]
+                series.append(Series(label, COLOURS[cell], dashed, activities, values, marks))
+        if not series:
+            raise ValueError(f"no pair has power figures at {supply:.2f} V to draw")
+        low = math.floor(math.log10(min(float(item.ys.min()) for item in series)))
+        high = math.ceil(math.log10(max(float(item.ys.max()) for item in series)))
+        x_ticks = [(10.0 ** power, f"{10.0 ** power * 100:g} %")
+                   for power in range(round(math.log10(ACTIVITIES[0])),
+                                      round(math.log10(ACTIVITIES[1])) + 1)]
+        y_ticks = [(10.0 ** power, f"1e{power}") for power in range(low, high + 1)]
+        panels.append(Panel(f"Total power at {supply:.2f} V", "Activity", "P (W)",
+                            ACTIVITIES, (10.0 ** low, 10.0 ** high), x_ticks, y_ticks, True,
+                            series))
         legend = series
     return svg(panels, legend)
 
@@ -795,6 +827,102 @@ def first_deviation(points: dict) -> float:
 
 def change(value: float, reference: float) -> float:
     return value / reference - 1.0
+
+
+# ----------------------------------------------------------------------------
+# Power against activity
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Power:
+    dynamic: float             # J, one output rise and one fall less the static energy
+    static: float              # W, state-averaged supply current times the supply
+    delay: float               # s, mean FO1 delay
+
+    def at(self, activity: float, frequency: float) -> float:
+        return activity * self.dynamic * frequency + self.static
+
+
+def check_power(power: Power, where: str) -> Power:
+    for name in ("dynamic", "static", "delay"):
+        value = getattr(power, name)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{where}: {name} figure {value!r} is not a number above 0")
+    return power
+
+
+def power(point: Point) -> Power | NoSwing:
+    """E_dyn, P_static and the FO1 delay of one cell and supply, from its FO1 bench."""
+    timing = point.timings[1]
+    if isinstance(timing, NoSwing):
+        return timing
+    where = f"{point.cell} at {point.supply:.2f} V"
+    low, high = point.statics[1]
+    static = point.supply * (low + high) / 2
+    return check_power(Power(timing.cycle - static * timing.period, static, timing.delay),
+                       where)
+
+
+def slower(first: str, first_power: Power, second: str, second_power: Power) -> str:
+    """The cell of the greater FO1 delay, which sets the clock of a pair; a tie is the
+    first."""
+    return second if second_power.delay > first_power.delay else first
+
+
+def clock(first: Power, second: Power) -> float:
+    return 1.0 / (PERIOD_DELAYS * max(first.delay, second.delay))
+
+
+def crossover(cmos: Power, pseudo: Power, frequency: float,
+              activities: tuple[float, float] = ACTIVITIES) -> float | None:
+    """The activity at which the two total powers are equal, or None where they do not
+    cross inside the activity range."""
+    for item in (cmos, pseudo):
+        check_power(item, "crossover")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"clock {frequency!r} Hz is not a number above 0")
+    slope = frequency * (cmos.dynamic - pseudo.dynamic)
+    offset = cmos.static - pseudo.static
+    if slope == 0:
+        return None
+    activity = -offset / slope
+    return activity if activities[0] <= activity <= activities[1] else None
+
+
+def lower_side(cmos: Power, pseudo: Power, frequency: float, activity: float) -> str:
+    return CMOS if cmos.at(activity, frequency) < pseudo.at(activity, frequency) else PSEUDO
+
+
+@dataclass(frozen=True)
+class Crossing:
+    cmos: str
+    pseudo: str
+    supply: float
+    slower: str | None
+    frequency: float | None
+    activity: float | None
+    text: str
+
+
+def pair_crossing(result: "Result", cmos: str, pseudo: str, supply: float) -> Crossing:
+    figures = {cell: power(result.point(cell, supply)) for cell in (cmos, pseudo)}
+    silent = [cell for cell, found in figures.items() if isinstance(found, NoSwing)]
+    if silent:
+        return Crossing(cmos, pseudo, supply, None, None, None,
+                        f"no figure, {' and '.join(silent)} without swing at FO1")
+    first, second = figures[cmos], figures[pseudo]
+    frequency = clock(first, second)
+    activity = crossover(first, second, frequency)
+    names = {CMOS: cmos, PSEUDO: pseudo}
+    if activity is None:
+        lowest = names[lower_side(first, second, frequency, ACTIVITIES[0])]
+        text = (f"no crossing from {ACTIVITIES[0] * 100:g} % to {ACTIVITIES[1] * 100:g} %, "
+                f"{lowest} lower throughout")
+    else:
+        above = names[lower_side(first, second, frequency, ACTIVITIES[1])]
+        text = f"{activity * 100:.2f} %, {above} lower above"
+    return Crossing(cmos, pseudo, supply, slower(cmos, first, pseudo, second), frequency,
+                    activity, text)
 
 
 # ----------------------------------------------------------------------------
@@ -1120,6 +1248,87 @@ def report_pdp(result: Result) -> list[str]:
     return out
 
 
+def _ratio(value: float) -> str:
+    return digits(value, 3) if value < 1e3 else f"{value:.0f}"
+
+
+def _pico(value: float) -> str:
+    return _figure(value * 1e12)
+
+
+def report_power(result: Result) -> list[str]:
+    out = rst_heading("8. Power against activity")
+    out += [
+        "[1], Section III-A and Fig. 6c, finds the total power of its pseudo-NMOS inverter "
+        "below that of its CMOS inverter above a switching activity of about "
+        f"{DOCUMENT_CROSSOVER * 100:g} %, each driving an identical inverter. The same "
+        "curve is taken here from the FO1 benches of section 6, with the power model of "
+        "[1], Section III-C (equation 16), as defined in the table below. Both cells of a "
+        "pair run at the clock of the slower one, so that they are compared at one "
+        f"throughput. The activity runs from {ACTIVITIES[0] * 100:g} % to "
+        f"{ACTIVITIES[1] * 100:g} %, and an activity of 100 % is one output rise and one "
+        "output fall every clock period.",
+        "",
+    ]
+    out += rst_table(["Figure", "Definition"], [
+        ["E_dyn", "energy drawn from the cell's own supply source over one input cycle of "
+                  "the FO1 bench, less P_static times the period"],
+        ["P_static", "mean of the supply currents with the input low and high, times the "
+                     "supply, from operating points of the FO1 bench"],
+        ["f", f"1 / ({PERIOD_DELAYS:g} mean FO1 delays), of the slower cell of a pair"],
+        ["P", "activity times E_dyn times f, plus P_static"],
+    ])
+    out += ["The static currents are taken with the shaping copy in place, so the input "
+            "of a cell sits at the output levels of its own kind. E_dyn, P_static and the "
+            "clock each cell would have on its own are given below.", ""]
+    rows = []
+    for item in SUBJECTS:
+        for supply in SUPPLIES:
+            found = power(result.point(item.name, supply))
+            if isinstance(found, NoSwing):
+                rows.append([item.name, f"{supply:.2f}", "no swing", "-", "-", "-"])
+                continue
+            rows.append([item.name, f"{supply:.2f}", _micro(found.delay),
+                         _femto(found.dynamic), _pico(found.static),
+                         _figure(1e-3 / (PERIOD_DELAYS * found.delay))])
+    out += rst_table(["Cell", "Supply (V)", "FO1 delay (us)", "E_dyn (fJ)",
+                      "P_static (pW)", "Own f (kHz)"], rows)
+
+    out += ["The crossover of each pair is given below at every supply, with the clock of "
+            "the pair, the cell that sets it and the power of the pseudo-NMOS cell over that "
+            "of the CMOS one at both ends of the activity range.", ""]
+    rows = []
+    for cmos, pseudo in PAIRS:
+        for supply in SUPPLIES:
+            found = pair_crossing(result, cmos, pseudo, supply)
+            ratios = ["-", "-"]
+            if found.frequency is not None:
+                first, second = (power(result.point(cell, supply)) for cell in (cmos, pseudo))
+                ratios = [_ratio(second.at(activity, found.frequency)
+                                 / first.at(activity, found.frequency))
+                          for activity in ACTIVITIES]
+            rows.append([cmos, pseudo, f"{supply:.2f}", found.slower or "-",
+                         "-" if found.frequency is None else _figure(found.frequency / 1e3)]
+                        + ratios + [found.text])
+    out += rst_table(["CMOS", "Pseudo-NMOS", "Supply (V)", "Slower", "f (kHz)",
+                      f"Ratio at {ACTIVITIES[0] * 100:g} %",
+                      f"Ratio at {ACTIVITIES[1] * 100:g} %", "Crossover"], rows)
+
+    out += ["The total power of both pairs at " + " and ".join(f"{supply:.2f} V"
+                                                              for supply in PLOTTED)
+            + " is drawn below, each pair at its own clock, with a circle at each "
+            "crossover. The pair with the kit's inverter is dashed.", "",
+            f".. image:: {POWER_PICTURE}",
+            "   :alt: Total power against activity at "
+            + " and ".join(f"{supply:.2f} V" for supply in PLOTTED), ""]
+    crossed = [pair_crossing(result, cmos, pseudo, supply) for cmos, pseudo in PAIRS
+               for supply in SUPPLIES]
+    count = sum(1 for item in crossed if item.activity is not None)
+    out += [f"The curves cross at {count} of the {len(crossed)} pairs and supplies, against "
+            f"the crossover of about {DOCUMENT_CROSSOVER * 100:g} % in [1].", ""]
+    return out
+
+
 def report_run(result: Result, number: int) -> list[str]:
     out = rst_heading(f"{number}. Run")
     out += [f"Decks use the kit's combined model library and set gmin = {spice.GMIN:g} S and "
@@ -1141,7 +1350,8 @@ def report(result: Result) -> str:
     out += report_hand(result)
     out += report_delays(result)
     out += report_pdp(result)
-    out += report_run(result, 8)
+    out += report_power(result)
+    out += report_run(result, 9)
     out += rst_heading("References")
     out += [f"[1] {REFERENCE}.", ""]
     while out and out[-1] == "":
@@ -1150,7 +1360,8 @@ def report(result: Result) -> str:
 
 
 def pictures(result: Result) -> dict[str, str]:
-    return {TRANSFER_PICTURE: transfer_picture(result.points)}
+    return {TRANSFER_PICTURE: transfer_picture(result.points),
+            POWER_PICTURE: power_picture(result)}
 
 
 # ----------------------------------------------------------------------------
@@ -1189,6 +1400,10 @@ def main(argv=None) -> int:
         for (supply, fanout), values in pdp_changes(result, PAIRS[0][1], cell).items():
             print(f"  {PAIRS[0][1]} against {cell} {supply:.2f} V FO{fanout}: "
                   f"PDP {_percent(values[0])} %")
+    for cmos, pseudo in PAIRS:
+        for supply in SUPPLIES:
+            print(f"  {pseudo} beside {cmos} {supply:.2f} V: crossover "
+                  f"{pair_crossing(result, cmos, pseudo, supply).text}")
     print(f"{result.starts} ngspice starts, {result.seconds:.1f} core-seconds of ngspice, "
           f"{time.monotonic() - start:.1f} s on {arguments.jobs} workers")
 
