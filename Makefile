@@ -100,7 +100,7 @@ pseudo-load: $(VENV)/ready
 # and sign-off prerequisites so that it is not built twice.
 check: library
 	$(MAKE) --no-print-directory -j2 --output-sync=target LIBRARY= test signoff devices \
-		delay-integral
+		delay-integral styles
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 | Command | Effect |
 |---|---|
 | `make library` | creates the Python environment in .venv, draws every cell into build/, extracts it with `signoff extract` and characterises it at every corner |
-| `make check` | runs the library build, the tests, the routed block, `signoff run signoff/lekvane.toml`, the device study and the delay integral study |
+| `make check` | runs the library build, the tests, the routed block, `signoff run signoff/lekvane.toml` and the device, delay integral and styles studies |
 
 The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` runs the library build and copies its views over the committed ones (section 4).
 
@@ -145,7 +145,7 @@ The delay integral study (`make delay-integral`, doc/reports/delay_integral.rst)
 
 The pseudo-NMOS stage study (`make pseudo-load`, doc/reports/pseudo_load.rst, outside CI) sizes the pull-down and the grounded-gate pfet_01v8 load of the pseudo-NMOS slices, which the generator takes from lekvane/tech/devices.py. It searches 288 stages, with pull-downs of 1, 2 or 4 fingers of nfet_01v8 or nfet_01v8_lvt and loads of one to three fingers in series, at lengths from 0.15 um to 0.50 um. Of the stages whose sf and fs chain floors at 25 C are at or under 0.375 V and whose levels hold at the Liberty supplies above 0.60 V, it picks the one with the lowest FO1 delay at tt, 25 C, 0.40 V. That is one nfet_01v8_lvt finger of 0.515/0.35 um under two pfet_01v8 fingers of 0.42/0.25 um in series, with floors of 0.280 V (sf) and 0.350 V (fs) at 25 C and an FO1 delay of 1.12 us against 10.05 us for the stage built before the study. Its fs floor at 125 C is 0.470 V, which the study lists as a miss. The slices carry the pick. The stage built before the study, two nfet_01v8_lvt fingers of 0.515/0.15 um under one load finger of 0.42/0.40 um, had an sf floor of 0.425 V at 25 C and was left out of the 0.40 V corners.
 
-The styles study (`make styles`, doc/reports/styles.rst, outside `make check`) repeats the comparison of CMOS and pseudo-NMOS inverters in "Computing With Subthreshold Leakage" (Section III-A, Table I and Fig. 6c) on the extracted netlists. lekvane__inv_1 and lekvane__pninv_1 are its pair, and lekvane__buf_2, lekvane__clkbuf_8 and the kit's sky130_fd_sc_hd__inv_1, buf_2 and clkbuf_8 run beside them on the same testbenches at tt, 27 C and seven supplies from 0.15 V to 0.50 V. One ngspice start for each cell and supply takes the transfer curve of the cell loaded by a copy of itself in 1 mV steps, and runs an FO1 and an FO4 bench whose input edge comes from a shaping copy of the cell, at a period of 20 mean delays. The report gives the noise margins at the unity-gain points beside Table I, the delays, switching energy and PDP at FO1 and FO4, and the total power of each inverter pair against switching activity at the clock of the slower cell, with the crossover. Its two SVG pictures, the transfer curves and the power curves at 0.20 V and 0.40 V, are drawn by the study itself, and `make styles` holds the report and both pictures equal to the committed ones. The study fails when an ngspice run crashes, a figure cannot be read or a bench has not settled. In the committed report the PDP of lekvane__pninv_1 is 12 to 19 times that of lekvane__inv_1 at every supply and fanout, because it is 5.4 to 6.6 times slower and draws two to three times the energy, so the PDP advantage of about 20% in the paper does not hold for our pair. Against sky130_fd_sc_hd__inv_1, whose pull-up is a pfet_01v8_hvt, it is lower from 0.15 V to 0.40 V and higher at 0.50 V. The worst noise margins at 0.20 V are 0.254 VDD (lekvane__inv_1) and 0.364 VDD (lekvane__pninv_1), against 0.45 and 0.35 in Table I. The power curves of neither pair cross between 0.1% and 100% activity at any supply, where the paper finds a crossover at about 6%. The study makes 49 ngspice starts, which took 364 core-seconds of ngspice in a run on 2 cores that wrote the committed report and pictures again byte for byte.
+The styles study (`make styles`, doc/reports/styles.rst) repeats the comparison of CMOS and pseudo-NMOS inverters in "Computing With Subthreshold Leakage" (Section III-A, Table I and Fig. 6c) on the extracted netlists. lekvane__inv_1 and lekvane__pninv_1 are its pair, and lekvane__buf_2, lekvane__clkbuf_8 and the kit's sky130_fd_sc_hd__inv_1, buf_2 and clkbuf_8 run beside them on the same testbenches at tt, 27 C and seven supplies from 0.15 V to 0.50 V. One ngspice start for each cell and supply takes the transfer curve of the cell loaded by a copy of itself in 1 mV steps, and runs an FO1 and an FO4 bench whose input edge comes from a shaping copy of the cell, at a period of 20 mean delays. The report gives the noise margins at the unity-gain points beside Table I, the delays, switching energy and PDP at FO1 and FO4, and the total power of each inverter pair against switching activity at the clock of the slower cell, with the crossover. Its two SVG pictures, the transfer curves and the power curves at 0.20 V and 0.40 V, are drawn by the study itself, and `make styles` holds the report and both pictures equal to the committed ones. The study fails when an ngspice run crashes, a figure cannot be read or a bench has not settled. In the committed report the PDP of lekvane__pninv_1 is 12 to 19 times that of lekvane__inv_1 at every supply and fanout, because it is 5.4 to 6.6 times slower and draws two to three times the energy, so the PDP advantage of about 20% in the paper does not hold for our pair. Against sky130_fd_sc_hd__inv_1, whose pull-up is a pfet_01v8_hvt, it is lower from 0.15 V to 0.40 V and higher at 0.50 V. The worst noise margins at 0.20 V are 0.254 VDD (lekvane__inv_1) and 0.364 VDD (lekvane__pninv_1), against 0.45 and 0.35 in Table I. The power curves of neither pair cross between 0.1% and 100% activity at any supply, where the paper finds a crossover at about 6%. The study makes 49 ngspice starts, which took 364 core-seconds of ngspice in a run on 2 cores that wrote the committed report and pictures again byte for byte. It runs in `make check` beside the tests.
 
 The measured directions name the skewed sections everywhere in the project: sf is n-fast and fs is p-fast at all three temperatures. The unit as built is skewed most by sf at -40 and 27 C and by fs at 125 C (doc/reports/devices.rst, section 6).
 
@@ -160,7 +160,7 @@ The repository is laid out as follows.
 | lekvane/layout | slice and column generators, gdsfactory cells and GDS output |
 | lekvane/views | CDL, LEF, Liberty, Verilog and datasheet writers |
 | lekvane/characterise | decks, measurements, supply floor and job pool |
-| lekvane/study | unit sizing and device studies (doc/reports) |
+| lekvane/study | unit sizing, device, pseudo-NMOS stage, delay integral and styles studies (doc/reports) |
 | cells | committed CDL views |
 | lef | committed LEF views |
 | lib | committed Liberty, one file a corner |
