@@ -165,8 +165,8 @@ def floor_runs() -> list[list[float]]:
 
 def check_floor(cell: Cell, vdd: float, work: Path, progress: Progress | None = None,
                 pdk_root=None) -> dict:
-    """Chain floors of the slice at tt and both skewed sections, refusing a supply below any
-    of them at the Liberty temperature."""
+    """Chain floors of the slice at every model section, refusing a supply below any of them
+    at the Liberty temperature."""
     from lekvane.characterise.run import chain_floors
     from lekvane.views import cdl
 
@@ -477,7 +477,7 @@ def slice_parser(commands) -> argparse.ArgumentParser:
     one.add_argument(
         "--supply", default="1.80", metavar="V",
         help=f"supply of the Liberty corners and datasheet, in V (default %(default)s); from "
-             f"the slice's supply floor at {SLICE_TEMP:g} C (tt and both skewed sections) up "
+             f"the slice's supply floor at {SLICE_TEMP:g} C (every model section) up "
              f"to {SUPPLY_MAX:.2f} V, in 1 mV steps")
     one.add_argument(
         "--out", default="build/slice", metavar="DIR",

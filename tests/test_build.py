@@ -11,6 +11,7 @@ from lekvane import spice
 from lekvane.build import (ArgumentError, build_cell, build_library, check_floor, check_slice,
                            main, parse_supply, slice_corners, supply_tag)
 from lekvane.cells import library, make_cell, pitch_checks
+from lekvane.characterise import floor
 from report_tables import section, sections, tables
 
 KINDS = {"gds": "gds", "cdl": "cells", "lef": "lef"}
@@ -269,25 +270,28 @@ def library_floor() -> float:
     return max(library_floors().values())
 
 
-def stand_in_floors(tt: float, sf: float, fs: float):
+def stand_in_floors(tt: float, sf: float, fs: float, ss: float = 0.1, ff: float = 0.1):
     def chain_floors(cell, schematic, temps, work, pdk_root=None, jobs=None, progress=None):
-        return {(section, temp): value for section, value in (("tt", tt), ("sf", sf), ("fs", fs))
-                for temp in temps}
+        sections = (("tt", tt), ("ss", ss), ("ff", ff), ("sf", sf), ("fs", fs))
+        return {(section, temp): value for section, value in sections for temp in temps}
     return chain_floors
 
 
 # The highest floor sets the legal range, whichever section it is at
 @pytest.mark.parametrize("floors, named", [
-    ((0.250, 0.425, 0.300), "sf (n-fast) 0.425 V"),
-    ((0.250, 0.300, 0.425), "fs (p-fast) 0.425 V"),
-    ((0.425, 0.300, 0.250), "tt 0.425 V"),
+    ({"tt": 0.250, "sf": 0.425, "fs": 0.300}, "sf (n-fast) 0.425 V"),
+    ({"tt": 0.250, "sf": 0.300, "fs": 0.425}, "fs (p-fast) 0.425 V"),
+    ({"tt": 0.425, "sf": 0.300, "fs": 0.250}, "tt 0.425 V"),
+    ({"tt": 0.250, "sf": 0.300, "fs": 0.300, "ss": 0.425}, "ss 0.425 V"),
+    ({"tt": 0.250, "sf": 0.300, "fs": 0.300, "ff": 0.425}, "ff 0.425 V"),
 ])
 def test_floor_check_takes_the_highest_floor(tmp_path, monkeypatch, floors, named):
     from lekvane.characterise import run
 
-    monkeypatch.setattr(run, "chain_floors", stand_in_floors(*floors))
+    monkeypatch.setattr(run, "chain_floors", stand_in_floors(**floors))
     cell = make_cell("inv", 5, "pseudo", tracks=9)
-    assert check_floor(cell, 0.425, tmp_path)[floor_key(floors)] == 0.425
+    highest = max(floors, key=floors.get)
+    assert check_floor(cell, 0.425, tmp_path)[highest, 25.0] == 0.425
     with pytest.raises(ArgumentError) as refused:
         check_floor(cell, 0.424, tmp_path)
     message = str(refused.value)
@@ -316,13 +320,9 @@ def test_floor_check_runs_the_liberty_temperature_first(tmp_path, monkeypatch, s
             check_floor(cell, supply, tmp_path)
     else:
         floors = check_floor(cell, supply, tmp_path)
-        assert sorted(floors) == sorted((section, temp) for section in ("tt", "sf", "fs")
+        assert sorted(floors) == sorted((section, temp) for section in floor.SECTIONS
                                         for temp in (-40.0, 25.0, 27.0, 125.0))
     assert taken == runs
-
-
-def floor_key(floors) -> tuple[str, float]:
-    return ("tt", "sf", "fs")[floors.index(max(floors))], 25.0
 
 
 @pytest.mark.ngspice

@@ -13,7 +13,7 @@ import pytest
 
 from lekvane import spice
 from lekvane.cells import make_cell
-from lekvane.characterise import deck, measure, run
+from lekvane.characterise import deck, floor, measure, run
 from lekvane.tech import devices
 from lekvane.characterise.measure import Edge, MeasureError, Waveform
 from lekvane.characterise.model import Corner, LeftOut, Levels, ModelError, Table, corners
@@ -569,8 +569,9 @@ def test_rise_and_fall_land_in_their_tables(function):
         second = Edge(inverting, (100 + mark) * 1e-9, (100 + mark) * 1e-10,
                       (100 + mark) * 1e-15, 2.2e-15)
         edges[point.slew_index, point.load_index] = (first, second)
-    floors = {("tt", 25.0): 0.2, ("sf", 25.0): 0.25, ("fs", 25.0): 0.3}
-    floors.update({(section, temp): 0.4 + temp / 1000 for section in ("tt", "sf", "fs")
+    floors = {("tt", 25.0): 0.2, ("ss", 25.0): 0.19, ("ff", 25.0): 0.21, ("sf", 25.0): 0.25,
+              ("fs", 25.0): 0.3}
+    floors.update({(section, temp): 0.4 + temp / 1000 for section in floor.SECTIONS
                    for temp in (-40.0, 27.0, 125.0)})
     levels = Levels(0.01, 1.79)
     result = run.assemble(cell, TT, Path("x.spice"), grid, edges, 1e-12, 2e-12, levels, floors)
@@ -596,7 +597,7 @@ def test_rise_and_fall_land_in_their_tables(function):
     assert result.inputs[0].rise_capacitance == pytest.approx(2e-15 / 1.8, rel=1e-6, abs=0)
     assert result.inputs[0].fall_capacitance == pytest.approx(2.2e-15 / 1.8, rel=1e-6, abs=0)
     assert result.leakage == {"!A": pytest.approx(1.8e-12, rel=1e-6, abs=0), "A": pytest.approx(3.6e-12, rel=1e-6, abs=0)}
-    assert result.floor == {"tt": 0.2, "sf": 0.25, "fs": 0.3}
+    assert result.floor == {"tt": 0.2, "ss": 0.19, "ff": 0.21, "sf": 0.25, "fs": 0.3}
     assert result.study_floor == {key: value for key, value in floors.items() if key[1] != 25.0}
     assert result.levels == levels and result.style == "cmos"
 
@@ -606,7 +607,7 @@ def test_assemble_refuses_a_missing_study_floor():
     grid = deck.points(cell, TT, 2.5e-11, 7e-5)
     edge = Edge(True, 1e-9, 1e-10, 1e-15, 2e-15)
     edges = {(point.slew_index, point.load_index): (edge, edge) for point in grid}
-    floors = {(section, temp): 0.3 for section in ("tt", "sf", "fs")
+    floors = {(section, temp): 0.3 for section in floor.SECTIONS
               for temp in (25.0, -40.0, 27.0, 125.0)}
     del floors["sf", 125.0]
     with pytest.raises(run.CharacteriseError, match="no floor at sf 125 C"):
@@ -677,7 +678,8 @@ LOW = Corner("tt_025C_0v40", "tt", 0.40, 25.0)
 
 
 def floors_at(sf: float) -> dict:
-    return {"lekvane__inv_1": {("tt", 25.0): 0.11, ("sf", 25.0): sf, ("fs", 25.0): 0.33}}
+    return {"lekvane__inv_1": {("tt", 25.0): 0.11, ("ss", 25.0): 0.105, ("ff", 25.0): 0.115,
+                               ("sf", 25.0): sf, ("fs", 25.0): 0.33}}
 
 
 def test_supply_at_the_floor_is_characterised():
@@ -727,8 +729,10 @@ def test_refused_library_writes_no_views(tmp_path, monkeypatch):
 # Pseudo-NMOS cells left out below a floor
 # ----------------------------------------------------------------------------
 
-def pseudo_floors(tt: float = 0.25, sf: float = 0.425, fs: float = 0.30) -> dict:
-    return {"lekvane__pninv_1": {("tt", 25.0): tt, ("sf", 25.0): sf, ("fs", 25.0): fs}}
+def pseudo_floors(tt: float = 0.25, sf: float = 0.425, fs: float = 0.30, ss: float = 0.13,
+                  ff: float = 0.13) -> dict:
+    return {"lekvane__pninv_1": {("tt", 25.0): tt, ("ss", 25.0): ss, ("ff", 25.0): ff,
+                                 ("sf", 25.0): sf, ("fs", 25.0): fs}}
 
 
 def test_pseudo_cell_at_its_floor_is_kept():
@@ -745,6 +749,8 @@ def test_pseudo_cell_just_below_its_floor_is_left_out():
     (dict(sf=0.45, fs=0.43), "sf", 0.45),
     (dict(tt=0.47, sf=0.43), "tt", 0.47),
     (dict(tt=0.43, sf=0.47), "sf", 0.47),
+    (dict(ss=0.47, sf=0.43), "ss", 0.47),
+    (dict(ff=0.47, fs=0.43), "ff", 0.47),
 ])
 def test_highest_floor_refuses_the_corner(floors, section, value):
     assert run.leave_out([PSEUDO], (LOW,), pseudo_floors(**floors)) \
@@ -798,7 +804,7 @@ def test_pool_leaves_a_pseudo_cell_out_of_a_corner(tmp_path, monkeypatch, capsys
                                                                    "lekvane__pninv_1"]
     assert [result.cell for result in results["tt_025C_0v40"]] == ["lekvane__inv_1"]
     assert left == [LeftOut("lekvane__pninv_1", LOW, "sf", 0.425)]
-    assert progress.done == progress.total == 2 * 3 + 2 + 3
+    assert progress.done == progress.total == 2 * 5 + 2 + 3
 
     # Grid jobs take the probe's load current and floors at every temperature
     for result in results["tt_025C_1v80"]:
@@ -818,7 +824,7 @@ def test_pool_takes_floors_found_before(tmp_path, monkeypatch):
 
     monkeypatch.setattr(run, "floor_job", no_chain)
     cell = make_cell("inv", 1)
-    given = {(section, temp): 0.3 for section in ("tt", "sf", "fs")
+    given = {(section, temp): 0.3 for section in floor.SECTIONS
              for temp in (-40.0, 25.0, 27.0, 125.0)}
     paths = {cell.name: tmp_path}
     results, left, progress = run.characterise([cell], paths, paths, (TT,), tmp_path, jobs=2,
@@ -835,10 +841,10 @@ def test_pool_takes_floors_found_before(tmp_path, monkeypatch):
 def test_chain_floors_of_one_cell(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(run, "floor_job", pseudo_chain)
     floors = run.chain_floors(PSEUDO, tmp_path, [25.0, 27.0], tmp_path, jobs=2)
-    assert floors == {("tt", 25.0): 0.3, ("tt", 27.0): 0.3, ("sf", 25.0): 0.425,
-                      ("sf", 27.0): 0.425, ("fs", 25.0): 0.3, ("fs", 27.0): 0.3}
+    assert floors == {(section, temp): 0.425 if section == "sf" else 0.3
+                      for section in ("tt", "ss", "ff", "sf", "fs") for temp in (25.0, 27.0)}
     assert len([line for line in capsys.readouterr().out.splitlines()
-                if "floor lekvane__pninv_1" in line]) == 3
+                if "floor lekvane__pninv_1" in line]) == 5
 
 
 # ----------------------------------------------------------------------------

@@ -664,8 +664,9 @@ def test_job_below_the_bracket_is_no_missing_floor(kit, tmp_path, fake):
 # Supply check
 # ----------------------------------------------------------------------------
 
-FLOORS = {("tt", 25.0): 0.110, ("sf", 25.0): 0.240, ("fs", 25.0): 0.330,
-          ("tt", -40.0): 0.065, ("sf", -40.0): 0.285, ("fs", -40.0): 0.290}
+FLOORS = {("tt", 25.0): 0.110, ("ss", 25.0): 0.105, ("ff", 25.0): 0.115, ("sf", 25.0): 0.240,
+          ("fs", 25.0): 0.330, ("tt", -40.0): 0.065, ("ss", -40.0): 0.200, ("ff", -40.0): 0.080,
+          ("sf", -40.0): 0.285, ("fs", -40.0): 0.290}
 
 
 @pytest.mark.parametrize("temp, vdd", [(25.0, 0.330), (25, 0.40), (-40.0, 0.290), (25.0, 1.8)])
@@ -678,7 +679,7 @@ def test_supply_just_below_the_floor():
         floor.check_supply(FLOORS, 0.329, 25.0, cell=CELL)
     message = str(error.value)
     assert all(part in message for part in (CELL, "fs", "0.330 V", "0.329 V", "25 C"))
-    assert "sf" not in message and "tt" not in message
+    assert not any(f"{section} " in message for section in ("tt", "ss", "ff", "sf"))
 
 
 def test_supply_check_without_a_cell_name():
@@ -699,8 +700,10 @@ def test_supply_check_names_the_section_above_it(higher, lower):
 
 
 def test_supply_check_lists_every_section_above_it_worst_first():
-    floors = {("tt", 25.0): 0.20, ("sf", 25.0): 0.35, ("fs", 25.0): 0.30}
-    with pytest.raises(FloorError, match=r"\(sf 0.350 V, fs 0.300 V, tt 0.200 V\)"):
+    floors = {("tt", 25.0): 0.20, ("ss", 25.0): 0.18, ("ff", 25.0): 0.10, ("sf", 25.0): 0.35,
+              ("fs", 25.0): 0.30}
+    with pytest.raises(FloorError,
+                       match=r"\(sf 0.350 V, fs 0.300 V, tt 0.200 V, ss 0.180 V\)"):
         floor.check_supply(floors, 0.15, 25.0, cell=CELL)
 
 
@@ -712,7 +715,8 @@ def test_supply_check_lists_every_section_above_it_worst_first():
     (0.25, 0.25, []),
 ])
 def test_floors_above_the_supply_highest_first(sf, fs, expected):
-    floors = {("tt", 25.0): 0.2, ("sf", 25.0): sf, ("fs", 25.0): fs}
+    floors = {("tt", 25.0): 0.2, ("ss", 25.0): 0.2, ("ff", 25.0): 0.2, ("sf", 25.0): sf,
+              ("fs", 25.0): fs}
     assert floor.floors_above(floors, 0.25, 25.0, cell=CELL) == expected
 
 
@@ -724,7 +728,7 @@ def test_supply_check_refuses_a_missing_section(section):
 
 
 def test_supply_check_refuses_a_temperature_without_floors():
-    with pytest.raises(FloorError, match="no tt, sf, fs floor at 85 C"):
+    with pytest.raises(FloorError, match="no tt, ss, ff, sf, fs floor at 85 C"):
         floor.check_supply(FLOORS, 1.8, 85.0, cell=CELL)
 
 

@@ -49,11 +49,13 @@ def slowdown(corner: Corner) -> float:
     return math.exp(4.0 * (1.8 - corner.vdd)) * (1.4 if corner.process == "ss" else 1.0)
 
 
-def study_floor(tt: float = 0.182, sf: float = 0.205, fs: float = 0.214) -> dict:
+def study_floor(tt: float = 0.182, sf: float = 0.205, fs: float = 0.214, ss: float = 0.171,
+                ff: float = 0.176) -> dict:
     """Floors at the study temperatures, each section rising 1 mV a degree from its 27 C
     figure."""
+    sections = (("tt", tt), ("ss", ss), ("ff", ff), ("sf", sf), ("fs", fs))
     return {(section, temp): round(value + (temp - 27) * 1e-3, 3)
-            for section, value in (("tt", tt), ("sf", sf), ("fs", fs)) for temp in TEMPS}
+            for section, value in sections for temp in TEMPS}
 
 
 def made_up(cell: str, corner: Corner, drive: int = 1, function: str = "(!A)") -> Result:
@@ -80,7 +82,8 @@ def made_up(cell: str, corner: Corner, drive: int = 1, function: str = "(!A)") -
                   leakage={"A": 12e-12 * drive / k ** 0.2, "!A": 3e-12 * drive / k ** 0.2},
                   levels=Levels(1e-6, corner.vdd - 1e-6),
                   arcs=(arc,),
-                  floor={"tt": 0.182 + corner.temp * 1e-4, "sf": 0.205, "fs": 0.214},
+                  floor={"tt": 0.182 + corner.temp * 1e-4, "ss": 0.171, "ff": 0.176,
+                         "sf": 0.205, "fs": 0.214},
                   study_floor=study_floor(),
                   netlist=f"build/extracted/{cell}.spice")
 
@@ -92,7 +95,7 @@ def made_up_pseudo(corner: Corner, drive: int = 1) -> Result:
     return replace(base, style="pseudo",
                    leakage={"!A": 3e-12 * drive, "A": 28e-6 * drive * corner.vdd},
                    levels=Levels(0.04, corner.vdd - 1e-6),
-                   floor={"tt": 0.25, "sf": 0.425, "fs": 0.30},
+                   floor={"tt": 0.25, "ss": 0.22, "ff": 0.23, "sf": 0.425, "fs": 0.30},
                    study_floor=study_floor(0.25, 0.425, 0.315))
 
 
@@ -609,7 +612,8 @@ def fo4_result(sense: str, rise: tuple, fall: tuple, rise_slew: tuple, fall_slew
     return Result("lekvane__inv_1", TYPICAL, 5.0, "(!A)" if sense == "negative_unate" else "(A)",
                   "cmos", (Pin("A", capacitance * 1.1, capacitance * 0.9),),
                   {"A": 1e-11, "!A": 1e-11}, Levels(0.0, 1.8), (arc,),
-                  {"tt": 0.2, "sf": 0.2, "fs": 0.2}, study_floor(0.2, 0.2, 0.2), "x.spice")
+                  {"tt": 0.2, "ss": 0.2, "ff": 0.2, "sf": 0.2, "fs": 0.2},
+                  study_floor(0.2, 0.2, 0.2, 0.2, 0.2), "x.spice")
 
 
 def test_fo4_fixed_point_inverting():
@@ -807,16 +811,19 @@ def test_sheet_figures(page):
     assert units == {"tt_025C_1v80": "ps", "ss_n40C_1v60": "ps", "tt_025C_0v40": "ns",
                      "ss_025C_0v40": "ns"}
 
-    assert floor_head == ["Corner", "Temperature (C)", "Floor tt (V)", "Floor sf, n-fast (V)",
-                          "Floor fs, p-fast (V)"]
+    assert floor_head == ["Corner", "Temperature (C)", "Floor tt (V)", "Floor ss (V)",
+                          "Floor ff (V)", "Floor sf, n-fast (V)", "Floor fs, p-fast (V)"]
     for row, result in zip(floor_rows, results):
-        assert row[2:] == [f"{result.floor[section]:.3f}" for section in ("tt", "sf", "fs")]
+        assert row[2:] == [f"{result.floor[section]:.3f}"
+                           for section in ("tt", "ss", "ff", "sf", "fs")]
 
-    # Floors at the study temperatures, 1 mV a degree from 0.182, 0.205 and 0.214 V at 27 C
+    # Floors at the study temperatures, 1 mV a degree from 0.182, 0.171, 0.176, 0.205 and
+    # 0.214 V at 27 C
     _, study_head, study_rows = tables[3]
     assert study_head == ["Temperature (C)"] + floor_head[2:]
-    assert study_rows == [["-40", "0.115", "0.138", "0.147"], ["27", "0.182", "0.205", "0.214"],
-                          ["125", "0.280", "0.303", "0.312"]]
+    assert study_rows == [["-40", "0.115", "0.104", "0.109", "0.138", "0.147"],
+                          ["27", "0.182", "0.171", "0.176", "0.205", "0.214"],
+                          ["125", "0.280", "0.269", "0.274", "0.303", "0.312"]]
 
 
 def test_sheet_buffer_names_its_function():
@@ -922,10 +929,11 @@ def test_pseudo_sheet_figures(pseudo_page):
                           ["ss_n40C_1v60", "1.60", "-40", "0.04000", "2.500", "1.600", "100.0"]]
 
     assert [row[0] for row in floor_rows] == ["tt_025C_1v80", "ss_n40C_1v60"]
-    assert study_head == ["Temperature (C)", "Floor tt (V)", "Floor sf, n-fast (V)",
-                          "Floor fs, p-fast (V)"]
-    assert study_rows == [["-40", "0.183", "0.358", "0.248"], ["27", "0.250", "0.425", "0.315"],
-                          ["125", "0.348", "0.523", "0.413"]]
+    assert study_head == ["Temperature (C)", "Floor tt (V)", "Floor ss (V)", "Floor ff (V)",
+                          "Floor sf, n-fast (V)", "Floor fs, p-fast (V)"]
+    assert study_rows == [["-40", "0.183", "0.104", "0.109", "0.358", "0.248"],
+                          ["27", "0.250", "0.171", "0.176", "0.425", "0.315"],
+                          ["125", "0.348", "0.269", "0.274", "0.523", "0.413"]]
 
     assert left_head == ["Corner", "Supply (V)", "Temperature (C)", "Section", "Floor (V)"]
     assert left_rows == [["tt_025C_0v40", "0.40", "25", "sf (n-fast)", "0.425"],
@@ -950,7 +958,7 @@ PSEUDO_REFUSED = [
                  id="floor_nan"),
     pytest.param(lambda r, left: (r, [replace(left[0], cell="lekvane__pninv_2")]),
                  "names lekvane__pninv_2", id="other_cell"),
-    pytest.param(lambda r, left: (r, [replace(left[0], section="ss")]), "section",
+    pytest.param(lambda r, left: (r, [replace(left[0], section="zz")]), "section",
                  id="unknown_section"),
     pytest.param(lambda r, left: ([r[0], replace(r[1], style="cmos")], left), "style",
                  id="styles_differ"),

@@ -11,7 +11,7 @@ import numpy as np
 from lekvane import spice
 
 STAGES   = 31
-SECTIONS = ("tt", "sf", "fs")
+SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 SHARE    = 0.10
 
 # Temperatures of the datasheet's floor table (C), the spread study's, searched

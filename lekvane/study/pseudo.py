@@ -28,7 +28,8 @@ from lekvane.views import banner, rst_heading, rst_table
 # Conditions and limits
 # ----------------------------------------------------------------------------
 
-SECTIONS = chain.SECTIONS
+# The sections the study was run at
+SECTIONS = ("tt", "sf", "fs")
 SKEWED   = ("sf", "fs")
 TYPICAL  = "tt"
 ROOM     = 25.0

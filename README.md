@@ -96,7 +96,7 @@ The folder receives the views below, all of the one slice, and a work/ folder wi
 | verilog/ | Verilog model with the specify delays of the tt Liberty |
 | datasheet/ | one-page datasheet |
 
-The arguments are checked before anything is simulated or written. A pitch, drive, style, function, supply or folder outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The views are written to a staging folder (.lekvane-slice- and a random suffix, in --out or in its nearest existing parent) and moved into --out only once every one of them is written. The folders gds/, cells/, lef/, lib/, verilog/, datasheet/ and work/ of an earlier run are then replaced whole, so that every view in them is of the last run, and any other file in --out is left alone. A run that fails leaves --out as it was. The decks and configuration in work/ name the staging folder, in which they were run. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the three floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 6 ngspice starts. The three at 25 C, one for each section, run first and alone decide a refusal, and three more then find the floors at the datasheet's other temperatures. The characterisation takes 4 more. Pinned to 2 cores (`taskset -c 6,7 .venv/bin/lekvane slice ...`) on a machine shared with other work, refusing `--supply 0.30` for the CMOS drive-1 slice took 7.2 s to 9.5 s in three runs, and refusing `--supply 0.349` for the pseudo-NMOS slice lekvane__pninv_5_t9 took 18 s. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
+The arguments are checked before anything is simulated or written. A pitch, drive, style, function, supply or folder outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The views are written to a staging folder (.lekvane-slice- and a random suffix, in --out or in its nearest existing parent) and moved into --out only once every one of them is written. The folders gds/, cells/, lef/, lib/, verilog/, datasheet/ and work/ of an earlier run are then replaced whole, so that every view in them is of the last run, and any other file in --out is left alone. A run that fails leaves --out as it was. The decks and configuration in work/ name the staging folder, in which they were run. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, ss, ff, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the five floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 10 ngspice starts. The five at 25 C, one for each section, run first and alone decide a refusal, and five more then find the floors at the datasheet's other temperatures. The characterisation takes 4 more. Pinned to 2 cores (`taskset -c 6,7 .venv/bin/lekvane slice ...`) on a machine shared with other work, refusing `--supply 0.30` for the CMOS drive-1 slice took 7.2 s to 9.5 s in three runs, and refusing `--supply 0.349` for the pseudo-NMOS slice lekvane__pninv_5_t9 took 18 s. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
 
 Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
 
@@ -127,11 +127,11 @@ Tables are 5 by 5, input slew by load, with delays at 50% of the supply and tran
 
 The output level of each input state is read at the same operating points as the leakage. A level further than 10% of the supply from its rail fails the cell at that corner. Every edge must start within 2% of the supply of its old level and end within 2% of its new one, which lets the low level of a pseudo-NMOS cell lie above VSS. Each transient leaves every stage twelve times its C V / I to settle, where I is the current of the weaker unit device, on a pseudo-NMOS output rise the weaker of that and its load, and on a pseudo-NMOS output fall the weaker of that and the stage's own pull-down. It is stepped at no more than 1/2000 of its own length. The source drives the input through 1 ohm. A probe deck at each corner measures both unit devices and one unit of the pseudo-NMOS pull-down with gate and drain at the supply, and one load stack with gate and drain at 0 V. The slew axis of a pseudo-NMOS cell stretches to the weaker of its load and its pull-down.
 
-Before any cell is characterised, its supply floor is found at the tt, sf and fs sections, at each corner's temperature and at -40, 27 and 125 C, the temperatures of the spread study. The floor is the lowest supply on a 5 mV grid from 0.050 V to 0.600 V at which every output of two 31-stage chains of the cell's schematic, one with its first input low and one with it high, lies within 10% of its rail. One ngspice start for each cell and section runs all temperatures. At each temperature the chains must hold at 0.600 V and fail at 0.050 V, or the build fails with the floor reported as lying outside that bracket. A bisection on DC operating points then narrows the gap between a failing and a holding supply to one grid step, in 8 or 9 operating points in all. Each operating point starts Newton from the expected levels, every high output at 0.325 V (the middle of the bracket) and every low one at 0 V. A stage draws no DC input current, so a chain has one operating point at each supply and the start cannot move it. From 0 V, the pseudo-NMOS chains needed gmin stepping at nearly every point. The deck also keeps only the supply and the 62 outputs, because with every node of a chain kept, writing and testing one probe took about 0.35 s for lekvane__pninv_6_t16.
+Before any cell is characterised, its supply floor is found at the tt, ss, ff, sf and fs sections, at each corner's temperature and at -40, 27 and 125 C, the temperatures of the spread study. The floor is the lowest supply on a 5 mV grid from 0.050 V to 0.600 V at which every output of two 31-stage chains of the cell's schematic, one with its first input low and one with it high, lies within 10% of its rail. One ngspice start for each cell and section runs all temperatures. At each temperature the chains must hold at 0.600 V and fail at 0.050 V, or the build fails with the floor reported as lying outside that bracket. A bisection on DC operating points then narrows the gap between a failing and a holding supply to one grid step, in 8 or 9 operating points in all. Each operating point starts Newton from the expected levels, every high output at 0.325 V (the middle of the bracket) and every low one at 0 V. A stage draws no DC input current, so a chain has one operating point at each supply and the start cannot move it. From 0 V, the pseudo-NMOS chains needed gmin stepping at nearly every point. The deck also keeps only the supply and the 62 outputs, because with every node of a chain kept, writing and testing one probe took about 0.35 s for lekvane__pninv_6_t16.
 
 The bisection claims only what it probed. The chains hold at the floor and at every supply probed above it, and they fail 5 mV below it and at every supply probed below it. This is the floor that a sweep of the whole grid gives (the lowest supply above which every grid supply holds) when the chains change from failing to holding once in the bracket. A failing stretch above the floor that falls between the probes is not seen, and tests/test_floor.py keeps that case as a listed miss. The bisection was compared once with the sweep of commit 7b881bc before the sweep was removed, on the same schematics. For the 16 cells of the library and the pitch checks, at the three sections and four temperatures, the sweep changed once in all 192 cases and gave the same floor as the bisection in all 192. The bisection's ngspice runs took 697 core-seconds against 1,829 for the sweeps, of which about 7.5 s a start was then spent reading the model library. The start from the expected levels and the kept nodes were compared the same way with the decks of commit 522b196, which started from 0 V and kept every node. All 192 floors came out equal, and the floor jobs took 315 s against 626 s, three at a time on a machine shared with other work.
 
-A CMOS cell whose supply lies below the floor at any of the three sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. No cell of the library or the pitch checks lies below a floor at any corner now. The highest floor of the pseudo-NMOS cells at 25 C is 0.350 V (fs), as the stage study found for its pick (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
+A CMOS cell whose supply lies below the floor at any of the five sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. No cell of the library or the pitch checks lies below a floor at any corner now. The highest floor of the pseudo-NMOS cells at 25 C is 0.350 V (fs), as the stage study found for its pick (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
 
 The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1v80 tables at the middle grid point, and each datasheet (doc/datasheets/CELL.rst) gives the figures of every corner and the floors.
 
