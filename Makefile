@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CONFIG  := signoff/lekvane.toml
 LIBRARY ?= library
 
-.PHONY: library views block test signoff devices delay-integral styles pseudo-load check clean
+.PHONY: library views block test signoff devices delay-integral styles spread pseudo-load check clean
 
 # Runs a recipe line and prints how long it took
 define timed
@@ -90,6 +90,12 @@ styles: $(VENV)/ready
 	diff -u doc/reports/styles.rst build/study/styles.rst
 	diff -u doc/reports/styles_transfer.svg build/study/styles_transfer.svg
 	diff -u doc/reports/styles_power.svg build/study/styles_power.svg
+
+# Supply floor spread study, held equal to the committed report. It reads the
+# extracted netlists of the library build and the committed datasheets.
+spread: $(VENV)/ready
+	$(call timed,$(PY) -m lekvane.study.spread --out build/study/spread.rst,spread)
+	diff -u doc/reports/spread.rst build/study/spread.rst
 
 # Load study of the pseudo-NMOS slices, doc/reports/pseudo_load.rst (outside CI)
 pseudo-load: $(VENV)/ready

@@ -49,21 +49,23 @@ JUNCTION      = re.compile(r"\s(?:ad|as|pd|ps)=\S+", re.I)
 BARE          = "_bare"
 
 # Cost of the two ways to the DC levels of lekvane__clkbuf_16 at tt, 27 C,
-# as printed by `python -m lekvane.study.spread --measure` on commit 0000000
-# (one thread, core 2). The sweeps run one stage's input from 0 V to each
-# supply that the merged job probed in 1 mV steps, in one ngspice start.
+# as printed by `python -m lekvane.study.spread --measure` on commit 9a08d8b
+# (one thread, core 2). Both chains gave a floor of 0.110 V. The sweeps run
+# one stage's input from 0 V to each supply that the merged job probed in
+# 1 mV steps, in one ngspice start.
 COST_CELL    = "lekvane__clkbuf_16"
 COST_SECTION = "tt"
 COST_TEMP    = 27.0
 SWEEP_STEP   = 0.001
-COST_RUN     = "0000000"
+COST_RUN     = "9a08d8b"
+COST_FLOOR   = 0.110
+COST_PROBES  = 9
 COST = {
-    "merged":         0.0,
-    "unmerged":       0.0,
-    "sweeps":         0.0,
-    "merged sweeps":  0.0,
+    "merged":         3.3,
+    "unmerged":       61.5,
+    "sweeps":         3.4,
+    "merged sweeps":  1.2,
 }
-COST_PROBES = 0
 
 
 class SpreadError(ValueError):
@@ -178,7 +180,11 @@ def stage_levels(work: Path, extracted: Path = EXTRACTED, pdk_root=None) -> dict
     ]) + "\n"
     figures = spice.run(deck, folder, ["v(yfull)", "v(ybare)"],
                         files={bare: strip_junctions(text, STAGE_CELL)})
-    spice.analysis_temperatures((folder / spice.OUTPUT).read_text(errors="replace"), folder)
+    found = spice.analysis_temperatures((folder / spice.OUTPUT).read_text(errors="replace"),
+                                        folder, SpreadError)
+    if len(found) != 1 or abs(found[0] - STAGE_TEMP) > 1e-3:
+        raise SpreadError(f"ngspice in {folder} ran its analyses at {found} C, not "
+                          f"{_temp(STAGE_TEMP)} C")
     return {"full": figures["v(yfull)"], "bare": figures["v(ybare)"]}
 
 
@@ -395,9 +401,12 @@ def report(runs: Runs, schematic: dict) -> str:
         ["Stage sweeps, merged netlist", f"{COST['merged sweeps']:.1f}"],
     ])
     out += [
-        "The study runs the chains of the merged netlists. A merged chain costs about as "
-        "much as the sweeps that composition would need, and it gives the levels of the "
-        "chain itself, with no interpolation between swept points.",
+        f"Both chains gave a floor of {COST_FLOOR:.3f} V. The study runs the chains of the "
+        "merged netlists. A merged chain costs about as much as the sweeps of the netlist "
+        "as extracted, and about 2 s more than the sweeps of the merged netlist, which is "
+        "small beside the whole study. It gives the levels of the chain itself with no "
+        "interpolation between swept points, and it is the chain code that the library "
+        "build runs on the schematics, so composition is not built.",
         "",
     ]
 
@@ -425,8 +434,8 @@ def report(runs: Runs, schematic: dict) -> str:
     # Kit cell
     reference = "lekvane__inv_1"
     out += rst_heading(f"4. Comparison with {KIT_CELL}")
-    out += [f"The floors of {KIT_CELL} are listed below beside those of {reference}. The kit "
-            "cell is extracted by the same rules as ours.", ""]
+    out += [f"The floors of {KIT_CELL} are listed below beside those of {reference}. Both "
+            "are chained from netlists that Magic extracted.", ""]
     rows = []
     for section in SECTIONS:
         row = [section]
