@@ -106,7 +106,7 @@ pseudo-load: $(VENV)/ready
 # and sign-off prerequisites so that it is not built twice.
 check: library
 	$(MAKE) --no-print-directory -j2 --output-sync=target LIBRARY= test signoff devices \
-		delay-integral styles
+		delay-integral styles spread
 
 clean:
 	rm -rf build

@@ -273,7 +273,13 @@ signoff/pending.
      - A draw fails if any of the 31 slice outputs is outside 10% of its rail
        at either operating point, and the printed worst level is taken over
        all of them.
-     - Not built yet, listed.
+     - Built for the chain floors. The chain code of
+       lekvane/characterise/floor.py judges all 62 outputs of the two chains
+       at every probe, for the library build, the slice command and the
+       spread study alike. tests/test_study_spread.py holds a chain that
+       misses only at its 31st output as failing. The Monte Carlo bench
+       decks of the spread configuration must judge every output the same
+       way when they are written (study:spread in signoff/pending).
 
 3. Findings of the project
 ==========================

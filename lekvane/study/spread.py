@@ -28,7 +28,7 @@ KIT_CELL  = "sky130_fd_sc_hd__inv_1"
 KIT_LOGIC = "inv"
 
 # Sections of the schematic floors in the datasheets
-SCHEMATIC = ("tt", "sf", "fs")
+SCHEMATIC = SECTIONS
 
 ROOT       = Path(__file__).resolve().parents[2]
 REPORT     = ROOT / "doc" / "reports" / "spread.rst"

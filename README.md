@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 | Command | Effect |
 |---|---|
 | `make library` | creates the Python environment in .venv, draws every cell into build/, extracts it with `signoff extract` and characterises it at every corner |
-| `make check` | runs the library build, the tests, the routed block, `signoff run signoff/lekvane.toml` and the device, delay integral and styles studies |
+| `make check` | runs the library build, the tests, the routed block, `signoff run signoff/lekvane.toml` and the device, delay integral, styles and spread studies |
 
 The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` runs the library build and copies its views over the committed ones (section 4).
 
@@ -147,6 +147,8 @@ The pseudo-NMOS stage study (`make pseudo-load`, doc/reports/pseudo_load.rst, ou
 
 The styles study (`make styles`, doc/reports/styles.rst) repeats the comparison of CMOS and pseudo-NMOS inverters in "Computing With Subthreshold Leakage" (Section III-A, Table I and Fig. 6c) on the extracted netlists. lekvane__inv_1 and lekvane__pninv_1 are its pair, and lekvane__buf_2, lekvane__clkbuf_8 and the kit's sky130_fd_sc_hd__inv_1, buf_2 and clkbuf_8 run beside them on the same testbenches at tt, 27 C and seven supplies from 0.15 V to 0.50 V. One ngspice start for each cell and supply takes the transfer curve of the cell loaded by a copy of itself in 1 mV steps, and runs an FO1 and an FO4 bench whose input edge comes from a shaping copy of the cell, at a period of 20 mean delays. The report gives the noise margins at the unity-gain points beside Table I, the delays, switching energy and PDP at FO1 and FO4, and the total power of each inverter pair against switching activity at the clock of the slower cell, with the crossover. Its two SVG pictures, the transfer curves and the power curves at 0.20 V and 0.40 V, are drawn by the study itself, and `make styles` holds the report and both pictures equal to the committed ones. The study fails when an ngspice run crashes, a figure cannot be read or a bench has not settled. In the committed report the PDP of lekvane__pninv_1 is 12 to 19 times that of lekvane__inv_1 at every supply and fanout, because it is 5.4 to 6.6 times slower and draws two to three times the energy, so the PDP advantage of about 20% in the paper does not hold for our pair. Against sky130_fd_sc_hd__inv_1, whose pull-up is a pfet_01v8_hvt, it is lower from 0.15 V to 0.40 V and higher at 0.50 V. The worst noise margins at 0.20 V are 0.254 VDD (lekvane__inv_1) and 0.364 VDD (lekvane__pninv_1), against 0.45 and 0.35 in Table I. The power curves of neither pair cross between 0.1% and 100% activity at any supply, where the paper finds a crossover at about 6%. The study makes 49 ngspice starts, which took 364 core-seconds of ngspice in a run on 2 cores that wrote the committed report and pictures again byte for byte. It runs in `make check` beside the tests.
 
+The spread study (`make spread`, doc/reports/spread.rst) gives the supply floor of every cell of the library and of sky130_fd_sc_hd__inv_1 from their extracted netlists, at the tt, ss, ff, sf and fs sections and at -40, 27 and 125 C, with the chain code of the library build. Magic writes every finger as a transistor of its own, so the study first merges transistors that are alike in their nets and every parameter into one with a multiplier, which is exact without device mismatch and is never used with it. For lekvane__clkbuf_16 at tt and 27 C the merged chain took 3.3 s against 61.5 s as extracted, with the same floor (run 9a08d8b). The worst floor is 0.380 V (fs, 125 C) for every CMOS cell, 0.470 V (fs, 125 C) for the pseudo-NMOS cells and 0.395 V (sf, -40 C) for the kit's inverter. The report also sets the extracted floors beside the schematic floors of the datasheets. They agree at 27 and 125 C but for 5 mV, and at -40 C the extracted floors of the CMOS cells are up to 110 mV lower at ss and 65 mV lower at tt, and 5 mV higher at fs, because the schematic carries no junction areas or perimeters (signoff/pending, floor:extracted). The study makes 56 ngspice starts, about 340 core-seconds, and runs in `make check` beside the tests.
+
 The measured directions name the skewed sections everywhere in the project: sf is n-fast and fs is p-fast at all three temperatures. The unit as built is skewed most by sf at -40 and 27 C and by fs at 125 C (doc/reports/devices.rst, section 6).
 
 ## 6. Repository layout
@@ -160,7 +162,7 @@ The repository is laid out as follows.
 | lekvane/layout | slice and column generators, gdsfactory cells and GDS output |
 | lekvane/views | CDL, LEF, Liberty, Verilog and datasheet writers |
 | lekvane/characterise | decks, measurements, supply floor and job pool |
-| lekvane/study | unit sizing, device, pseudo-NMOS stage, delay integral and styles studies (doc/reports) |
+| lekvane/study | unit sizing, device, pseudo-NMOS stage, delay integral, styles and spread studies (doc/reports) |
 | cells | committed CDL views |
 | lef | committed LEF views |
 | lib | committed Liberty, one file a corner |
