@@ -261,9 +261,9 @@ EXAMPLE_CELL = "lekvane__pninv_5_t9"
 
 def library_floors() -> dict[str, float]:
     text = (REPO / "doc" / "datasheets" / "lekvane__pninv_1.rst").read_text()
-    row = re.search(r"^tt_025C_1v80\s+25\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    row = re.search(r"^tt_025C_1v80\s+25" + r"\s+(\S+)" * 5 + r"\s*$", text, re.M)
     assert row, "no floor row of tt_025C_1v80 in the datasheet of lekvane__pninv_1"
-    return dict(zip(("tt", "sf (n-fast)", "fs (p-fast)"), map(float, row.groups())))
+    return dict(zip(("tt", "ss", "ff", "sf (n-fast)", "fs (p-fast)"), map(float, row.groups())))
 
 
 def library_floor() -> float:
