@@ -96,7 +96,7 @@ The folder receives the views below, all of the one slice, and a work/ folder wi
 | verilog/ | Verilog model with the specify delays of the tt Liberty |
 | datasheet/ | one-page datasheet |
 
-The arguments are checked before anything is simulated or written. A pitch, drive, style, function, supply or folder outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The views are written to a staging folder (.lekvane-slice- and a random suffix, in --out or in its nearest existing parent) and moved into --out only once every one of them is written. The folders gds/, cells/, lef/, lib/, verilog/, datasheet/ and work/ of an earlier run are then replaced whole, so that every view in them is of the last run, and any other file in --out is left alone. A run that fails leaves --out as it was. The decks and configuration in work/ name the staging folder, in which they were run. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, ss, ff, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the five floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 10 ngspice starts. The five at 25 C, one for each section, run first and alone decide a refusal, and five more then find the floors at the datasheet's other temperatures. The characterisation takes 4 more. Pinned to 2 cores (`taskset -c 6,7 .venv/bin/lekvane slice ...`) on a machine shared with other work, refusing `--supply 0.30` for the CMOS drive-1 slice took 7.2 s to 9.5 s in three runs, and refusing `--supply 0.349` for the pseudo-NMOS slice lekvane__pninv_5_t9 took 18 s. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
+The arguments are checked before anything is simulated or written. A pitch, drive, style, function, supply or folder outside the table above is refused with a message naming the argument and its legal range, and the command exits with status 2. The views are written to a staging folder (.lekvane-slice- and a random suffix, in --out or in its nearest existing parent) and moved into --out only once every one of them is written. The folders gds/, cells/, lef/, lib/, verilog/, datasheet/ and work/ of an earlier run are then replaced whole, so that every view in them is of the last run, and any other file in --out is left alone. A run that fails leaves --out as it was. The decks and configuration in work/ name the staging folder, in which they were run. The supply is then checked against the slice's floor, the lowest supply at which a 31-stage chain of its schematic holds every output within 10% of its rail at the tt, ss, ff, sf (n-fast) and fs (p-fast) sections at 25 C, as in the library build (section 4). A supply below any of the five floors is refused the same way, with the floors and the legal range in the message, and nothing is written. The floor takes 10 ngspice starts. The five at 25 C, one for each section, run first and alone decide a refusal, and five more then find the floors at the datasheet's other temperatures. The characterisation takes 4 more. Pinned to 2 cores (`taskset -c 6,7 .venv/bin/lekvane slice ...`) on a machine shared with other work, refusing `--supply 0.30` for the CMOS drive-1 slice took 9.5 s to 10.5 s in three runs, and refusing `--supply 0.349` for the pseudo-NMOS slice lekvane__pninv_5_t9 took 28 s. The command prints each job as it ends, with the jobs done of the total, and at the end the ngspice starts used.
 
 Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
 
