@@ -517,7 +517,7 @@ is listed in signoff/pending.
    * - 14
      - major
      - The rule that adds tt_025C_0v25 asked for floors with mismatch at
-       tt, sf and fs at 25 C, which no part of the plan produces.
+       tt, sf and fs at 25 C, which nothing in the design produces.
      - The corner is added once the build's own floors at 25 C lie below
        0.25 V for every CMOS cell and the yield row at 0.25 V passes.
      - Open. The fs floor at 25 C is 0.330 V for every CMOS cell, so the

@@ -409,6 +409,23 @@ def wrdata_rows(path: Path, lines: list[list[str]], what: str, error=SpiceError)
     return np.array(rows) if rows else np.zeros((0, width))
 
 
+def wrdata_table(path: Path, columns, what: str, error=SpiceError) -> np.ndarray:
+    """The rows of a file of one header, which must name the columns in order."""
+    lines = wrdata_lines(path, what, error)
+    if [name.lower() for name in lines[0]] != list(columns):
+        raise error(f"{what} {path} does not name {' '.join(columns)} (header "
+                    f"{' '.join(lines[0][:4])})")
+    return wrdata_rows(path, lines, what, error)
+
+
+def wrdata_wave(path: Path, columns, what: str, error=SpiceError) -> np.ndarray:
+    """A transient's rows, in rising time."""
+    table = wrdata_table(path, columns, what, error)
+    if table.shape[0] < 3 or np.any(np.diff(table[:, 0]) <= 0):
+        raise error(f"{what} {path} does not hold rising times")
+    return table
+
+
 def analysis_temperatures(output: str, folder, error=SpiceError) -> list[float]:
     """Temperatures of the analyses that ngspice reports having run."""
     try:

@@ -504,3 +504,38 @@ def test_unit_currents_against_lower_gmin(tmp_path):
     assert pull_down_row and pull_up_row
     assert abs(pull_down / (float(pull_down_row.group(1)) * 1e-9) - 1) < 0.02
     assert abs(pull_up / (float(pull_up_row.group(1)) * 1e-9) - 1) < 0.02
+
+
+# ----------------------------------------------------------------------------
+# Tables written by wrdata
+# ----------------------------------------------------------------------------
+
+WAVE = ("time", "v(a)")
+
+
+def test_wave_of_rising_times(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 0\n1e-9 0.1\n2e-9 0.2\n")
+    table = spice.wrdata_wave(path, WAVE, "wave")
+    assert table.shape == (3, 2) and table[2, 1] == 0.2
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(b)\n0 0\n1e-9 0.1\n2e-9 0.2\n", "does not name time v\\(a\\)"),
+    ("v(a) time\n0 0\n1e-9 0.1\n2e-9 0.2\n", "does not name"),
+    ("time v(a)\n0 0\n1e-9\n2e-9 0.2\n", "row 3 holds 1 values"),
+    ("time v(a)\n0 0\n1e-9 nan\n2e-9 0.2\n", "not finite"),
+    ("time v(a)\n0 0\n2e-9 0.1\n1e-9 0.2\n", "rising times"),
+    ("time v(a)\n0 0\n1e-9 0.1\n", "rising times"),
+    ("", "is empty"),
+])
+def test_wave_that_is_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.wrdata_wave(path, WAVE, "wave")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot be read"):
+        spice.wrdata_table(tmp_path / "nokit.txt", WAVE, "table", ValueError)

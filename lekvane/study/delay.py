@@ -568,15 +568,7 @@ def ramp_deck(stage: Stage, supply: float, half: float, ramps: dict[str, float],
 
 
 def read_wave(path) -> np.ndarray:
-    path = Path(path)
-    lines = spice.wrdata_lines(path, "waveform", ValueError)
-    if [name.lower() for name in lines[0]] != list(WAVE_COLUMNS):
-        raise ValueError(f"waveform {path} does not name {' '.join(WAVE_COLUMNS)} "
-                         f"(header {' '.join(lines[0][:4])})")
-    table = spice.wrdata_rows(path, lines, "waveform", ValueError)
-    if table.shape[0] < 3 or np.any(np.diff(table[:, 0]) <= 0):
-        raise ValueError(f"waveform {path} does not hold rising times")
-    return table
+    return spice.wrdata_wave(Path(path), WAVE_COLUMNS, "waveform", ValueError)
 
 
 @dataclass

@@ -299,12 +299,7 @@ def edge_delays(times, shaped, output, vdd: float, first: float, second: float):
 
 
 def read_wave(path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    path = Path(path)
-    lines = spice.wrdata_lines(path, "waveform", ValueError)
-    if [name.lower() for name in lines[0]] != list(WAVE_COLUMNS):
-        raise ValueError(f"waveform {path} does not name {' '.join(WAVE_COLUMNS)} "
-                         f"(header {' '.join(lines[0][:4])})")
-    table = spice.wrdata_rows(path, lines, "waveform", ValueError)
+    table = spice.wrdata_table(Path(path), WAVE_COLUMNS, "waveform", ValueError)
     return table[:, 0], table[:, 1], table[:, 2]
 
 

@@ -289,11 +289,7 @@ def crossed_names(fanout: int) -> list[str]:
 def read_curve(path, supply: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Input, output and supply current of the transfer curve."""
     path = Path(path)
-    lines = spice.wrdata_lines(path, "transfer curve", ValueError)
-    if [name.lower() for name in lines[0]] != list(CURVE_COLUMNS):
-        raise ValueError(f"transfer curve {path} does not name {' '.join(CURVE_COLUMNS)} "
-                         f"(header {' '.join(lines[0][:3])})")
-    table = spice.wrdata_rows(path, lines, "transfer curve", ValueError)
+    table = spice.wrdata_table(path, CURVE_COLUMNS, "transfer curve", ValueError)
     expected = sweep_points(supply)
     if table.shape[0] != expected.size or not np.allclose(table[:, 0], expected, rtol=0,
                                                           atol=1e-6):
@@ -303,15 +299,7 @@ def read_curve(path, supply: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]
 
 
 def read_wave(path) -> np.ndarray:
-    path = Path(path)
-    lines = spice.wrdata_lines(path, "bench waveform", ValueError)
-    if [name.lower() for name in lines[0]] != list(WAVE_COLUMNS):
-        raise ValueError(f"bench waveform {path} does not name {' '.join(WAVE_COLUMNS)} "
-                         f"(header {' '.join(lines[0][:4])})")
-    table = spice.wrdata_rows(path, lines, "bench waveform", ValueError)
-    if table.shape[0] < 3 or np.any(np.diff(table[:, 0]) <= 0):
-        raise ValueError(f"bench waveform {path} does not hold rising times")
-    return table
+    return spice.wrdata_wave(Path(path), WAVE_COLUMNS, "bench waveform", ValueError)
 
 
 # ----------------------------------------------------------------------------
