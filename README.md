@@ -19,21 +19,24 @@ Two commands do all set-up on a fresh machine, run from the repository root.
 
 The kit is read from `$PDK_ROOT/sky130A` (`PDK_ROOT=/opt/pdk` on the image). `make views` runs the library build and copies its views over the committed ones (section 4).
 
-CI runs .ci/run on a clean clone, which installs the environment and runs `make check`, and it prints the time of each stage. The whole run must end within 60 minutes on 2 cores. The stage times of clean-clone runs are listed below, each with the machine to itself. The runs of 89dcef3 came after the chain floors moved to bisection and the kit bench to 500 steps a chain. f17a82b reads the model section's own lines in place of a .lib line in every deck (section 4) and characterises the pseudo-NMOS cells at the 0.40 V corners too. 1a820e6 starts each floor chain from its expected levels, keeps only the probed nodes (section 4), and leaves pip to compile each module on its first import. The tests, the block, the sign-off and the studies run side by side once the library is built, so the check stage is shorter than their sum.
+CI runs .ci/run on a clean clone, which installs the environment and runs `make check`, and it prints the time of each stage. The whole run must end within 60 minutes on 2 cores. The stage times of clean-clone runs are listed below, each with the machine to itself. The runs of 89dcef3 came after the chain floors moved to bisection and the kit bench to 500 steps a chain. f17a82b reads the model section's own lines in place of a .lib line in every deck (section 4) and characterises the pseudo-NMOS cells at the 0.40 V corners too. 1a820e6 starts each floor chain from its expected levels, keeps only the probed nodes (section 4), and leaves pip to compile each module on its first import. c1b9879 finds the floors at five sections and adds the delay integral, styles and spread studies. The tests, the block, the sign-off and the studies run side by side once the library is built, so the check stage is shorter than their sum.
 
-| Stage | 2 cores, 89dcef3 (s) | 8 cores, 89dcef3 (s) | 2 cores, f17a82b (s) | 2 cores, 1a820e6 (s) |
-|---|---|---|---|---|
-| install | 137 | 144 | 129 | 60 |
-| library | 1785 | 670 | 1443 | 1103 |
-| characterisation in the library | 1188 (106 starts) | 388 (106 starts) | 1052 (116 starts) | 710 (116 starts) |
-| kit comparison in the library, 32 ngspice starts | 573 | 266 | 368 | 366 |
-| test | 827 | 559 | 620 | 366 |
-| block | 126 | 93 | 103 | 119 |
-| signoff | 632 | 207 | 537 | 531 |
-| devices | 168 | 28 | 15 | 19 |
-| whole run | 2848 | 1374 | 2227 | 1832 |
+| Stage | 2 cores, 89dcef3 (s) | 8 cores, 89dcef3 (s) | 2 cores, f17a82b (s) | 2 cores, 1a820e6 (s) | 2 cores, c1b9879 (s) |
+|---|---|---|---|---|---|
+| install | 137 | 144 | 129 | 60 | 95 |
+| library | 1785 | 670 | 1443 | 1103 | 1380 |
+| characterisation in the library | 1188 (106 starts) | 388 (106 starts) | 1052 (116 starts) | 710 (116 starts) | 898 (148 starts) |
+| kit comparison in the library, 32 ngspice starts | 573 | 266 | 368 | 366 | 444 |
+| test | 827 | 559 | 620 | 366 | 569 |
+| block | 126 | 93 | 103 | 119 | 168 |
+| signoff | 632 | 207 | 537 | 531 | 658 |
+| devices | 168 | 28 | 15 | 19 | 32 |
+| delay-integral | | | | | 74 |
+| styles | | | | | 393 |
+| spread | | | | | 434 |
+| whole run | 2848 | 1374 | 2227 | 1832 | 2800 |
 
-The run of 1a820e6 took 30.5 minutes and leaves 29.5 of the 60 on 2 cores. The budget of "Lekvane architecture" (section 8) gives the library 16 minutes and the check 12. The check fits at 11.1 minutes, with the sign-off now its longest part, and the library, at 18.4, does not. The library stage makes 148 ngspice starts: 48 for the floors, 4 for the corner probes, 64 for the grid and 32 for the kit comparison. Its 48 floor jobs took 245 s in all in the run of 1a820e6, against 736 s in that of f17a82b, whose 15 pseudo-NMOS floor jobs alone took 449 s because their chains needed gmin stepping at nearly every operating point. The delay integral study came after 1a820e6; `make delay-integral` alone took 44 s to 54 s on 2 cores of a shared machine.
+The run of 1a820e6 took 30.5 minutes. The run of c1b9879 took 46.7 minutes and leaves 13.3 of the 60 on 2 cores. Every stage whose work it shares with 1a820e6 ran 20% to 70% longer there (install 95 s against 60 s, kit comparison 444 s against 366 s with the same 32 starts, sign-off 658 s against 531 s), so the machine itself was slower during that run. The budget of "Lekvane architecture" (section 8) gives the library 16 minutes, the check 12, the spread configuration 10 and the delay integral and styles studies 10. The library, at 23 minutes, does not fit. The library stage makes 180 ngspice starts: 80 for the floors (16 cells at five sections), 4 for the corner probes, 64 for the grid and 32 for the kit comparison. The 80 floor jobs took 459 s in all in the run of c1b9879. In the run of 1a820e6 the 48 floor jobs at three sections took 245 s, against 736 s in that of f17a82b, whose 15 pseudo-NMOS floor jobs alone took 449 s because their chains needed gmin stepping at nearly every operating point. The Monte Carlo of the spread configuration (signoff/pending, study:spread) must fit in what is left.
 
 ## 2. Tools and packages
 
