@@ -285,7 +285,8 @@ signoff/pending.
 ==========================
 
 Layout work, the review of the slice frame landing, the review of the
-core landing and the sign-off runs raised the findings below.
+core landing, the sign-off runs and checks of the documents raised the
+findings below.
 
 .. list-table::
    :header-rows: 1
@@ -459,6 +460,13 @@ core landing and the sign-off runs raised the findings below.
        ss_n40C_1v60 that reads the supply lead and holds the Liberty
        leakage within 1%). ``signoff run`` compares every leakage state of
        every cell with its own ngspice runs.
+   * - 10
+     - minor
+     - The documents gave no supply at which mismatch fails a chain, and
+       called the pseudo-NMOS FO4 figures off only at low supplies.
+     - Seeded fs_mm and extracted FO4 chains.
+     - The datasheets and README state both.
+     - review:floor_mismatch stays in signoff/pending.
 
 4. Findings of the review of the studies
 ========================================

@@ -764,10 +764,15 @@ def test_sheet_layout(page):
     assert ("The FO4 delays are interpolated from the tables for a load of 4 times the input "
             "capacitance of the cell, driven by an input edge as slow as the cell's own output "
             "transition into that load.") in text
-    assert text.count("31-stage chain") == 1
+    assert len(re.findall(r"31-stage chain\b", text)) == 1
     assert ("lowest supply at which every output of a 31-stage chain of the schematic of "
             "lekvane__inv_1 lies within 10 % of its rail at both input states, at the model sections named, with no "
             "device mismatch") in text
+
+    assert ("No floor on this page holds device mismatch. With mismatch, 31-stage chains of "
+            "lekvane__inv_1 and lekvane__pninv_1 fail at 0.40 V at the fs section and 25 C, so a "
+            "slice in an array can need a higher supply.") in text
+    assert "For a pseudo-NMOS cell" not in text
 
     tables = rst_tables(lines)
     assert len(tables) == 4
@@ -904,7 +909,11 @@ def test_pseudo_sheet_layout(pseudo_page):
     assert headings == ["1. Pins and area", "2. Timing, energy and leakage", "3. Output levels",
                         "4. Supply floor", "5. Corners not characterised"]
     assert "lowest supply at which both output levels hold" in text
-    assert text.count("31-stage chain") == 1
+    assert len(re.findall(r"31-stage chain\b", text)) == 1
+    assert ("driven by an input edge as slow as the cell's own output transition into that "
+            "load. For a pseudo-NMOS cell they are off at every corner, the rise slower and, at "
+            "1.80 V and 1.60 V, the fall faster than in a chain of the extracted cell.") in text
+    assert "No floor on this page holds device mismatch. With mismatch," in text
 
     tables = rst_tables(lines)
     assert len(tables) == 6

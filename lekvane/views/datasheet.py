@@ -333,14 +333,19 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
         supply_text = ("Leakage is given for each input state, named by its Liberty when "
                        "condition.")
         supply_head = [f"Leakage {state} (pW)" for state in states]
+    fo4_text = (f"The FO4 delays are interpolated from the tables for a load of {FANOUT} times "
+                "the input capacitance of the cell, driven by an input edge as slow as the "
+                "cell's own output transition into that load.")
+    if pseudo:
+        fo4_text += (" For a pseudo-NMOS cell they are off at every corner, the rise slower "
+                     "and, at 1.80 V and 1.60 V, the fall faster than in a chain of the "
+                     "extracted cell.")
     out += heading("Timing, energy and leakage")
     out += [
         f"The timing, energy and leakage of {cell} at each corner are listed below. Times are "
         "given in the unit named in the Time unit column, which is ps when every time at that "
         "corner is under 1 ns and ns otherwise. The energy is the internal energy of an output "
-        f"rise plus that of an output fall. {supply_text} The FO4 delays are interpolated from "
-        f"the tables for a load of {FANOUT} times the input capacitance of the cell, driven by "
-        "an input edge as slow as the cell's own output transition into that load.",
+        f"rise plus that of an output fall. {supply_text} {fo4_text}",
         "",
     ]
     head = (["Corner", "Supply (V)", "Temperature (C)", "Time unit", "Delay rise", "Delay fall",
@@ -410,9 +415,9 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
             for result in cell_results]
     out += rst_table(head, rows)
     out += [f"The floors of the same chains at {_listed([f'{temp:g}' for temp in TEMPS])} C "
-            "are listed below. No floor on this page holds device mismatch, because the "
-            "spread study that will add it is not built yet, so a slice in an array can need "
-            "a higher supply.", ""]
+            "are listed below. No floor on this page holds device mismatch. With mismatch, "
+            "31-stage chains of lekvane__inv_1 and lekvane__pninv_1 fail at 0.40 V at "
+            "the fs section and 25 C, so a slice in an array can need a higher supply.", ""]
     rows = [[f"{temp:g}"] + [f"{first.study_floor[section, temp]:.3f}" for section in SECTIONS]
             for temp in TEMPS]
     out += rst_table(["Temperature (C)"] + _floor_columns(), rows)

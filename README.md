@@ -103,7 +103,7 @@ The arguments are checked before anything is simulated or written. A pitch, driv
 
 Characterisation runs on the netlist that `signoff extract` writes for the slice, through a configuration that the command writes into work/, with the same code and grid rules as the library build. The floors hold no device mismatch (signoff/pending, review:floor_mismatch), and the datasheet says so.
 
-The timing tables are driven by a straight ramp, and the datasheet's FO4 delay drives each edge with a ramp as slow as the cell's own output transition. A pseudo-NMOS output rises through its load in no such ramp, so at a low supply its FO4 rise is off. For lekvane__pninv_5_t9 at 0.350 V the datasheet gives an FO4 rise of 9.69 us and a chain of the extracted cell 7.37 us, and tests/test_build.py keeps this as a listed miss. At one grid point of the same slice, tests/test_build.py holds the delays and transitions of both edges within 5% of a ramp deck on the same netlist.
+The timing tables are driven by a straight ramp, and the datasheet's FO4 delay drives each edge with a ramp as slow as the cell's own output transition. A pseudo-NMOS output rises through its load in no such ramp, so its FO4 figures are off at every supply, the rise slower and, at 1.80 V and 1.60 V, the fall faster than in a chain of the extracted cell. For lekvane__pninv_5_t9 at 0.350 V the datasheet gives an FO4 rise of 9.69 us and a chain of the extracted cell 7.37 us, and tests/test_build.py keeps this as a listed miss. At one grid point of the same slice, tests/test_build.py holds the delays and transitions of both edges within 5% of a ramp deck on the same netlist.
 
 A pseudo-NMOS slice needs a little more supply than a CMOS one. The drive-5 slice at 9 tracks above has floors of 0.130 V at tt, 0.280 V at sf and 0.350 V at fs at 25 C, so `--supply 0.34` is refused. A CMOS slice goes down to 0.330 V (its fs floor).
 
@@ -134,7 +134,7 @@ Before any cell is characterised, its supply floor is found at the tt, ss, ff, s
 
 The bisection claims only what it probed. The chains hold at the floor and at every supply probed above it, and they fail 5 mV below it and at every supply probed below it. This is the floor that a sweep of the whole grid gives (the lowest supply above which every grid supply holds) when the chains change from failing to holding once in the bracket. A failing stretch above the floor that falls between the probes is not seen, and tests/test_floor.py keeps that case as a listed miss. The bisection was compared once with the sweep of commit 7b881bc before the sweep was removed, on the same schematics. For the 16 cells of the library and the pitch checks, at the three sections and four temperatures, the sweep changed once in all 192 cases and gave the same floor as the bisection in all 192. The bisection's ngspice runs took 697 core-seconds against 1,829 for the sweeps, of which about 7.5 s a start was then spent reading the model library. The start from the expected levels and the kept nodes were compared the same way with the decks of commit 522b196, which started from 0 V and kept every node. All 192 floors came out equal, and the floor jobs took 315 s against 626 s, three at a time on a machine shared with other work.
 
-A CMOS cell whose supply lies below the floor at any of the five sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. No cell of the library or the pitch checks lies below a floor at any corner now. The highest floor of the pseudo-NMOS cells at 25 C is 0.350 V (fs), as the stage study found for its pick (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch).
+A CMOS cell whose supply lies below the floor at any of the five sections is refused, the build exits with status 1 and no Liberty, Verilog or datasheet is written. A pseudo-NMOS cell below a floor is left out of that corner instead. The build prints one line naming the cell, the corner, the supply and the highest floor above it, the corner's Liberty file holds no entry for the cell, and its datasheet lists the corner with that floor. No cell of the library or the pitch checks lies below a floor at any corner now. The highest floor of the pseudo-NMOS cells at 25 C is 0.350 V (fs), as the stage study found for its pick (doc/reports/pseudo_load.rst). A measurement that finds no threshold crossing, or an output that has not settled, fails the build the same way. The floor holds no device mismatch yet (signoff/pending, review:floor_mismatch). With mismatch, the chains of lekvane__inv_1 and lekvane__pninv_1 fail at 0.40 V at the fs section and 25 C.
 
 The Verilog models (verilog/CELL.v) take their specify delays from the tt_025C_1v80 tables at the middle grid point, and each datasheet (doc/datasheets/CELL.rst) gives the figures of every corner and the floors.
 
