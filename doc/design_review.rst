@@ -465,8 +465,8 @@ findings below.
      - The documents gave no supply at which mismatch fails a chain, and
        called the pseudo-NMOS FO4 figures off only at low supplies.
      - Seeded fs_mm and extracted FO4 chains.
-     - The datasheets and README state both.
-     - review:floor_mismatch stays in signoff/pending.
+     - Datasheets and README state both.
+     - tests/test_views_models.py checks both datasheet sentences.
 
 4. Findings of the review of the studies
 ========================================

@@ -329,23 +329,22 @@ def sheet(cell_results: list[Result], run: str, match_fanout: float | None = Non
             "input source over the supply voltage, and the Liberty leakage when A holds the "
             "static current times the supply.")
         supply_head = ["Leakage !A (pW)", "Static current A (uA)"]
+        fo4_note = (" For a pseudo-NMOS cell they are off at every corner, the rise slower and, "
+                    "at 1.80 V and 1.60 V, the fall faster than in a chain of the extracted "
+                    "cell.")
     else:
         supply_text = ("Leakage is given for each input state, named by its Liberty when "
                        "condition.")
         supply_head = [f"Leakage {state} (pW)" for state in states]
-    fo4_text = (f"The FO4 delays are interpolated from the tables for a load of {FANOUT} times "
-                "the input capacitance of the cell, driven by an input edge as slow as the "
-                "cell's own output transition into that load.")
-    if pseudo:
-        fo4_text += (" For a pseudo-NMOS cell they are off at every corner, the rise slower "
-                     "and, at 1.80 V and 1.60 V, the fall faster than in a chain of the "
-                     "extracted cell.")
+        fo4_note = ""
     out += heading("Timing, energy and leakage")
     out += [
         f"The timing, energy and leakage of {cell} at each corner are listed below. Times are "
         "given in the unit named in the Time unit column, which is ps when every time at that "
         "corner is under 1 ns and ns otherwise. The energy is the internal energy of an output "
-        f"rise plus that of an output fall. {supply_text} {fo4_text}",
+        f"rise plus that of an output fall. {supply_text} The FO4 delays are interpolated from "
+        f"the tables for a load of {FANOUT} times the input capacitance of the cell, driven by "
+        f"an input edge as slow as the cell's own output transition into that load.{fo4_note}",
         "",
     ]
     head = (["Corner", "Supply (V)", "Temperature (C)", "Time unit", "Delay rise", "Delay fall",
